@@ -1,0 +1,77 @@
+* Dincap ac: port admittance and bench-network impedance, trim code 4
+
+.include spice/dincap.spice
+
+* supply network with the macro
+VSA supa 0 {vdd}
+RSA supa na 5
+LSA na porta 680n
+C0A porta 0 10p
+IACA 0 porta dc 0 ac 1
+VIM porta pvdd 0
+xdut pvdd 0 en test chg trim0 trim1 trim2 tin atest dincap
+
+* the same network without it
+VSB supb 0 {vdd}
+RSB supb nb 5
+LSB nb portb 680n
+C0B portb 0 10p
+IACB 0 portb dc 0 ac 1
+
+* control pins through 1 kohm, code 4
+VEN enx 0 {vdd}
+REN enx en 1k
+VTEST testx 0 0
+RTEST testx test 1k
+VCHG chgx 0 0
+RCHG chgx chg 1k
+VT0 trim0x 0 0
+RT0 trim0x trim0 1k
+VT1 trim1x 0 0
+RT1 trim1x trim1 1k
+VT2 trim2x 0 {vdd}
+RT2 trim2x trim2 1k
+VTIN tinx 0 {vdd}
+RTIN tinx tin 50
+RPAD atest 0 1meg
+CPAD atest 0 2p
+
+.control
+set num_threads=1
+op
+let gm_src = @n.xdut.xcore.xfollower.xms.nsg13_lv_pmos[gm]
+let gds_src = @n.xdut.xcore.xfollower.xms.nsg13_lv_pmos[gds]
+set gm_src = $&gm_src
+set gds_src = $&gds_src
+ac dec 50 1meg 1g
+
+* macro admittance
+let y = i(vim) / v(porta)
+let w = 2*pi*frequency
+let ceff = imag(y) / w * 1e12
+let gport = real(y) * 1e3
+meas ac ceff_min_pf min ceff from=5meg to=100meg
+meas ac g_min_ms min gport from=1meg to=1g
+meas ac ceff_1g_pf find ceff at=1g
+meas ac ceff50_pf find ceff at=50meg
+let f_gmin_mhz = real(vecmax(frequency * (gport <= g_min_ms + 1e-9))) / 1e6
+print f_gmin_mhz
+
+* impedance peak, with and without the macro
+let za = mag(v(porta))
+let zb = mag(v(portb))
+meas ac za_peak max za
+meas ac zb_peak max zb
+let z_peak_ratio = za_peak / zb_peak
+print z_peak_ratio
+
+* VDD-pin current at 50 MHz, per volt on the port: CL branch and Isrc
+let y_cl = (v(pvdd) - v(xdut.xcl.1)) / 0.055 / v(porta)
+let y_src = ($gm_src * (v(xdut.xcore.vpf) - v(pvdd)) + $gds_src * (v(xdut.out) - v(pvdd))) / v(porta)
+let ycl_mag = mag(y_cl) * 1e3
+let ysrc_mag = mag(y_src) * 1e3
+meas ac y_cl_ms find ycl_mag at=50meg
+meas ac y_isrc_ms find ysrc_mag at=50meg
+.endc
+
+.end

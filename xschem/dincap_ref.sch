@@ -1,0 +1,280 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -370 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -340 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 -310 0 0 {name=p3 lab=ENI}
+C {ipin.sym} -400 -280 0 0 {name=p4 lab=ENB}
+C {ipin.sym} -400 -250 0 0 {name=p5 lab=CHGI}
+C {ipin.sym} -400 -220 0 0 {name=p6 lab=CHGB}
+C {ipin.sym} -400 -190 0 0 {name=p7 lab=TRIM0}
+C {ipin.sym} -400 -160 0 0 {name=p8 lab=TRIM1}
+C {ipin.sym} -400 -130 0 0 {name=p9 lab=TRIM2}
+C {opin.sym} -400 -100 0 0 {name=p10 lab=VPT}
+C {opin.sym} -400 -70 0 0 {name=p11 lab=VPF}
+C {opin.sym} -400 -40 0 0 {name=p12 lab=VB}
+C {opin.sym} -400 -10 0 0 {name=p13 lab=VCAS}
+C {opin.sym} -400 20 0 0 {name=p14 lab=VBF}
+C {opin.sym} -400 50 0 0 {name=p15 lab=ISH}
+T {Beta multiplier} -200 -440 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -300 0 0 {name=MPA l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -180 -330 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -220 -300 0 0 {name=l2 sig_type=std_logic lab=vp}
+C {lab_pin.sym} -180 -270 0 1 {name=l3 sig_type=std_logic lab=vp}
+C {lab_pin.sym} -180 -300 0 1 {name=l4 sig_type=std_logic lab=VDD}
+T {diode side, about 40 uA at tt} -80 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -180 0 0 {name=MPB l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -180 -210 0 1 {name=l5 sig_type=std_logic lab=sb}
+C {lab_pin.sym} -220 -180 0 0 {name=l6 sig_type=std_logic lab=vp}
+C {lab_pin.sym} -180 -150 0 1 {name=l7 sig_type=std_logic lab=vn}
+C {lab_pin.sym} -180 -180 0 1 {name=l8 sig_type=std_logic lab=VDD}
+T {K = 4, so gm of MPA is 1/Rs} -80 -200 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -200 -60 0 0 {name=RS w=1e-6 l=12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -200 -90 0 1 {name=l9 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -200 -30 0 1 {name=l10 sig_type=std_logic lab=sb}
+T {Rs, rppd like the loads, 3.2 kohm} -80 -80 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 60 0 0 {name=MNA l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 30 0 1 {name=l11 sig_type=std_logic lab=vp}
+C {lab_pin.sym} -220 60 0 0 {name=l12 sig_type=std_logic lab=vn}
+C {lab_pin.sym} -180 90 0 1 {name=l13 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -180 60 0 1 {name=l14 sig_type=std_logic lab=VSS}
+T {long L against supply pull} -80 40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 180 0 0 {name=MNB l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 150 0 1 {name=l15 sig_type=std_logic lab=vn}
+C {lab_pin.sym} -220 180 0 0 {name=l16 sig_type=std_logic lab=vn}
+C {lab_pin.sym} -180 210 0 1 {name=l17 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -180 180 0 1 {name=l18 sig_type=std_logic lab=VSS}
+T {matches MNA} -80 160 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} -200 300 0 0 {name=CVN model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} -200 270 0 1 {name=l19 sig_type=std_logic lab=vn}
+C {lab_pin.sym} -200 330 0 1 {name=l20 sig_type=std_logic lab=VSS}
+T {route to the sinks} -80 280 0 0 0.25 0.25 {}
+T {Start-up and power-down} 400 -440 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MSIP l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -330 0 1 {name=l21 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 380 -300 0 0 {name=l22 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 420 -270 0 1 {name=l23 sig_type=std_logic lab=su}
+C {lab_pin.sym} 420 -300 0 1 {name=l24 sig_type=std_logic lab=VDD}
+T {weak pull-up puts the sense threshold near 0.3 V} 520 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -180 0 0 {name=MSIN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -210 0 1 {name=l25 sig_type=std_logic lab=su}
+C {lab_pin.sym} 380 -180 0 0 {name=l26 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 420 -150 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 -180 0 1 {name=l28 sig_type=std_logic lab=VSS}
+T {sense turns the injector off once vn rises} 520 -200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -60 0 0 {name=MSU1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -90 0 1 {name=l29 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 380 -60 0 0 {name=l30 sig_type=std_logic lab=su}
+C {lab_pin.sym} 420 -30 0 1 {name=l31 sig_type=std_logic lab=sux}
+C {lab_pin.sym} 420 -60 0 1 {name=l32 sig_type=std_logic lab=VSS}
+T {injector pulls vp down} 520 -80 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=MSU2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 30 0 1 {name=l33 sig_type=std_logic lab=sux}
+C {lab_pin.sym} 380 60 0 0 {name=l34 sig_type=std_logic lab=ENI}
+C {lab_pin.sym} 420 90 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 60 0 1 {name=l36 sig_type=std_logic lab=VSS}
+T {no injector current in standby} 520 40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 180 0 0 {name=MOFP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 150 0 1 {name=l37 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 380 180 0 0 {name=l38 sig_type=std_logic lab=ENI}
+C {lab_pin.sym} 420 210 0 1 {name=l39 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 420 180 0 1 {name=l40 sig_type=std_logic lab=VDD}
+T {clamp vp to VDD in standby} 520 160 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MOFN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 270 0 1 {name=l41 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 380 300 0 0 {name=l42 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 420 330 0 1 {name=l43 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 300 0 1 {name=l44 sig_type=std_logic lab=VSS}
+T {clamp vn to VSS in standby} 520 280 0 0 0.25 0.25 {}
+T {Tail line with trim} 1000 -440 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MPTD l=0.4u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -330 0 1 {name=l45 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 980 -300 0 0 {name=l46 sig_type=std_logic lab=vptr}
+C {lab_pin.sym} 1020 -270 0 1 {name=l47 sig_type=std_logic lab=vptr}
+C {lab_pin.sym} 1020 -300 0 1 {name=l48 sig_type=std_logic lab=VDD}
+T {1/16 of the tail, same L} 1120 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -180 0 0 {name=MTB l=2u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -210 0 1 {name=l49 sig_type=std_logic lab=vptr}
+C {lab_pin.sym} 980 -180 0 0 {name=l50 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 1020 -150 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 -180 0 1 {name=l52 sig_type=std_logic lab=VSS}
+T {base, 12 units of 1u/2u} 1120 -200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -60 0 0 {name=MT0 l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -90 0 1 {name=l53 sig_type=std_logic lab=vptr}
+C {lab_pin.sym} 980 -60 0 0 {name=l54 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 1020 -30 0 1 {name=l55 sig_type=std_logic lab=t0}
+C {lab_pin.sym} 1020 -60 0 1 {name=l56 sig_type=std_logic lab=VSS}
+T {bit 0, 2 units} 1120 -80 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 60 0 0 {name=MT0S l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 30 0 1 {name=l57 sig_type=std_logic lab=t0}
+C {lab_pin.sym} 980 60 0 0 {name=l58 sig_type=std_logic lab=TRIM0}
+C {lab_pin.sym} 1020 90 0 1 {name=l59 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 60 0 1 {name=l60 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 180 0 0 {name=MT1 l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 150 0 1 {name=l61 sig_type=std_logic lab=vptr}
+C {lab_pin.sym} 980 180 0 0 {name=l62 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 1020 210 0 1 {name=l63 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 1020 180 0 1 {name=l64 sig_type=std_logic lab=VSS}
+T {bit 1, 4 units} 1120 160 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MT1S l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 270 0 1 {name=l65 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 980 300 0 0 {name=l66 sig_type=std_logic lab=TRIM1}
+C {lab_pin.sym} 1020 330 0 1 {name=l67 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 300 0 1 {name=l68 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 420 0 0 {name=MT2 l=2u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 390 0 1 {name=l69 sig_type=std_logic lab=vptr}
+C {lab_pin.sym} 980 420 0 0 {name=l70 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 1020 450 0 1 {name=l71 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 1020 420 0 1 {name=l72 sig_type=std_logic lab=VSS}
+T {bit 2, 8 units} 1120 400 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 540 0 0 {name=MT2S l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 510 0 1 {name=l73 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 980 540 0 0 {name=l74 sig_type=std_logic lab=TRIM2}
+C {lab_pin.sym} 1020 570 0 1 {name=l75 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 540 0 1 {name=l76 sig_type=std_logic lab=VSS}
+T {code 4 gives 20 units, 1.25 x Iref} 1120 520 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 1000 660 0 0 {name=RTF w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 630 0 1 {name=l77 sig_type=std_logic lab=vptr}
+C {lab_pin.sym} 1000 690 0 1 {name=l78 sig_type=std_logic lab=VPT}
+T {filter, 120 kohm} 1120 640 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 780 0 0 {name=MCT l=5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 750 0 1 {name=l79 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 980 780 0 0 {name=l80 sig_type=std_logic lab=VPT}
+C {lab_pin.sym} 1020 810 0 1 {name=l81 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 780 0 1 {name=l82 sig_type=std_logic lab=VDD}
+T {0.7 pF to VDD, tail gate holds its VGS} 1120 760 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 900 0 0 {name=MCHT l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 870 0 1 {name=l83 sig_type=std_logic lab=VPT}
+C {lab_pin.sym} 980 900 0 0 {name=l84 sig_type=std_logic lab=CHGB}
+C {lab_pin.sym} 1020 930 0 1 {name=l85 sig_type=std_logic lab=vptr}
+C {lab_pin.sym} 1020 900 0 1 {name=l86 sig_type=std_logic lab=VDD}
+T {shorts the filter under CHG} 1120 880 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1020 0 0 {name=MOFT l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 990 0 1 {name=l87 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 980 1020 0 0 {name=l88 sig_type=std_logic lab=ENI}
+C {lab_pin.sym} 1020 1050 0 1 {name=l89 sig_type=std_logic lab=VPT}
+C {lab_pin.sym} 1020 1020 0 1 {name=l90 sig_type=std_logic lab=VDD}
+T {tail off in standby} 1120 1000 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1140 0 0 {name=MOFTR l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1110 0 1 {name=l91 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 980 1140 0 0 {name=l92 sig_type=std_logic lab=ENI}
+C {lab_pin.sym} 1020 1170 0 1 {name=l93 sig_type=std_logic lab=vptr}
+C {lab_pin.sym} 1020 1140 0 1 {name=l94 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cpara.sym} 1000 1260 0 0 {name=CVPT model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1000 1230 0 1 {name=l95 sig_type=std_logic lab=VPT}
+C {lab_pin.sym} 1000 1290 0 1 {name=l96 sig_type=std_logic lab=VDD}
+T {route to the tail} 1120 1240 0 0 0.25 0.25 {}
+T {Follower source line} 1600 -440 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=MPSD l=0.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -330 0 1 {name=l97 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1580 -300 0 0 {name=l98 sig_type=std_logic lab=vpfr}
+C {lab_pin.sym} 1620 -270 0 1 {name=l99 sig_type=std_logic lab=vpfr}
+C {lab_pin.sym} 1620 -300 0 1 {name=l100 sig_type=std_logic lab=VDD}
+T {1/20 of Isrc} 1720 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -180 0 0 {name=MPSN l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -210 0 1 {name=l101 sig_type=std_logic lab=vpfr}
+C {lab_pin.sym} 1580 -180 0 0 {name=l102 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 1620 -150 0 1 {name=l103 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 -180 0 1 {name=l104 sig_type=std_logic lab=VSS}
+T {Iref into the diode} 1720 -200 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 1600 -60 0 0 {name=RFF w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 -90 0 1 {name=l105 sig_type=std_logic lab=vpfr}
+C {lab_pin.sym} 1600 -30 0 1 {name=l106 sig_type=std_logic lab=VPF}
+T {filter, 120 kohm} 1720 -80 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 60 0 0 {name=MCF l=5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 30 0 1 {name=l107 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1580 60 0 0 {name=l108 sig_type=std_logic lab=VPF}
+C {lab_pin.sym} 1620 90 0 1 {name=l109 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 60 0 1 {name=l110 sig_type=std_logic lab=VDD}
+T {3 pF to VDD, swamps Isrc Cgd} 1720 40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 180 0 0 {name=MCHF l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 150 0 1 {name=l111 sig_type=std_logic lab=VPF}
+C {lab_pin.sym} 1580 180 0 0 {name=l112 sig_type=std_logic lab=CHGB}
+C {lab_pin.sym} 1620 210 0 1 {name=l113 sig_type=std_logic lab=vpfr}
+C {lab_pin.sym} 1620 180 0 1 {name=l114 sig_type=std_logic lab=VDD}
+T {shorts the filter under CHG} 1720 160 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 300 0 0 {name=MOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 270 0 1 {name=l115 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1580 300 0 0 {name=l116 sig_type=std_logic lab=ENI}
+C {lab_pin.sym} 1620 330 0 1 {name=l117 sig_type=std_logic lab=VPF}
+C {lab_pin.sym} 1620 300 0 1 {name=l118 sig_type=std_logic lab=VDD}
+T {Isrc off in standby} 1720 280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 420 0 0 {name=MOFFR l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 390 0 1 {name=l119 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1580 420 0 0 {name=l120 sig_type=std_logic lab=ENI}
+C {lab_pin.sym} 1620 450 0 1 {name=l121 sig_type=std_logic lab=vpfr}
+C {lab_pin.sym} 1620 420 0 1 {name=l122 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cpara.sym} 1600 540 0 0 {name=CVPF model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1600 510 0 1 {name=l123 sig_type=std_logic lab=VPF}
+C {lab_pin.sym} 1600 570 0 1 {name=l124 sig_type=std_logic lab=VDD}
+T {route to Isrc} 1720 520 0 0 0.25 0.25 {}
+T {Input and cascode bias replica} 2200 -440 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -300 0 0 {name=MENB l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -330 0 1 {name=l125 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2180 -300 0 0 {name=l126 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 2220 -270 0 1 {name=l127 sig_type=std_logic lab=vdds}
+C {lab_pin.sym} 2220 -300 0 1 {name=l128 sig_type=std_logic lab=VDD}
+T {opens both replica chains in standby} 2320 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 2200 -180 0 0 {name=RM w=1e-6 l=25e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 -210 0 1 {name=l129 sig_type=std_logic lab=vdds}
+C {lab_pin.sym} 2200 -150 0 1 {name=l130 sig_type=std_logic lab=sr}
+T {tail VSD, 0.25 V at tt} 2320 -200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -60 0 0 {name=MPR l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -90 0 1 {name=l131 sig_type=std_logic lab=sr}
+C {lab_pin.sym} 2180 -60 0 0 {name=l132 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 2220 -30 0 1 {name=l133 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 2220 -60 0 1 {name=l134 sig_type=std_logic lab=sr}
+T {pair replica at the pair's density} 2320 -80 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 2200 60 0 0 {name=RC w=1e-6 l=27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 30 0 1 {name=l135 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 2200 90 0 1 {name=l136 sig_type=std_logic lab=VCAS}
+T {pair VSD, VCAS about 0.27 V under VB} 2320 40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 180 0 0 {name=MNR l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 150 0 1 {name=l137 sig_type=std_logic lab=VCAS}
+C {lab_pin.sym} 2180 180 0 0 {name=l138 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 2220 210 0 1 {name=l139 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2220 180 0 1 {name=l140 sig_type=std_logic lab=VSS}
+T {Iref sink} 2320 160 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 300 0 0 {name=MOFB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 270 0 1 {name=l141 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 2180 300 0 0 {name=l142 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 2220 330 0 1 {name=l143 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2220 300 0 1 {name=l144 sig_type=std_logic lab=VSS}
+T {inputs to VSS in standby} 2320 280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 420 0 0 {name=MOFC l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 390 0 1 {name=l145 sig_type=std_logic lab=VCAS}
+C {lab_pin.sym} 2180 420 0 0 {name=l146 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 2220 450 0 1 {name=l147 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2220 420 0 1 {name=l148 sig_type=std_logic lab=VSS}
+T {Follower bias replica} 2800 -440 0 0 0.5 0.5 {}
+C {sg13g2_pr/rppd.sym} 2800 -300 0 0 {name=RFB w=1e-6 l=38e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 -330 0 1 {name=l149 sig_type=std_logic lab=vdds}
+C {lab_pin.sym} 2800 -270 0 1 {name=l150 sig_type=std_logic lab=sf}
+T {VDD-OUT at Isrc's VDSAT plus margin} 2920 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -180 0 0 {name=MPF l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -210 0 1 {name=l151 sig_type=std_logic lab=sf}
+C {lab_pin.sym} 2780 -180 0 0 {name=l152 sig_type=std_logic lab=VBF}
+C {lab_pin.sym} 2820 -150 0 1 {name=l153 sig_type=std_logic lab=VBF}
+C {lab_pin.sym} 2820 -180 0 1 {name=l154 sig_type=std_logic lab=sf}
+T {follower replica, well on its source} 2920 -200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -60 0 0 {name=MNF l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 -90 0 1 {name=l155 sig_type=std_logic lab=VBF}
+C {lab_pin.sym} 2780 -60 0 0 {name=l156 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 2820 -30 0 1 {name=l157 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 -60 0 1 {name=l158 sig_type=std_logic lab=VSS}
+T {Iref sink} 2920 -80 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 60 0 0 {name=MOFBF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 30 0 1 {name=l159 sig_type=std_logic lab=VBF}
+C {lab_pin.sym} 2780 60 0 0 {name=l160 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 2820 90 0 1 {name=l161 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 60 0 1 {name=l162 sig_type=std_logic lab=VSS}
+T {follower gate to VSS in standby} 2920 40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 180 0 0 {name=MPSH l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 150 0 1 {name=l163 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2780 180 0 0 {name=l164 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 2820 210 0 1 {name=l165 sig_type=std_logic lab=ISH}
+C {lab_pin.sym} 2820 180 0 1 {name=l166 sig_type=std_logic lab=VDD}
+T {1.5 uA into the bleed sense node} 2920 160 0 0 0.25 0.25 {}
