@@ -54,7 +54,7 @@ meas ac ceff_min_pf min ceff from=5meg to=100meg
 meas ac g_min_ms min gport from=1meg to=1g
 meas ac ceff_1g_pf find ceff at=1g
 meas ac ceff50_pf find ceff at=50meg
-let f_gmin_mhz = real(vecmax(frequency * (gport <= g_min_ms + 1e-9))) / 1e6
+let f_gmin_mhz = real(vecmax(frequency * (gport le vecmin(gport) + 1e-9))) / 1e6
 print f_gmin_mhz
 
 * impedance peak, with and without the macro

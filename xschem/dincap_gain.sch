@@ -48,11 +48,11 @@ C {lab_pin.sym} -200 270 0 1 {name=l21 sig_type=std_logic lab=ts}
 C {lab_pin.sym} -200 330 0 1 {name=l22 sig_type=std_logic lab=VSS}
 T {pair source route} -80 280 0 0 0.25 0.25 {}
 T {Loads and bleed} 400 -440 0 0 0.5 0.5 {}
-C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=RL1 w=1e-6 l=14.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=RL1 w=1e-6 l=13.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -330 0 1 {name=l23 sig_type=std_logic lab=O1}
 C {lab_pin.sym} 400 -270 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {3.8 kohm, tracks Rs} 520 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 400 -180 0 0 {name=RL2 w=1e-6 l=14.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {3.6 kohm, tracks Rs} 520 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 400 -180 0 0 {name=RL2 w=1e-6 l=13.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -210 0 1 {name=l25 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 400 -150 0 1 {name=l26 sig_type=std_logic lab=VSS}
 T {matches RL1} 520 -200 0 0 0.25 0.25 {}

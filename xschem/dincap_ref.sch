@@ -20,13 +20,13 @@ C {opin.sym} -400 -10 0 0 {name=p13 lab=VCAS}
 C {opin.sym} -400 20 0 0 {name=p14 lab=VBF}
 C {opin.sym} -400 50 0 0 {name=p15 lab=ISH}
 T {Beta multiplier} -200 -440 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -300 0 0 {name=MPA l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -300 0 0 {name=MPA l=1.5u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -330 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -220 -300 0 0 {name=l2 sig_type=std_logic lab=vp}
 C {lab_pin.sym} -180 -270 0 1 {name=l3 sig_type=std_logic lab=vp}
 C {lab_pin.sym} -180 -300 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {diode side, about 40 uA at tt} -80 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -180 0 0 {name=MPB l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode side, about 40 uA at tt, long L against supply pull} -80 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -180 0 0 {name=MPB l=1.5u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -210 0 1 {name=l5 sig_type=std_logic lab=sb}
 C {lab_pin.sym} -220 -180 0 0 {name=l6 sig_type=std_logic lab=vp}
 C {lab_pin.sym} -180 -150 0 1 {name=l7 sig_type=std_logic lab=vn}
@@ -36,13 +36,13 @@ C {sg13g2_pr/rppd.sym} -200 -60 0 0 {name=RS w=1e-6 l=12e-6 model=rppd body=VSS 
 C {lab_pin.sym} -200 -90 0 1 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -200 -30 0 1 {name=l10 sig_type=std_logic lab=sb}
 T {Rs, rppd like the loads, 3.2 kohm} -80 -80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 60 0 0 {name=MNA l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 60 0 0 {name=MNA l=8u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 30 0 1 {name=l11 sig_type=std_logic lab=vp}
 C {lab_pin.sym} -220 60 0 0 {name=l12 sig_type=std_logic lab=vn}
 C {lab_pin.sym} -180 90 0 1 {name=l13 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -180 60 0 1 {name=l14 sig_type=std_logic lab=VSS}
 T {long L against supply pull} -80 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 180 0 0 {name=MNB l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 180 0 0 {name=MNB l=8u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 150 0 1 {name=l15 sig_type=std_logic lab=vn}
 C {lab_pin.sym} -220 180 0 0 {name=l16 sig_type=std_logic lab=vn}
 C {lab_pin.sym} -180 210 0 1 {name=l17 sig_type=std_logic lab=VSS}
@@ -96,13 +96,13 @@ C {lab_pin.sym} 980 -300 0 0 {name=l46 sig_type=std_logic lab=vptr}
 C {lab_pin.sym} 1020 -270 0 1 {name=l47 sig_type=std_logic lab=vptr}
 C {lab_pin.sym} 1020 -300 0 1 {name=l48 sig_type=std_logic lab=VDD}
 T {1/16 of the tail, same L} 1120 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -180 0 0 {name=MTB l=2u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -180 0 0 {name=MTB l=8u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -210 0 1 {name=l49 sig_type=std_logic lab=vptr}
 C {lab_pin.sym} 980 -180 0 0 {name=l50 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 1020 -150 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 -180 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {base, 12 units of 1u/2u} 1120 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -60 0 0 {name=MT0 l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {base, 12 units of 4u/8u, L as MNB} 1120 -200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -60 0 0 {name=MT0 l=8u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -90 0 1 {name=l53 sig_type=std_logic lab=vptr}
 C {lab_pin.sym} 980 -60 0 0 {name=l54 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 1020 -30 0 1 {name=l55 sig_type=std_logic lab=t0}
@@ -113,7 +113,7 @@ C {lab_pin.sym} 1020 30 0 1 {name=l57 sig_type=std_logic lab=t0}
 C {lab_pin.sym} 980 60 0 0 {name=l58 sig_type=std_logic lab=TRIM0}
 C {lab_pin.sym} 1020 90 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 60 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 180 0 0 {name=MT1 l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 180 0 0 {name=MT1 l=8u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 150 0 1 {name=l61 sig_type=std_logic lab=vptr}
 C {lab_pin.sym} 980 180 0 0 {name=l62 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 1020 210 0 1 {name=l63 sig_type=std_logic lab=t1}
@@ -124,7 +124,7 @@ C {lab_pin.sym} 1020 270 0 1 {name=l65 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 980 300 0 0 {name=l66 sig_type=std_logic lab=TRIM1}
 C {lab_pin.sym} 1020 330 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 300 0 1 {name=l68 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 420 0 0 {name=MT2 l=2u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 420 0 0 {name=MT2 l=8u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 390 0 1 {name=l69 sig_type=std_logic lab=vptr}
 C {lab_pin.sym} 980 420 0 0 {name=l70 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 1020 450 0 1 {name=l71 sig_type=std_logic lab=t2}
@@ -174,7 +174,7 @@ C {lab_pin.sym} 1580 -300 0 0 {name=l98 sig_type=std_logic lab=vpfr}
 C {lab_pin.sym} 1620 -270 0 1 {name=l99 sig_type=std_logic lab=vpfr}
 C {lab_pin.sym} 1620 -300 0 1 {name=l100 sig_type=std_logic lab=VDD}
 T {1/20 of Isrc} 1720 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -180 0 0 {name=MPSN l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -180 0 0 {name=MPSN l=8u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -210 0 1 {name=l101 sig_type=std_logic lab=vpfr}
 C {lab_pin.sym} 1580 -180 0 0 {name=l102 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 1620 -150 0 1 {name=l103 sig_type=std_logic lab=VSS}
@@ -218,7 +218,7 @@ C {lab_pin.sym} 2180 -300 0 0 {name=l126 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 2220 -270 0 1 {name=l127 sig_type=std_logic lab=vdds}
 C {lab_pin.sym} 2220 -300 0 1 {name=l128 sig_type=std_logic lab=VDD}
 T {opens both replica chains in standby} 2320 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2200 -180 0 0 {name=RM w=1e-6 l=25e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2200 -180 0 0 {name=RM w=1e-6 l=27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 -210 0 1 {name=l129 sig_type=std_logic lab=vdds}
 C {lab_pin.sym} 2200 -150 0 1 {name=l130 sig_type=std_logic lab=sr}
 T {tail VSD, 0.25 V at tt} 2320 -200 0 0 0.25 0.25 {}
@@ -232,7 +232,7 @@ C {sg13g2_pr/rppd.sym} 2200 60 0 0 {name=RC w=1e-6 l=27e-6 model=rppd body=VSS s
 C {lab_pin.sym} 2200 30 0 1 {name=l135 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 2200 90 0 1 {name=l136 sig_type=std_logic lab=VCAS}
 T {pair VSD, VCAS about 0.27 V under VB} 2320 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 180 0 0 {name=MNR l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 180 0 0 {name=MNR l=8u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 150 0 1 {name=l137 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 2180 180 0 0 {name=l138 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 2220 210 0 1 {name=l139 sig_type=std_logic lab=VSS}
@@ -260,7 +260,7 @@ C {lab_pin.sym} 2780 -180 0 0 {name=l152 sig_type=std_logic lab=VBF}
 C {lab_pin.sym} 2820 -150 0 1 {name=l153 sig_type=std_logic lab=VBF}
 C {lab_pin.sym} 2820 -180 0 1 {name=l154 sig_type=std_logic lab=sf}
 T {follower replica, well on its source} 2920 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -60 0 0 {name=MNF l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -60 0 0 {name=MNF l=8u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -90 0 1 {name=l155 sig_type=std_logic lab=VBF}
 C {lab_pin.sym} 2780 -60 0 0 {name=l156 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 2820 -30 0 1 {name=l157 sig_type=std_logic lab=VSS}
@@ -272,9 +272,9 @@ C {lab_pin.sym} 2780 60 0 0 {name=l160 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 2820 90 0 1 {name=l161 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 60 0 1 {name=l162 sig_type=std_logic lab=VSS}
 T {follower gate to VSS in standby} 2920 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 180 0 0 {name=MPSH l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 180 0 0 {name=MPSH l=8u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 150 0 1 {name=l163 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2780 180 0 0 {name=l164 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 2820 210 0 1 {name=l165 sig_type=std_logic lab=ISH}
 C {lab_pin.sym} 2820 180 0 1 {name=l166 sig_type=std_logic lab=VDD}
-T {1.5 uA into the bleed sense node} 2920 160 0 0 0.25 0.25 {}
+T {2 uA into the bleed sense node} 2920 160 0 0 0.25 0.25 {}

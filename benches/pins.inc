@@ -1,0 +1,13 @@
+* control pins through 1 kohm, code 4, tone input idle at VDD, pad load on ATEST
+VTEST testx 0 0
+RTEST testx test 1k
+VT0 trim0x 0 0
+RT0 trim0x trim0 1k
+VT1 trim1x 0 0
+RT1 trim1x trim1 1k
+VT2 trim2x 0 {vdd}
+RT2 trim2x trim2 1k
+VTIN tinx 0 {vdd}
+RTIN tinx tin 50
+RPAD atest 0 1meg
+CPAD atest 0 2p
