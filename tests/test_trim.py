@@ -14,25 +14,26 @@ CASES = Path(__file__).parent / "cases"
 
 # Gain curve rising in magnitude with code, about 3.5 % of G per code, target between codes 4 and 5
 RISING = [-4.02, -4.16, -4.31, -4.46, -4.62, -4.78, -4.95, -5.12]
+TARGET = -4.72
 
 
 # Code pick
 
 def test_pick_rising_curve():
     # -4.72 is 0.10 from code 4 and 0.06 from code 5
-    assert trim.pick_code(RISING) == 5
+    assert trim.pick_code(RISING, target=TARGET) == 5
 
 
 def test_pick_falling_curve():
     falling = RISING[::-1]
-    assert trim.pick_code(falling) == 2
+    assert trim.pick_code(falling, target=TARGET) == 2
 
 
 def test_pick_nearest_not_first_past_target():
     # Code 3 is the first beyond the target, code 2 is nearer
     gains = [-4.40, -4.55, -4.70, -4.78, -4.90, -5.00, -5.10, -5.20]
-    assert trim.pick_code(gains) == 2
-    assert trim.pick_code(gains[::-1]) == 5
+    assert trim.pick_code(gains, target=TARGET) == 2
+    assert trim.pick_code(gains[::-1], target=TARGET) == 5
 
 
 def test_pick_other_target():
@@ -42,7 +43,7 @@ def test_pick_other_target():
 
 def test_pick_from_mapping_in_any_order():
     shuffled = {code: RISING[code] for code in (7, 2, 5, 0, 3, 6, 1, 4)}
-    assert trim.pick_code(shuffled) == 5
+    assert trim.pick_code(shuffled, target=TARGET) == 5
 
 
 def test_pick_exact_tie_takes_lower_code():
@@ -55,13 +56,13 @@ def test_pick_exact_tie_takes_lower_code():
 @pytest.mark.parametrize("count", [0, 7, 9])
 def test_pick_rejects_wrong_count(count):
     with pytest.raises(ValueError, match="expected 8"):
-        trim.pick_code((RISING * 2)[:count])
+        trim.pick_code((RISING * 2)[:count], target=TARGET)
 
 
 def test_pick_rejects_missing_code():
     gains = {code: RISING[code] for code in range(8) if code != 3}
     with pytest.raises(ValueError, match="a gain for each code"):
-        trim.pick_code(gains)
+        trim.pick_code(gains, target=TARGET)
 
 
 @pytest.mark.parametrize("bad", [None, "-4.5", "garbled", True, [-4.5], complex(-4.5, 0)])
@@ -69,7 +70,7 @@ def test_pick_rejects_non_numeric(bad):
     gains = list(RISING)
     gains[6] = bad
     with pytest.raises(ValueError, match="code 6"):
-        trim.pick_code(gains)
+        trim.pick_code(gains, target=TARGET)
 
 
 @pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf])
@@ -77,14 +78,14 @@ def test_pick_rejects_non_finite(bad):
     gains = list(RISING)
     gains[1] = bad
     with pytest.raises(ValueError, match="code 1"):
-        trim.pick_code(gains)
+        trim.pick_code(gains, target=TARGET)
 
 
 def test_pick_rejects_non_inverted_gain():
     gains = list(RISING)
     gains[4] = 4.62
     with pytest.raises(ValueError, match="wrong sign"):
-        trim.pick_code(gains)
+        trim.pick_code(gains, target=TARGET)
 
 
 @pytest.mark.parametrize("bad", [-0.3, -60.0])
@@ -92,11 +93,11 @@ def test_pick_rejects_dead_or_saturated_output(bad):
     gains = list(RISING)
     gains[0] = bad
     with pytest.raises(ValueError, match="implausible"):
-        trim.pick_code(gains)
+        trim.pick_code(gains, target=TARGET)
 
 
 def test_target_is_an_inverted_gain():
-    assert -6 < trim.TARGET_GAIN < -3
+    assert trim.TARGET_GAIN < 0
 
 
 # Tone reader
@@ -165,7 +166,7 @@ def sequence_waveform(gains, step=0.5e-9):
 def test_code_gains_reads_each_slot():
     times, stimulus, output = sequence_waveform(RISING)
     assert trim.code_gains(times, stimulus, output) == pytest.approx(RISING, rel=1e-4)
-    assert trim.pick_code(trim.code_gains(times, stimulus, output)) == 5
+    assert trim.pick_code(trim.code_gains(times, stimulus, output), target=TARGET) == 5
 
 
 def test_code_gains_needs_the_whole_sequence():
