@@ -50,7 +50,7 @@ let y = i(vim) / v(porta)
 let w = 2*pi*frequency
 let ceff = imag(y) / w * 1e12
 let gport = real(y) * 1e3
-meas ac ceff_min_pf min ceff from=5meg to=100meg
+meas ac ceff_min_pf min ceff from=4.999meg to=100.001meg
 meas ac g_min_ms min gport from=1meg to=1g
 meas ac ceff_1g_pf find ceff at=1g
 meas ac ceff50_pf find ceff at=50meg

@@ -13,7 +13,7 @@ C {ipin.sym} -400 -220 0 0 {name=p6 lab=VPT}
 C {ipin.sym} -400 -190 0 0 {name=p7 lab=VCAS}
 C {iopin.sym} -400 -160 0 0 {name=p8 lab=ISH}
 T {Tail and pair} -200 -440 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -300 0 0 {name=MT l=0.4u w=400u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -300 0 0 {name=MT l=0.4u w=640u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -330 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -220 -300 0 0 {name=l2 sig_type=std_logic lab=VPT}
 C {lab_pin.sym} -180 -270 0 1 {name=l3 sig_type=std_logic lab=ts}
@@ -31,13 +31,13 @@ C {lab_pin.sym} -220 -60 0 0 {name=l10 sig_type=std_logic lab=INN}
 C {lab_pin.sym} -180 -30 0 1 {name=l11 sig_type=std_logic lab=d2}
 C {lab_pin.sym} -180 -60 0 1 {name=l12 sig_type=std_logic lab=ts}
 T {matches M1} -80 -80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 60 0 0 {name=MC1 l=0.13u w=192u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 60 0 0 {name=MC1 l=0.13u w=320u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 30 0 1 {name=l13 sig_type=std_logic lab=d1}
 C {lab_pin.sym} -220 60 0 0 {name=l14 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} -180 90 0 1 {name=l15 sig_type=std_logic lab=O1}
 C {lab_pin.sym} -180 60 0 1 {name=l16 sig_type=std_logic lab=ts}
-T {cascode keeps M1's Cgd off O1} -80 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 180 0 0 {name=MC2 l=0.13u w=192u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cascode keeps M1 Cgd off O1, wide for a low VDSAT at fast} -80 40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 180 0 0 {name=MC2 l=0.13u w=320u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 150 0 1 {name=l17 sig_type=std_logic lab=d2}
 C {lab_pin.sym} -220 180 0 0 {name=l18 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} -180 210 0 1 {name=l19 sig_type=std_logic lab=o2}
@@ -56,13 +56,13 @@ C {sg13g2_pr/rppd.sym} 400 -180 0 0 {name=RL2 w=1e-6 l=13.5e-6 model=rppd body=V
 C {lab_pin.sym} 400 -210 0 1 {name=l25 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 400 -150 0 1 {name=l26 sig_type=std_logic lab=VSS}
 T {matches RL1} 520 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -60 0 0 {name=MB1 l=3u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -60 0 0 {name=MB1 l=3u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -90 0 1 {name=l27 sig_type=std_logic lab=O1}
 C {lab_pin.sym} 380 -60 0 0 {name=l28 sig_type=std_logic lab=ISH}
 C {lab_pin.sym} 420 -30 0 1 {name=l29 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 -60 0 1 {name=l30 sig_type=std_logic lab=VSS}
-T {bleed, about 70% of the side current} 520 -80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=MB2 l=3u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bleed, about 70% of the side current, wide so O1 sits low at fast} 520 -80 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=MB2 l=3u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l31 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 380 60 0 0 {name=l32 sig_type=std_logic lab=ISH}
 C {lab_pin.sym} 420 90 0 1 {name=l33 sig_type=std_logic lab=VSS}

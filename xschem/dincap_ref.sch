@@ -90,7 +90,7 @@ C {lab_pin.sym} 420 330 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 300 0 1 {name=l44 sig_type=std_logic lab=VSS}
 T {clamp vn to VSS in standby} 520 280 0 0 0.25 0.25 {}
 T {Tail line with trim} 1000 -440 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MPTD l=0.4u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MPTD l=0.4u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 1 {name=l45 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 -300 0 0 {name=l46 sig_type=std_logic lab=vptr}
 C {lab_pin.sym} 1020 -270 0 1 {name=l47 sig_type=std_logic lab=vptr}
