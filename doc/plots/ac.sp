@@ -1,0 +1,43 @@
+* Dincap plots: port admittance and bench-network impedance, trim code 4
+
+.include spice/dincap.spice
+.include benches/pins.inc
+
+* supply network with the macro
+VSA supa 0 {vdd}
+RSA supa na 5
+LSA na porta 680n
+C0A porta 0 10p
+IACA 0 porta dc 0 ac 1
+VIM porta pvdd 0
+xdut pvdd 0 en test chg trim0 trim1 trim2 tin atest dincap
+
+* the same network without it
+VSB supb 0 {vdd}
+RSB supb nb 5
+LSB nb portb 680n
+C0B portb 0 10p
+IACB 0 portb dc 0 ac 1
+
+* enabled, not charging
+VEN enx 0 {vdd}
+REN enx en 1k
+VCHG chgx 0 0
+RCHG chgx chg 1k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 50 1meg 1g
+
+let omega = 2*pi*real(frequency)
+let y = i(vim) / v(porta)
+let ceff_pf = imag(y) / omega * 1e12
+let g_ms = real(y) * 1e3
+let za_ohm = mag(v(porta))
+let zb_ohm = mag(v(portb))
+wrdata ac.dat ceff_pf g_ms za_ohm zb_ohm
+.endc
+
+.end
