@@ -12,6 +12,7 @@ C {opin.sym} -400 -250 0 0 {name=p5 lab=O1}
 C {ipin.sym} -400 -220 0 0 {name=p6 lab=VPT}
 C {ipin.sym} -400 -190 0 0 {name=p7 lab=VCAS}
 C {iopin.sym} -400 -160 0 0 {name=p8 lab=ISH}
+C {ipin.sym} -400 -130 0 0 {name=p9 lab=CHGI}
 T {Tail and pair} -200 -440 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -300 0 0 {name=MT l=0.4u w=640u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -330 0 1 {name=l1 sig_type=std_logic lab=VDD}
@@ -76,11 +77,22 @@ C {sg13g2_pr/rhigh.sym} 400 300 0 0 {name=RS2 w=0.5e-6 l=60e-6 model=rhigh body=
 C {lab_pin.sym} 400 270 0 1 {name=l37 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 400 330 0 1 {name=l38 sig_type=std_logic lab=ISH}
 T {ISH lifts the gates 0.13 V over the mean} 520 280 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 400 420 0 0 {name=CO1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 400 390 0 1 {name=l39 sig_type=std_logic lab=O1}
-C {lab_pin.sym} 400 450 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {route to Cc2} 520 400 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 400 540 0 0 {name=CO2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 400 510 0 1 {name=l41 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 400 570 0 1 {name=l42 sig_type=std_logic lab=VSS}
-T {matches O1} 520 520 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 420 0 0 {name=MCS1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 390 0 1 {name=l39 sig_type=std_logic lab=O1}
+C {lab_pin.sym} 380 420 0 0 {name=l40 sig_type=std_logic lab=CHGI}
+C {lab_pin.sym} 420 450 0 1 {name=l41 sig_type=std_logic lab=ISH}
+C {lab_pin.sym} 420 420 0 1 {name=l42 sig_type=std_logic lab=VSS}
+T {settles the bleed gates under CHG} 520 400 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 540 0 0 {name=MCS2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 510 0 1 {name=l43 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 380 540 0 0 {name=l44 sig_type=std_logic lab=CHGI}
+C {lab_pin.sym} 420 570 0 1 {name=l45 sig_type=std_logic lab=ISH}
+C {lab_pin.sym} 420 540 0 1 {name=l46 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 400 660 0 0 {name=CO1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 400 630 0 1 {name=l47 sig_type=std_logic lab=O1}
+C {lab_pin.sym} 400 690 0 1 {name=l48 sig_type=std_logic lab=VSS}
+T {route to Cc2} 520 640 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 400 780 0 0 {name=CO2 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 400 750 0 1 {name=l49 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 400 810 0 1 {name=l50 sig_type=std_logic lab=VSS}
+T {matches O1} 520 760 0 0 0.25 0.25 {}

@@ -18,7 +18,6 @@ C {opin.sym} -400 -70 0 0 {name=p11 lab=VPF}
 C {opin.sym} -400 -40 0 0 {name=p12 lab=VB}
 C {opin.sym} -400 -10 0 0 {name=p13 lab=VCAS}
 C {opin.sym} -400 20 0 0 {name=p14 lab=VBF}
-C {opin.sym} -400 50 0 0 {name=p15 lab=ISH}
 T {Beta multiplier} -200 -440 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -300 0 0 {name=MPA l=1.5u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -330 0 1 {name=l1 sig_type=std_logic lab=VDD}
@@ -228,10 +227,10 @@ C {lab_pin.sym} 2180 -60 0 0 {name=l132 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 2220 -30 0 1 {name=l133 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 2220 -60 0 1 {name=l134 sig_type=std_logic lab=sr}
 T {pair replica at the pair's density} 2320 -80 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2200 60 0 0 {name=RC w=1e-6 l=27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2200 60 0 0 {name=RC w=1e-6 l=25e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 30 0 1 {name=l135 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 2200 90 0 1 {name=l136 sig_type=std_logic lab=VCAS}
-T {pair VSD, VCAS about 0.27 V under VB} 2320 40 0 0 0.25 0.25 {}
+T {pair VSD, VCAS about 0.25 V under VB} 2320 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 180 0 0 {name=MNR l=8u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 150 0 1 {name=l137 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 2180 180 0 0 {name=l138 sig_type=std_logic lab=vn}
@@ -272,9 +271,3 @@ C {lab_pin.sym} 2780 60 0 0 {name=l160 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 2820 90 0 1 {name=l161 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 60 0 1 {name=l162 sig_type=std_logic lab=VSS}
 T {follower gate to VSS in standby} 2920 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 180 0 0 {name=MPSH l=8u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 150 0 1 {name=l163 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2780 180 0 0 {name=l164 sig_type=std_logic lab=vp}
-C {lab_pin.sym} 2820 210 0 1 {name=l165 sig_type=std_logic lab=ISH}
-C {lab_pin.sym} 2820 180 0 1 {name=l166 sig_type=std_logic lab=VDD}
-T {2 uA into the bleed sense node} 2920 160 0 0 0.25 0.25 {}
