@@ -1,6 +1,7 @@
 * Dincap ac: port admittance and bench-network impedance, trim code 4
 
 .include spice/dincap.spice
+.include benches/pins.inc
 
 * supply network with the macro
 VSA supa 0 {vdd}
@@ -18,23 +19,11 @@ LSB nb portb 680n
 C0B portb 0 10p
 IACB 0 portb dc 0 ac 1
 
-* control pins through 1 kohm, code 4
+* control pins
 VEN enx 0 {vdd}
 REN enx en 1k
-VTEST testx 0 0
-RTEST testx test 1k
 VCHG chgx 0 0
 RCHG chgx chg 1k
-VT0 trim0x 0 0
-RT0 trim0x trim0 1k
-VT1 trim1x 0 0
-RT1 trim1x trim1 1k
-VT2 trim2x 0 {vdd}
-RT2 trim2x trim2 1k
-VTIN tinx 0 {vdd}
-RTIN tinx tin 50
-RPAD atest 0 1meg
-CPAD atest 0 2p
 
 .control
 set num_threads=1

@@ -1,11 +1,12 @@
-* control pins through 1 kohm, code 4, tone input idle at VDD, pad load on ATEST
+* control pins through 1 kohm, trim code from the code parameter, tone input idle at VDD, pad load on ATEST
+.param code=4
 VTEST testx 0 0
 RTEST testx test 1k
-VT0 trim0x 0 0
+VT0 trim0x 0 {vdd*(code-2*floor(code/2))}
 RT0 trim0x trim0 1k
-VT1 trim1x 0 0
+VT1 trim1x 0 {vdd*(floor(code/2)-2*floor(code/4))}
 RT1 trim1x trim1 1k
-VT2 trim2x 0 {vdd}
+VT2 trim2x 0 {vdd*floor(code/4)}
 RT2 trim2x trim2 1k
 VTIN tinx 0 {vdd}
 RTIN tinx tin 50
