@@ -19,7 +19,7 @@ C {lab_pin.sym} -180 -330 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -220 -300 0 0 {name=l2 sig_type=std_logic lab=VPT}
 C {lab_pin.sym} -180 -270 0 1 {name=l3 sig_type=std_logic lab=ts}
 C {lab_pin.sym} -180 -300 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {1.25 mA at code 4, long L against VDD pull} -80 -320 0 0 0.25 0.25 {}
+T {1.4 mA at code 4, long L against VDD pull} -80 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -180 0 0 {name=M1 l=0.13u w=192u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -210 0 1 {name=l5 sig_type=std_logic lab=ts}
 C {lab_pin.sym} -220 -180 0 0 {name=l6 sig_type=std_logic lab=INP}
