@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who worked concrete cases through it, and a second review of the plan added two more cases (S1 and S2). Each row gives the failing case, its severity, what the design does about it, and the test or run that covers it. Figures are from the schematic, taken from ``signoff run signoff/dincap.toml`` on commit 9f72ba3 (all three corners, ten mismatch samples for the trim) unless a row says otherwise. "Not yet run" marks a check that belongs to the corner and layout work.
+The plan was reviewed before design by reviewers who worked concrete cases through it, and a second review of the plan added two more cases (S1 and S2). Each row gives the failing case, its severity, what the design does about it, and the test or run that covers it. Figures are from the schematic, taken from ``signoff run signoff/dincap.toml`` in the CI run on a clean clone of commit e849b43 (all three corners, ten mismatch samples for the trim) unless a row says otherwise. "Not yet run" marks a check that belongs to the corner and layout work.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
      - One CI run costs more CPU time than planned.
      - serious
      - LFSR pattern from XSPICE flops, one transient for the trim sweep, no planted faults on long benches.
-     - Whole signoff run 3.4 minutes on 8 cores. Times are recorded in the README.
+     - Whole CI run 4.8 minutes on 8 cores, 32 CPU minutes. Times of each bench are recorded in the README.
    * - R11
      - Test-mode entry and exit step INP past the rails.
      - minor
