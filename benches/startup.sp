@@ -1,16 +1,23 @@
 * Dincap startup: reference current after a supply ramp, EN tied high
 
 .include spice/dincap.spice
-.include benches/pins.inc
 
 .param tramp=1u
 .csparam tstop={tramp+6u}
 .csparam tramp={tramp}
 VDD vdd 0 pwl(0 0 {tramp} {vdd})
 xdut vdd 0 en test chg trim0 trim1 trim2 tin atest dincap
+
+* every pin that sits high follows the ramp, code 4
 REN vdd en 1k
-VCHG chgx 0 0
-RCHG chgx chg 1k
+RTRIM2 vdd trim2 1k
+RTIN vdd tin 50
+RTEST 0 test 1k
+RCHG 0 chg 1k
+RTRIM0 0 trim0 1k
+RTRIM1 0 trim1 1k
+RPAD atest 0 1meg
+CPAD atest 0 2p
 
 .options method=gear reltol=1e-4
 .save v(vdd) v(xdut.xcore.xref.sb)
