@@ -3,9 +3,13 @@
 CELLS := dincap_input dincap_ref dincap_gain dincap_follower dincap_switches
 CONFIG := signoff/dincap.toml
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DRAWN := dincap_ref dincap_gain dincap_follower dincap_switches
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all views check signoff test plots crossings clean
+.PHONY: all views layout check signoff test plots crossings clean
 
 all: views
 	signoff sim $(CONFIG) ac --corner tt
@@ -15,6 +19,15 @@ views: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc xschem/netlist.sh
 	bash xschem/netlist.sh $*
+
+layout: $(LAYOUTS)
+
+# Magic writes rppd and rhigh without their EXTBlock and nSD markers, so the GDS is mended after writing
+build/layout/%.gds: layout/%.tcl layout/gds_fixup.py
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	test -s $@
+	$(PYTHON_EXE) layout/gds_fixup.py $@
 
 check: views
 	signoff run $(CONFIG)
