@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all views layout check signoff test plots crossings clean
+.PHONY: all views layout rules check signoff test plots crossings clean
 
 all: views
 	signoff sim $(CONFIG) ac --corner tt
@@ -29,7 +29,10 @@ build/layout/%.gds: layout/%.tcl layout/gds_fixup.py
 	test -s $@
 	$(PYTHON_EXE) layout/gds_fixup.py $@
 
-check: views
+rules: $(LAYOUTS)
+	python3 layout/rules.py $(LAYOUTS)
+
+check: views rules
 	signoff run $(CONFIG)
 	python3 -m pytest -q tests
 

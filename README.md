@@ -59,7 +59,8 @@ Rows that are not met or not built yet stand in `signoff/pending` with their rea
 | Command | What it does |
 |---|---|
 | `make` | netlists the schematics, then runs the ac and lfsr benches at tt and prints their figures |
-| `make check` | the test command: netlists, `signoff run signoff/dincap.toml`, then the Python tests |
+| `make check` | the test command: netlists, `make rules`, `signoff run signoff/dincap.toml`, then the Python tests |
+| `make rules` | measures LU.b and the wide-metal spacing rules on the drawn GDS of the core cells with `layout/rules.py`, apart from the kit's DRC deck |
 | `make plots` | redraws the datasheet curves in `doc/img/` |
 | `make crossings` | runs the short benches at fast process with 1.08 V and slow process with 1.32 V |
 
@@ -67,7 +68,7 @@ Rows that are not met or not built yet stand in `signoff/pending` with their rea
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this machine, which runs every bench at every corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failures that are all listed in `signoff/pending`. The other tools are ngspice 45, xschem 3.4.7, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and Python 3.11 with numpy, pytest and matplotlib.
+The project needs `signoff`, the sign-off command of this machine, which runs every bench at every corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failures that are all listed in `signoff/pending`. The other tools are ngspice 45, xschem 3.4.7, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and Python 3.11 with numpy, pytest, matplotlib and klayout.
 
 ## Ports
 
