@@ -25,9 +25,18 @@ REN enx en 1k
 VCHG chgx 0 0
 RCHG chgx chg 1k
 
+.csparam vset = {vdd}
+
 .control
 set num_threads=1
+
+* hold the port, not the source, at the corner supply
 op
+let vsource = vset + vset - v(porta)
+alter vsa dc = $&vsource
+op
+let vport = v(porta)
+print vport
 let gm_src = @n.xdut.xcore.xfollower.xms.nsg13_lv_pmos[gm]
 let gds_src = @n.xdut.xcore.xfollower.xms.nsg13_lv_pmos[gds]
 set gm_src = $&gm_src
@@ -45,6 +54,11 @@ meas ac ceff_1g_pf find ceff at=1g
 meas ac ceff50_pf find ceff at=50meg
 let f_gmin_mhz = real(vecmax(frequency * (gport le vecmin(gport) + 1e-9))) / 1e6
 print f_gmin_mhz
+
+* lag of the loop gain G at 50 MHz, where OUT = -G (VDD - VSS)
+let gloop = -v(xdut.out) / v(pvdd)
+let glag = -180 / pi * cph(gloop)
+meas ac g_lag50_deg find glag at=50meg
 
 * impedance peak, with and without the macro
 let za = mag(v(porta))

@@ -4,11 +4,12 @@ Dincap supply noise under an LFSR-driven inverter load
 
 * Two identical supply networks, one with the macro and one without. The whole
 * 5 ohm + 680 nH sits in the VDD line, and VSS of each copy is the bench ground.
-Vnetwork supply 0 {vdd}
-Rwith supply with_mid 5
+Vwith supply_with 0 {vdd}
+Rwith supply_with with_mid 5
 Lwith with_mid vdd_with 680n
 Cwith vdd_with 0 10p
-Rwithout supply without_mid 5
+Vwithout supply_without 0 {vdd}
+Rwithout supply_without without_mid 5
 Lwithout without_mid vdd_without 680n
 Cwithout vdd_without 0 10p
 
@@ -85,11 +86,20 @@ xwithout12 drive12 vdd_without 0 chain
 * 1 us to settle, then a 2 us window
 .tran 20p 3u 0 100p
 
+.csparam vset = {vdd}
+
 .control
 * ngspice lowers trtol to 1 once A devices are present. They only drive
 * bridges here, so we keep the analog default and rely on the 100 ps step limit.
 set xtrtol=7
 save vdd_with vdd_without
+
+* hold each port, not its source, at the corner supply (the mean of the switching load is not included)
+op
+let source_with = vset + vset - v(vdd_with)
+let source_without = vset + vset - v(vdd_without)
+alter vwith dc = $&source_with
+alter vwithout dc = $&source_without
 run
 meas tran vpp_off pp v(vdd_without) from=1u to=3u
 meas tran vpp_on pp v(vdd_with) from=1u to=3u
