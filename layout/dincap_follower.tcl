@@ -90,14 +90,15 @@ units microns
 load dincap_follower -silent
 
 # Devices. MF keeps only its lower gate strip and MS only its upper one, which keeps g and VPF away from OUT.
-# With one gate contact the generator puts the ring too close for pSD.i, so set_y_to_guard pushes it out, and
-# MS draws its drain and source Metal2 at 90% because at 0.5 um length the full strips come within 0.11 um of
-# the gate strip.
+# With one gate contact the generator puts the ring too close for pSD.i, so set_y_to_guard pushes it out.
+# MF runs its drain Metal2 in the lower half and its source Metal2 in the upper half only, which halves the
+# coupling from OUT to VSS. MS draws its drain and source Metal2 at 90% because at 0.5 um length the full
+# strips come within 0.11 um of the gate strip.
 set cc [magic::gencell_makecell sg13g2::cap_cmim w $cc_w l $cc_l doports 0]
 set rg [magic::gencell_makecell sg13g2::rhigh w $rg_w l [expr {$rg_l / $rg_segments}] nx $rg_segments \
     bar 0 guard 0 vias 0 doports 0]
 set mf [magic::gencell_makecell sg13g2::sg13_lv_pmos w [expr {$mf_w / $mf_nf}] l $mf_l nf $mf_nf \
-    guard 1 conn_gates 1 topc 0 set_y_to_guard 0.3 viagr 100 doports 0]
+    guard 1 conn_gates 1 topc 0 set_y_to_guard 0.3 viagr 100 viadrn +45 viasrc -45 doports 0]
 set ms [magic::gencell_makecell sg13g2::sg13_lv_pmos w [expr {$ms_w / $ms_nf}] l $ms_l nf $ms_nf \
     guard 1 conn_gates 1 botc 0 set_y_to_guard 0.3 viagl 100 viasrc 90 viadrn 90 doports 0]
 set msn [magic::gencell_makecell sg13g2::sg13_lv_nmos w $sw_w l $sw_l nf 1 guard 1 doports 0]
