@@ -29,8 +29,8 @@ def own_region(cell, layer):
     return db.Region(cell.shapes(layer)).merged()
 
 
-def kind_of(cell, bodies):
-    if not (own_region(cell, RES) & bodies).is_empty():
+def kind_of(cell, bodies, layers):
+    if not (own_region(cell, layers[RES]) & bodies).is_empty():
         return "rsil"
     # Magic writes rppd and rhigh alike, so the generator's cell name is the only thing that tells them apart
     found = re.match(r"(rhigh|rppd)(_|$)", cell.name)
@@ -44,7 +44,7 @@ def markers(layout, cell, layers):
     if polyres.is_empty():
         return {}
     bodies = (own_region(cell, layers[GATPOLY]) + polyres).merged().interacting(polyres)
-    kind = kind_of(cell, bodies)
+    kind = kind_of(cell, bodies, layers)
 
     if kind == "rsil":
         grow = round(ENCLOSURE_UM / layout.dbu)
