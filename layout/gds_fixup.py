@@ -29,9 +29,7 @@ def own_region(cell, layer):
     return db.Region(cell.shapes(layer)).merged()
 
 
-def kind_of(cell, bodies, layers):
-    if not (own_region(cell, layers[RES]) & bodies).is_empty():
-        return "rsil"
+def kind_of(cell):
     # Magic writes rppd and rhigh alike, so the generator's cell name is the only thing that tells them apart
     found = re.match(r"(rhigh|rppd)(_|$)", cell.name)
     if not found:
@@ -44,22 +42,27 @@ def markers(layout, cell, layers):
     if polyres.is_empty():
         return {}
     bodies = (own_region(cell, layers[GATPOLY]) + polyres).merged().interacting(polyres)
-    kind = kind_of(cell, bodies, layers)
+    res = own_region(cell, layers[RES])
+    added = {EXTBLOCK: db.Region()}
 
-    if kind == "rsil":
+    rsil = bodies.interacting(res)
+    if not rsil.is_empty():
         grow = round(ENCLOSURE_UM / layout.dbu)
         merge = round(MERGE_UM / layout.dbu)
-        return {EXTBLOCK: bodies.sized(grow).sized(merge).sized(-merge)}
+        added[EXTBLOCK] += rsil.sized(grow).sized(merge).sized(-merge)
 
-    # Rhi.b wants nSD identical to pSD, so both markers copy the pSD that Magic drew around the body
-    implant = own_region(cell, layers[PSD]).interacting(bodies)
-    if implant.is_empty():
-        raise FixupError(f"the {kind} in cell {cell.name} has no pSD around it")
-    if not implant.interacting(own_region(cell, layers[ACTIV])).is_empty():
-        raise FixupError(f"the pSD of the {kind} in cell {cell.name} joins a diffusion, so it can't carry the markers")
-    added = {EXTBLOCK: implant}
-    if kind == "rhigh":
-        added[NSD] = implant
+    implanted = bodies.not_interacting(res)
+    if not implanted.is_empty():
+        kind = kind_of(cell)
+        # Rhi.b wants nSD identical to pSD, so both markers copy the pSD that Magic drew around the body
+        implant = own_region(cell, layers[PSD]).interacting(implanted)
+        if implant.is_empty():
+            raise FixupError(f"the {kind} in cell {cell.name} has no pSD around it")
+        if not implant.interacting(own_region(cell, layers[ACTIV])).is_empty():
+            raise FixupError(f"the pSD of the {kind} in cell {cell.name} joins a diffusion, so it can't carry the markers")
+        added[EXTBLOCK] += implant
+        if kind == "rhigh":
+            added[NSD] = implant
     return added
 
 
