@@ -2,6 +2,7 @@
 
 CELLS := dincap_input dincap_ref dincap_gain dincap_follower dincap_switches
 CONFIG := signoff/dincap.toml
+CONFIGS := signoff/dincap.toml signoff/dincap_core.toml signoff/dincap_margins.toml
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := dincap_ref dincap_gain dincap_follower dincap_switches
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
@@ -32,12 +33,13 @@ build/layout/%.gds: layout/%.tcl layout/gds_fixup.py
 rules: $(LAYOUTS)
 	python3 layout/rules.py $(LAYOUTS)
 
+# every configuration runs even when an earlier one fails, and any failure fails the target
 check: views rules
-	signoff run $(CONFIG)
-	python3 -m pytest -q tests
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	python3 -m pytest -q tests || status=1; exit $$status
 
-signoff: views
-	signoff run $(CONFIG)
+signoff: views layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test:
 	python3 -m pytest -q tests
@@ -45,12 +47,20 @@ test:
 plots: views
 	python3 doc/plots/make_plots.py
 
-# fast process and 105 C at the low supply, and slow process and -20 C at the high one
-crossings: views
-	for bench in ac input margin codes; do \
-		signoff sim $(CONFIG) $$bench --corner fast --at vdd=1.08 --out build/crossings/fast_low_$$bench || exit 1; \
-		signoff sim $(CONFIG) $$bench --corner slow --at vdd=1.32 --out build/crossings/slow_high_$$bench || exit 1; \
-	done
+# Crossings of the ranges outside the three corners: slow and cold at the high supply, fast and hot
+# at the low supply, and passives against transistors (benches/crossings.toml adds those corners)
+CROSSING_BENCHES := ac input startup switches testmode idd codes
+crossings: views layout
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+		signoff sim benches/crossings.toml $$bench --corner slow --at vdd=1.32 --out build/crossings/slow_high_$$bench; \
+		signoff sim benches/crossings.toml $$bench --corner fast --at vdd=1.08 --out build/crossings/fast_low_$$bench; \
+		signoff sim benches/crossings.toml $$bench --corner slow_passives_bcs --out build/crossings/slow_bcs_$$bench; \
+		signoff sim benches/crossings.toml $$bench --corner fast_passives_wcs --out build/crossings/fast_wcs_$$bench; \
+	done 2>&1 | tee build/crossings/summary.txt
+	for corner in "slow --at vdd=1.32" "fast --at vdd=1.08"; do \
+		signoff sim signoff/dincap_margins.toml margin --corner $$corner --out build/crossings/margin; \
+	done 2>&1 | tee -a build/crossings/summary.txt
 
 clean:
 	rm -rf build

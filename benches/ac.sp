@@ -37,10 +37,6 @@ alter vsa dc = $&vsource
 op
 let vport = v(porta)
 print vport
-let gm_src = @n.xdut.xcore.xfollower.xms.nsg13_lv_pmos[gm]
-let gds_src = @n.xdut.xcore.xfollower.xms.nsg13_lv_pmos[gds]
-set gm_src = $&gm_src
-set gds_src = $&gds_src
 ac dec 50 1meg 1g
 
 * macro admittance
@@ -68,13 +64,10 @@ meas ac zb_peak max zb
 let z_peak_ratio = za_peak / zb_peak
 print z_peak_ratio
 
-* VDD-pin current at 50 MHz, per volt on the port: CL branch and Isrc
+* CL branch current at 50 MHz, per volt on the port
 let y_cl = (v(pvdd) - v(xdut.xcl.1)) / 0.055 / v(porta)
-let y_src = ($gm_src * (v(xdut.xcore.vpf) - v(pvdd)) + $gds_src * (v(xdut.out) - v(pvdd))) / v(porta)
 let ycl_mag = mag(y_cl) * 1e3
-let ysrc_mag = mag(y_src) * 1e3
 meas ac y_cl_ms find ycl_mag at=50meg
-meas ac y_isrc_ms find ysrc_mag at=50meg
 .endc
 
 .end

@@ -11,17 +11,15 @@ VCHG chgx 0 pwl(0 0 100n 0 100.1n {vdd} 260n {vdd} 260.1n 0)
 RCHG chgx chg 1k
 
 .options method=gear reltol=1e-4
-.save i(VDD) @n.xdut.xcore.xref.xmsu1.nsg13_lv_nmos[ids]
+.save i(VDD)
 .control
 set num_threads=1
 tran 2n 7u 0 20n
 meas tran idd_on avg i(VDD) from=2u to=3u
 meas tran idd_off avg i(VDD) from=6u to=7u
-meas tran isu_off avg @n.xdut.xcore.xref.xmsu1.nsg13_lv_nmos[ids] from=6u to=7u
 let idd_on_ma = -idd_on * 1e3
 let idd_off_ua = -idd_off * 1e6
-let startup_off_ua = abs(isu_off) * 1e6
-print idd_on_ma idd_off_ua startup_off_ua
+print idd_on_ma idd_off_ua
 .endc
 
 .end

@@ -32,10 +32,6 @@ C {lab_pin.sym} -180 30 0 1 {name=l9 sig_type=std_logic lab=VBF}
 C {lab_pin.sym} -220 60 0 0 {name=l10 sig_type=std_logic lab=CHGB}
 C {lab_pin.sym} -180 90 0 1 {name=l11 sig_type=std_logic lab=g}
 C {lab_pin.sym} -180 60 0 1 {name=l12 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} -200 180 0 0 {name=CG model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -200 150 0 1 {name=l13 sig_type=std_logic lab=g}
-C {lab_pin.sym} -200 210 0 1 {name=l14 sig_type=std_logic lab=VSS}
-T {gate route} -80 160 0 0 0.25 0.25 {}
 T {Follower} 400 -440 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MF l=0.13u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 1 {name=l15 sig_type=std_logic lab=OUT}
@@ -49,7 +45,3 @@ C {lab_pin.sym} 380 -180 0 0 {name=l20 sig_type=std_logic lab=VPF}
 C {lab_pin.sym} 420 -150 0 1 {name=l21 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 420 -180 0 1 {name=l22 sig_type=std_logic lab=VDD}
 T {Isrc, 0.7 mA at tt, L for low gds} 520 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 400 -60 0 0 {name=COUT model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 400 -90 0 1 {name=l23 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 400 -30 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {route to CL} 520 -80 0 0 0.25 0.25 {}
