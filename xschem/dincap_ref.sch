@@ -268,10 +268,10 @@ C {sg13g2_pr/rppd.sym} 2800 -180 0 0 {name=R0 w=1e-6 l=59.2e-6 model=rppd body=V
 C {lab_pin.sym} 2800 -210 0 1 {name=l159 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 2800 -150 0 1 {name=l160 sig_type=std_logic lab=VB}
 T {sink cascode gate, about 0.75 V} 2920 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2800 -60 0 0 {name=RB w=1e-6 l=15.9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2800 -60 0 0 {name=RB w=1e-6 l=2.3e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 -90 0 1 {name=l161 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 2800 -30 0 1 {name=l162 sig_type=std_logic lab=VCAS}
-T {pair VSD, held from VSS so the extra supply goes to the tail cascode} 2920 -80 0 0 0.25 0.25 {}
+T {pair VSD, rhigh so the drop holds over temperature} 2920 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 2800 60 0 0 {name=RC w=1e-6 l=12.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 30 0 1 {name=l163 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 2800 90 0 1 {name=l164 sig_type=std_logic lab=VSS}
