@@ -117,10 +117,12 @@ array set device {
 
 # Rows, bottom up: name, channel side (1 above, -1 below), rail net, items.
 # An item {NAME N} places N fingers of NAME, so MPB is drawn in two halves
-# on either side of MPA.
+# on either side of MPA and MNA on either side of MNB. A tie is a substrate
+# column from the channel edge to the rail, which keeps the short NMOS of
+# the sinks row within 10 um of a tie.
 set rows {
-    {mirror 1 VSS {MNA MNB MTB MT0 MT1 MT2 MNPC MPSN MNF}}
-    {sinks -1 VSS {MSIN MSU1 MSU2 MOFN MNTC MT0S MT1S MT2S MOFB MOFC MOFBF
+    {mirror 1 VSS {{MNA 2} MNB {MNA 2} MTB MT0 MT1 MT2 MNPC MPSN MNF}}
+    {sinks -1 VSS {tie MSIN MSU1 MSU2 MOFN MNTC tie MT0S MT1S MT2S MOFB MOFC MOFBF tie
         R0 RB RC RFB MPF RPC RTF RFF}}
     {pmos 1 VDD {RS {MPB 12} MPA {MPB 12} MPS MSIP MOFP MPTD MPTDC MPPC MENB MOFPC
         MCPC MPSD MCT MCHT MOFT MOFTR MCF MCHF MOFF MOFFR}}
@@ -196,6 +198,9 @@ proc pin {index name layer x1 y1 x2 y2} {
 
 proc kind_of {item} {
     global device
+    if {$item eq "tie"} {
+        return tie
+    }
     return [lindex $device([lindex $item 0]) 0]
 }
 
@@ -210,6 +215,9 @@ proc item_height {item} {
     if {[is_mos $item]} {
         lassign $size($name) w l nf
         return [expr {double($w) / $nf}]
+    }
+    if {$item eq "tie"} {
+        return 0
     }
     return [lindex $size($name) 0]
 }
@@ -258,6 +266,10 @@ foreach row $rows {
             set x_west [expr {$cursor + $gap + $gate_offset + 0.15}]
             set cursor [expr {$x_west + [item_fingers $item] * $pitch + $diff_edge}]
             lappend placed [list $item $x_west]
+        } elseif {$kind eq "tie"} {
+            set x_centre [expr {$cursor + $gap + 0.15}]
+            set cursor [expr {$x_centre + 0.15}]
+            lappend placed [list $item $x_centre]
         } else {
             set length [lindex $size($name) 1]
             set x_centre [expr {$cursor + $gap + $length / 2.0 + $res_head}]
@@ -277,6 +289,9 @@ foreach row $rows {
     set row_nets($row_name) {}
     foreach item $items {
         set tallest [expr {max($tallest, [item_height $item])}]
+        if {$item eq "tie"} {
+            continue
+        }
         foreach net [lindex $device([lindex $item 0]) 1] {
             if {$net ne $rail && $net ni $row_nets($row_name)} {
                 lappend row_nets($row_name) $net
@@ -324,6 +339,12 @@ foreach row $rows {
     foreach entry $placement($row_name) {
         lassign $entry item x
         set name [lindex $item 0]
+        if {$item eq "tie"} {
+            set y1 [expr {$y_channel - $dir * 0.2}]
+            box values [expr {$x - 0.08}]um [expr {min($y1, $y_far_rail)}]um [expr {$x + 0.08}]um [expr {max($y1, $y_far_rail)}]um
+            sg13g2::subconn_draw
+            continue
+        }
         lassign $device($name) kind nets
         if {[is_mos $item]} {
             lassign $size($name) w l nf
