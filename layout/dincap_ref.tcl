@@ -117,11 +117,13 @@ array set device {
 
 # Rows, bottom up: name, channel side (1 above, -1 below), rail net, items.
 # An item {NAME N} places N fingers of NAME, so MPB is drawn in two halves
-# on either side of MPA and MNA on either side of MNB. A tie is a substrate
+# on either side of MPA and MNA on either side of MNB. MNB sits near the
+# middle of the mirror row to halve the gradient seen by the farthest sink.
+# A tie is a substrate
 # column from the channel edge to the rail, which keeps the short NMOS of
 # the sinks row within 10 um of a tie.
 set rows {
-    {mirror 1 VSS {{MNA 2} MNB {MNA 2} MTB MT0 MT1 MT2 MNPC MPSN MNF}}
+    {mirror 1 VSS {MTB MT0 MT1 {MNA 2} MNB {MNA 2} MT2 MNPC MPSN MNF}}
     {sinks -1 VSS {tie MSIN MSU1 MSU2 MOFN MNTC tie MT0S MT1S MT2S MOFB MOFC MOFBF tie
         R0 RB RC RFB MPF RPC RTF RFF}}
     {pmos 1 VDD {RS {MPB 12} MPA {MPB 12} MPS MSIP MOFP MPTD MPTDC MPPC MENB MOFPC
@@ -306,7 +308,6 @@ foreach row $rows {
 
 # Vertical stack. Rows facing each other each keep their own tracks, so a
 # stripe never meets one coming from the other side.
-lassign [lindex $rows 0] name
 set rail_bottom(mirror) 0
 set rail_top(mirror) $rail_width
 set channel(mirror) [expr {$rail_width + $rail_gap + $row_tallest(mirror)}]
