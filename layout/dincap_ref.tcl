@@ -119,9 +119,8 @@ array set device {
 # An item {NAME N} places N fingers of NAME, so MPB is drawn in two halves
 # on either side of MPA and MNA on either side of MNB. MNB sits near the
 # middle of the mirror row to halve the gradient seen by the farthest sink.
-# A tie is a substrate
-# column from the channel edge to the rail, which keeps the short NMOS of
-# the sinks row within 10 um of a tie.
+# A tie is a substrate column from the channel edge to the rail, which keeps
+# the short NMOS of the sinks row within 10 um of a tie.
 set rows {
     {mirror 1 VSS {MTB MT0 MT1 {MNA 2} MNB {MNA 2} MT2 MNPC MPSN MNF}}
     {sinks -1 VSS {tie MSIN MSU1 MSU2 MOFN MNTC tie MT0S MT1S MT2S MOFB MOFC MOFBF tie
@@ -366,7 +365,7 @@ foreach row $rows {
                 if {$net eq $rail} {
                     line $xs [expr {$y_channel - $dir * ($finger_w - 0.1)}] $y_far_rail
                 } else {
-                    set y [set track_y($row_name,$net)]
+                    set y $track_y($row_name,$net)
                     line $xs [expr {$y_channel - $dir * 0.1}] [expr {$y + $dir * 0.15}]
                     via1 $xs $y
                     reach $row_name $net $xs
@@ -379,12 +378,15 @@ foreach row $rows {
             rect poly [expr {$x_gate - 0.15}] [expr {$y_channel + $dir * 0.1}] $x_last [expr {$y_channel + $dir * 0.5}]
             set y_pad [expr {$y_channel + $dir * 0.3}]
             gate_pad $x_gate $y_pad
-            set y [set track_y($row_name,$gate)]
+            set y $track_y($row_name,$gate)
             line $x_gate $y_pad [expr {$y + $dir * 0.15}]
             via1 $x_gate $y
             reach $row_name $gate $x_gate
 
             if {$name in $own_well} {
+                if {$fingers != 1} {
+                    error "$name needs one finger to keep its source on the east side"
+                }
                 set own_well_box($name) [list $x $y_channel $finger_w [expr {$x + $pitch}] $dir]
             }
         } else {
@@ -395,11 +397,12 @@ foreach row $rows {
             identify ${name}_[incr instance]
             foreach net $nets side {-1 1} {
                 set xh [expr {$x + $side * ($l / 2.0 + $res_contact)}]
+                # The rhigh head's own m2 is under the Metal2 minimum area
                 rect m2 [expr {$xh - 0.15}] [expr {$y_centre - 0.3}] [expr {$xh + 0.15}] [expr {$y_centre + 0.3}]
                 if {$net eq $rail} {
                     line $xh $y_centre $y_far_rail
                 } else {
-                    set y [set track_y($row_name,$net)]
+                    set y $track_y($row_name,$net)
                     line $xh $y_centre [expr {$y + $dir * 0.15}]
                     via1 $xh $y
                     reach $row_name $net $xh
