@@ -20,6 +20,7 @@ set pair_dummies 2
 set mc_w 8.0
 set mc_l 0.13
 set mc_nf 10
+set mc_contact 50
 set mb_w 10.0
 set mb_l 1.0
 set mb_nf 36
@@ -53,6 +54,8 @@ set well_gap 1.8
 set well_margin 0.31
 set strap_inset 0.2
 set strap_gap 0.4
+set mc_drain_strap 0.8
+set mc_source_strap 1.2
 set link_reach 0.9
 set trunk_pitch 3.0
 set trunk_width 1.5
@@ -135,10 +138,10 @@ proc ntap {x1 y1 x2 y2} {
 # Row of fingers drawn as one generated device. The generator's gate
 # contacts would block the stripes, so every row is drawn without them and
 # gates are contacted by the bars below. Stripe nets are set by the straps.
-proc row {name type xc ya w l nf} {
+proc row {name type xc ya w l nf {coverage 100}} {
     global rows finger_space
     set cell [magic::gencell_makecell sg13g2::$type w $w l $l nf $nf \
-        topc 0 botc 0 guard 0 viasrc 0 viadrn 0 viagate 0 doports 0]
+        topc 0 botc 0 guard 0 viasrc 0 viadrn 0 viagate 0 doports 0 diffcov $coverage]
     select cell [getcell $cell child 0 0 parent [grid $xc]um [grid [expr {$ya + $w / 2.0}]]um]
     identify $name
     select clear
@@ -421,19 +424,20 @@ foreach s {-1 1} name {MCS1 MCS2} {
 }
 rect m4 $port_x [expr {$y_gate - 0.2}] [expr {[lindex $chgi_x 1] + 0.2}] [expr {$y_gate + 0.2}]
 
-# Signal cascodes, each in its own well on its source
+# Signal cascodes, each in its own well on its source. Their contacts
+# cover half the finger, which halves the stripe coupling from O1 to d1.
+set mc_strap_inset [expr {$mc_w * (100 - $mc_contact) / 200.0 + $strap_inset}]
 set mc_stripes [alternate $mc_nf d1 O1]
 foreach s {-1 1} name {MC1 MC2} source {d1 d2} drain {O1 o2} {
     set x [expr {$xc + $s * ($mc_gap + 3.9)}]
-    row $name sg13_lv_pmos $x $mc_y $mc_w $mc_l $mc_nf
+    row $name sg13_lv_pmos $x $mc_y $mc_w $mc_l $mc_nf $mc_contact
     set stripes [string map [list d1 $source O1 $drain] $mc_stripes]
-    set half [expr {($mc_w - 2 * $strap_inset - $strap_gap) / 2.0}]
-    set y1 [expr {$mc_y + $strap_inset}]
-    strap $name $drain $stripes $y1 [expr {$y1 + $half}]
-    set y2 [expr {$y1 + $half + $strap_gap}]
+    set y1 [expr {$mc_y + $mc_strap_inset}]
+    strap $name $drain $stripes $y1 [expr {$y1 + $mc_drain_strap}]
+    set y2 [expr {$mc_y + $mc_w - $mc_strap_inset}]
     set far [expr {$xc + $s * ($pair_trunk + $trunk_width / 2.0 + 0.2)}]
     set near [expr {[stripe_x $name [expr {$s > 0 ? 0 : $mc_nf}]] - $s * 0.2}]
-    strap $name $source $stripes $y2 [expr {$y2 + $half}] $near $far
+    strap $name $source $stripes [expr {$y2 - $mc_source_strap}] $y2 $near $far
     set y_vcas [gate_bar $name 0 [expr {$mc_nf - 1}] top 1]
     end_taps $name
     rect nwell [expr {$x - 3.9}] [expr {$mc_y - $well_margin - 0.2}] [expr {$x + 3.9}] $mc_well
@@ -442,7 +446,7 @@ gate_track VCAS $y_vcas $port_x [expr {[stripe_x MC2 $mc_nf] + 0.2}]
 
 # Outputs: MC drain down to the first load head and on to the first sense head
 foreach name {MC1 MC2} rl_end [list $rl_o1 $rl_o2] rs_end [list $rs_o1 $rs_o2] net {O1 o2} s {-1 1} {
-    m2 $net [expr {$rs_end - 0.2}] [expr {$rs_head - 0.15}] [expr {$rs_end + 0.2}] [expr {$mc_y + 2.0}]
+    m2 $net [expr {$rs_end - 0.2}] [expr {$rs_head - 0.15}] [expr {$rs_end + 0.2}] [expr {$mc_y + $mc_strap_inset + $mc_drain_strap}]
     via1 $rs_end $rs_head
     via1 $rs_end $rl_top
     rect m1 [expr {min($rs_end, $rl_end) - 0.13}] [expr {$rl_top - 0.13}] \
