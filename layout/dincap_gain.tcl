@@ -321,13 +321,13 @@ box values 0 0 0 0
 
 # Rows, bottom up
 set mb_a 2.1
-set mb_b [expr {$mb_a + $mb_w + $row_gap}]
-set mb_top [expr {$mb_b + $mb_w}]
-set vss_tap [expr {$mb_top + 0.75}]
-set rs_y 30.6
-set rl_head 38.8
-set mcs_y 39.3
-set mc_y 46.0
+set mb_tap [expr {$mb_a + $mb_w + 0.7}]
+set mb_b [expr {$mb_tap + 1.0}]
+set vss_tap [expr {$mb_b + $mb_w + 1.1}]
+set rs_y [expr {$vss_tap + 7.0}]
+set rl_head [expr {$vss_tap + 15.2}]
+set mcs_y [expr {$vss_tap + 15.7}]
+set mc_y [expr {$vss_tap + 22.4}]
 set mc_well [expr {$mc_y + $mc_w + $well_margin + 0.1}]
 set pair_y [expr {$mc_well + $well_gap + $well_margin + 0.1}]
 set pair_well [expr {$pair_y + $pair_w + $well_margin + 0.1}]
@@ -351,17 +351,21 @@ row MBA sg13_lv_nmos $xc $mb_a $mb_w $mb_l $mb_fingers
 row MBB sg13_lv_nmos $xc $mb_b $mb_w $mb_l $mb_fingers
 straps MBA [unit_stripes VSS $mb_units_a] {VSS d1 d2}
 straps MBB [unit_stripes VSS $mb_units_b] {d2 d1 VSS}
-set y_ish [gate_bar MBA 0 [expr {$mb_fingers - 1}] top 1]
+set y_ish [gate_bar MBA 0 [expr {$mb_fingers - 1}] bottom 1]
 gate_track ISH $y_ish $port_x [expr {[stripe_x MBA $mb_fingers] + 0.2}]
+set y_ish_top [gate_bar MBB 0 [expr {$mb_fingers - 1}] top 1]
+gate_track ISH $y_ish_top [expr {[stripe_x MBB 0] - 0.2}] [expr {[stripe_x MBB $mb_fingers] + 0.2}]
 
-# Substrate ties: rail, above the bleeds, and beside the sense resistors
+# Substrate ties: rail, between and above the bleeds, beside the sense resistors
 rect m1 0 0 $width $rail
 ptap 0.5 0.45 [expr {$width - 0.5}] 0.75
 m2 VSS 0 0 $width $rail
 rect via1 0.3 0.2 [expr {$width - 0.3}] [expr {$rail - 0.2}]
-ptap [expr {$xc - 25}] $vss_tap [expr {$xc + 25}] [expr {$vss_tap + 0.3}]
-m2 VSS [expr {$xc - 25}] [expr {$vss_tap - 0.05}] [expr {$xc + 25}] [expr {$vss_tap + 0.35}]
-rect via1 [expr {$xc - 24.9}] [expr {$vss_tap + 0.05}] [expr {$xc + 24.9}] [expr {$vss_tap + 0.25}]
+foreach y [list $mb_tap $vss_tap] {
+    ptap [expr {$xc - 25}] $y [expr {$xc + 25}] [expr {$y + 0.3}]
+    m2 VSS [expr {$xc - 25}] [expr {$y - 0.05}] [expr {$xc + 25}] [expr {$y + 0.35}]
+    rect via1 [expr {$xc - 24.9}] [expr {$y + 0.05}] [expr {$xc + 24.9}] [expr {$y + 0.25}]
+}
 set rs_tap_low [expr {$vss_tap + 2.0}]
 set rs_tap_high [expr {$rs_y + 5.0}]
 foreach s {-1 1} {
