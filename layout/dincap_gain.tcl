@@ -43,10 +43,9 @@ set mb_pattern {A B}
 set finger_space 0.38
 set res_space 0.48
 set res_head 0.28
-set stripe_half 0.13
 
 # Floorplan (um)
-set width 52.6
+set edge_margin 1.3
 set rail 1.2
 set row_gap 0.75
 set tap_offset 0.9
@@ -70,6 +69,11 @@ set mcs_pad 0.6
 set rs_tap_column 7.5
 set port_x 0.3
 
+# Cell width from the widest row, the bleeds or the tail with its well ties
+set mb_fingers [expr {$mb_nf / $mb_rows * 2}]
+set mb_half [expr {$mb_fingers / 2.0 * ($mb_l + $finger_space) + 0.15}]
+set mt_half [expr {$mt_nf / $mt_rows / 2.0 * ($mt_l + $finger_space) + $tap_offset + 0.15 + $well_margin}]
+set width [expr {2 * ceil(10 * (max($mb_half, $mt_half) + $edge_margin)) / 10.0}]
 set xc [expr {$width / 2.0}]
 
 proc grid {value} {
@@ -346,7 +350,6 @@ for {set u 0} {$u < $units_per_row} {incr u} {
     lappend mb_units_a [lindex $mb_pattern [expr {$u % [llength $mb_pattern]}]]
 }
 set mb_units_b [string map {A B B A} $mb_units_a]
-set mb_fingers [expr {2 * $units_per_row}]
 row MBA sg13_lv_nmos $xc $mb_a $mb_w $mb_l $mb_fingers
 row MBB sg13_lv_nmos $xc $mb_b $mb_w $mb_l $mb_fingers
 straps MBA [unit_stripes VSS $mb_units_a] {VSS d1 d2}
@@ -362,9 +365,9 @@ ptap 0.5 0.45 [expr {$width - 0.5}] 0.75
 m2 VSS 0 0 $width $rail
 rect via1 0.3 0.2 [expr {$width - 0.3}] [expr {$rail - 0.2}]
 foreach y [list $mb_tap $vss_tap] {
-    ptap [expr {$xc - 25}] $y [expr {$xc + 25}] [expr {$y + 0.3}]
-    m2 VSS [expr {$xc - 25}] [expr {$y - 0.05}] [expr {$xc + 25}] [expr {$y + 0.35}]
-    rect via1 [expr {$xc - 24.9}] [expr {$y + 0.05}] [expr {$xc + 24.9}] [expr {$y + 0.25}]
+    ptap [expr {$xc - $mb_half}] $y [expr {$xc + $mb_half}] [expr {$y + 0.3}]
+    m2 VSS [expr {$xc - $mb_half}] [expr {$y - 0.05}] [expr {$xc + $mb_half}] [expr {$y + 0.35}]
+    rect via1 [expr {$xc - $mb_half + 0.1}] [expr {$y + 0.05}] [expr {$xc + $mb_half - 0.1}] [expr {$y + 0.25}]
 }
 set rs_tap_low [expr {$vss_tap + 2.0}]
 set rs_tap_high [expr {$rs_y + 5.0}]
@@ -432,8 +435,9 @@ rect m4 $port_x [expr {$y_gate - 0.2}] [expr {[lindex $chgi_x 1] + 0.2}] [expr {
 # cover half the finger, which halves the stripe coupling from O1 to d1.
 set mc_strap_inset [expr {$mc_w * (100 - $mc_contact) / 200.0 + $strap_inset}]
 set mc_stripes [alternate $mc_nf d1 O1]
+set mc_half [expr {$mc_nf / 2.0 * ($mc_l + $finger_space) + $tap_offset + 0.15 + 0.3}]
 foreach s {-1 1} name {MC1 MC2} source {d1 d2} drain {O1 o2} {
-    set x [expr {$xc + $s * ($mc_gap + 3.9)}]
+    set x [expr {$xc + $s * ($mc_gap + $mc_half)}]
     row $name sg13_lv_pmos $x $mc_y $mc_w $mc_l $mc_nf $mc_contact
     set stripes [string map [list d1 $source O1 $drain] $mc_stripes]
     set y1 [expr {$mc_y + $mc_strap_inset}]
@@ -444,12 +448,12 @@ foreach s {-1 1} name {MC1 MC2} source {d1 d2} drain {O1 o2} {
     strap $name $source $stripes [expr {$y2 - $mc_source_strap}] $y2 $near $far
     set y_vcas [gate_bar $name 0 [expr {$mc_nf - 1}] top 1]
     end_taps $name
-    rect nwell [expr {$x - 3.9}] [expr {$mc_y - $well_margin - 0.2}] [expr {$x + 3.9}] $mc_well
+    rect nwell [expr {$x - $mc_half}] [expr {$mc_y - $well_margin - 0.2}] [expr {$x + $mc_half}] $mc_well
 }
 gate_track VCAS $y_vcas $port_x [expr {[stripe_x MC2 $mc_nf] + 0.2}]
 
 # Outputs: MC drain down to the first load head and on to the first sense head
-foreach name {MC1 MC2} rl_end [list $rl_o1 $rl_o2] rs_end [list $rs_o1 $rs_o2] net {O1 o2} s {-1 1} {
+foreach rl_end [list $rl_o1 $rl_o2] rs_end [list $rs_o1 $rs_o2] net {O1 o2} {
     m2 $net [expr {$rs_end - 0.2}] [expr {$rs_head - 0.15}] [expr {$rs_end + 0.2}] [expr {$mc_y + $mc_strap_inset + $mc_drain_strap}]
     via1 $rs_end $rs_head
     via1 $rs_end $rl_top
@@ -481,7 +485,8 @@ end_taps MP
 set pair_east [expr {[stripe_x MP $pair_fingers] + 0.2}]
 gate_track INP $y_inp $port_x $pair_east
 gate_track INN $y_inn $port_x $pair_east
-rect nwell [expr {$xc - 18.7}] [expr {$pair_y - $well_margin - 0.1}] [expr {$xc + 18.7}] $pair_well
+set pair_half [expr {$pair_east - 0.2 - $xc + $tap_offset + 0.15 + $well_margin}]
+rect nwell [expr {$xc - $pair_half}] [expr {$pair_y - $well_margin - 0.1}] [expr {$xc + $pair_half}] $pair_well
 
 # Tail cascode and tail in the VDD well
 row MTC sg13_lv_pmos $xc $mtc_y $mtc_w $mtc_l $mtc_nf
@@ -509,8 +514,7 @@ rect via1 [expr {2 * $xc - $mt_edge + 0.1}] [expr {$vdd_tie - 0.1}] [expr {$mt_e
 # VDD rail with its well tie
 rect m1 0 $vdd_bot $width $vdd_top
 set y [expr {($vdd_bot + $vdd_top) / 2.0}]
-ntap [expr {$xc - $mt_edge + $xc}] [expr {$y - 0.15}] $mt_edge [expr {$y + 0.15}]
-rect m1 0 $vdd_bot $width $vdd_top
+ntap [expr {2 * $xc - $mt_edge}] [expr {$y - 0.15}] $mt_edge [expr {$y + 0.15}]
 m2 VDD 0 $vdd_bot $width $vdd_top
 rect via1 0.3 [expr {$vdd_bot + 0.2}] [expr {$width - 0.3}] [expr {$vdd_top - 0.2}]
 rect nwell [expr {2 * $xc - $mt_edge - $well_margin}] [expr {$mtc_y - $well_margin - 0.1}] \
