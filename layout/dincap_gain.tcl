@@ -28,7 +28,7 @@ set mb_rows 2
 set mcs_w 2.0
 set mcs_l 0.13
 set rl_w 1.0
-set rl_l 11.0
+set rl_l 12.4
 set rl_segments 2
 set rs_w 0.5
 set rs_l 60.0
@@ -331,7 +331,7 @@ set vss_tap [expr {$mb_b + $mb_w + 1.1}]
 set rs_y [expr {$vss_tap + 7.0}]
 set rl_head [expr {$vss_tap + 15.2}]
 set mcs_y [expr {$vss_tap + 15.7}]
-set mc_y [expr {$vss_tap + 22.4}]
+set mc_y [expr {$vss_tap + 22.4 + ($rl_l / $rl_segments - 5.5)}]
 set mc_well [expr {$mc_y + $mc_w + $well_margin + 0.1}]
 set pair_y [expr {$mc_well + $well_gap + $well_margin + 0.1}]
 set pair_well [expr {$pair_y + $pair_w + $well_margin + 0.1}]

@@ -12,7 +12,7 @@ array set size {
     MNA   {8 8 4}
     MNB   {8 8 4}
     MSIP  {0.5 8 1}
-    MSIN  {4 1 1}
+    MSIN  {1 4 1}
     MSU1  {1 0.13 1}
     MSU2  {1 0.13 1}
     MOFP  {1 0.13 1}
@@ -42,7 +42,7 @@ array set size {
     MCHF  {2 0.13 1}
     MOFF  {1 0.13 1}
     MOFFR {1 0.13 1}
-    MPS   {64 4 16}
+    MPS   {24 1.5 6}
     MOFB  {1 0.13 1}
     MOFC  {1 0.13 1}
     MPF   {8 0.13 1}
@@ -57,7 +57,7 @@ array set size {
     RPC {1 18}
     RFF {0.5 40}
     R0  {1 59.2}
-    RB  {1 15.9}
+    RB  {1 2.3}
     RC  {1 12.6}
     RFB {1 38}
 }
@@ -110,7 +110,7 @@ array set device {
     RPC   {rppd {vdds spc}}
     RFF   {rhigh {vpfr VPF}}
     R0    {rppd {vnc VB}}
-    RB    {rppd {VB VCAS}}
+    RB    {rhigh {VB VCAS}}
     RC    {rppd {VCAS VSS}}
     RFB   {rppd {vdds sf}}
 }

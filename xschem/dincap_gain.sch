@@ -51,55 +51,43 @@ C {lab_pin.sym} -220 300 0 0 {name=l22 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} -180 330 0 1 {name=l23 sig_type=std_logic lab=o2}
 C {lab_pin.sym} -180 300 0 1 {name=l24 sig_type=std_logic lab=d2}
 T {matches MC1} -80 280 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} -200 420 0 0 {name=CTS model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -200 390 0 1 {name=l25 sig_type=std_logic lab=ts}
-C {lab_pin.sym} -200 450 0 1 {name=l26 sig_type=std_logic lab=VSS}
-T {pair source route} -80 400 0 0 0.25 0.25 {}
 T {Loads, bleed and common-mode servo} 400 -440 0 0 0.5 0.5 {}
 C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=RL1 w=1e-6 l=12.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 -330 0 1 {name=l27 sig_type=std_logic lab=O1}
-C {lab_pin.sym} 400 -270 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 400 -330 0 1 {name=l25 sig_type=std_logic lab=O1}
+C {lab_pin.sym} 400 -270 0 1 {name=l26 sig_type=std_logic lab=VSS}
 T {rppd like Rs, so gm RL holds over process} 520 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 400 -180 0 0 {name=RL2 w=1e-6 l=12.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 -210 0 1 {name=l29 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 400 -150 0 1 {name=l30 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 400 -210 0 1 {name=l27 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 400 -150 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {matches RL1} 520 -200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -60 0 0 {name=MB1 l=1u w=360u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -90 0 1 {name=l31 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 380 -60 0 0 {name=l32 sig_type=std_logic lab=ISH}
-C {lab_pin.sym} 420 -30 0 1 {name=l33 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 -60 0 1 {name=l34 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 -90 0 1 {name=l29 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 380 -60 0 0 {name=l30 sig_type=std_logic lab=ISH}
+C {lab_pin.sym} 420 -30 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 -60 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {bleed on the cascode source, off O1} 520 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=MB2 l=1u w=360u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 30 0 1 {name=l35 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 380 60 0 0 {name=l36 sig_type=std_logic lab=ISH}
-C {lab_pin.sym} 420 90 0 1 {name=l37 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 60 0 1 {name=l38 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 30 0 1 {name=l33 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 380 60 0 0 {name=l34 sig_type=std_logic lab=ISH}
+C {lab_pin.sym} 420 90 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 60 0 1 {name=l36 sig_type=std_logic lab=VSS}
 T {matches MB1} 520 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 400 180 0 0 {name=RS1 w=0.5e-6 l=60e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 150 0 1 {name=l39 sig_type=std_logic lab=O1}
-C {lab_pin.sym} 400 210 0 1 {name=l40 sig_type=std_logic lab=ISH}
+C {lab_pin.sym} 400 150 0 1 {name=l37 sig_type=std_logic lab=O1}
+C {lab_pin.sym} 400 210 0 1 {name=l38 sig_type=std_logic lab=ISH}
 T {mean of O1 and O2 onto the bleed gates} 520 160 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 400 300 0 0 {name=RS2 w=0.5e-6 l=60e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 270 0 1 {name=l41 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 400 330 0 1 {name=l42 sig_type=std_logic lab=ISH}
+C {lab_pin.sym} 400 270 0 1 {name=l39 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 400 330 0 1 {name=l40 sig_type=std_logic lab=ISH}
 T {matches RS1} 520 280 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 420 0 0 {name=MCS1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 390 0 1 {name=l43 sig_type=std_logic lab=O1}
-C {lab_pin.sym} 380 420 0 0 {name=l44 sig_type=std_logic lab=CHGI}
-C {lab_pin.sym} 420 450 0 1 {name=l45 sig_type=std_logic lab=ISH}
-C {lab_pin.sym} 420 420 0 1 {name=l46 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 390 0 1 {name=l41 sig_type=std_logic lab=O1}
+C {lab_pin.sym} 380 420 0 0 {name=l42 sig_type=std_logic lab=CHGI}
+C {lab_pin.sym} 420 450 0 1 {name=l43 sig_type=std_logic lab=ISH}
+C {lab_pin.sym} 420 420 0 1 {name=l44 sig_type=std_logic lab=VSS}
 T {settles the bleed gates under CHG} 520 400 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 540 0 0 {name=MCS2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 510 0 1 {name=l47 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 380 540 0 0 {name=l48 sig_type=std_logic lab=CHGI}
-C {lab_pin.sym} 420 570 0 1 {name=l49 sig_type=std_logic lab=ISH}
-C {lab_pin.sym} 420 540 0 1 {name=l50 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 660 0 0 {name=CO1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 400 630 0 1 {name=l51 sig_type=std_logic lab=O1}
-C {lab_pin.sym} 400 690 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {route to Cc2} 520 640 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 400 780 0 0 {name=CO2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 400 750 0 1 {name=l53 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 400 810 0 1 {name=l54 sig_type=std_logic lab=VSS}
-T {matches O1} 520 760 0 0 0.25 0.25 {}
+C {lab_pin.sym} 420 510 0 1 {name=l45 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 380 540 0 0 {name=l46 sig_type=std_logic lab=CHGI}
+C {lab_pin.sym} 420 570 0 1 {name=l47 sig_type=std_logic lab=ISH}
+C {lab_pin.sym} 420 540 0 1 {name=l48 sig_type=std_logic lab=VSS}
