@@ -42,7 +42,7 @@ xdut_tone vdd_tone 0 en_tone test_tone chg_tone trim0_tone trim1_tone trim2_tone
 xdut_quiet vdd_quiet 0 en_quiet test_quiet chg_quiet trim0_quiet trim1_quiet trim2_quiet tin_quiet atest_quiet dincap
 
 * 5 us in standby, 1.5 us after enable
-.tran 0.1n 6.5u 0 0.2n
+.tran 0.1n 6.5u 0 1n
 
 .control
 save port_tone port_quiet en_tone clean vsense_tone#branch vsense_quiet#branch

@@ -52,12 +52,13 @@ array set size {
 
 # Resistor sizes (um): w, l
 array set size {
-    RS  {1 12}
+    RS  {1 8.2}
+    RST {2 1.33}
     RTF {0.5 40}
     RPC {1 18}
     RFF {0.5 40}
     R0  {1 59.2}
-    RB  {1 2.3}
+    RB  {1 2.65}
     RC  {1 12.6}
     RFB {1 38}
 }
@@ -105,7 +106,8 @@ array set device {
     MPF   {pmos {VBF VBF sf}}
     MNF   {nmos {VBF vn VSS}}
     MOFBF {nmos {VBF ENB VSS}}
-    RS    {rppd {sb VDD}}
+    RS    {rppd {sx VDD}}
+    RST   {rhigh {sb sx}}
     RTF   {rhigh {vptr VPT}}
     RPC   {rppd {vdds spc}}
     RFF   {rhigh {vpfr VPF}}
@@ -125,7 +127,7 @@ set rows {
     {mirror 1 VSS {MTB MT0 MT1 {MNA 2} MNB {MNA 2} MT2 MNPC MPSN MNF}}
     {sinks -1 VSS {tie MSIN MSU1 MSU2 MOFN MNTC tie MT0S MT1S MT2S MOFB MOFC MOFBF tie
         R0 RB RC RFB MPF RPC RTF RFF}}
-    {pmos 1 VDD {RS {MPB 12} MPA {MPB 12} MPS MSIP MOFP MPTD MPTDC MPPC MENB MOFPC
+    {pmos 1 VDD {RST RS {MPB 12} MPA {MPB 12} MPS MSIP MOFP MPTD MPTDC MPPC MENB MOFPC
         MCPC MPSD MCT MCHT MOFT MOFTR MCF MCHF MOFF MOFFR}}
 }
 

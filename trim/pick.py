@@ -7,10 +7,10 @@ from collections.abc import Mapping
 from .sequence import CODES
 
 # Test-mode gain at 10 MHz, 27 C and 1.2 V that gives Ceff = 12.0 pF at 50 MHz at the typical corner.
-# The output is inverted, so the gain is negative. Taken from the schematic at tt with the trim and
-# codes benches: code 3 read -4.947 for 11.742 pF and code 4 read -5.187 for 12.206 pF, and 12.0 pF
-# interpolates to -5.080.
-TARGET_GAIN = -5.080
+# The output is inverted, so the gain is negative. Taken from the extracted core at tt with the trim
+# and codes benches: code 2 read -4.805 for 11.743 pF and code 3 read -4.993 for 12.127 pF, and
+# 12.0 pF interpolates to -4.931.
+TARGET_GAIN = -4.931
 
 # A reading further than this factor from the target is a dead or saturated output, not a gain
 PLAUSIBLE_FACTOR = 10
