@@ -9,8 +9,8 @@ file delete -force $gds
 array set size {
     MPA   {24 1.5 6}
     MPB   {96 1.5 24}
-    MNA   {8 8 4}
-    MNB   {8 8 4}
+    MNA   {4 4 4}
+    MNB   {4 4 4}
     MSIP  {0.5 8 1}
     MSIN  {1 4 1}
     MSU1  {1 0.13 1}
@@ -20,12 +20,12 @@ array set size {
     MPTD  {120 0.5 12}
     MPTDC {80 0.13 8}
     MNTC  {20 0.5 2}
-    MTB   {24 8 12}
-    MT0   {4 8 2}
+    MTB   {12 4 12}
+    MT0   {2 4 2}
     MT0S  {2 0.13 1}
-    MT1   {8 8 4}
+    MT1   {4 4 4}
     MT1S  {4 0.13 1}
-    MT2   {18 8 9}
+    MT2   {9 4 9}
     MT2S  {8 0.13 1}
     MCT   {20 5 4}
     MCHT  {2 0.13 1}
@@ -33,11 +33,11 @@ array set size {
     MOFTR {1 0.13 1}
     MENB  {4 0.13 1}
     MPPC  {10 0.13 1}
-    MNPC  {8 8 4}
+    MNPC  {4 4 4}
     MCPC  {10 5 2}
     MOFPC {1 0.13 1}
     MPSD  {6 0.5 1}
-    MPSN  {8 8 4}
+    MPSN  {4 4 4}
     MCF   {80 5 16}
     MCHF  {2 0.13 1}
     MOFF  {1 0.13 1}
@@ -46,7 +46,7 @@ array set size {
     MOFB  {1 0.13 1}
     MOFC  {1 0.13 1}
     MPF   {8 0.13 1}
-    MNF   {8 8 4}
+    MNF   {4 4 4}
     MOFBF {1 0.13 1}
 }
 
@@ -54,9 +54,9 @@ array set size {
 array set size {
     RS  {1 8.2}
     RST {2 1.33}
-    RTF {0.5 40}
+    RTF {0.5 10}
     RPC {1 18}
-    RFF {0.5 40}
+    RFF {0.5 10}
     R0  {1 59.2}
     RB  {1 2.65}
     RC  {1 12.6}

@@ -40,18 +40,18 @@ C {sg13g2_pr/rhigh.sym} -200 60 0 0 {name=RST w=2e-6 l=1.33e-6 model=rhigh body=
 C {lab_pin.sym} -200 30 0 1 {name=l11 sig_type=std_logic lab=sx}
 C {lab_pin.sym} -200 90 0 1 {name=l12 sig_type=std_logic lab=sb}
 T {a third of Rs in rhigh, so the current rises when hot} -80 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 180 0 0 {name=MNA l=8u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 180 0 0 {name=MNA l=4u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 150 0 1 {name=l13 sig_type=std_logic lab=vp}
 C {lab_pin.sym} -220 180 0 0 {name=l14 sig_type=std_logic lab=vn}
 C {lab_pin.sym} -180 210 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -180 180 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {strong inversion, little pull from VDD} -80 160 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 300 0 0 {name=MNB l=8u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 300 0 0 {name=MNB l=4u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 270 0 1 {name=l17 sig_type=std_logic lab=vn}
 C {lab_pin.sym} -220 300 0 0 {name=l18 sig_type=std_logic lab=vn}
 C {lab_pin.sym} -180 330 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -180 300 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {2 um fingers like every vn sink} -80 280 0 0 0.25 0.25 {}
+T {1 um fingers like every vn sink} -80 280 0 0 0.25 0.25 {}
 T {Start-up and power-down} 400 -440 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MSIP l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 1 {name=l21 sig_type=std_logic lab=VDD}
@@ -108,13 +108,13 @@ C {lab_pin.sym} 980 -60 0 0 {name=l54 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 1020 -30 0 1 {name=l55 sig_type=std_logic lab=xs}
 C {lab_pin.sym} 1020 -60 0 1 {name=l56 sig_type=std_logic lab=VSS}
 T {holds the sink VDS off VDD} 1120 -80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 60 0 0 {name=MTB l=8u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 60 0 0 {name=MTB l=4u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 30 0 1 {name=l57 sig_type=std_logic lab=xs}
 C {lab_pin.sym} 980 60 0 0 {name=l58 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 1020 90 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 60 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {base, 12 units of 2u/8u} 1120 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 180 0 0 {name=MT0 l=8u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {base, 12 units of 1u/4u} 1120 40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 180 0 0 {name=MT0 l=4u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 150 0 1 {name=l61 sig_type=std_logic lab=xs}
 C {lab_pin.sym} 980 180 0 0 {name=l62 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 1020 210 0 1 {name=l63 sig_type=std_logic lab=t0}
@@ -125,7 +125,7 @@ C {lab_pin.sym} 1020 270 0 1 {name=l65 sig_type=std_logic lab=t0}
 C {lab_pin.sym} 980 300 0 0 {name=l66 sig_type=std_logic lab=TRIM0}
 C {lab_pin.sym} 1020 330 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 300 0 1 {name=l68 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 420 0 0 {name=MT1 l=8u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 420 0 0 {name=MT1 l=4u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 390 0 1 {name=l69 sig_type=std_logic lab=xs}
 C {lab_pin.sym} 980 420 0 0 {name=l70 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 1020 450 0 1 {name=l71 sig_type=std_logic lab=t1}
@@ -136,7 +136,7 @@ C {lab_pin.sym} 1020 510 0 1 {name=l73 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 980 540 0 0 {name=l74 sig_type=std_logic lab=TRIM1}
 C {lab_pin.sym} 1020 570 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 540 0 1 {name=l76 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 660 0 0 {name=MT2 l=8u w=18u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 660 0 0 {name=MT2 l=4u w=9u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 630 0 1 {name=l77 sig_type=std_logic lab=xs}
 C {lab_pin.sym} 980 660 0 0 {name=l78 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 1020 690 0 1 {name=l79 sig_type=std_logic lab=t2}
@@ -147,10 +147,10 @@ C {lab_pin.sym} 1020 750 0 1 {name=l81 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 980 780 0 0 {name=l82 sig_type=std_logic lab=TRIM2}
 C {lab_pin.sym} 1020 810 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 780 0 1 {name=l84 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rhigh.sym} 1000 900 0 0 {name=RTF w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1000 900 0 0 {name=RTF w=0.5e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 870 0 1 {name=l85 sig_type=std_logic lab=vptr}
 C {lab_pin.sym} 1000 930 0 1 {name=l86 sig_type=std_logic lab=VPT}
-T {filter, 120 kohm} 1120 880 0 0 0.25 0.25 {}
+T {filter, 30 kohm, settles within the enable time} 1120 880 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1020 0 0 {name=MCT l=5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 990 0 1 {name=l87 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 1020 0 0 {name=l88 sig_type=std_logic lab=VPT}
@@ -191,7 +191,7 @@ C {lab_pin.sym} 1580 -60 0 0 {name=l110 sig_type=std_logic lab=VPTC}
 C {lab_pin.sym} 1620 -30 0 1 {name=l111 sig_type=std_logic lab=VPTC}
 C {lab_pin.sym} 1620 -60 0 1 {name=l112 sig_type=std_logic lab=VDD}
 T {cascode replica near the density of MTC, well on VDD like MTC} 1720 -80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 60 0 0 {name=MNPC l=8u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 60 0 0 {name=MNPC l=4u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 1 {name=l113 sig_type=std_logic lab=VPTC}
 C {lab_pin.sym} 1580 60 0 0 {name=l114 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 1620 90 0 1 {name=l115 sig_type=std_logic lab=VSS}
@@ -216,16 +216,16 @@ C {lab_pin.sym} 2180 -300 0 0 {name=l126 sig_type=std_logic lab=vpfr}
 C {lab_pin.sym} 2220 -270 0 1 {name=l127 sig_type=std_logic lab=vpfr}
 C {lab_pin.sym} 2220 -300 0 1 {name=l128 sig_type=std_logic lab=VDD}
 T {1/20 of Isrc} 2320 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -180 0 0 {name=MPSN l=8u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -180 0 0 {name=MPSN l=4u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 -210 0 1 {name=l129 sig_type=std_logic lab=vpfr}
 C {lab_pin.sym} 2180 -180 0 0 {name=l130 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 2220 -150 0 1 {name=l131 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2220 -180 0 1 {name=l132 sig_type=std_logic lab=VSS}
 T {Iref into the diode} 2320 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 2200 -60 0 0 {name=RFF w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2200 -60 0 0 {name=RFF w=0.5e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 -90 0 1 {name=l133 sig_type=std_logic lab=vpfr}
 C {lab_pin.sym} 2200 -30 0 1 {name=l134 sig_type=std_logic lab=VPF}
-T {filter, 120 kohm} 2320 -80 0 0 0.25 0.25 {}
+T {filter, 30 kohm, settles within the enable time} 2320 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 60 0 0 {name=MCF l=5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 30 0 1 {name=l135 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2180 60 0 0 {name=l136 sig_type=std_logic lab=VPF}
@@ -290,7 +290,7 @@ C {lab_pin.sym} 3380 -180 0 0 {name=l172 sig_type=std_logic lab=VBF}
 C {lab_pin.sym} 3420 -150 0 1 {name=l173 sig_type=std_logic lab=VBF}
 C {lab_pin.sym} 3420 -180 0 1 {name=l174 sig_type=std_logic lab=sf}
 T {follower replica, well on its source} 3520 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -60 0 0 {name=MNF l=8u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -60 0 0 {name=MNF l=4u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 -90 0 1 {name=l175 sig_type=std_logic lab=VBF}
 C {lab_pin.sym} 3380 -60 0 0 {name=l176 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 3420 -30 0 1 {name=l177 sig_type=std_logic lab=VSS}
