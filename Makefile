@@ -44,8 +44,9 @@ signoff: views layout
 test:
 	python3 -m pytest -q tests
 
-plots: views
+plots: views layout
 	python3 doc/plots/make_plots.py
+	python3 doc/plots/core_layout.py
 
 # Crossings of the ranges outside the three corners: slow and cold at the high supply, fast and hot
 # at the low supply, and passives against transistors (benches/crossings.toml adds those corners)

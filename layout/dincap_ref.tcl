@@ -54,7 +54,7 @@ array set size {
 array set size {
     RS  {1 8.2}
     RST {2 1.33}
-    RTF {0.5 10}
+    RTF {0.5 40}
     RPC {1 18}
     RFF {0.5 10}
     R0  {1 59.2}

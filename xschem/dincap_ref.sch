@@ -147,10 +147,10 @@ C {lab_pin.sym} 1020 750 0 1 {name=l81 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 980 780 0 0 {name=l82 sig_type=std_logic lab=TRIM2}
 C {lab_pin.sym} 1020 810 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 780 0 1 {name=l84 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rhigh.sym} 1000 900 0 0 {name=RTF w=0.5e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1000 900 0 0 {name=RTF w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 870 0 1 {name=l85 sig_type=std_logic lab=vptr}
 C {lab_pin.sym} 1000 930 0 1 {name=l86 sig_type=std_logic lab=VPT}
-T {filter, 30 kohm, settles within the enable time} 1120 880 0 0 0.25 0.25 {}
+T {filter, 120 kohm, against low-frequency ripple through the tail line} 1120 880 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1020 0 0 {name=MCT l=5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 990 0 1 {name=l87 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 1020 0 0 {name=l88 sig_type=std_logic lab=VPT}

@@ -40,19 +40,65 @@ h_in at 50 MHz is 0.80 at tt and 0.77 at the fast corner with the supply at 1.08
 
 ## O1 pole below its budget
 
-The bleed and cascode drains put about 0.3 pF on O1, so its pole lies near 200 MHz rather than above 600 MHz. Ceff falls from 12.0 pF at 50 MHz to about 9.2 pF at 100 MHz at tt, and the effective capacitance changes sign near 400 MHz. Every corner still meets 8 pF up to 100 MHz, but the 4 pF stretch row at 1 GHz is far off.
+The bleed and cascode drains put about 0.3 pF on O1, so its pole lay near 200 MHz rather than above 600 MHz, and Ceff fell from 12.0 pF at 50 MHz to about 9.2 pF at 100 MHz at tt. We moved the bleed from O1 to the cascode sources (d1, d2), where 1/gm of the cascode swamps its drain capacitance, and narrowed the cascodes from 320 um to 80 um with each in its own well on its source. The bleed's gate still follows the mean of O1 and O2 through RS1 and RS2, so the servo now steers the cascode current. O1 then carries 167 fF with the follower drawn and extracted (AC current into O1, VDD quiet, tt), and its pole sits near 380 MHz with RL at 2.5 kohm. The loop gain G lags 14.9 degrees at 50 MHz at tt on the extracted core (ac bench, g_lag50_deg). The 600 MHz and 10 degree targets are not met, because raising the pole further needs more gm per femtofarad than the pair gives at this current. The remaining lag is split between O1 (about 9 degrees), d1 and the follower output.
 
-## Headroom at fast process, 105 C and 1.08 V
+## Tail current followed the supply
 
-This crossing is not one of the three corners. At 1.08 V the tail, pair and cascode each need 0.2 to 0.25 V because the constant-gm bias runs 1.6 times the typical current when hot, and the cascode's margin on O1 goes negative. The project row ceff_min_fast_low_supply (at least 8 pF) stays unmet after three recorded attempts:
+A review measured the tail current 23% up from 1.08 to 1.32 V at tt. Probing the operating point showed two causes. The start-up sense inverter (a 0.5/2 um PMOS pull-up against a 2/0.13 um NMOS on vn) never switched off cleanly, and at 1.32 V the injector MSU1 leaked 3.1 uA into vp, against a reference of 41 uA. The tail mirror diode also sat at VDS = VSG while the tail sat at 0.25 to 0.32 V. We now sense the bias string (vnc) with a weak 0.5/8 um pull-up and a 1/4 um NMOS, so the injector carries pA once the string is up, and the tail is cascoded (MTC) with its mirror built as a wide-swing pair (MPTD, MPTDC) on the same VPTC. The mirror then copies within 1% over the supply. The beta multiplier itself still moves 5.6% over the range and the trim sinks add about 6%, so the tail moves 12.8% at tt on the schematic (probe of the operating point at 1.08 and 1.32 V). A cascode on MNA, biased from the string, was tried to hold its VDS. It would not start, since the string that biases the cascode needs the current that the cascode blocks.
 
-| Attempt | Circuit | ceff_min at the crossing | Worst margin |
+## Mirror ratio set by finger width
+
+With the tail drawn as 64 fingers of 20 um and its diode as 8 fingers of 10 um, a 16:1 mirror gave 11.7:1. The kit's PSP model depends on the finger width, not only on the total width. Every mirror now uses one finger width on both sides (10 um for the tail line, 6 um for the pair, 1 um for the vn sinks).
+
+## Replica pair in triode
+
+Our first fix for the tail's VDS was a replica of the pair in the diode leg, so that MPTD saw the level of ts. At 1.32 V the replica had only VSG of the tail minus VSD of the tail across it, about 50 mV, and the mirror error came back. The cascoded tail replaced it.
+
+## VDD ripple on the tail lowered the gain
+
+With an uncascoded 640 um tail, O1 moved 5.6 per volt of differential input while O2 moved 6.3. The tail's output conductance turned the common-mode ripple of ts into a common-mode current, which subtracts on the O1 side. An ideal current source in its place (exploration deck) gave 6.45 on both sides. The tail cascode recovers most of it.
+
+## Bias string held from VSS
+
+VB and VCAS used to come from rppd and diode drops off VDD, so the whole supply change fell across the pair and cascodes and the gain moved with it. They now come from one string fed by MPS (a twin of MPA), with VB and VCAS held from VSS. The extra supply falls across the tail cascode. The pair's drop (RB) is rhigh, so it holds over temperature while VB falls with the pair's VSG when hot.
+
+## Gain fell 12% from -20 to 105 C
+
+At a fixed code, A fell from 8.0 to 7.0 between -20 and 105 C at tt and 1.32 V (probe of the stage gains), although gm stayed within 4%. The cascode current is O1/RL and O1 is the bleed's VGS, so gm of the cascode falls when hot while the pair's gds rises, and more of the signal current is lost at d1. We put 1 kohm of Rs in rhigh (RST, TC -2300 ppm/K), so the reference current rises more when hot. A then reads 7.36 at both ends.
+
+## Standby current of 2.9 uA
+
+After the tail cascode went in, the idd bench read 2.9 uA in standby at tt. MPPC had its well on its own source (spc), and the standby clamp held its drain at VDD, so the drain junction was forward biased into a path through RPC, RFB and MPF to the VBF clamp. Its well is now on VDD, like MTC's, and standby reads 0.06 uA at tt.
+
+## Trim steps uneven
+
+G rises only as about I^0.3 with the tail current here, because the extra current goes to the pair's gds and the headroom. Binary weights can't give even steps in G then. The weights are 12 + 2, 4, 9 units, and the steps run from 4.7% at the low codes to 1.6% at the top (codes bench, tt). The typical die trims at code 3, and the target reading is set from the extracted core.
+
+## Enable time of 710 ns once extracted
+
+With the reference drawn, enable took 710 ns at tt. The vn line carried about 6 pF of 8 um sink gates, so the reference was still at 74% of its current when CHG fell, and the 120 kohm filters on VPT and VPF then settled with 400 to 500 ns time constants. The vn sinks are now 4 um long and the two filters 30 kohm, and enable reads 170 ns at tt.
+
+## Extracted transients took 40 times longer
+
+The enable bench ran 3 minutes for 1 us with the core extracted, against 5 s on the schematic, and standby was the slow part. In standby many extracted nets float between off devices and resistor bodies. A 1e12 ohm shunt from every node (ngspice rshunt) brought it to 26 s. It adds 1.2 pA a node at 1.2 V, far below the standby row.
+
+## Margin bench and extraction
+
+The margin bench reads VDSAT from the devices, and extracted devices are renumbered. It now runs on the schematic in a configuration of its own (signoff/dincap_margins.toml), and the ac and idd benches lost their device probes.
+
+## Headroom at 105 C and 1.08 V
+
+This crossing is not one of the three corners. At 1.08 V the tail, tail cascode, pair and cascode each need 0.15 to 0.2 V when hot, and O1 sits at the bleed's VGS. The own rows at the ends of the ranges do not hold at 105 C and 1.08 V at the fast corner. Earlier attempts on the uncascoded stage:
+
+| Attempt | Circuit | ceff_min at fast, 105 C, 1.08 V | Worst margin |
 |---|---|---|---|
 | 1 | 400 um tail, 192 um cascodes, 160 um bleed, 2 uA shift current (commit e6dca2f) | 7.78 pF | O1 ceiling -69 mV |
 | 2 | as 1 with an 80 um, 1.5 um bleed | 7.81 pF | O1 ceiling -80 mV |
 | 3 | 640 um tail, 320 um cascodes, 240 um bleed (commit 899a8e2) | 7.75 pF | O1 ceiling -25 mV |
 
-The current circuit reads 7.5 pF there with an O1 ceiling margin of -39 mV. The gain at 100 MHz, not the margins alone, sets the figure, because the O1 pole and the input coupling both lose at this crossing. A fix needs a different bias law for the gain stage (current that does not rise 1.6 times when hot) or a stack with one device less.
+The trimmed row at the same crossing was tried with the cascoded stage:
+
+ATTEMPTS_TRIMMED
 
 ## Tooling
 
