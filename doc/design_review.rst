@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who worked concrete cases through it, and a second review of the plan added two more cases (S1 and S2). Each row gives the failing case, its severity, what the design does about it, and the test or run that covers it. Figures are from the schematic, taken from ``signoff run signoff/dincap.toml`` in the CI run on a clean clone of commit e849b43 (all three corners, ten mismatch samples for the trim) unless a row says otherwise. "Not yet run" marks a check that belongs to the corner and layout work.
+The plan was reviewed before design by reviewers who worked concrete cases through it, and a second review of the plan added two more cases (S1 and S2). Each row gives the failing case, its severity, what the design does about it, and the test or run that covers it. Rows R1 to S2 came from the first review. Their figures are from the schematic in the CI run on a clean clone of commit e849b43 and describe that circuit, unless a row says otherwise. Rows V1 to V6 came from a review of commit 9dab91b, and their figures are from the extracted core. The README holds the figures of the final CI run.
 
 .. list-table::
    :header-rows: 1
@@ -75,10 +75,40 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
    * - S1
      - At fast process, 105 C and 1.08 V the tail, pair and cascode leave O1 no valid level, and no row runs there.
      - serious
-     - Tail, cascodes and bleed were widened and the shift current removed. Three attempts left it at 7.5 to 7.8 pF, so a new bias law or a shorter stack is needed.
-     - Own row ceff_min_fast_low_supply (7.48 pF against 8 pF), listed as pending. ``make crossings`` runs every short bench there.
+     - Six recorded attempts (design notes). The cascoded stage of V1 needs even more headroom there, so the crossing stays short.
+     - Own rows ceff_min_ranges and ceff_trimmed_ranges_low at 105 C and 1.08 V, both pending (5.3 pF and 8.5 pF at fast, extracted). ``make crossings`` runs every short bench there.
    * - S2
      - Every row can pass on the schematic, though the specification asks for the extracted core. Wiring at O1 or swapped trim bits in the layout would go unseen.
      - serious
-     - None yet, because the core is not drawn. When it is, a kind analog configuration for dincap_core with DRC, LVS and a planted layout fault is added, and the benches take the extracted core.
-     - Pending entries core_layout and fault_layout. Every figure is labelled schematic.
+     - The reference, gain stage, follower and switches are drawn in Magic and extracted into every bench. signoff/dincap_core.toml holds DRC, LVS and the extracted ac row, with a planted layout fault (a removed substrate tie).
+     - signoff/dincap_core.toml (DRC clean, LVS match, fault caught). layout/rules.py measures LU.b and the wide-metal spacing on each GDS in ``make check``.
+   * - V1
+     - Trimmed Ceff reached 14.04 pF at slow, -20 C and 1.32 V and 9.15 pF at fast, 105 C and 1.08 V, because the tail current followed the supply (+23% at tt) and the stage gain with it.
+     - blocker
+     - A leaking start-up injector was fixed, the tail got a cascode and a wide-swing mirror, VB and VCAS come from a string held from VSS, and a third of Rs is rhigh so the gain holds when hot. The tail still moves 12.8% over the supply at tt (schematic), short of the 5% target, because the beta multiplier itself moves 5.6%.
+     - Own rows ceff_trimmed_ranges_low and ceff_trimmed_ranges_high at the ends of the supply and temperature ranges at every corner. The low row misses at 105 C and 1.08 V (pending, see S1).
+   * - V2
+     - O1 carried about 0.3 pF, so G lagged 18 to 24 degrees at 50 MHz and every femtofarad at O1 lowered Ceff unseen by the 10 MHz trim reading.
+     - serious
+     - The bleed moved to the cascode sources and the cascodes narrowed to 80 um. G lags 14.9 degrees at 50 MHz at tt, 18.9 at slow and 11.8 at fast (extracted, ac bench at commit 414d898), short of the 10 degree target. With 150 fF more at O1 and at the follower gate, Ceff at 100 MHz is 0.71 (tt), 0.64 (slow) and 0.78 (fast) of Ceff at 50 MHz, short of 0.85.
+     - ac bench prints g_lag50_deg at every corner. The 150 fF case was run once outside CI (design notes).
+   * - V3
+     - The least Ceff from 5 to 100 MHz at 105 C and 1.08 V was 7.5 to 8.1 pF at every process.
+     - serious
+     - V1 and V2 together hold it at tt and slow (9.2 and 10.1 pF, extracted). At fast it falls to 5.3 pF (S1).
+     - Own row ceff_min_ranges at every corner (pending at fast). The margin rows run at the three corners in signoff/dincap_margins.toml, on the schematic.
+   * - V4
+     - The fast die pinned the trim at code 7, the steps shrank at high codes, and the target gave 11.9 pF.
+     - serious
+     - The gain is raised so the typical die trims at code 3, the target is the reading that gives 12.0 pF on the extracted core, and the weights (12 + 2, 4, 9 units) spread the steps from 4.7% to 1.6%. Binary weights cannot make them even, because G rises only as about I^0.3. The fast die trims at code 4, and code 7 reads 7% above the target there (trim bench at fast, commit bbf3457), short of 10%. The reading taken 300 ns after CHG is 0.5 to 1.1% below a fully settled one (tt, commit c11301d).
+     - trim bench at every corner with ten mismatch samples. codes bench prints Ceff of every code.
+   * - V5
+     - The ac and lfsr benches set the supply at the source, so the port sat 12 mV low.
+     - minor
+     - Both benches take an operating point, then move the source so the port sits at the corner supply. The mean current of the switching load in the lfsr bench is not included.
+     - ac bench prints vport. lfsr holds both networks the same way.
+   * - V6
+     - Standby was 1.74 uA at fast, 105 C, code 7.
+     - minor
+     - The wide tail is cascoded and the bleed is shorter. A forward-biased well found on the way (design notes) was fixed.
+     - idd_disabled at the fast corner (see README).

@@ -11,7 +11,7 @@ Dincap is an active decoupling capacitor for the 1.2 V core supply of IHP SG13G2
  reference: PMOS beta multiplier (Rs in rppd), start-up, EN power-down, 3-bit trimmed tail mirror, VB/VCAS/VBF replicas
 ```
 
-The leaf cells are xschem schematics in `xschem/`, one block a file. `spice/dincap_core.spice` holds the reference, gain stage, follower and switches (the part that will be drawn), and `spice/dincap.spice` adds the input network and the 2 pF load. The datasheet is `doc/datasheet.md`, the review table `doc/design_review.rst`, and the failures met on the way are in `doc/design_notes.md`.
+The leaf cells are xschem schematics in `xschem/`, one block a file. `spice/dincap_core.spice` holds the reference, gain stage, follower and switches, and `spice/dincap.spice` adds the input network and the 2 pF load. Those four core cells are drawn by one Magic script each in `layout/`, and every bench simulates their extracted layout, while the input network and the load stay schematic. The datasheet is `doc/datasheet.md`, the review table `doc/design_review.rst`, and the failures met on the way are in `doc/design_notes.md`.
 
 ## Results
 
@@ -59,16 +59,17 @@ Rows that are not met or not built yet stand in `signoff/pending` with their rea
 | Command | What it does |
 |---|---|
 | `make` | netlists the schematics, then runs the ac and lfsr benches at tt and prints their figures |
-| `make check` | the test command: netlists, `make rules`, `signoff run signoff/dincap.toml`, then the Python tests |
+| `make check` | the test command: netlists, draws the core (`make layout`), `make rules`, `signoff run` on each configuration in `signoff/`, then the Python tests |
+| `make layout` | runs the Magic script of each core cell and writes `build/layout/CELL.gds`, with the resistor markers that Magic leaves off added by `layout/gds_fixup.py` |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the drawn GDS of the core cells with `layout/rules.py`, apart from the kit's DRC deck |
-| `make plots` | redraws the datasheet curves in `doc/img/` |
-| `make crossings` | runs the short benches at fast process with 1.08 V and slow process with 1.32 V |
+| `make plots` | redraws the datasheet curves and the core layout picture in `doc/img/` |
+| `make crossings` | runs the short benches at fast process with 1.08 V, slow process with 1.32 V, and slow and fast transistors against fast and slow passives (`benches/crossings.toml`), outside CI |
 
 `.ci/run` installs the Python packages in `requirements.txt` and runs `make check`.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this machine, which runs every bench at every corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failures that are all listed in `signoff/pending`. The other tools are ngspice 45, xschem 3.4.7, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and Python 3.11 with numpy, pytest, matplotlib and klayout.
+The project needs `signoff`, the sign-off command of this machine, which runs every bench at every corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failures that are all listed in `signoff/pending`. The other tools are ngspice 45, xschem 3.4.7, Magic 8.3 and netgen (which signoff uses for LVS), the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and Python 3.11 with numpy, pytest, matplotlib and klayout.
 
 ## Ports
 

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure that we met while bringing the first-cut circuit up, with what caused it and what we changed. Figures are from the schematic (ngspice 45, IHP SG13G2 kit models). "Exploration" means a scratch deck with ideal bias sources, which never entered the project.
+Each entry is a failure that we met while bringing the circuit up and closing its corners, with what caused it and what we changed. Figures are from ngspice 45 with the IHP SG13G2 kit models, on the schematic unless an entry says the core was extracted. Figures without a named commit were taken with `signoff sim` on the working tree of the entry's fix, before it was committed. "Exploration" means a scratch deck with ideal bias sources, which never entered the project.
 
 ## Tail source in triode
 
@@ -88,7 +88,7 @@ The margin bench reads VDSAT from the devices, and extracted devices are renumbe
 
 ## Headroom at 105 C and 1.08 V
 
-This crossing is not one of the three corners. At 1.08 V the tail, tail cascode, pair and cascode each need 0.15 to 0.2 V when hot, and O1 sits at the bleed's VGS. The own rows at the ends of the ranges do not hold at 105 C and 1.08 V at the fast corner. Earlier attempts on the uncascoded stage:
+This crossing is not one of the three corners. At 1.08 V the tail, tail cascode, pair and cascode each need 0.15 to 0.2 V when hot, and O1 sits at the bleed's VGS. The own rows at the ends of the ranges (ceff_min_ranges and ceff_trimmed_ranges_low) do not hold at 105 C and 1.08 V, and both stand in the pending list. The least Ceff from 5 to 100 MHz there was first an own row of its own (ceff_min_fast_low_supply), with these attempts on the uncascoded stage:
 
 | Attempt | Circuit | ceff_min at fast, 105 C, 1.08 V | Worst margin |
 |---|---|---|---|
@@ -98,7 +98,45 @@ This crossing is not one of the three corners. At 1.08 V the tail, tail cascode,
 
 The trimmed row at the same crossing was tried with the cascoded stage:
 
-ATTEMPTS_TRIMMED
+| Attempt | Circuit | Trimmed Ceff at 50 MHz, 105 C, 1.08 V | Least Ceff, 5 to 100 MHz, same point |
+|---|---|---|---|
+| 4 | Cascoded tail, bias string from VSS, bleed on the cascode sources, schematic (commit 5fbb7cd, `signoff sim signoff/dincap.toml trim --corner fast --at vdd=1.08,1.32 --at temp=-20,105`) | 9.24 pF at fast | not run on this circuit |
+| 5 | As 4 with the pair drop in rhigh and the whole core extracted (commit c964c22, same command) | 8.93 pF at fast | 8.05 pF at fast, code 4 |
+| 6 | As 5 with a third of Rs in rhigh against the gain's fall when hot, 4 um vn sinks (commit bbf3457, same command) | 8.49 pF at fast, 9.87 pF at tt | 5.3 pF at fast, code 4 |
+
+Attempt 6 keeps the gain within 2% from -20 to 105 C at 1.32 V, which the corners need, but the current it adds when hot takes the last of the headroom at 1.08 V. There the tail and its cascode leave saturation, and the tail line then passes VDD ripple below 10 MHz, so the least Ceff falls to 5.3 pF near 5 MHz. A stack with one device less, or a bias that does not rise when hot, is what is left to try.
+
+## Extra load at O1 and the follower gate
+
+As a stand-in for a worse layout we added 150 fF at O1 and 150 fF at the follower gate to the extracted core (ac bench with two more capacitors, commit 414d898). Ceff at 100 MHz then came to 0.71 of Ceff at 50 MHz at tt, 0.64 at slow and 0.78 at fast, against 0.85 asked, and G lagged 28, 33 and 24 degrees at 50 MHz. Without the extra load the ratios are 0.90, 0.85 and 0.93. The follower gate's 150 fF also costs h_f about 13%, because Cc2 is only 1 pF. The drawn O1 carries 9.6 fF of wiring, so the case is pessimistic, but it shows how little margin the O1 pole has.
+
+## Trim reading against a settled one
+
+The trim reads each code 300 ns after its CHG pulse. With the slot stretched to 5.6 us and the window opened 4.5 us into it (a copy of the project at commit c11301d, trim bench at tt), the settled readings were 0.5% (code 0) to 1.1% (code 4) larger in magnitude. The target is taken from the 300 ns reading, so this offset is part of its calibration and does not move the trimmed Ceff.
+
+## Ceff rises below 10 MHz
+
+With the tail filter at 120 kohm, the extracted core reads 21.6 pF at 5 MHz and 45 pF at 2 MHz at tt, -20 C and 1.08 V, falling to 11.4 pF at 50 MHz (ac bench with more frequencies, commit 414d898). At 2 MHz VB moves 0.14 V and VPTC 0.09 V per volt of VDD, so part of the ripple reaches the pair and the tail cascode below their filter corners. Re(Y) stays positive (at least 1.2 mS from 1 MHz up at every corner), so the rise is extra decoupling rather than a stability problem. With the filter cut to 30 kohm the same effect changed sign at 105 C and 1.08 V, where the tail leaves saturation, and Ceff fell to -2.4 pF at 2 MHz, so the 120 kohm filter stays. We have not traced the rise further.
+
+## Reference cell 411 um wide
+
+The first drawn reference put all ten vn sinks (8 um long) in one row for matching and came out 411 x 61 um, far over the 60 x 50 um that the plan gave the whole core. With the sinks at 4 um (for the enable time) it is 265 x 60 um. The gain stage is 53 x 102 um, the follower 68 x 27 um and the switches 24 x 19 um.
+
+## Reference start-up against enable time
+
+The reference must settle within 5% in 2 us after the supply passes 1.08 V. On the 1 ms ramp at the fast corner the supply keeps rising to 1.32 V, so the reference current may move by less than 5% over that range. With the circuit of commit 414d898 it moves 10.5% at fast process and 105 C, and the startup bench reads 54.5 us there (CI run of that commit, extracted core), against 2 us. The row stays pending. Every attempt that brought the current's supply dependence under 5% made the vp or vn lines heavier, and enable then took longer than 500 ns. These attempts were run with the operating-point probe at 1.08 and 1.32 V on the schematic, fast corner, unless they say otherwise:
+
+| Attempt | Change from commit 414d898 | Reference current, 1.08 to 1.32 V, fast | Enable time |
+|---|---|---|---|
+| 1 | none | +10.5% | 170, 190 and 170 ns (tt, slow, fast, extracted) |
+| 2 | MNA and MNB 8/8 um or 16/16 um | +9.7% or +8.6% | not run |
+| 3 | Rs all rppd (no rhigh part) | +6.6% | not run |
+| 4 | rhigh part 1 x 0.67 um with RS 10.2 um, MNA and MNB 8/8 um | +4.8%, but the current fell from 32 to 24 uA at tt | not run |
+| 5 | Rs all rppd, MNA and MNB 16/16 um | +5.2% | 630 ns at tt, 1110 ns at slow (schematic) |
+| 6 | as 5 with MPA, MPB and MPS at 3 um | +4.5%, startup 0 us at fast (extracted) | 1010, 1510 and 710 ns (extracted) |
+| 7 | a cascode on MNA biased from the string | the reference stayed at 17 to 22 uA with the injector on, at every corner | not run |
+
+Attempt 7 cannot start, because the string that biases the cascode needs the current that the cascode holds back. The beta multiplier needs a start-up that leaves it faster, or a cascode biased from outside the loop, before both rows can hold. We kept attempt 1, which fails only this one case.
 
 ## Tooling
 
