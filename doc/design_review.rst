@@ -111,4 +111,4 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
      - Standby was 1.74 uA at fast, 105 C, code 7.
      - minor
      - The wide tail is cascoded and the bleed is shorter. A forward-biased well found on the way (design notes) was fixed.
-     - idd_disabled at the fast corner (see README).
+     - idd_disabled: 0.97 uA at the fast corner (extracted, CI run of commit ca12c15).

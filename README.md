@@ -15,44 +15,56 @@ The leaf cells are xschem schematics in `xschem/`, one block a file. `spice/dinc
 
 ## Results
 
-Every figure below is from the schematic (no layout exists yet). The table is the one that `signoff run signoff/dincap.toml` wrote when `.ci/run` ran on a clean clone of commit e849b43 (8 cores, 2026-12-23), whose verdict was SIGNOFF OPEN. Rows are held at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 105 C, passives bcs), and the trim rows over ten mismatch samples at each corner.
+The tables are the ones that `signoff run` wrote for each configuration when `.ci/run` ran on a clean clone of commit ca12c15 (8 cores, 2026-12-24). Later commits change only documents. The verdicts were SIGNOFF OPEN for signoff/dincap.toml (every failure is in `signoff/pending`), SIGNOFF PASS for signoff/dincap_core.toml (DRC clean and LVS matched on all four drawn cells, the extracted ac row met, the layout fault caught) and SIGNOFF PASS for signoff/dincap_margins.toml. Rows are held at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 105 C, passives bcs), the trim rows over ten mismatch samples at each corner, and the project's own range rows at 1.08 and 1.32 V and -20 and 105 C at every corner.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Effective capacitance Im(Y)/omega, least from 5 to 100 MHz | at least 8 | 9.1332 | pF | fast | 9.1332 | 9.387 | met on the schematic |
-| Port conductance Re(Y), least from 1 MHz to 1 GHz | at least -0.2 | 1.4076 | mS | fast | 1.4076 | 3.213 | met on the schematic |
-| Bench network impedance peak, enabled macro over no macro | at most 0.5 | 0.037216 |  | fast | 0.02891 | 0.037216 | met on the schematic |
-| Effective capacitance at 1 GHz | at least 4 | -0.011991 | pF | fast | -0.011991 | 0.0090292 | missed on the schematic (stretch) |
-| High-pass corner of the input coupling network | at most 2 | 0.96254 | MHz | fast | 0.37174 | 0.96254 | met on the schematic |
-| Effective capacitance at 50 MHz after trim, 12 pF +-15% | at least 10.2, at most 13.8 | 10.913 | pF | slow | 10.913 | 11.978 | met on the schematic |
-| Effective capacitance at 50 MHz after trim, every mismatch sample | at least 10.2, at most 13.8 | 10.401 | pF | slow sample 6 | 10.401 | 12.196 | met on the schematic |
-| Effective capacitance at 50 MHz before trim, trim code 4 (reported) | no limit | 11.978 | pF | tt | 11.28 | 11.978 | measured on the schematic (stretch) |
-| Relative spread of the untrimmed effective capacitance over mismatch (reported) | no limit | 0.005767 |  | tt, sigma/mean of 10 samples | 0.005767 | 0.005767 | measured on the schematic (stretch) |
-| Peak-to-peak VDD-VSS noise under the LFSR load, macro over no macro | at most 0.65 | 0.51921 |  | fast | 0.48186 | 0.51921 | met on the schematic |
-| Peak-to-peak VDD-VSS noise ratio at the typical corner | at most 0.65 | 0.49822 |  | tt | 0.49822 | 0.49822 | met on the schematic |
-| Reference within 5% of final, after the supply reaches 1.08 V, for 1 us and 1 ms ramps | at most 2 | 0.19048 | us | fast tramp=1e-06 | 0 | 0.19048 | met on the schematic |
-| Effective capacitance at 80% of its final value after enable | at most 500 | 369.77 | ns | slow | 169.81 | 369.77 | met on the schematic |
-| Supply current, enabled | at most 4 | 2.377 | mA | tt | 2.377 | 2.377 | met on the schematic |
-| Supply current, disabled | at most 2 | 1.5871 | uA | fast | 1.5871 | 1.5871 | met on the schematic |
-| Model against transistors, effective capacitance at 50 MHz | at most 10 |  | % |  |  |  | not measured |
-| Self-checking bench failures of the control logic | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup and hold slack at the slow corner, routed | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup and hold slack at the fast corner, routed | at least 0 |  | ns |  |  |  | not measured |
-| Routing, DRC and antenna violations of the routed control logic | at most 0 |  |  |  |  |  | not measured |
-| Effective capacitance, least from 5 to 100 MHz, fast process at 1.08 V | at least 8 | 7.4828 | pF | fast vdd=1.08 | 7.4828 | 7.4828 | missed on the schematic |
-| Tail source above its saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 31.519 | mV | slow | 31.519 | 114.33 | met on the schematic |
-| Input pair above its saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 38.096 | mV | slow | 38.096 | 65.064 | met on the schematic |
-| O1 below the cascode's saturation limit, worst of codes 0, 4 and 7 | at least 0 | 38.452 | mV | fast | 38.452 | 128.97 | met on the schematic |
-| O1 above the bleed's saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 89.155 | mV | fast | 89.155 | 234.68 | met on the schematic |
-| VDD-OUT above Isrc's saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 119.24 | mV | slow | 119.24 | 170.76 | met on the schematic |
-| Test mux on-resistance from VDD to the coupling capacitor | at most 100 | 55.548 | ohm | slow | 33.233 | 55.548 | met on the schematic |
-| Decode outputs at the wrong level, over every mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Lowest INP over test-mode entry and exit | at least 0 | 0.23173 | V | slow | 0.23173 | 0.50398 | met on the schematic |
-| Highest INP over test-mode entry and exit | at most 1.08 | 0.56685 | V | fast | 0.29299 | 0.56685 | met on the schematic |
-| VB away from its final value 320 ns after a TEST change | at most 1 | 0.0053594 | mV | tt | 0.002355 | 0.0053594 | met on the schematic |
+In the macro's configuration the reference, gain stage, follower and switches are simulated from their extracted layouts, and the input network, the 2 pF load and the kit's logic cells stay schematic. signoff writes "on the schematic" for any row whose netlist holds a schematic cell, so the Netlist column says what was simulated. The margin rows read device operating points, which only the schematic has.
 
-Rows that are not met or not built yet stand in `signoff/pending` with their reasons. They are the Verilog-A model and its agreement row, the control logic with its bench and flow rows, the drawn core, the four planted faults, and the project's own row at fast process, 105 C and 1.08 V. The stretch row at 1 GHz is printed and gates nothing.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| Effective capacitance Im(Y)/omega, least from 5 to 100 MHz | at least 8 | 9.7661 | pF | fast | 9.7661 | 11.026 | extracted core | met |
+| Port conductance Re(Y), least from 1 MHz to 1 GHz | at least -0.2 | 1.3618 | mS | fast | 1.3618 | 1.429 | extracted core | met |
+| Bench network impedance peak, enabled macro over no macro | at most 0.5 | 0.046906 |  | slow | 0.045807 | 0.046906 | extracted core | met |
+| Effective capacitance at 1 GHz | at least 4 | -0.62183 | pF | fast | -0.62183 | -0.029727 | extracted core | missed (stretch) |
+| High-pass corner of the input coupling network | at most 2 | 0.89936 | MHz | fast | 0.37158 | 0.89936 | extracted core | met |
+| Effective capacitance at 50 MHz after trim, 12 pF +-15% | at least 10.2, at most 13.8 | 10.489 | pF | fast | 10.489 | 11.77 | extracted core | met |
+| Effective capacitance at 50 MHz after trim, every mismatch sample | at least 10.2, at most 13.8 | 10.331 | pF | fast sample 9 | 10.331 | 11.99 | extracted core | met |
+| Effective capacitance at 50 MHz before trim, trim code 4 (reported) | no limit | 12.25 | pF | tt | 10.489 | 12.25 | extracted core | measured (stretch) |
+| Relative spread of the untrimmed effective capacitance over mismatch (reported) | no limit | 0.020486 |  | tt, sigma/mean of 10 samples | 0.020486 | 0.020486 | extracted core | measured (stretch) |
+| Peak-to-peak VDD-VSS noise under the LFSR load, macro over no macro | at most 0.65 | 0.53901 |  | fast | 0.50767 | 0.53901 | extracted core | met |
+| Peak-to-peak VDD-VSS noise ratio at the typical corner | at most 0.65 | 0.50876 |  | tt | 0.50876 | 0.50876 | extracted core | met |
+| Reference within 5% of final, after the supply reaches 1.08 V, for 1 us and 1 ms ramps | at most 2 | 54.479 | us | fast tramp=0.001 | 0 | 54.479 | extracted core | missed |
+| Effective capacitance at 80% of its final value after enable | at most 500 | 189.77 | ns | slow | 169.81 | 189.77 | extracted core | met |
+| Supply current, enabled | at most 4 | 2.2113 | mA | tt | 2.2113 | 2.2113 | extracted core | met |
+| Supply current, disabled | at most 2 | 0.97427 | uA | fast | 0.97427 | 0.97427 | extracted core | met |
+| Model against transistors, effective capacitance at 50 MHz | at most 10 |  | % |  |  |  | none yet | not measured |
+| Self-checking bench failures of the control logic | at most 0 |  |  |  |  |  | none yet | not measured |
+| Outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | none yet | not measured |
+| Worst setup and hold slack at the slow corner, routed | at least 0 |  | ns |  |  |  | none yet | not measured |
+| Worst setup and hold slack at the fast corner, routed | at least 0 |  | ns |  |  |  | none yet | not measured |
+| Routing, DRC and antenna violations of the routed control logic | at most 0 |  |  |  |  |  | none yet | not measured |
+| Effective capacitance, least from 5 to 100 MHz, at the ends of the supply and temperature ranges | at least 8 | 5.3082 | pF | fast temp=105 vdd=1.08 | 5.3082 | 12.257 | extracted core | missed |
+| Trimmed effective capacitance at 50 MHz, code picked at 27 C and 1.2 V, at the ends of the supply and temperature ranges | at least 10.2 | 8.5505 | pF | fast temp=105 vdd=1.08 | 8.5505 | 12.973 | extracted core | missed |
+| Trimmed effective capacitance at 50 MHz, code picked at 27 C and 1.2 V, at the ends of the supply and temperature ranges | at most 13.8 | 12.973 | pF | slow temp=105 vdd=1.32 | 8.5505 | 12.973 | extracted core | met |
+| Test mux on-resistance from VDD to the coupling capacitor | at most 100 | 55.548 | ohm | slow | 33.233 | 55.548 | extracted core | met |
+| Decode outputs at the wrong level, over every mode | at most 0 | 0 |  | tt | 0 | 0 | extracted core | met |
+| Lowest INP over test-mode entry and exit | at least 0 | 0.16592 | V | slow | 0.16592 | 0.27259 | extracted core | met |
+| Highest INP over test-mode entry and exit | at most 1.08 | 0.31998 | V | fast | 0.21457 | 0.31998 | extracted core | met |
+| VB away from its final value 320 ns after a TEST change | at most 1 | 0.034382 | mV | fast | 0.013427 | 0.034382 | extracted core | met |
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| Effective capacitance Im(Y)/omega, least from 5 to 100 MHz, drawn core extracted | at least 8 | 9.7661 | pF | fast | 9.7661 | 11.026 | extracted core | met |
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| Tail source above its saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 14.636 | mV | slow | 14.636 | 50.284 | schematic | met |
+| Tail cascode above its saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 64.994 | mV | slow | 64.994 | 106.62 | schematic | met |
+| Input pair above its saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 9.4615 | mV | slow | 9.4615 | 34.478 | schematic | met |
+| O1 below the cascode's saturation limit, worst of codes 0, 4 and 7 | at least 0 | 16.512 | mV | fast | 16.512 | 183.72 | schematic | met |
+| Cascode source above the bleed's saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 267.31 | mV | fast | 267.31 | 512.97 | schematic | met |
+| VDD-OUT above Isrc's saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 54.13 | mV | slow | 54.13 | 141.08 | schematic | met |
+
+Rows that are not met or not built yet stand in `signoff/pending` with their reasons: the Verilog-A model and its agreement row, the control logic with its bench and flow rows, their two planted faults, the reference start-up on the 1 ms ramp at the fast corner, and the project's two range rows at 105 C and 1.08 V. The stretch row at 1 GHz is printed and gates nothing. The design notes hold the recorded attempts.
 
 ## Commands
 
@@ -87,20 +99,4 @@ The SPICE port order is `VDD VSS EN TEST CHG TRIM0 TRIM1 TRIM2 TIN ATEST`.
 
 ## Run time
 
-That CI run took 4 min 47 s of wall time on 8 cores, of which `make check` took 285 s and the signoff spec check 281 s, with 32 min of CPU time in all. The CPU time of each bench over its three corners, measured with `signoff sim` and `/usr/bin/time` on commit e743325 (the same circuit), is below. Every ngspice run uses one thread.
-
-| Bench | Runs | CPU time |
-|---|---|---|
-| trim | 3 corners and 30 mismatch samples | 918 s |
-| lfsr | 3 | 334 s |
-| enable | 3 | 184 s |
-| startup | 6 (two ramps) | 126 s |
-| testmode | 3 | 15 s |
-| switches | 3 | 10 s |
-| codes | 3 | 7 s |
-| margin | 3 | 4 s |
-| idd | 3 | 4 s |
-| ac | 3 | 3 s |
-| input | 3 | 2 s |
-
-The planted fault (swapped pair gates) reruns the ceff_min row at every corner on a patched copy. It was caught, and took 2 s in that run.
+The CI run of commit ca12c15 took 1613 s of wall time on 8 cores (`make check` 1612 s), with 10,245 s of user CPU time in its own processes. For about ten minutes of that run, `make crossings` ran beside it on the same machine, so the wall time is longer than CI alone would take. The lfsr bench at the slow corner ran for more than 13 minutes and sets the wall time, and each of the 45 trim runs takes a few minutes, since every bench now simulates the extracted core. The time of each bench was not measured separately for this commit. Every ngspice run uses one thread.

@@ -138,6 +138,26 @@ The reference must settle within 5% in 2 us after the supply passes 1.08 V. On t
 
 Attempt 7 cannot start, because the string that biases the cascode needs the current that the cascode holds back. The beta multiplier needs a start-up that leaves it faster, or a cascode biased from outside the loop, before both rows can hold. We kept attempt 1, which fails only this one case.
 
+## Crossings of the ranges
+
+`make crossings` was run once outside CI on commit ca12c15 (the same benches run in parallel by hand, one folder each, while the CI run of that commit was going). The extracted core was simulated at slow process and -20 C at 1.32 V, fast process and 105 C at 1.08 V, slow transistors with fast passives (bcs) and fast transistors with slow passives (wcs), both at their corner's supply and temperature. Figures are at trim code 4, untrimmed.
+
+| Bench | slow, 1.32 V | fast, 1.08 V | slow, passives bcs | fast, passives wcs |
+|---|---|---|---|---|
+| ac: least Ceff 5 to 100 MHz | 11.71 pF | 5.31 pF | 9.06 pF | 11.28 pF |
+| ac: Ceff at 50 MHz | 13.46 pF | 8.55 pF | 9.74 pF | 12.94 pF |
+| ac: least Re(Y) from 1 MHz | 1.41 mS | 3.05 mS | 1.85 mS | 1.08 mS |
+| ac: impedance peak ratio | 0.045 | 0.036 | 0.039 | 0.053 |
+| codes: Ceff at 50 MHz, code 0 to 7 | 11.40 to 14.31 pF | 7.52 to 8.82 pF | 8.53 to 10.22 pF | 10.78 to 13.85 pF |
+| input: corner | 0.37 MHz | 0.91 MHz | 0.72 MHz | 0.46 MHz |
+| idd: enabled, standby | 1.35 mA, 0.06 uA | 3.24 mA, 0.92 uA | 1.84 mA, 0.01 uA | 2.56 mA, 0.99 uA |
+| switches: mux on-resistance | 41.5 ohm | 41.0 ohm | 55.5 ohm | 33.2 ohm |
+| testmode: VB error after a TEST change | 0.04 mV | 0.02 mV | 0.01 mV | 0.05 mV |
+| startup: settling after 1.08 V, 1 us and 1 ms ramps | 0 and 24.2 us | 0 and 0 us | 0 and 0 us | 0 and 0 us |
+| margin (schematic): worst | 16.8 mV (tail) | -20.2 mV (tail cascode) | not run | not run |
+
+Three cases miss. Fast process at 105 C and 1.08 V is the headroom limit above, kept as the pending rows ceff_min_ranges and ceff_trimmed_ranges_low. The 1 ms start-up ramp at slow process and 1.32 V takes 24.2 us for the same reason as the fast corner (the reference current moves with the supply), and it is held by the pending reference_startup row only at the corner itself, so we list it here. Slow transistors with fast passives reach only 10.22 pF at code 7, so after trim that die sits at the bottom of the 10.2 to 13.8 pF window. It gets no row, because the trim bench was not run at this crossing, and it is left for the next pass together with the trim range (V4). The margin bench has no crossing corners of its own, since the passives-against-transistors corners live in benches/crossings.toml, which includes only the macro's configuration.
+
 ## Tooling
 
 xschem 3.4.7 reads `top_is_subckt`, not `top_subckt`, to write a real `.subckt` line. In ngspice's control language `>` redirects output, so comparisons use `gt` and `le`. A figure computed as 0 times a negative number prints as -0, so the startup bench takes the absolute value of a product that can only be zero or positive.
