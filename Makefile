@@ -33,13 +33,14 @@ build/layout/%.gds: layout/%.tcl layout/gds_fixup.py
 rules: $(LAYOUTS)
 	python3 layout/rules.py $(LAYOUTS)
 
-# every configuration runs even when an earlier one fails, and any failure fails the target
+# Every configuration runs even when an earlier one fails, and any failure fails the target
+RUN_CONFIGS = status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done
+
 check: views rules
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	python3 -m pytest -q tests || status=1; exit $$status
+	$(RUN_CONFIGS); python3 -m pytest -q tests || status=1; exit $$status
 
 signoff: views layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	$(RUN_CONFIGS); exit $$status
 
 test:
 	python3 -m pytest -q tests
