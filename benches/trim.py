@@ -26,6 +26,7 @@ SCRIPT = "pick.ngs"
 RESULT = "pick.txt"
 DECK = "trim.sp"
 LOG = "trim.log"
+ERRORS = "trim.err"
 
 # Lines of an ngspice log that void the run
 FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|interrupted due to error|"
@@ -172,17 +173,19 @@ def main():
         vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     except KeyError as missing:
         raise SystemExit(f"trim bench: {missing} is not set")
-    for stale in (WAVEFORM, SCRIPT, RESULT):
+    for stale in (WAVEFORM, SCRIPT, RESULT, LOG, ERRORS):
         (folder / stale).unlink(missing_ok=True)
 
     root = Path.cwd()
     (folder / DECK).write_text(deck(no_blank(root), no_blank(header), no_blank(netlist), vdd, temp))
     single = os.environ | {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
-    with open(folder / LOG, "w") as log:
-        done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, env=single, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    # ngspice's notes on stderr can land inside a buffered stdout line, so the two go to separate files
+    with open(folder / LOG, "w") as log, open(folder / ERRORS, "w") as errors:
+        done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, env=single, stdout=log, stderr=errors, stdin=subprocess.DEVNULL)
     text = (folder / LOG).read_text(errors="replace")
+    error_text = (folder / ERRORS).read_text(errors="replace")
 
-    failures = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
+    failures = [line.strip() for line in (text + error_text).splitlines() if FAILURE.search(line)]
     if done.returncode or failures:
         raise SystemExit(f"trim bench: ngspice failed (exit {done.returncode}): {failures[:2]}; see {folder / LOG}")
     if not (folder / RESULT).exists():

@@ -7,10 +7,13 @@ file delete -force $gds
 
 # MOS sizes (um): total w, l, fingers
 array set size {
-    MPA   {24 1.5 6}
-    MPB   {96 1.5 24}
-    MNA   {4 4 4}
-    MNB   {4 4 4}
+    MPA   {24 1 6}
+    MPB   {96 1 24}
+    MNAC  {8 0.5 2}
+    MNA   {4 2 4}
+    MNB   {4 2 4}
+    MPX   {4 1 1}
+    MNCD  {1 3 1}
     MSIP  {0.5 8 1}
     MSIN  {1 4 1}
     MSU1  {1 0.13 1}
@@ -20,12 +23,12 @@ array set size {
     MPTD  {120 0.5 12}
     MPTDC {80 0.13 8}
     MNTC  {20 0.5 2}
-    MTB   {12 4 12}
-    MT0   {2 4 2}
+    MTB   {12 2 12}
+    MT0   {2 2 2}
     MT0S  {2 0.13 1}
-    MT1   {4 4 4}
+    MT1   {4 2 4}
     MT1S  {4 0.13 1}
-    MT2   {9 4 9}
+    MT2   {9 2 9}
     MT2S  {8 0.13 1}
     MCT   {20 5 4}
     MCHT  {2 0.13 1}
@@ -33,32 +36,33 @@ array set size {
     MOFTR {1 0.13 1}
     MENB  {4 0.13 1}
     MPPC  {10 0.13 1}
-    MNPC  {4 4 4}
+    MNPC  {4 2 4}
     MCPC  {10 5 2}
     MOFPC {1 0.13 1}
     MPSD  {6 0.5 1}
-    MPSN  {4 4 4}
+    MPSN  {4 2 4}
     MCF   {80 5 16}
     MCHF  {2 0.13 1}
     MOFF  {1 0.13 1}
     MOFFR {1 0.13 1}
-    MPS   {24 1.5 6}
+    MPS   {24 1 6}
     MOFB  {1 0.13 1}
     MOFC  {1 0.13 1}
     MPF   {8 0.13 1}
-    MNF   {4 4 4}
+    MNF   {4 2 4}
     MOFBF {1 0.13 1}
 }
 
 # Resistor sizes (um): w, l
 array set size {
-    RS  {1 8.2}
-    RST {2 1.33}
+    RS  {1 6.82}
+    RST {2 1.1}
+    RX  {1 30}
     RTF {0.5 40}
-    RPC {1 18}
+    RPC {1 23}
     RFF {0.5 10}
-    R0  {1 59.2}
-    RB  {1 2.65}
+    R0  {1 58.4}
+    RB  {1 2.85}
     RC  {1 12.6}
     RFB {1 38}
 }
@@ -67,8 +71,11 @@ array set size {
 array set device {
     MPA   {pmos {vp vp VDD}}
     MPB   {pmos {vn vp sb}}
-    MNA   {nmos {vp vn VSS}}
+    MNAC  {nmos {vp vcg vpa}}
+    MNA   {nmos {vpa vn VSS}}
     MNB   {nmos {vn vn VSS}}
+    MPX   {pmos {vcg vp VDD}}
+    MNCD  {nmos {vcg vcg vcx}}
     MSIP  {pmos {su vnc VDD}}
     MSIN  {nmos {su vnc VSS}}
     MSU1  {nmos {vp su sux}}
@@ -77,7 +84,7 @@ array set device {
     MOFN  {nmos {vn ENB VSS}}
     MPTD  {pmos {tcr vptr VDD}}
     MPTDC {pmos {vptr VPTC tcr}}
-    MNTC  {nmos {vptr vnc xs}}
+    MNTC  {nmos {vptr vcg xs}}
     MTB   {nmos {xs vn VSS}}
     MT0   {nmos {xs vn t0}}
     MT0S  {nmos {t0 TRIM0 VSS}}
@@ -108,6 +115,7 @@ array set device {
     MOFBF {nmos {VBF ENB VSS}}
     RS    {rppd {sx VDD}}
     RST   {rhigh {sb sx}}
+    RX    {rhigh {vcx VSS}}
     RTF   {rhigh {vptr VPT}}
     RPC   {rppd {vdds spc}}
     RFF   {rhigh {vpfr VPF}}
@@ -125,9 +133,9 @@ array set device {
 # the short NMOS of the sinks row within 10 um of a tie.
 set rows {
     {mirror 1 VSS {MTB MT0 MT1 {MNA 2} MNB {MNA 2} MT2 MNPC MPSN MNF}}
-    {sinks -1 VSS {tie MSIN MSU1 MSU2 MOFN MNTC tie MT0S MT1S MT2S MOFB MOFC MOFBF tie
-        R0 RB RC RFB MPF RPC RTF RFF}}
-    {pmos 1 VDD {RST RS {MPB 12} MPA {MPB 12} MPS MSIP MOFP MPTD MPTDC MPPC MENB MOFPC
+    {sinks -1 VSS {tie MSIN MSU1 MSU2 MOFN MNTC MNAC MNCD tie MT0S MT1S MT2S MOFB MOFC MOFBF tie
+        R0 RB RC RX RFB MPF RPC RTF RFF}}
+    {pmos 1 VDD {RST RS {MPB 12} MPA {MPB 12} MPS MPX MSIP MOFP MPTD MPTDC MPPC MENB MOFPC
         MCPC MPSD MCT MCHT MOFT MOFTR MCF MCHF MOFF MOFFR}}
 }
 
