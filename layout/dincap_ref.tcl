@@ -51,6 +51,7 @@ array set size {
     MPF   {8 0.13 1}
     MNF   {4 2 4}
     MOFBF {1 0.13 1}
+    MOFG  {1 0.13 1}
 }
 
 # Resistor sizes (um): w, l
@@ -113,6 +114,7 @@ array set device {
     MPF   {pmos {VBF VBF sf}}
     MNF   {nmos {VBF vn VSS}}
     MOFBF {nmos {VBF ENB VSS}}
+    MOFG  {nmos {vcg ENB VSS}}
     RS    {rppd {sx VDD}}
     RST   {rhigh {sb sx}}
     RX    {rhigh {vcx VSS}}
@@ -133,7 +135,7 @@ array set device {
 # the short NMOS of the sinks row within 10 um of a tie.
 set rows {
     {mirror 1 VSS {MTB MT0 MT1 {MNA 2} MNB {MNA 2} MT2 MNPC MPSN MNF}}
-    {sinks -1 VSS {tie MSIN MSU1 MSU2 MOFN MNTC MNAC MNCD tie MT0S MT1S MT2S MOFB MOFC MOFBF tie
+    {sinks -1 VSS {tie MSIN MSU1 MSU2 MOFN MNTC MNAC MNCD tie MT0S MT1S MT2S MOFB MOFC MOFBF MOFG tie
         R0 RB RC RX RFB MPF RPC RTF RFF}}
     {pmos 1 VDD {RST RS {MPB 12} MPA {MPB 12} MPS MPX MSIP MOFP MPTD MPTDC MPPC MENB MOFPC
         MCPC MPSD MCT MCHT MOFT MOFTR MCF MCHF MOFF MOFFR}}

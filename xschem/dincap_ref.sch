@@ -74,253 +74,259 @@ C {sg13g2_pr/rhigh.sym} -200 780 0 0 {name=RX w=1e-6 l=30e-6 model=rhigh body=VS
 C {lab_pin.sym} -200 750 0 1 {name=l33 sig_type=std_logic lab=vcx}
 C {lab_pin.sym} -200 810 0 1 {name=l34 sig_type=std_logic lab=VSS}
 T {lifts vcg so MNA and the sinks keep about 0.3 V, less when hot as rhigh falls} -80 760 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 900 0 0 {name=MOFG l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 870 0 1 {name=l35 sig_type=std_logic lab=vcg}
+C {lab_pin.sym} -220 900 0 0 {name=l36 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} -180 930 0 1 {name=l37 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -180 900 0 1 {name=l38 sig_type=std_logic lab=VSS}
+T {cascode bias to VSS in standby} -80 880 0 0 0.25 0.25 {}
 T {Start-up and power-down} 400 -440 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MSIP l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -330 0 1 {name=l35 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 380 -300 0 0 {name=l36 sig_type=std_logic lab=vnc}
-C {lab_pin.sym} 420 -270 0 1 {name=l37 sig_type=std_logic lab=su}
-C {lab_pin.sym} 420 -300 0 1 {name=l38 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 -330 0 1 {name=l39 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 380 -300 0 0 {name=l40 sig_type=std_logic lab=vnc}
+C {lab_pin.sym} 420 -270 0 1 {name=l41 sig_type=std_logic lab=su}
+C {lab_pin.sym} 420 -300 0 1 {name=l42 sig_type=std_logic lab=VDD}
 T {weak pull-up} 520 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -180 0 0 {name=MSIN l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -210 0 1 {name=l39 sig_type=std_logic lab=su}
-C {lab_pin.sym} 380 -180 0 0 {name=l40 sig_type=std_logic lab=vnc}
-C {lab_pin.sym} 420 -150 0 1 {name=l41 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 -180 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 -210 0 1 {name=l43 sig_type=std_logic lab=su}
+C {lab_pin.sym} 380 -180 0 0 {name=l44 sig_type=std_logic lab=vnc}
+C {lab_pin.sym} 420 -150 0 1 {name=l45 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 -180 0 1 {name=l46 sig_type=std_logic lab=VSS}
 T {senses the string, so the injector is off hard once current flows} 520 -200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -60 0 0 {name=MSU1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -90 0 1 {name=l43 sig_type=std_logic lab=vp}
-C {lab_pin.sym} 380 -60 0 0 {name=l44 sig_type=std_logic lab=su}
-C {lab_pin.sym} 420 -30 0 1 {name=l45 sig_type=std_logic lab=sux}
-C {lab_pin.sym} 420 -60 0 1 {name=l46 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 -90 0 1 {name=l47 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 380 -60 0 0 {name=l48 sig_type=std_logic lab=su}
+C {lab_pin.sym} 420 -30 0 1 {name=l49 sig_type=std_logic lab=sux}
+C {lab_pin.sym} 420 -60 0 1 {name=l50 sig_type=std_logic lab=VSS}
 T {injector pulls vp down} 520 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=MSU2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 30 0 1 {name=l47 sig_type=std_logic lab=sux}
-C {lab_pin.sym} 380 60 0 0 {name=l48 sig_type=std_logic lab=ENI}
-C {lab_pin.sym} 420 90 0 1 {name=l49 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 60 0 1 {name=l50 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 30 0 1 {name=l51 sig_type=std_logic lab=sux}
+C {lab_pin.sym} 380 60 0 0 {name=l52 sig_type=std_logic lab=ENI}
+C {lab_pin.sym} 420 90 0 1 {name=l53 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 60 0 1 {name=l54 sig_type=std_logic lab=VSS}
 T {no injector current in standby} 520 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 180 0 0 {name=MOFP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 150 0 1 {name=l51 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 380 180 0 0 {name=l52 sig_type=std_logic lab=ENI}
-C {lab_pin.sym} 420 210 0 1 {name=l53 sig_type=std_logic lab=vp}
-C {lab_pin.sym} 420 180 0 1 {name=l54 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 150 0 1 {name=l55 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 380 180 0 0 {name=l56 sig_type=std_logic lab=ENI}
+C {lab_pin.sym} 420 210 0 1 {name=l57 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 420 180 0 1 {name=l58 sig_type=std_logic lab=VDD}
 T {clamp vp to VDD in standby} 520 160 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MOFN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 270 0 1 {name=l55 sig_type=std_logic lab=vn}
-C {lab_pin.sym} 380 300 0 0 {name=l56 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 420 330 0 1 {name=l57 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 300 0 1 {name=l58 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 270 0 1 {name=l59 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 380 300 0 0 {name=l60 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 420 330 0 1 {name=l61 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 300 0 1 {name=l62 sig_type=std_logic lab=VSS}
 T {clamp vn to VSS in standby} 520 280 0 0 0.25 0.25 {}
 T {Tail line with trim} 1000 -440 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MPTD l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -330 0 1 {name=l59 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 980 -300 0 0 {name=l60 sig_type=std_logic lab=vptr}
-C {lab_pin.sym} 1020 -270 0 1 {name=l61 sig_type=std_logic lab=tcr}
-C {lab_pin.sym} 1020 -300 0 1 {name=l62 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 -330 0 1 {name=l63 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 980 -300 0 0 {name=l64 sig_type=std_logic lab=vptr}
+C {lab_pin.sym} 1020 -270 0 1 {name=l65 sig_type=std_logic lab=tcr}
+C {lab_pin.sym} 1020 -300 0 1 {name=l66 sig_type=std_logic lab=VDD}
 T {1/8 of the tail, same L and 10 um fingers} 1120 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -180 0 0 {name=MPTDC l=0.13u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -210 0 1 {name=l63 sig_type=std_logic lab=tcr}
-C {lab_pin.sym} 980 -180 0 0 {name=l64 sig_type=std_logic lab=VPTC}
-C {lab_pin.sym} 1020 -150 0 1 {name=l65 sig_type=std_logic lab=vptr}
-C {lab_pin.sym} 1020 -180 0 1 {name=l66 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 -210 0 1 {name=l67 sig_type=std_logic lab=tcr}
+C {lab_pin.sym} 980 -180 0 0 {name=l68 sig_type=std_logic lab=VPTC}
+C {lab_pin.sym} 1020 -150 0 1 {name=l69 sig_type=std_logic lab=vptr}
+C {lab_pin.sym} 1020 -180 0 1 {name=l70 sig_type=std_logic lab=VDD}
 T {1/8 of MTC, so MPTD works at the tail VSD} 1120 -200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -60 0 0 {name=MNTC l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 -90 0 1 {name=l67 sig_type=std_logic lab=vptr}
-C {lab_pin.sym} 980 -60 0 0 {name=l68 sig_type=std_logic lab=vcg}
-C {lab_pin.sym} 1020 -30 0 1 {name=l69 sig_type=std_logic lab=xs}
-C {lab_pin.sym} 1020 -60 0 1 {name=l70 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 -90 0 1 {name=l71 sig_type=std_logic lab=vptr}
+C {lab_pin.sym} 980 -60 0 0 {name=l72 sig_type=std_logic lab=vcg}
+C {lab_pin.sym} 1020 -30 0 1 {name=l73 sig_type=std_logic lab=xs}
+C {lab_pin.sym} 1020 -60 0 1 {name=l74 sig_type=std_logic lab=VSS}
 T {holds the sink VDS off VDD; on vcg, since vnc leaves the sinks in triode when cold} 1120 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 60 0 0 {name=MTB l=2u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 30 0 1 {name=l71 sig_type=std_logic lab=xs}
-C {lab_pin.sym} 980 60 0 0 {name=l72 sig_type=std_logic lab=vn}
-C {lab_pin.sym} 1020 90 0 1 {name=l73 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 60 0 1 {name=l74 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 30 0 1 {name=l75 sig_type=std_logic lab=xs}
+C {lab_pin.sym} 980 60 0 0 {name=l76 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 1020 90 0 1 {name=l77 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 60 0 1 {name=l78 sig_type=std_logic lab=VSS}
 T {base, 12 units of 1u/2u} 1120 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 180 0 0 {name=MT0 l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 150 0 1 {name=l75 sig_type=std_logic lab=xs}
-C {lab_pin.sym} 980 180 0 0 {name=l76 sig_type=std_logic lab=vn}
-C {lab_pin.sym} 1020 210 0 1 {name=l77 sig_type=std_logic lab=t0}
-C {lab_pin.sym} 1020 180 0 1 {name=l78 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 150 0 1 {name=l79 sig_type=std_logic lab=xs}
+C {lab_pin.sym} 980 180 0 0 {name=l80 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 1020 210 0 1 {name=l81 sig_type=std_logic lab=t0}
+C {lab_pin.sym} 1020 180 0 1 {name=l82 sig_type=std_logic lab=VSS}
 T {bit 0, 2 units} 1120 160 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MT0S l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 270 0 1 {name=l79 sig_type=std_logic lab=t0}
-C {lab_pin.sym} 980 300 0 0 {name=l80 sig_type=std_logic lab=TRIM0}
-C {lab_pin.sym} 1020 330 0 1 {name=l81 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 300 0 1 {name=l82 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 270 0 1 {name=l83 sig_type=std_logic lab=t0}
+C {lab_pin.sym} 980 300 0 0 {name=l84 sig_type=std_logic lab=TRIM0}
+C {lab_pin.sym} 1020 330 0 1 {name=l85 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 300 0 1 {name=l86 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 420 0 0 {name=MT1 l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 390 0 1 {name=l83 sig_type=std_logic lab=xs}
-C {lab_pin.sym} 980 420 0 0 {name=l84 sig_type=std_logic lab=vn}
-C {lab_pin.sym} 1020 450 0 1 {name=l85 sig_type=std_logic lab=t1}
-C {lab_pin.sym} 1020 420 0 1 {name=l86 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 390 0 1 {name=l87 sig_type=std_logic lab=xs}
+C {lab_pin.sym} 980 420 0 0 {name=l88 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 1020 450 0 1 {name=l89 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 1020 420 0 1 {name=l90 sig_type=std_logic lab=VSS}
 T {bit 1, 4 units} 1120 400 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 540 0 0 {name=MT1S l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 510 0 1 {name=l87 sig_type=std_logic lab=t1}
-C {lab_pin.sym} 980 540 0 0 {name=l88 sig_type=std_logic lab=TRIM1}
-C {lab_pin.sym} 1020 570 0 1 {name=l89 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 540 0 1 {name=l90 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 510 0 1 {name=l91 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 980 540 0 0 {name=l92 sig_type=std_logic lab=TRIM1}
+C {lab_pin.sym} 1020 570 0 1 {name=l93 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 540 0 1 {name=l94 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 660 0 0 {name=MT2 l=2u w=9u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 630 0 1 {name=l91 sig_type=std_logic lab=xs}
-C {lab_pin.sym} 980 660 0 0 {name=l92 sig_type=std_logic lab=vn}
-C {lab_pin.sym} 1020 690 0 1 {name=l93 sig_type=std_logic lab=t2}
-C {lab_pin.sym} 1020 660 0 1 {name=l94 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 630 0 1 {name=l95 sig_type=std_logic lab=xs}
+C {lab_pin.sym} 980 660 0 0 {name=l96 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 1020 690 0 1 {name=l97 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 1020 660 0 1 {name=l98 sig_type=std_logic lab=VSS}
 T {bit 2, 9 units, since the gain rises more slowly than the current} 1120 640 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 780 0 0 {name=MT2S l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 750 0 1 {name=l95 sig_type=std_logic lab=t2}
-C {lab_pin.sym} 980 780 0 0 {name=l96 sig_type=std_logic lab=TRIM2}
-C {lab_pin.sym} 1020 810 0 1 {name=l97 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 780 0 1 {name=l98 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 750 0 1 {name=l99 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 980 780 0 0 {name=l100 sig_type=std_logic lab=TRIM2}
+C {lab_pin.sym} 1020 810 0 1 {name=l101 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 780 0 1 {name=l102 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rhigh.sym} 1000 900 0 0 {name=RTF w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 870 0 1 {name=l99 sig_type=std_logic lab=vptr}
-C {lab_pin.sym} 1000 930 0 1 {name=l100 sig_type=std_logic lab=VPT}
+C {lab_pin.sym} 1000 870 0 1 {name=l103 sig_type=std_logic lab=vptr}
+C {lab_pin.sym} 1000 930 0 1 {name=l104 sig_type=std_logic lab=VPT}
 T {filter, 120 kohm, against low-frequency ripple through the tail line} 1120 880 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1020 0 0 {name=MCT l=5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 990 0 1 {name=l101 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 980 1020 0 0 {name=l102 sig_type=std_logic lab=VPT}
-C {lab_pin.sym} 1020 1050 0 1 {name=l103 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1020 1020 0 1 {name=l104 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 990 0 1 {name=l105 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 980 1020 0 0 {name=l106 sig_type=std_logic lab=VPT}
+C {lab_pin.sym} 1020 1050 0 1 {name=l107 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 1020 0 1 {name=l108 sig_type=std_logic lab=VDD}
 T {0.7 pF to VDD, tail gate holds its VGS} 1120 1000 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1140 0 0 {name=MCHT l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 1110 0 1 {name=l105 sig_type=std_logic lab=VPT}
-C {lab_pin.sym} 980 1140 0 0 {name=l106 sig_type=std_logic lab=CHGB}
-C {lab_pin.sym} 1020 1170 0 1 {name=l107 sig_type=std_logic lab=vptr}
-C {lab_pin.sym} 1020 1140 0 1 {name=l108 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 1110 0 1 {name=l109 sig_type=std_logic lab=VPT}
+C {lab_pin.sym} 980 1140 0 0 {name=l110 sig_type=std_logic lab=CHGB}
+C {lab_pin.sym} 1020 1170 0 1 {name=l111 sig_type=std_logic lab=vptr}
+C {lab_pin.sym} 1020 1140 0 1 {name=l112 sig_type=std_logic lab=VDD}
 T {shorts the filter under CHG} 1120 1120 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1260 0 0 {name=MOFT l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 1230 0 1 {name=l109 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 980 1260 0 0 {name=l110 sig_type=std_logic lab=ENI}
-C {lab_pin.sym} 1020 1290 0 1 {name=l111 sig_type=std_logic lab=VPT}
-C {lab_pin.sym} 1020 1260 0 1 {name=l112 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 1230 0 1 {name=l113 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 980 1260 0 0 {name=l114 sig_type=std_logic lab=ENI}
+C {lab_pin.sym} 1020 1290 0 1 {name=l115 sig_type=std_logic lab=VPT}
+C {lab_pin.sym} 1020 1260 0 1 {name=l116 sig_type=std_logic lab=VDD}
 T {tail off in standby} 1120 1240 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1380 0 0 {name=MOFTR l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 1350 0 1 {name=l113 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 980 1380 0 0 {name=l114 sig_type=std_logic lab=ENI}
-C {lab_pin.sym} 1020 1410 0 1 {name=l115 sig_type=std_logic lab=vptr}
-C {lab_pin.sym} 1020 1380 0 1 {name=l116 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 1350 0 1 {name=l117 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 980 1380 0 0 {name=l118 sig_type=std_logic lab=ENI}
+C {lab_pin.sym} 1020 1410 0 1 {name=l119 sig_type=std_logic lab=vptr}
+C {lab_pin.sym} 1020 1380 0 1 {name=l120 sig_type=std_logic lab=VDD}
 T {Tail cascode bias} 1600 -440 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=MENB l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -330 0 1 {name=l117 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1580 -300 0 0 {name=l118 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 1620 -270 0 1 {name=l119 sig_type=std_logic lab=vdds}
-C {lab_pin.sym} 1620 -300 0 1 {name=l120 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 -330 0 1 {name=l121 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1580 -300 0 0 {name=l122 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1620 -270 0 1 {name=l123 sig_type=std_logic lab=vdds}
+C {lab_pin.sym} 1620 -300 0 1 {name=l124 sig_type=std_logic lab=VDD}
 T {opens the chains from VDD in standby} 1720 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1600 -180 0 0 {name=RPC w=1e-6 l=23e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 -210 0 1 {name=l121 sig_type=std_logic lab=vdds}
-C {lab_pin.sym} 1600 -150 0 1 {name=l122 sig_type=std_logic lab=spc}
+C {lab_pin.sym} 1600 -210 0 1 {name=l125 sig_type=std_logic lab=vdds}
+C {lab_pin.sym} 1600 -150 0 1 {name=l126 sig_type=std_logic lab=spc}
 T {tail VSD, about 0.25 V at tt} 1720 -200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -60 0 0 {name=MPPC l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -90 0 1 {name=l123 sig_type=std_logic lab=spc}
-C {lab_pin.sym} 1580 -60 0 0 {name=l124 sig_type=std_logic lab=VPTC}
-C {lab_pin.sym} 1620 -30 0 1 {name=l125 sig_type=std_logic lab=VPTC}
-C {lab_pin.sym} 1620 -60 0 1 {name=l126 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 -90 0 1 {name=l127 sig_type=std_logic lab=spc}
+C {lab_pin.sym} 1580 -60 0 0 {name=l128 sig_type=std_logic lab=VPTC}
+C {lab_pin.sym} 1620 -30 0 1 {name=l129 sig_type=std_logic lab=VPTC}
+C {lab_pin.sym} 1620 -60 0 1 {name=l130 sig_type=std_logic lab=VDD}
 T {cascode replica near the density of MTC, well on VDD like MTC} 1720 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 60 0 0 {name=MNPC l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 30 0 1 {name=l127 sig_type=std_logic lab=VPTC}
-C {lab_pin.sym} 1580 60 0 0 {name=l128 sig_type=std_logic lab=vn}
-C {lab_pin.sym} 1620 90 0 1 {name=l129 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620 60 0 1 {name=l130 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 30 0 1 {name=l131 sig_type=std_logic lab=VPTC}
+C {lab_pin.sym} 1580 60 0 0 {name=l132 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 1620 90 0 1 {name=l133 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 60 0 1 {name=l134 sig_type=std_logic lab=VSS}
 T {Iref sink} 1720 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 180 0 0 {name=MCPC l=5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 150 0 1 {name=l131 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1580 180 0 0 {name=l132 sig_type=std_logic lab=VPTC}
-C {lab_pin.sym} 1620 210 0 1 {name=l133 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1620 180 0 1 {name=l134 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 150 0 1 {name=l135 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1580 180 0 0 {name=l136 sig_type=std_logic lab=VPTC}
+C {lab_pin.sym} 1620 210 0 1 {name=l137 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 180 0 1 {name=l138 sig_type=std_logic lab=VDD}
 T {holds VPTC to VDD at signal frequencies} 1720 160 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 300 0 0 {name=MOFPC l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 270 0 1 {name=l135 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1580 300 0 0 {name=l136 sig_type=std_logic lab=ENI}
-C {lab_pin.sym} 1620 330 0 1 {name=l137 sig_type=std_logic lab=VPTC}
-C {lab_pin.sym} 1620 300 0 1 {name=l138 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 270 0 1 {name=l139 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1580 300 0 0 {name=l140 sig_type=std_logic lab=ENI}
+C {lab_pin.sym} 1620 330 0 1 {name=l141 sig_type=std_logic lab=VPTC}
+C {lab_pin.sym} 1620 300 0 1 {name=l142 sig_type=std_logic lab=VDD}
 T {cascodes off in standby} 1720 280 0 0 0.25 0.25 {}
 T {Follower source line} 2200 -440 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -300 0 0 {name=MPSD l=0.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 -330 0 1 {name=l139 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2180 -300 0 0 {name=l140 sig_type=std_logic lab=vpfr}
-C {lab_pin.sym} 2220 -270 0 1 {name=l141 sig_type=std_logic lab=vpfr}
-C {lab_pin.sym} 2220 -300 0 1 {name=l142 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2220 -330 0 1 {name=l143 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2180 -300 0 0 {name=l144 sig_type=std_logic lab=vpfr}
+C {lab_pin.sym} 2220 -270 0 1 {name=l145 sig_type=std_logic lab=vpfr}
+C {lab_pin.sym} 2220 -300 0 1 {name=l146 sig_type=std_logic lab=VDD}
 T {1/20 of Isrc} 2320 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -180 0 0 {name=MPSN l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 -210 0 1 {name=l143 sig_type=std_logic lab=vpfr}
-C {lab_pin.sym} 2180 -180 0 0 {name=l144 sig_type=std_logic lab=vn}
-C {lab_pin.sym} 2220 -150 0 1 {name=l145 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2220 -180 0 1 {name=l146 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2220 -210 0 1 {name=l147 sig_type=std_logic lab=vpfr}
+C {lab_pin.sym} 2180 -180 0 0 {name=l148 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 2220 -150 0 1 {name=l149 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2220 -180 0 1 {name=l150 sig_type=std_logic lab=VSS}
 T {Iref into the diode} 2320 -200 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 2200 -60 0 0 {name=RFF w=0.5e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2200 -90 0 1 {name=l147 sig_type=std_logic lab=vpfr}
-C {lab_pin.sym} 2200 -30 0 1 {name=l148 sig_type=std_logic lab=VPF}
+C {lab_pin.sym} 2200 -90 0 1 {name=l151 sig_type=std_logic lab=vpfr}
+C {lab_pin.sym} 2200 -30 0 1 {name=l152 sig_type=std_logic lab=VPF}
 T {filter, 30 kohm, settles within the enable time} 2320 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 60 0 0 {name=MCF l=5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 30 0 1 {name=l149 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2180 60 0 0 {name=l150 sig_type=std_logic lab=VPF}
-C {lab_pin.sym} 2220 90 0 1 {name=l151 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2220 60 0 1 {name=l152 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2220 30 0 1 {name=l153 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2180 60 0 0 {name=l154 sig_type=std_logic lab=VPF}
+C {lab_pin.sym} 2220 90 0 1 {name=l155 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2220 60 0 1 {name=l156 sig_type=std_logic lab=VDD}
 T {3 pF to VDD, swamps Isrc Cgd} 2320 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 180 0 0 {name=MCHF l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 150 0 1 {name=l153 sig_type=std_logic lab=VPF}
-C {lab_pin.sym} 2180 180 0 0 {name=l154 sig_type=std_logic lab=CHGB}
-C {lab_pin.sym} 2220 210 0 1 {name=l155 sig_type=std_logic lab=vpfr}
-C {lab_pin.sym} 2220 180 0 1 {name=l156 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2220 150 0 1 {name=l157 sig_type=std_logic lab=VPF}
+C {lab_pin.sym} 2180 180 0 0 {name=l158 sig_type=std_logic lab=CHGB}
+C {lab_pin.sym} 2220 210 0 1 {name=l159 sig_type=std_logic lab=vpfr}
+C {lab_pin.sym} 2220 180 0 1 {name=l160 sig_type=std_logic lab=VDD}
 T {shorts the filter under CHG} 2320 160 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 300 0 0 {name=MOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 270 0 1 {name=l157 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2180 300 0 0 {name=l158 sig_type=std_logic lab=ENI}
-C {lab_pin.sym} 2220 330 0 1 {name=l159 sig_type=std_logic lab=VPF}
-C {lab_pin.sym} 2220 300 0 1 {name=l160 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2220 270 0 1 {name=l161 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2180 300 0 0 {name=l162 sig_type=std_logic lab=ENI}
+C {lab_pin.sym} 2220 330 0 1 {name=l163 sig_type=std_logic lab=VPF}
+C {lab_pin.sym} 2220 300 0 1 {name=l164 sig_type=std_logic lab=VDD}
 T {Isrc off in standby} 2320 280 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 420 0 0 {name=MOFFR l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 390 0 1 {name=l161 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2180 420 0 0 {name=l162 sig_type=std_logic lab=ENI}
-C {lab_pin.sym} 2220 450 0 1 {name=l163 sig_type=std_logic lab=vpfr}
-C {lab_pin.sym} 2220 420 0 1 {name=l164 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2220 390 0 1 {name=l165 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2180 420 0 0 {name=l166 sig_type=std_logic lab=ENI}
+C {lab_pin.sym} 2220 450 0 1 {name=l167 sig_type=std_logic lab=vpfr}
+C {lab_pin.sym} 2220 420 0 1 {name=l168 sig_type=std_logic lab=VDD}
 T {Input and cascode bias string} 2800 -440 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -300 0 0 {name=MPS l=1u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 -330 0 1 {name=l165 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2780 -300 0 0 {name=l166 sig_type=std_logic lab=vp}
-C {lab_pin.sym} 2820 -270 0 1 {name=l167 sig_type=std_logic lab=vnc}
-C {lab_pin.sym} 2820 -300 0 1 {name=l168 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2820 -330 0 1 {name=l169 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2780 -300 0 0 {name=l170 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 2820 -270 0 1 {name=l171 sig_type=std_logic lab=vnc}
+C {lab_pin.sym} 2820 -300 0 1 {name=l172 sig_type=std_logic lab=VDD}
 T {Iref copy, a twin of MPA so vp stays lightly loaded} 2920 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 2800 -180 0 0 {name=R0 w=1e-6 l=58.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2800 -210 0 1 {name=l169 sig_type=std_logic lab=vnc}
-C {lab_pin.sym} 2800 -150 0 1 {name=l170 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 2800 -210 0 1 {name=l173 sig_type=std_logic lab=vnc}
+C {lab_pin.sym} 2800 -150 0 1 {name=l174 sig_type=std_logic lab=VB}
 T {top of the string, which the start-up senses} 2920 -200 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 2800 -60 0 0 {name=RB w=1e-6 l=2.85e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2800 -90 0 1 {name=l171 sig_type=std_logic lab=VB}
-C {lab_pin.sym} 2800 -30 0 1 {name=l172 sig_type=std_logic lab=VCAS}
+C {lab_pin.sym} 2800 -90 0 1 {name=l175 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 2800 -30 0 1 {name=l176 sig_type=std_logic lab=VCAS}
 T {pair VSD, rhigh so the drop holds over temperature} 2920 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 2800 60 0 0 {name=RC w=1e-6 l=12.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2800 30 0 1 {name=l173 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 2800 90 0 1 {name=l174 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2800 30 0 1 {name=l177 sig_type=std_logic lab=VCAS}
+C {lab_pin.sym} 2800 90 0 1 {name=l178 sig_type=std_logic lab=VSS}
 T {cascode gate, about 0.12 V} 2920 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 180 0 0 {name=MOFB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 150 0 1 {name=l175 sig_type=std_logic lab=VB}
-C {lab_pin.sym} 2780 180 0 0 {name=l176 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 2820 210 0 1 {name=l177 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2820 180 0 1 {name=l178 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 150 0 1 {name=l179 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 2780 180 0 0 {name=l180 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 2820 210 0 1 {name=l181 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 180 0 1 {name=l182 sig_type=std_logic lab=VSS}
 T {inputs to VSS in standby} 2920 160 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 300 0 0 {name=MOFC l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 270 0 1 {name=l179 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 2780 300 0 0 {name=l180 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 2820 330 0 1 {name=l181 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2820 300 0 1 {name=l182 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 270 0 1 {name=l183 sig_type=std_logic lab=VCAS}
+C {lab_pin.sym} 2780 300 0 0 {name=l184 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 2820 330 0 1 {name=l185 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 300 0 1 {name=l186 sig_type=std_logic lab=VSS}
 T {Follower bias replica} 3400 -440 0 0 0.5 0.5 {}
 C {sg13g2_pr/rppd.sym} 3400 -300 0 0 {name=RFB w=1e-6 l=38e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3400 -330 0 1 {name=l183 sig_type=std_logic lab=vdds}
-C {lab_pin.sym} 3400 -270 0 1 {name=l184 sig_type=std_logic lab=sf}
+C {lab_pin.sym} 3400 -330 0 1 {name=l187 sig_type=std_logic lab=vdds}
+C {lab_pin.sym} 3400 -270 0 1 {name=l188 sig_type=std_logic lab=sf}
 T {VDD-OUT at Isrc VDSAT plus margin} 3520 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -180 0 0 {name=MPF l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3420 -210 0 1 {name=l185 sig_type=std_logic lab=sf}
-C {lab_pin.sym} 3380 -180 0 0 {name=l186 sig_type=std_logic lab=VBF}
-C {lab_pin.sym} 3420 -150 0 1 {name=l187 sig_type=std_logic lab=VBF}
-C {lab_pin.sym} 3420 -180 0 1 {name=l188 sig_type=std_logic lab=sf}
+C {lab_pin.sym} 3420 -210 0 1 {name=l189 sig_type=std_logic lab=sf}
+C {lab_pin.sym} 3380 -180 0 0 {name=l190 sig_type=std_logic lab=VBF}
+C {lab_pin.sym} 3420 -150 0 1 {name=l191 sig_type=std_logic lab=VBF}
+C {lab_pin.sym} 3420 -180 0 1 {name=l192 sig_type=std_logic lab=sf}
 T {follower replica, well on its source} 3520 -200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -60 0 0 {name=MNF l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3420 -90 0 1 {name=l189 sig_type=std_logic lab=VBF}
-C {lab_pin.sym} 3380 -60 0 0 {name=l190 sig_type=std_logic lab=vn}
-C {lab_pin.sym} 3420 -30 0 1 {name=l191 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3420 -60 0 1 {name=l192 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3420 -90 0 1 {name=l193 sig_type=std_logic lab=VBF}
+C {lab_pin.sym} 3380 -60 0 0 {name=l194 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 3420 -30 0 1 {name=l195 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3420 -60 0 1 {name=l196 sig_type=std_logic lab=VSS}
 T {Iref sink} 3520 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3400 60 0 0 {name=MOFBF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3420 30 0 1 {name=l193 sig_type=std_logic lab=VBF}
-C {lab_pin.sym} 3380 60 0 0 {name=l194 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 3420 90 0 1 {name=l195 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3420 60 0 1 {name=l196 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3420 30 0 1 {name=l197 sig_type=std_logic lab=VBF}
+C {lab_pin.sym} 3380 60 0 0 {name=l198 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 3420 90 0 1 {name=l199 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3420 60 0 1 {name=l200 sig_type=std_logic lab=VSS}
 T {follower gate to VSS in standby} 3520 40 0 0 0.25 0.25 {}

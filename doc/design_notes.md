@@ -44,7 +44,7 @@ The bleed and cascode drains put about 0.3 pF on O1, so its pole lay near 200 MH
 
 ## Tail current followed the supply
 
-A review measured the tail current 23% up from 1.08 to 1.32 V at tt. Probing the operating point showed two causes. The start-up sense inverter (a 0.5/2 um PMOS pull-up against a 2/0.13 um NMOS on vn) never switched off cleanly, and at 1.32 V the injector MSU1 leaked 3.1 uA into vp, against a reference of 41 uA. The tail mirror diode also sat at VDS = VSG while the tail sat at 0.25 to 0.32 V. We now sense the bias string (vnc) with a weak 0.5/8 um pull-up and a 1/4 um NMOS, so the injector carries pA once the string is up, and the tail is cascoded (MTC) with its mirror built as a wide-swing pair (MPTD, MPTDC) on the same VPTC. The mirror then copies within 1% over the supply. The beta multiplier itself still moves 5.6% over the range and the trim sinks add about 6%, so the tail moves 12.8% at tt on the schematic (probe of the operating point at 1.08 and 1.32 V). A cascode on MNA, biased from the string, was tried to hold its VDS. It would not start, since the string that biases the cascode needs the current that the cascode blocks.
+A review measured the tail current 23% up from 1.08 to 1.32 V at tt. Probing the operating point showed two causes. The start-up sense inverter (a 0.5/2 um PMOS pull-up against a 2/0.13 um NMOS on vn) never switched off cleanly, and at 1.32 V the injector MSU1 leaked 3.1 uA into vp, against a reference of 41 uA. The tail mirror diode also sat at VDS = VSG while the tail sat at 0.25 to 0.32 V. We now sense the bias string (vnc) with a weak 0.5/8 um pull-up and a 1/4 um NMOS, so the injector carries pA once the string is up, and the tail is cascoded (MTC) with its mirror built as a wide-swing pair (MPTD, MPTDC) on the same VPTC. The mirror then copies within 1% over the supply. The beta multiplier itself still moved 5.6% over the range and the trim sinks added about 6%, so the tail moved 12.8% at tt on the schematic (probe of the operating point at 1.08 and 1.32 V). With the multiplier cascoded and the sinks held from their own bias (see the two entries on the reference below), the tail current moves 4.7% from 1.08 to 1.32 V at tt, 5.5% at slow and 6.6% at fast, which is within 5% of its 1.2 V value at each process (operating-point probe, schematic of commit b1f6a28).
 
 ## Mirror ratio set by finger width
 
@@ -136,7 +136,18 @@ The reference must settle within 5% in 2 us after the supply passes 1.08 V. On t
 | 6 | as 5 with MPA, MPB and MPS at 3 um | +4.5%, startup 0 us at fast (extracted) | 1010, 1510 and 710 ns (extracted) |
 | 7 | a cascode on MNA biased from the string | the reference stayed at 17 to 22 uA with the injector on, at every corner | not run |
 
-Attempt 7 cannot start, because the string that biases the cascode needs the current that the cascode holds back. The beta multiplier needs a start-up that leaves it faster, or a cascode biased from outside the loop, before both rows can hold. We kept attempt 1, which fails only this one case.
+Attempt 7 could not start, and we first kept attempt 1. The operating points at 1.08 and 1.32 V then showed where the current went. MPB had only 0.16 V across it at fast, 105 C and 1.08 V, because the 1u/4u vn units put vn at 0.79 V when hot, so MPB was nearly in triode and its current followed VDD. MNA's drain sits on vp, which follows VDD, while MNB's sits at vn, and the NMOS mirror ratio moved 2.8% over the range. Attempt 7 failed for a plain reason as well: vnc is only 0.49 V at slow and -20 C, below the cascode's VGS.
+
+| Attempt | Change from commit 414d898 | Reference current, 1.08 to 1.32 V, fast, 105 C | Enable time |
+|---|---|---|---|
+| 8 | every vn unit 1u/2u (vn 0.62 V when hot), MPA, MPB and MPS at 1 um | +5.4% | not run |
+| 9 | as 8, MNA cascoded by MNAC, whose gate vcg comes from a bias of its own (MPX, an Iref/6 copy, into the diode MNCD over the rhigh RX), Rs trimmed back to the same current | +3.9% (2.9 to 3.9% at every corner and both temperature ends) | 170 ns at each corner, extracted |
+
+The bias of attempt 9 starts with the rest, because MPX conducts as soon as the injector pulls vp down. RX sets vcg about 0.2 V above a unit VGS when cold and, as rhigh falls when hot, somewhat less, which keeps MNA near 0.3 V and MNAC saturated at both ends. With the core drawn and extracted, the startup bench reads 0 us after the supply passes 1.08 V on both ramps at tt and fast (commit b1f6a28, `signoff sim signoff/dincap.toml startup --corner fast,tt --at tramp=1e-6,1e-3`), and reference_startup holds again.
+
+## Sinks in triode when cold
+
+With attempt 9 in place, a mismatch sample at slow, -20 C and 1.08 V read 8.83 pF after trim (extracted core, trim bench at slow with the range points). The tail current at code 4 was 29 times Iref at -20 C and 38 times at 105 C, although the mirror is the same. The sink cascode MNTC had its gate on vnc, the top of the bias string, and vnc is only 0.49 V when cold. The sinks then sat at 0.10 V, in triode, so the gain fell 10% from 27 to -20 C and the trim, set at 27 C, could not see it. The previous reference had the same fault in a milder form (29.5 against 34.5). MNTC now takes its gate from vcg, and the ratio stays between 38.3 and 40.2 at every corner from -20 to 105 C (operating-point probe, schematic). The slow corner's ten mismatch samples then read 11.0 to 11.7 pF after trim on the schematic. The extra tail current when cold took the tail and pair margins at slow to -18 and 5 mV at code 7, so RPC went from 18 to 23 um and RB from 2.65 to 2.85 um (R0 shortened to keep the string's top), which gives 5.5 and 11.9 mV there (margin bench, slow, schematic).
 
 ## Crossings of the ranges
 
