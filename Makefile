@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all views layout rules check signoff test plots crossings clean
+.PHONY: all views layout rules check signoff test plots crossings model-lfsr model-sweep clean
 
 all: views
 	signoff sim $(CONFIG) ac --corner tt
@@ -63,6 +63,22 @@ crossings: views layout
 	for corner in "slow --at vdd=1.32" "fast --at vdd=1.08"; do \
 		signoff sim signoff/dincap_margins.toml margin --corner $$corner --out build/crossings/margin; \
 	done 2>&1 | tee -a build/crossings/summary.txt
+
+# Records with the fitted model, too long for CI: the LFSR noise over the whole pattern at each
+# corner (about 3.5 hours each), and Ceff at every trim code over the supply and temperature ranges
+RECORD_CORNERS := tt slow fast
+model-lfsr: views layout
+	mkdir -p build/records
+	for corner in $(RECORD_CORNERS); do \
+		signoff sim -j 1 benches/records.toml model_lfsr --corner $$corner --out build/records/lfsr_$$corner; \
+	done 2>&1 | tee build/records/lfsr.txt
+
+model-sweep: views layout
+	mkdir -p build/records
+	for corner in $(RECORD_CORNERS); do \
+		signoff sim -j 2 signoff/dincap.toml model --corner $$corner --at vdd=1.08,1.2,1.32 --at temp=-20,27,105 \
+			--out build/records/sweep_$$corner; \
+	done 2>&1 | tee build/records/sweep.txt
 
 clean:
 	rm -rf build

@@ -76,12 +76,14 @@ Rows that are not met or not built yet stand in `signoff/pending` with their rea
 | `make rules` | measures LU.b and the wide-metal spacing rules on the drawn GDS of the core cells with `layout/rules.py`, apart from the kit's DRC deck |
 | `make plots` | redraws the datasheet curves and the core layout picture in `doc/img/` |
 | `make crossings` | runs the short benches at fast process with 1.08 V, slow process with 1.32 V, and slow and fast transistors against fast and slow passives (`benches/crossings.toml`), outside CI |
+| `make model-sweep` | fits the Verilog-A model at every corner, supply and temperature end and prints the model's Ceff at 50 MHz for each trim code, outside CI |
+| `make model-lfsr` | runs the lfsr bench over the whole 65535-cycle pattern with the fitted model in place of the macro (`benches/records.toml`), outside CI |
 
 `.ci/run` installs the Python packages in `requirements.txt` and runs `make check`.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this machine, which runs every bench at every corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failures that are all listed in `signoff/pending`. The other tools are ngspice 45, xschem 3.4.7, Magic 8.3 and netgen (which signoff uses for LVS), the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and Python 3.11 with numpy, pytest, matplotlib and klayout.
+The project needs `signoff`, the sign-off command of this machine, which runs every bench at every corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failures that are all listed in `signoff/pending`. The other tools are ngspice 45, OpenVAF (which compiles `model/dincap.va` for ngspice), xschem 3.4.7, Magic 8.3 and netgen (which signoff uses for LVS), the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and Python 3.11 with numpy, pytest, matplotlib and klayout.
 
 ## Ports
 
