@@ -76,6 +76,12 @@ def model_deck(folder, vdd, values):
                   f"ropen{code} open{code} 0 1meg"]
         codes += [f"let code{code}_re = real(-i(vcode{code}))", f"let code{code}_im = imag(-i(vcode{code}))"]
         vectors += [f"code{code}_re", f"code{code}_im"]
+    # test mode: tone on TIN through 50 ohm, ATEST into the pad
+    codes += ["vtone tone 0 dc {vdd} ac 1", "rtone tone tintest 50", "vtestport porttest 0 {vdd}",
+              f"ntest porttest 0 en high low low low high tintest atesttest {fit.MODEL_NAME}",
+              "cpadtest atesttest 0 2p", "rpadtest atesttest 0 1meg",
+              "let test_re = real(v(atesttest) / v(tintest))", "let test_im = imag(v(atesttest) / v(tintest))"]
+    vectors += ["test_re", "test_im"]
     elements = [line for line in codes if not line.startswith("let ")]
     lets = [line for line in codes if line.startswith("let ")]
     control = control_lines(" ".join(vectors))
@@ -145,6 +151,10 @@ def main():
         freq = results["model"]["frequency"]
         codes = [1e12 * network.ceff_at(freq, fit.complex_column(results["model"], f"code{code}"), 50e6)
                  for code in range(fit.CODES)]
+        test_gain = abs(np.interp(10e6, freq, fit.complex_column(results["model"], "test")))
+        blocks = fit.read_table(folder / "blocks.txt")
+        transistor_test = fit.complex_column(blocks, "test_atest") / fit.complex_column(blocks, "test_tin")
+        transistor_test_gain = abs(np.interp(10e6, blocks["frequency"], transistor_test))
     except (KeyError, ValueError, fit.FitError) as problem:
         raise SystemExit(f"model bench: {problem}")
 
@@ -162,6 +172,8 @@ def main():
     for code, value in enumerate(codes):
         print(f"ceff50_code{code}_pf = {value:.5g}")
     print(f"code_steps_falling = {falling}")
+    print(f"test_gain10 = {test_gain:.4g}")
+    print(f"transistor_test_gain10 = {transistor_test_gain:.4g}")
     for name in ("h_in", "f_in", "f_o1", "kf_hf", "f_f", "f_out", "cl", "cpar", "g_src", "c_src", "g_bias", "t_en"):
         print(f"fit_{name} = {params[name]:.5g}")
     for code in range(fit.CODES):

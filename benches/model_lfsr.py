@@ -35,6 +35,8 @@ def deck(folder, header, cycles=PATTERN):
                         f".include {header}\n.include {stdcells}\n.include {folder / fit.INCLUDE}")
     text = replace_once(text, r"^xdut (.*) dincap$", r"ndut \1 " + fit.MODEL_NAME)
     text = replace_once(text, r"^\.tran 20p 3u 0 100p$", f".tran 20p {stop:.9g} 0 100p")
+    # one CHG pulse after power-up, as in the 3 us bench, not one every 10 us
+    text = replace_once(text, r"^(Vcharge charge 0 pulse\(0 \{vdd\} 10n 100p 100p 200n) 10u\)$", rf"\1 {2 * stop:.9g})")
     text = replace_once(text, r"^\.control$", f".control\npre_osdi {folder / fit.OSDI}")
     text = replace_once(text, r"^meas tran vpp_off pp v\(vdd_without\) from=1u to=3u$",
                         f"meas tran vpp_off pp v(vdd_without) from={SETTLE_S:g} to={stop:.9g}")

@@ -63,8 +63,8 @@ module dincap_va(vdd, vss, en, test, chg, trim0, trim1, trim2, tin, atest);
         gain = (1 - b2) * ((1 - b1) * ((1 - b0) * gain0 + b0 * gain1) + b1 * ((1 - b0) * gain2 + b0 * gain3))
              + b2 * ((1 - b1) * ((1 - b0) * gain4 + b0 * gain5) + b1 * ((1 - b0) * gain6 + b0 * gain7));
 
-        // Amplifier on after EN, held off while CHG is high
-        I(on) <+ V(on) - en_on * (1 - chg_on);
+        // Bias up after EN; CHG acts only by shorting the couplings
+        I(on) <+ V(on) - en_on;
         I(on) <+ ddt(t_en * V(on));
 
         // Input coupling, from the supply or from TIN in test mode

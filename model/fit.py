@@ -151,18 +151,19 @@ def admittance(params, freq, code=PORT_CODE):
             + params["g_bias"])
 
 
-def enable_constant(t_on, charge, window, ceff_on, ceff_off):
-    """Time constant of the model's enable state, so that it reaches the 80% point when the transistors do.
+def enable_constant(t_on, ceff_on, ceff_off):
+    """Time constant of the model's enable state, so that Ceff reaches 80% when the transistors' does.
 
-    The state starts when CHG falls, and Ceff runs linearly from ceff_off to ceff_on with it. A
-    settling inside the first window after CHG is taken as half a window, the bench's resolution.
+    Ceff runs linearly from ceff_off to ceff_on with the state, which starts at the EN edge.
     """
     if not ceff_on > ceff_off > 0:
         raise FitError(f"Ceff on ({ceff_on:g}) is not above Ceff off ({ceff_off:g})")
+    if not t_on > 0:
+        raise FitError(f"enable time {t_on:g} s is not positive")
     share = (SETTLED * ceff_on - ceff_off) / (ceff_on - ceff_off)
     if share <= 0:
         raise FitError("Ceff with the amplifier off is already above the 80% point")
-    return max(t_on - charge, window / 2) / -math.log(1 - share)
+    return t_on / -math.log(1 - share)
 
 
 def window_ceff(time, voltage, current, freq, per_window):
@@ -450,7 +451,7 @@ def fit_enable(columns, params):
     t_on, final = settle_time(centre, ceff, ENABLE_S)
     ceff_on = float(admittance(params, [TONE_HZ]).imag[0] / (2 * np.pi * TONE_HZ))
     ceff_off = params["cpar"] + params["cl"] + params["c_src"]
-    params["t_en"] = enable_constant(t_on, CHARGE_S, 1 / TONE_HZ, ceff_on, ceff_off)
+    params["t_en"] = enable_constant(t_on, ceff_on, ceff_off)
     params["t_on_transistor"] = t_on
     return params
 

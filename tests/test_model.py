@@ -197,13 +197,14 @@ def test_settle_time_without_a_final_value_fails():
 
 def test_enable_constant_known_answer():
     # off at 3 pF and on at 13 pF: the 80% point is at 0.74 of the swing
-    tau = fit.enable_constant(300e-9, 160e-9, 20e-9, 13e-12, 3e-12)
-    assert tau == pytest.approx(140e-9 / -math.log(1 - 0.74), rel=1e-9)
+    tau = fit.enable_constant(300e-9, 13e-12, 3e-12)
+    assert tau == pytest.approx(300e-9 / -math.log(1 - 0.74), rel=1e-9)
 
 
-def test_enable_constant_rejects_swapped_levels():
+@pytest.mark.parametrize("t_on, ceff_on, ceff_off", [(300e-9, 3e-12, 13e-12), (0.0, 13e-12, 3e-12), (300e-9, 13e-12, 11e-12)])
+def test_enable_constant_rejects_bad_readings(t_on, ceff_on, ceff_off):
     with pytest.raises(fit.FitError):
-        fit.enable_constant(300e-9, 160e-9, 20e-9, 3e-12, 13e-12)
+        fit.enable_constant(t_on, ceff_on, ceff_off)
 
 
 # Trim steps, in either order

@@ -158,6 +158,40 @@ Attempt 7 cannot start, because the string that biases the cascode needs the cur
 
 Three cases miss. Fast process at 105 C and 1.08 V is the headroom limit above, kept as the pending rows ceff_min_ranges and ceff_trimmed_ranges_low. The 1 ms start-up ramp at slow process and 1.32 V takes 24.2 us for the same reason as the fast corner (the reference current moves with the supply), and it is held by the pending reference_startup row only at the corner itself, so we list it here. Slow transistors with fast passives reach only 10.22 pF at code 7, so after trim that die sits at the bottom of the 10.2 to 13.8 pF window. It gets no row, because the trim bench was not run at this crossing, and it is left for the next pass together with the trim range (V4). The margin bench has no crossing corners of its own, since the passives-against-transistors corners live in benches/crossings.toml, which includes only the macro's configuration.
 
+## Verilog-A model
+
+The model (`model/dincap.va`, module dincap_va, compiled by OpenVAF and loaded in ngspice as OSDI) writes the port admittance as Y = jw·Cpar + (jw·(CL + Csrc) + gsrc)·(1 + G) + gbias. G is the product of the input coupling (h_in with its high-pass corner), the gain stage (the gain of the selected trim code with the O1 pole), and the follower with its Cc2 corner and output pole (k_f·h_f). `model/fit.py` takes every parameter from one AC run of the macro wired from its leaf cells at the run's corner. Each block is driven at its own input through a zero-volt link, with the supply quiet and its next stage as the load, and the port terms are read with the supply driven. A short enable transient sets the time constant of the enable state. The model bench (`benches/model.py`) then puts the transistor macro and the model into the ac bench's network.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Ceff at 5 MHz, model | MODEL_TABLE |
+
+## Model reads 3 to 5% high
+
+At 50 MHz the model's Ceff lies 4.1% (tt), 5.3% (slow) and 3.6% (fast) above the transistor macro's, always on the high side (`signoff sim signoff/dincap.toml model --corner C`, commit 676dcae). Probing the in-place copy of the fit deck at tt (the deck of that run with the port copy's INP, INN and O1 written out, run by hand) showed that the input coupling and the follower agree within 0.5% with their quiet-supply fits, while the gain stage gives 7.67 in place against 7.87 with a quiet supply. With the inputs held, the supply reaches O1 at 0.37 per volt at 50 MHz through the stage's bias, and the pair's common-mode response (about -0.43 of the 0.475 common-mode coupling) cancels a little more than half of that. We kept both out of the model. Reading them from the in-place copy would make the model agree by construction, and a common-mode copy of its own is left for the next pass.
+
+## Model fit lost the follower's corners
+
+The first fit stopped with "band-pass fit has no two real corners" on the follower at tt. The linearised fit had columns from 1 to about 1e19 (s squared at 1 GHz), and the least-squares solve lost the small terms. Frequencies are now scaled to the centre of the band and each column to unit length, and the fitted coefficients are scaled back.
+
+## Model below 10 MHz
+
+The model reads 18.7 pF at 5 MHz at tt where the transistors read 24.0 pF (model bench, commit 676dcae). This is the rise described under "Ceff rises below 10 MHz", which reaches O1 through the bias lines with the supply moving, so the quiet-supply fits do not see it. The model's figures at 5 MHz are printed and gate nothing.
+
+## Model enable state
+
+The first model held its enable state at zero while CHG was high, and the supply current went with that state. The transistor macro's Ceff passes 80% of its final value in the first 20 ns tone cycle after CHG falls (170 ns after EN at every corner, CHG 160 ns), so the fit had to take half a tone cycle for the settling after CHG, and the state's time constant came to 7.6 ns. The first LFSR record then read a noise ratio of 3.92 over 6000 cycles at tt (`signoff sim -j 1 benches/records.toml model_lfsr --corner tt --at cycles=6000`, commit 676dcae with the working tree's record bench). The lfsr bench pulses CHG every 10 us, and each pulse switched the model's 2.3 mA off and on again into the 680 nH. Now the state follows EN alone and sets the bias current, CHG only shorts the two couplings (so G is blocked while it is high), and the time constant is fitted from EN to the 80% point. The record deck also gives CHG one pulse after power-up, as the 3 us bench has, since more pulses only appear because the window is longer.
+
+## Model records
+
+SWEEP_TEXT
+
+LFSR_TEXT
+
+## Model fault
+
+The planted fault swapped_trim_weights exchanges the mirror legs of TRIM1 and TRIM2 (9 and 4 units) in the reference's schematic and layout script. In a patched copy of commit 676dcae, rebuilt with `make views layout`, the model bench at tt read code_steps_falling = 1, with the model's Ceff at 50 MHz falling from 13.25 pF at code 3 to 12.08 pF at code 4, so the model_trim_monotonic row failed. The agreement row still held at 3.96%, since the model follows the transistors. The faults check of `signoff run` was not run here.
+
 ## Tooling
 
-xschem 3.4.7 reads `top_is_subckt`, not `top_subckt`, to write a real `.subckt` line. In ngspice's control language `>` redirects output, so comparisons use `gt` and `le`. A figure computed as 0 times a negative number prints as -0, so the startup bench takes the absolute value of a product that can only be zero or positive.
+xschem 3.4.7 reads `top_is_subckt`, not `top_subckt`, to write a real `.subckt` line. In ngspice's control language `>` redirects output, so comparisons use `gt` and `le`. A figure computed as 0 times a negative number prints as -0, so the startup bench takes the absolute value of a product that can only be zero or positive. `signoff sim` with `--at` runs every combination at once unless `-j` is given, so the record targets pass `-j`.
