@@ -63,7 +63,7 @@ module dincap_va(vdd, vss, en, test, chg, trim0, trim1, trim2, tin, atest);
         gain = (1 - b2) * ((1 - b1) * ((1 - b0) * gain0 + b0 * gain1) + b1 * ((1 - b0) * gain2 + b0 * gain3))
              + b2 * ((1 - b1) * ((1 - b0) * gain4 + b0 * gain5) + b1 * ((1 - b0) * gain6 + b0 * gain7));
 
-        // Bias up after EN; CHG acts only by shorting the couplings
+        // Bias up after EN, while CHG acts only by shorting the couplings
         I(on) <+ V(on) - en_on;
         I(on) <+ ddt(t_en * V(on));
 
@@ -86,7 +86,7 @@ module dincap_va(vdd, vss, en, test, chg, trim0, trim1, trim2, tin, atest);
         I(out) <+ V(out) - follow;
         I(out) <+ ddt(V(out)) / (`M_TWO_PI * f_out);
 
-        // Port: passive part, CL across VDD-OUT, Isrc and bias current
+        // Port current: passive part, CL across VDD-OUT, Isrc and bias current
         I(vdd, vss) <+ ddt(cpar * supply);
         I(vdd, vss) <+ ddt(cl * (supply + V(out)));
         I(vdd, vss) <+ ddt(c_src * (supply + V(out)));

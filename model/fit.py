@@ -403,7 +403,7 @@ def fit_blocks(columns, idd, out_dc, vdd):
     part = band(freq, INPUT_BAND)
     params["h_in"], params["f_in"] = fit_highpass(freq[part], complex_column(columns, "input")[part])
 
-    # gain stage at every code, loaded by the follower; O1 falls as INP rises
+    # gain stage at every code, loaded by the follower (O1 falls as INP rises)
     part = band(freq, GAIN_BAND)
     for code in range(CODES):
         response = -complex_column(columns, f"gain{code}_out") / complex_column(columns, f"gain{code}_in")
@@ -416,7 +416,7 @@ def fit_blocks(columns, idd, out_dc, vdd):
     response = complex_column(columns, "follower_out") / complex_column(columns, "follower_in")
     params["kf_hf"], params["f_f"], params["f_out"] = fit_bandpass(freq[part], response[part])
 
-    # port terms, supply driven: the CL branch, Isrc across VDD-OUT, and the rest
+    # port terms with the supply driven: the CL branch, Isrc across VDD-OUT, and the rest
     part = band(freq, PORT_BAND)
     supply = complex_column(columns, "port_v")
     across = supply - complex_column(columns, "port_out")

@@ -162,9 +162,23 @@ Three cases miss. Fast process at 105 C and 1.08 V is the headroom limit above, 
 
 The model (`model/dincap.va`, module dincap_va, compiled by OpenVAF and loaded in ngspice as OSDI) writes the port admittance as Y = jw·Cpar + (jw·(CL + Csrc) + gsrc)·(1 + G) + gbias. G is the product of the input coupling (h_in with its high-pass corner), the gain stage (the gain of the selected trim code with the O1 pole), and the follower with its Cc2 corner and output pole (k_f·h_f). `model/fit.py` takes every parameter from one AC run of the macro wired from its leaf cells at the run's corner. Each block is driven at its own input through a zero-volt link, with the supply quiet and its next stage as the load, and the port terms are read with the supply driven. A short enable transient sets the time constant of the enable state. The model bench (`benches/model.py`) then puts the transistor macro and the model into the ac bench's network.
 
+The table gives the model bench's figures on commit 2d4b8ed (`signoff sim -j 1 signoff/dincap.toml model --corner C`). The model's figures are those of the fitted Verilog-A model, and the transistor figures are the macro with the core extracted, both in the ac bench's network at trim code 4.
+
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Ceff at 5 MHz, model | MODEL_TABLE |
+| Ceff at 5 MHz, model | 18.67 pF | 18.20 pF | 19.11 pF |
+| Ceff at 5 MHz, transistors | 24.05 pF | 22.79 pF | 24.28 pF |
+| Ceff at 50 MHz, model | 13.00 pF | 13.77 pF | 11.16 pF |
+| Ceff at 50 MHz, transistors | 12.49 pF | 13.08 pF | 10.77 pF |
+| Ceff at 100 MHz, model | 11.65 pF | 11.89 pF | 10.28 pF |
+| Ceff at 100 MHz, transistors | 11.21 pF | 11.22 pF | 9.99 pF |
+| Model against transistors at 50 MHz (model_agreement, at most 10%) | 4.11% | 5.29% | 3.59% |
+| Port impedance against the decoupling transfer, model's own Y (model_transfer) | 7.0e-9 % | 6.5e-9 % | 5.3e-9 % |
+| Port impedance against the decoupling transfer, macro's own Y (macro_transfer) | 3.9e-8 % | 3.7e-8 % | 3.9e-8 % |
+| Test-mode gain ATEST/TIN at 10 MHz, model and transistors | 5.39 and 5.35 | 5.37 and 5.34 | 4.87 and 4.82 |
+| Enable time constant of the model | 129 ns | 129 ns | 132 ns |
+
+The two transfer rows hold the port impedance from 1 MHz to 1 GHz to the formula (1 + R·C0·jw - L·C0·w²) / (1 + R·(C0 + Cd)·jw - L·(C0 + Cd)·w²) times the bare network's impedance, with Cd = Y/jw. Both sides describe the same linear network, so what is left is the solver's rounding (about 1e-8 %). Their limit of 0.01% is far below what a real slip gives. For a 12 pF macro with 2 mS of loss, 1% too much Cd reads 1.7% and 1% too much L reads 2.7% (`tests/test_network.py` holds the factor-of-2 and sign cases).
 
 ## Model reads 3 to 5% high
 
@@ -190,7 +204,7 @@ LFSR_TEXT
 
 ## Model fault
 
-The planted fault swapped_trim_weights exchanges the mirror legs of TRIM1 and TRIM2 (9 and 4 units) in the reference's schematic and layout script. In a patched copy of commit 676dcae, rebuilt with `make views layout`, the model bench at tt read code_steps_falling = 1, with the model's Ceff at 50 MHz falling from 13.25 pF at code 3 to 12.08 pF at code 4, so the model_trim_monotonic row failed. The agreement row still held at 3.96%, since the model follows the transistors. The faults check of `signoff run` was not run here.
+The planted fault swapped_trim_weights exchanges the mirror legs of TRIM1 and TRIM2 (9 and 4 units) in the reference's schematic and layout script. In a patched copy of the tree of commit 676dcae, rebuilt with `make views layout`, the model bench at tt read code_steps_falling = 1, with the model's Ceff at 50 MHz falling from 13.25 pF at code 3 to 12.08 pF at code 4, so the model_trim_monotonic row failed. The agreement row still held at 3.96%, since the model follows the transistors. The faults check of `signoff run` was not run here.
 
 ## Tooling
 
