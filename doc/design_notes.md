@@ -182,7 +182,7 @@ The two transfer rows hold the port impedance from 1 MHz to 1 GHz to the formula
 
 ## Model reads 3 to 5% high
 
-At 50 MHz the model's Ceff lies 4.1% (tt), 5.3% (slow) and 3.6% (fast) above the transistor macro's, always on the high side (`signoff sim signoff/dincap.toml model --corner C`, commit 676dcae). Probing the in-place copy of the fit deck at tt (the deck of that run with the port copy's INP, INN and O1 written out, run by hand) showed that the input coupling and the follower agree within 0.5% with their quiet-supply fits, while the gain stage gives 7.67 in place against 7.87 with a quiet supply. With the inputs held, the supply reaches O1 at 0.37 per volt at 50 MHz through the stage's bias, and the pair's common-mode response (about -0.43 of the 0.475 common-mode coupling) cancels a little more than half of that. We kept both out of the model. Reading them from the in-place copy would make the model agree by construction, and a common-mode copy of its own is left for the next pass.
+At 50 MHz the model's Ceff lies 4.1% (tt), 5.3% (slow) and 3.6% (fast) above the transistor macro's, always on the high side (`signoff sim signoff/dincap.toml model --corner C`, commit 676dcae). We probed at tt with the fit deck of that commit, extended and run by hand: the port copy's INP, INN and O1 written out, and one more copy with the supply driven and the gain stage's inputs held to VSS by 1 uF. This showed that the input coupling and the follower agree within 0.5% with their quiet-supply fits, while the gain stage gives 7.67 in place against 7.87 with a quiet supply. With the inputs held, the supply reaches O1 at 0.37 per volt at 50 MHz through the stage's bias, and the pair's common-mode response (about -0.43 of the 0.475 common-mode coupling) cancels a little more than half of that. We kept both out of the model. Reading them from the in-place copy would make the model agree by construction, and a common-mode copy of its own is left for the next pass.
 
 ## Model fit lost the follower's corners
 
@@ -198,9 +198,53 @@ The first model held its enable state at zero while CHG was high, and the supply
 
 ## Model records
 
-SWEEP_TEXT
+`make model-sweep` fits the model at each corner's process and passives, at every combination of 1.08, 1.2 and 1.32 V with -20, 27 and 105 C, and prints the model's Ceff at 50 MHz for each trim code. The tables give these model figures, with the transistor macro's Ceff at code 4 and the agreement at 50 MHz beside them (extracted core, ac bench network). The tt part was run on commit 676dcae (`signoff sim -j 1 signoff/dincap.toml model --corner tt --at vdd=1.08,1.2,1.32 --at temp=-20,27,105`), and the enable change after it does not touch these AC figures. The slow and fast parts were run the same way on the tree of commit a0838c9.
 
-LFSR_TEXT
+At typical process, model figures in pF:
+
+| Point | code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | transistors, code 4 | agreement |
+|---|---|---|---|---|---|---|---|---|---|---|
+| -20 C, 1.08 V | 10.58 | 11.08 | 11.52 | 11.91 | 12.41 | 12.71 | 12.97 | 13.22 | 11.84 | 4.81% |
+| -20 C, 1.2 V | 10.80 | 11.32 | 11.77 | 12.17 | 12.69 | 12.99 | 13.27 | 13.52 | 12.16 | 4.36% |
+| -20 C, 1.32 V | 10.99 | 11.52 | 11.99 | 12.39 | 12.92 | 13.23 | 13.51 | 13.77 | 12.41 | 4.09% |
+| 27 C, 1.08 V | 10.86 | 11.37 | 11.81 | 12.20 | 12.71 | 13.00 | 13.27 | 13.52 | 12.09 | 5.13% |
+| 27 C, 1.2 V | 11.09 | 11.61 | 12.07 | 12.47 | 13.00 | 13.31 | 13.59 | 13.84 | 12.48 | 4.11% |
+| 27 C, 1.32 V | 11.26 | 11.80 | 12.27 | 12.68 | 13.22 | 13.53 | 13.82 | 14.08 | 12.73 | 3.80% |
+| 105 C, 1.08 V | 10.35 | 10.82 | 11.23 | 11.59 | 12.05 | 12.32 | 12.55 | 12.76 | 11.17 | 7.95% |
+| 105 C, 1.2 V | 10.91 | 11.42 | 11.87 | 12.26 | 12.76 | 13.05 | 13.32 | 13.55 | 12.17 | 4.87% |
+| 105 C, 1.32 V | 11.20 | 11.73 | 12.20 | 12.61 | 13.13 | 13.44 | 13.71 | 13.96 | 12.66 | 3.77% |
+
+At slow process with wcs passives, model figures in pF:
+
+| Point | code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | transistors, code 4 | agreement |
+|---|---|---|---|---|---|---|---|---|---|---|
+| -20 C, 1.08 V | 11.61 | 12.20 | 12.72 | 13.18 | 13.77 | 14.12 | 14.44 | 14.73 | 13.08 | 5.29% |
+| -20 C, 1.2 V | 11.88 | 12.49 | 13.03 | 13.51 | 14.12 | 14.48 | 14.81 | 15.11 | 13.48 | 4.73% |
+| -20 C, 1.32 V | 12.12 | 12.75 | 13.30 | 13.78 | 14.41 | 14.78 | 15.12 | 15.43 | 13.81 | 4.39% |
+| 27 C, 1.08 V | 12.13 | 12.73 | 13.26 | 13.73 | 14.34 | 14.70 | 15.02 | 15.31 | 13.56 | 5.75% |
+| 27 C, 1.2 V | 12.40 | 13.02 | 13.57 | 14.06 | 14.69 | 15.06 | 15.39 | 15.70 | 14.07 | 4.40% |
+| 27 C, 1.32 V | 12.61 | 13.25 | 13.81 | 14.31 | 14.96 | 15.34 | 15.68 | 15.99 | 14.38 | 4.04% |
+| 105 C, 1.08 V | 11.85 | 12.42 | 12.92 | 13.36 | 13.92 | 14.25 | 14.55 | 14.81 | 12.63 | 10.22% |
+| 105 C, 1.2 V | 12.49 | 13.11 | 13.65 | 14.13 | 14.75 | 15.12 | 15.45 | 15.74 | 13.98 | 5.51% |
+| 105 C, 1.32 V | 12.80 | 13.44 | 14.01 | 14.51 | 15.15 | 15.53 | 15.88 | 16.19 | 14.57 | 3.96% |
+
+At fast process with bcs passives, model figures in pF:
+
+| Point | code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | transistors, code 4 | agreement |
+|---|---|---|---|---|---|---|---|---|---|---|
+| -20 C, 1.08 V | 9.45 | 9.87 | 10.23 | 10.55 | 10.96 | 11.20 | 11.41 | 11.61 | 10.48 | 4.50% |
+| -20 C, 1.2 V | 9.64 | 10.06 | 10.43 | 10.76 | 11.18 | 11.43 | 11.65 | 11.86 | 10.74 | 4.10% |
+| -20 C, 1.32 V | 9.79 | 10.23 | 10.61 | 10.94 | 11.37 | 11.62 | 11.85 | 12.06 | 10.95 | 3.85% |
+| 27 C, 1.08 V | 9.52 | 9.94 | 10.30 | 10.62 | 11.03 | 11.26 | 11.48 | 11.67 | 10.51 | 4.86% |
+| 27 C, 1.2 V | 9.74 | 10.17 | 10.54 | 10.87 | 11.30 | 11.54 | 11.77 | 11.97 | 10.87 | 3.92% |
+| 27 C, 1.32 V | 9.90 | 10.33 | 10.72 | 11.05 | 11.49 | 11.74 | 11.97 | 12.18 | 11.08 | 3.63% |
+| 105 C, 1.08 V | 8.72 | 9.09 | 9.41 | 9.69 | 10.03 | 10.22 | 10.38 | 10.52 | 9.42 | 6.48% |
+| 105 C, 1.2 V | 9.30 | 9.70 | 10.06 | 10.36 | 10.74 | 10.96 | 11.15 | 11.31 | 10.30 | 4.33% |
+| 105 C, 1.32 V | 9.63 | 10.05 | 10.43 | 10.75 | 11.16 | 11.39 | 11.59 | 11.77 | 10.77 | 3.59% |
+
+The steps rise with the code at every point. The agreement is worst at 105 C and 1.08 V, where it misses 10% at slow process (10.22%). That point is not one of the three corners, so no row holds it, but it is where the tail stack runs out of headroom (see "Headroom at 105 C and 1.08 V") and the supply's path into O1, which the model leaves out (see "Model reads 3 to 5% high"), grows. At typical process and 1.08 V the model's code 4 falls by 2.9% from -20 to 105 C, while the transistors fall by 5.7%, so the model understates the drift at the low supply.
+
+The whole 65535-cycle LFSR pattern was not run. A 300-cycle trial of the record deck took 65 s of CPU at tt, so the whole pattern needs about 2.7 hours a corner, which this pass did not have. `make model-lfsr` runs it at the three corners. The longest run so far covers the first 6000 cycles (60 us after 1 us of settling) at tt: `signoff sim -j 1 benches/records.toml model_lfsr --corner tt --at cycles=6000` on commit 2d4b8ed reads 115.2 mV peak to peak without the macro and 51.8 mV with the model, a noise ratio of 0.450 (model) against 0.65 allowed. The no-macro noise over this window is 17% above the 98.7 mV of the first 300 cycles (the hand-run trial above).
 
 ## Model fault
 
