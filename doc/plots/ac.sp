@@ -1,4 +1,4 @@
-* Dincap plots: port admittance and bench-network impedance, trim code 4
+* Dincap plot deck: port admittance and bench-network impedance against frequency, trim code 4
 
 .include spice/dincap.spice
 .include benches/pins.inc
@@ -25,18 +25,25 @@ REN enx en 1k
 VCHG chgx 0 0
 RCHG chgx chg 1k
 
+.csparam vset = {vdd}
+
 .control
-set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* port held at the corner supply, as in the ac testbench
+op
+let vsource = vset + vset - v(porta)
+alter vsa dc = $&vsource
 ac dec 50 1meg 1g
 
-let omega = 2*pi*real(frequency)
 let y = i(vim) / v(porta)
-let ceff_pf = imag(y) / omega * 1e12
+let ceff_pf = imag(y) / (2*pi*real(frequency)) * 1e12
 let g_ms = real(y) * 1e3
 let za_ohm = mag(v(porta))
 let zb_ohm = mag(v(portb))
+meas ac ceff_min_pf min ceff_pf from=4.999meg to=100.001meg
+meas ac g_min_ms min g_ms from=1meg to=1g
 wrdata ac.dat ceff_pf g_ms za_ohm zb_ohm
 .endc
 

@@ -1,14 +1,11 @@
 #!/usr/bin/env python3
-"""Datasheet plots of the Dincap schematic, simulated with ngspice at the three corners."""
+"""Datasheet curves of the extracted core, from signoff sim runs of doc/plots/plots.toml."""
 
-import math
-import os
+import argparse
+import json
 import re
-import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -23,98 +20,92 @@ sys.path.insert(0, str(ROOT))
 
 from trim import read_columns  # noqa: E402
 
-DECKS = Path(__file__).resolve().parent
-SCRATCH = ROOT / "build" / "plots"
+CONFIG = "doc/plots/plots.toml"
+RUNS = ROOT / "build" / "plots"
 IMAGES = ROOT / "doc" / "img"
-SCRIPT = "doc/plots/make_plots.py"
-KIT = "ihp-sg13g2"
-LEAF_CELLS = ["dincap_input", "dincap_ref", "dincap_gain", "dincap_follower", "dincap_switches"]
+CORNERS = ("tt", "slow", "fast")
+COLORS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
+JOBS = 2
 
-JOBS = 3
 CODES = 8
 AC_POINTS = 151
 CEFF_LIMIT_PF = 8.0
 CEFF_BAND_HZ = (5e6, 100e6)
 CONDUCTANCE_LIMIT_MS = -0.2
+TRIMMED_WINDOW_PF = (10.2, 13.8)
+ENABLE_LIMIT_NS = 500
+LFSR_SPAN_S = (1.0e-6, 1.4e-6)
 
-
-@dataclass(frozen=True)
-class Corner:
-    mos: str
-    res: str
-    cap: str
-    temp: float
-    vdd: float
-
-
-CORNERS = {
-    "tt": Corner("mos_tt", "res_typ", "cap_typ", 27, 1.2),
-    "slow": Corner("mos_ss", "res_wcs", "cap_wcs", -20, 1.08),
-    "fast": Corner("mos_ff", "res_bcs", "cap_bcs", 105, 1.32),
+# Two signoff sim runs: the AC benches at every corner, the long transients at tt alone
+RUNS_AT = {
+    "corners": (("ac_curves", "codes"), CORNERS),
+    "transients": (("lfsr_wave", "enable_wave"), ("tt",)),
 }
-COLORS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
-
-# ngspice exits 0 after most errors in a control block, so its log is read as well
-FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|interrupted due to error|"
-                     r"no such (command|vector)|unable to open|could not open|cannot open|could not find|"
-                     r"undefined parameter|too (few|many) parameters|not possible|no data written",
-                     re.IGNORECASE)
+LEFT = {
+    "ac_curves": ["ac.dat"],
+    "codes": ["run.log"],
+    "lfsr_wave": ["lfsr.dat"],
+    "enable_wave": ["enable_pins.dat", "enable_ceff.dat", "run.log"],
+}
 
 
 class RunError(Exception):
     pass
 
 
-def no_blank(path):
-    # ngspice splits sourcepath and osdi paths on white space
-    if re.search(r"\s|['\"]", str(path)):
-        raise RunError(f"the path {path} holds white space or quotes")
-    return str(path)
+def revision():
+    """Short commit of the design, marked when anything but the pictures and the datasheet differs from it."""
+    def git(*args):
+        return subprocess.run(["git", "--no-optional-locks", "-C", str(ROOT), *args],
+                              capture_output=True, text=True, check=True).stdout.strip()
+
+    try:
+        head = git("rev-parse", "--short", "HEAD")
+        changes = git("status", "--porcelain", "--", ".", ":!doc/img", ":!doc/datasheet.md")
+    except (OSError, subprocess.CalledProcessError):
+        raise RunError("cannot read the commit of the working tree") from None
+    return f"{head} with uncommitted changes" if changes else head
 
 
-def models(pdk_root, corner):
-    folder = no_blank(Path(pdk_root) / KIT / "libs.tech" / "ngspice" / "models")
-    return [
-        f".lib {folder}/cornerMOSlv.lib {corner.mos}",
-        f".lib {folder}/cornerRES.lib {corner.res}",
-        f".lib {folder}/cornerCAP.lib {corner.cap}",
-        f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g}",
-        ".options method=gear reltol=1e-4 seed=1",
-    ]
+def simulate(run):
+    benches, corners = RUNS_AT[run]
+    folder = RUNS / run
+    shown = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners)]
+    command = shown + ["-j", str(JOBS), "--out", str(folder.relative_to(ROOT))]
+    stamp = {"command": " ".join(shown), "commit": revision()}
+    print("make_plots: " + " ".join(command), flush=True)
+
+    RUNS.mkdir(parents=True, exist_ok=True)
+    (RUNS / f"{run}.json").unlink(missing_ok=True)
+    with open(RUNS / f"{run}.log", "w") as log:
+        done = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode:
+        raise RunError(f"signoff sim exited {done.returncode}, see build/plots/{run}.log")
+    (RUNS / f"{run}.json").write_text(json.dumps(stamp) + "\n")
 
 
-def simulate(deck, name, pdk_root):
-    """Run one deck at one corner in its own scratch folder and return the path of its data file."""
-    folder = SCRATCH / f"{deck}-{name}"
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-
-    # The kit's init file loads the OSDI models, and the extra search path finds the project netlists
-    spiceinit = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    text = spiceinit.read_text() + f"\nsetcs sourcepath = ( $sourcepath {no_blank(ROOT)} )\n"
-    (folder / ".spiceinit").write_text(text)
-
-    title, *body = (DECKS / f"{deck}.sp").read_text().splitlines()
-    lines = [title] + models(pdk_root, CORNERS[name]) + body
-    (folder / "run.sp").write_text("\n".join(lines) + "\n")
-
-    environment = os.environ | {"PDK": KIT, "PDK_ROOT": str(pdk_root), "OMP_NUM_THREADS": "1"}
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                              stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
-    failures = [line.strip() for line in (folder / "run.log").read_text(errors="replace").splitlines()
-                if FAILURE.search(line)]
-    if done.returncode or failures:
-        raise RunError(f"{deck} at {name}: ngspice failed (exit {done.returncode}) {failures[:2]}, "
-                       f"see {os.path.relpath(folder / 'run.log', ROOT)}")
-    data = folder / f"{deck}.dat"
-    if not data.is_file():
-        raise RunError(f"{deck} at {name}: ngspice wrote no {os.path.relpath(data, ROOT)}")
-    return data
+def run_of(bench):
+    return next(run for run, (benches, _) in RUNS_AT.items() if bench in benches)
 
 
-def table(path, names, rows):
+def run_folder(bench, corner):
+    """Folder of one finished run of a bench, with the files that its deck leaves."""
+    run = run_of(bench)
+    if not (RUNS / f"{run}.json").is_file():
+        raise RunError(f"build/plots holds no finished {run} run, run make plots")
+    folder = RUNS / run / "spec" / bench / corner
+    missing = [name for name in LEFT[bench] if not (folder / name).is_file()]
+    if missing:
+        raise RunError(f"{bench} at {corner} left no {', '.join(missing)} in {folder.relative_to(ROOT)}")
+    return folder
+
+
+def caption(bench):
+    stamp = json.loads((RUNS / f"{run_of(bench)}.json").read_text())
+    return f"extracted core, {stamp['command']}, commit {stamp['commit']}"
+
+
+def table(path, names, rows=None):
     try:
         columns = read_columns(path)
     except ValueError as problem:
@@ -122,7 +113,7 @@ def table(path, names, rows):
     missing = [name for name in names if name not in columns]
     if missing:
         raise RunError(f"{path} has no column {', '.join(missing)}")
-    if len(columns[names[0]]) != rows:
+    if rows is not None and len(columns[names[0]]) != rows:
         raise RunError(f"{path} holds {len(columns[names[0]])} rows, not {rows}")
     if not all(np.all(np.isfinite(columns[name])) for name in names):
         raise RunError(f"{path} holds a value that is not a finite number")
@@ -132,123 +123,148 @@ def table(path, names, rows):
 def read_ac(path):
     columns = table(path, ["frequency", "ceff_pf", "g_ms", "za_ohm", "zb_ohm"], AC_POINTS)
     frequency = columns["frequency"]
-    if not (math.isclose(frequency[0], 1e6, rel_tol=1e-6) and math.isclose(frequency[-1], 1e9, rel_tol=1e-6)):
+    if not (np.isclose(frequency[0], 1e6) and np.isclose(frequency[-1], 1e9)):
         raise RunError(f"{path} runs from {frequency[0]:g} to {frequency[-1]:g} Hz, not 1 MHz to 1 GHz")
     return columns
 
 
-def read_trim(path, vdd):
-    columns = table(path, ["code", "ceff50_pf", "trim0_v", "trim1_v", "trim2_v"], CODES)
-    if not np.array_equal(columns["code"], np.arange(CODES)):
-        raise RunError(f"{path} does not list the codes 0 to {CODES - 1}")
+def printed(path, name):
+    """Value of NAME as ngspice printed it ("name = value"), found exactly once in a log."""
+    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", re.MULTILINE | re.IGNORECASE)
+    found = pattern.findall(Path(path).read_text(errors="replace"))
+    if len(found) != 1:
+        raise RunError(f"{path} prints {name} {len(found)} times, not once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise RunError(f"{path} prints {name} as {found[0]}") from None
+    if not np.isfinite(value):
+        raise RunError(f"{path} prints {name} as {found[0]}")
+    return value
 
-    # A failed alterparam leaves every run at the same code
-    for code in range(CODES):
-        levels = [float(columns[f"trim{bit}_v"][code]) for bit in range(3)]
-        if any(abs(level - vdd * ((code >> bit) & 1)) > 1e-6 for bit, level in enumerate(levels)):
-            raise RunError(f"{path}: code {code} ran with TRIM at {levels} V")
+
+def read_codes(path):
+    return np.array([printed(path, f"ceff50_code{code}") for code in range(CODES)])
+
+
+def read_lfsr(path):
+    columns = table(path, ["time", "v(vdd_with)", "v(vdd_without)"])
+    time = columns["time"]
+    if time[-1] < LFSR_SPAN_S[1] or np.any(np.diff(time) <= 0):
+        raise RunError(f"{path} does not run forward past {LFSR_SPAN_S[1] * 1e6:g} us")
     return columns
 
 
-def ngspice_version():
-    try:
-        text = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL).stdout
-    except OSError:
-        raise RunError("ngspice is not on the PATH") from None
-    found = re.search(r"ngspice-(\S+)", text)
-    return f"ngspice {found.group(1)}" if found else "ngspice"
+def read_enable(pins_path, ceff_path, log_path):
+    pins = table(pins_path, ["time", "v(en_tone)", "v(chg_tone)"])
+    ceff = table(ceff_path, ["centre", "ceff_window_pf"])
+    t_on_ns = printed(log_path, "t_on_ns")
+    final_pf = printed(log_path, "ceff_final_pf")
+    return pins, ceff, t_on_ns, final_pf
 
 
-def revision():
-    try:
-        head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
-                              capture_output=True, text=True, check=True).stdout.strip()
-        changes = subprocess.run(["git", "--no-optional-locks", "-C", str(ROOT), "status", "--porcelain"],
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "working tree"
-    return "working tree" if changes else head
-
-
-def figure(title, xlabel, ylabel):
-    fig, axes = plt.subplots(figsize=(8, 5), dpi=100)
-    axes.set_title(title)
-    axes.set_xlabel(xlabel)
-    axes.set_ylabel(ylabel)
+def figure(title, xlabel, ylabel, height=3.2):
+    fig, axes = plt.subplots(figsize=(6.4, height), dpi=90)
+    axes.set_title(title, fontsize=10)
+    axes.set_xlabel(xlabel, fontsize=9)
+    axes.set_ylabel(ylabel, fontsize=9)
+    axes.tick_params(labelsize=8)
     axes.grid(True, which="major", color="0.85")
-    axes.grid(True, which="minor", color="0.93", linewidth=0.5)
     return fig, axes
 
 
 def save(fig, axes, name, footer):
-    axes.legend(loc="best", fontsize="small")
-    fig.text(0.01, 0.01, footer, fontsize=7, color="0.4")
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    axes.legend(loc="best", fontsize=7)
+    fig.text(0.01, 0.01, footer, fontsize=6, color="0.35")
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
     path = IMAGES / name
     fig.savefig(path, pil_kwargs={"optimize": True})
     plt.close(fig)
-    print(f"make_plots: wrote {path.relative_to(ROOT)} ({path.stat().st_size // 1024} kB)")
+    size = path.stat().st_size
+    print(f"make_plots: wrote {path.relative_to(ROOT)} ({size // 1024} kB)")
+    if size > 100_000:
+        raise RunError(f"{path.relative_to(ROOT)} is {size // 1024} kB, over 100 kB")
 
 
-def plot_ceff(ac, footer):
-    fig, axes = figure("Effective capacitance, trim code 4 (schematic)", "Frequency (Hz)", "Ceff (pF)")
-    for name, columns in ac.items():
-        axes.semilogx(columns["frequency"], columns["ceff_pf"], color=COLORS[name], label=name)
-    axes.hlines(CEFF_LIMIT_PF, *CEFF_BAND_HZ, colors="black", linestyles="--", label=f"limit {CEFF_LIMIT_PF:g} pF, 5 to 100 MHz")
+def plot_ac(ac, footer):
+    fig, axes = figure("Effective capacitance, trim code 4", "Frequency (Hz)", "Ceff (pF)")
+    for corner, columns in ac.items():
+        axes.semilogx(columns["frequency"], columns["ceff_pf"], color=COLORS[corner], label=corner)
+    axes.hlines(CEFF_LIMIT_PF, *CEFF_BAND_HZ, colors="black", linestyles="--", label="limit, 5 to 100 MHz")
     axes.axhline(0, color="0.5", linewidth=0.8)
+    axes.set_ylim(-5, 40)
     save(fig, axes, "ceff.png", footer)
 
-
-def plot_conductance(ac, footer):
-    fig, axes = figure("Port conductance Re(Y), trim code 4 (schematic)", "Frequency (Hz)", "Re(Y) (mS)")
-    for name, columns in ac.items():
-        axes.semilogx(columns["frequency"], columns["g_ms"], color=COLORS[name], label=name)
-    axes.axhline(CONDUCTANCE_LIMIT_MS, color="black", linestyle="--", label=f"limit {CONDUCTANCE_LIMIT_MS:g} mS")
+    fig, axes = figure("Port conductance Re(Y), trim code 4", "Frequency (Hz)", "Re(Y) (mS)")
+    for corner, columns in ac.items():
+        axes.semilogx(columns["frequency"], columns["g_ms"], color=COLORS[corner], label=corner)
+    axes.axhline(CONDUCTANCE_LIMIT_MS, color="black", linestyle="--", label="limit")
     save(fig, axes, "conductance.png", footer)
 
-
-def plot_impedance(columns, footer):
-    fig, axes = figure("Bench supply network impedance at tt (schematic)", "Frequency (Hz)", "|Z| (ohm)")
-    axes.loglog(columns["frequency"], columns["zb_ohm"], color="0.4", label="without the macro")
-    axes.loglog(columns["frequency"], columns["za_ohm"], color=COLORS["tt"], label="with the macro, trim code 4")
+    fig, axes = figure("Bench supply network impedance, tt", "Frequency (Hz)", "|Z| (ohm)")
+    tt = ac["tt"]
+    axes.loglog(tt["frequency"], tt["zb_ohm"], color="0.4", label="without the macro")
+    axes.loglog(tt["frequency"], tt["za_ohm"], color=COLORS["tt"], label="with the macro, trim code 4")
     save(fig, axes, "impedance.png", footer)
 
 
-def plot_trim(trim, footer):
-    fig, axes = figure("Effective capacitance at 50 MHz against trim code (schematic)", "Trim code", "Ceff (pF)")
-    for name, columns in trim.items():
-        axes.plot(columns["code"], columns["ceff50_pf"], marker="o", color=COLORS[name], label=name)
+def plot_codes(codes, footer):
+    fig, axes = figure("Effective capacitance at 50 MHz against trim code", "Trim code", "Ceff (pF)")
+    for corner, values in codes.items():
+        axes.plot(range(CODES), values, marker="o", markersize=4, color=COLORS[corner], label=corner)
+    axes.axhspan(*TRIMMED_WINDOW_PF, color="0.92", zorder=0, label="window after trim")
     axes.set_xticks(range(CODES))
     save(fig, axes, "trim.png", footer)
 
 
+def plot_lfsr(columns, footer):
+    fig, axes = figure("VDD-VSS under the LFSR load, tt, trim code 4", "Time (us)", "VDD-VSS (V)")
+    inside = (columns["time"] >= LFSR_SPAN_S[0]) & (columns["time"] <= LFSR_SPAN_S[1])
+    time_us = columns["time"][inside] * 1e6
+    axes.plot(time_us, columns["v(vdd_without)"][inside], color="0.55", linewidth=0.7, label="without the macro")
+    axes.plot(time_us, columns["v(vdd_with)"][inside], color=COLORS["tt"], linewidth=0.7, label="with the macro")
+    save(fig, axes, "lfsr.png", footer)
+
+
+def plot_enable(pins, ceff, t_on_ns, final_pf, footer):
+    edge = pins["time"][np.argmax(pins["v(en_tone)"] > 0.5 * pins["v(en_tone)"].max())]
+    fig, axes = figure("Effective capacitance at 50 MHz after enable, tt", "Time after EN rises (ns)", "Ceff (pF)")
+    after = (ceff["centre"] >= edge - 100e-9)
+    axes.plot((ceff["centre"][after] - edge) * 1e9, ceff["ceff_window_pf"][after], color=COLORS["tt"],
+              marker=".", markersize=3, label="Ceff, one 20 ns tone cycle a point")
+    axes.axhline(0.8 * final_pf, color="black", linestyle="--", linewidth=0.8, label="80% of final")
+    axes.axvline(t_on_ns, color="tab:orange", linewidth=0.8, label=f"t_on = {t_on_ns:.0f} ns")
+    axes.axvline(ENABLE_LIMIT_NS, color="black", linestyle=":", linewidth=0.8, label="limit")
+
+    # CHG drawn on its own scale below the curve
+    charge = pins["v(chg_tone)"]
+    shown = (pins["time"] >= edge - 100e-9)
+    level = charge[shown] / max(charge.max(), 1e-9)
+    axes.fill_between((pins["time"][shown] - edge) * 1e9, 0, level * 0.15 * final_pf, color="0.8",
+                      step="post", label="CHG (high)")
+    save(fig, axes, "enable.png", footer)
+
+
 def main():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise RunError("PDK_ROOT is not set")
-    if not (Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit").is_file():
-        raise RunError(f"no {KIT} kit with an ngspice init file under {pdk_root}")
-    missing = [cell for cell in LEAF_CELLS if not (ROOT / "build" / "xschem" / f"{cell}.spice").is_file()]
-    if missing:
-        raise RunError(f"no netlist of {', '.join(missing)}, run: bash xschem/netlist.sh {' '.join(LEAF_CELLS)}")
-    stamp = f"{ngspice_version()}, {SCRIPT}, {revision()}"
-
-    runs = [(deck, name) for deck in ("ac", "trim") for name in CORNERS]
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        futures = {run: pool.submit(simulate, *run, pdk_root) for run in runs}
-    problems = [str(future.exception()) for future in futures.values() if future.exception()]
-    if problems:
-        raise RunError("\n".join(problems))
-
-    ac = {name: read_ac(futures["ac", name].result()) for name in CORNERS}
-    trim = {name: read_trim(futures["trim", name].result(), CORNERS[name].vdd) for name in CORNERS}
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--draw", action="store_true", help="draw from the runs already in build/plots")
+    options = parser.parse_args()
+    if not options.draw:
+        for run in RUNS_AT:
+            simulate(run)
 
     IMAGES.mkdir(parents=True, exist_ok=True)
-    every = "/".join(CORNERS)
-    plot_ceff(ac, f"schematic, {every}, {stamp}")
-    plot_conductance(ac, f"schematic, {every}, {stamp}")
-    plot_impedance(ac["tt"], f"schematic, tt, {stamp}")
-    plot_trim(trim, f"schematic, {every}, {stamp}")
+    ac = {corner: read_ac(run_folder("ac_curves", corner) / "ac.dat") for corner in CORNERS}
+    plot_ac(ac, caption("ac_curves"))
+
+    codes = {corner: read_codes(run_folder("codes", corner) / "run.log") for corner in CORNERS}
+    plot_codes(codes, caption("codes"))
+
+    plot_lfsr(read_lfsr(run_folder("lfsr_wave", "tt") / "lfsr.dat"), caption("lfsr_wave"))
+
+    folder = run_folder("enable_wave", "tt")
+    plot_enable(*read_enable(folder / "enable_pins.dat", folder / "enable_ceff.dat", folder / "run.log"),
+                caption("enable_wave"))
 
 
 if __name__ == "__main__":
