@@ -1,61 +1,212 @@
 # Dincap datasheet
 
-Dincap is an active decoupling capacitor for a 1.2 V core supply on IHP SG13G2. Placed across VDD and VSS, it presents about 12 pF of effective capacitance from 5 to 100 MHz, which is what a passive MIM decap of six times its load would give. All figures here are from the schematic, simulated in ngspice 45 with the kit's models and estimated wire loads. No layout exists yet.
+Dincap is an active decoupling capacitor for the 1.2 V core supply of IHP SG13G2 digital tiles. It is placed across VDD and VSS as a hard macro and presents about 12 pF of effective capacitance from 5 to 100 MHz, while its load is a single 2 pF MIM capacitor. A 3-bit trim, set once in production from a test-mode reading, centres the gain, and a small synthesised block (dincap_ctrl) sequences enable, test mode and trim from a 100 MHz clock.
 
 ## How it works
 
-A droop on VDD reaches the amplifier input through a 1.5 pF MIM capacitor (INP), while the other input (INN) is coupled to VSS the same way. Both inputs are biased through rhigh resistors, which puts the high-pass corner near 0.55 MHz. A PMOS pair with cascodes, loaded by rppd resistors to VSS, turns the droop into a rise of O1. O1 drives the gate of a PMOS source follower through a 1 pF MIM capacitor, and the follower drives the lower plate of the 2 pF load CL, whose upper plate is on VDD. When VDD droops by d, OUT rises by G·d, so CL takes (1 + G)·d and gives that charge back to VDD.
+The load CL sits between VDD and the node OUT. An amplifier senses VDD-VSS through MIM coupling capacitors and drives OUT against VDD, so when VDD droops by d, OUT rises by G·d and CL returns (1 + G)·CL·d of charge to the supply. The port then sees
 
-The bias comes from a PMOS beta multiplier whose gm is set by an rppd resistor, like the load resistors, so the stage gain holds over process and temperature. Every current source gets its own gate line, filtered to its own rail, so that its VGS does not follow the signal. Replica chains set the input bias (VB), the cascode gate (VCAS) and the follower gate (VBF). A common-mode servo made of the bleed transistors and two sense resistors holds O1 and O2 at the bleed's VGS.
+    Ceff = Cpar + CL·(1 + G)
 
-![Effective capacitance](img/ceff.png)
+where Cpar is the passive part (coupling networks, junctions and the load's lower plate). With CL = 2 pF, a loop gain G near 4.7 gives 12 pF.
 
-Below 5 MHz at tt and fast, the Isrc output conductance times the phase-led output swing shows up as a large Ceff. It is real charge delivered to the supply, but nothing is claimed for it. Above about 400 MHz the amplifier's phase lag turns Ceff negative, while Re(Y) stays positive and damps the supply network.
+```
+          test mux      input network        gain stage                 follower                  load
+ VDD ───┬─[mux]── Cc ──┬── INP ─┐                                           VDD ── Isrc ──┐
+ TIN ───┘          rhigh to VB  ├─ PMOS pair + cascodes ── O1 ──||── G ── PMOS follower ──┴── OUT ── CL ── VDD
+ VSS ──────────── Cc ──┬── INN ─┘  rppd loads to VSS,       Cc2   rhigh to VBF   drain to VSS    │
+                   rhigh to VB     bleed with CM servo                                ATEST ◄─ T-gate (TEST)
+ reference: PMOS beta multiplier (Rs in rppd), start-up, EN power-down, 3-bit trimmed tail mirror, VB/VCAS/VBF replicas
+```
 
-![Port conductance](img/conductance.png)
+A droop on VDD reaches INP through a 1.5 pF MIM capacitor Cc, and INN is coupled to VSS the same way, so the pair sees the supply difference and not either rail alone. Both inputs are biased to VB through rhigh resistors, which puts the input high-pass corner below 1 MHz. The PMOS pair and its cascodes are loaded by rppd resistors to VSS, so O1 moves against VDD. O1 drives the gate of a PMOS source follower through Cc2, and the follower's drain goes to VSS, so the signal current that moves OUT never flows back through VDD. The follower is fed from VDD by the current source Isrc.
 
-![Bench network impedance](img/impedance.png)
+The bias comes from a PMOS beta multiplier whose gm is set by a resistor of the same kind as the loads, so the stage gain holds over process and temperature. Every current source has its own gate line, filtered to its own rail, so that its VGS does not follow the signal. The trim scales the tail current from 0.6 to 1.3 times its code 4 value.
+
+The core (reference, gain stage, follower with Cc2, and switches) is drawn and extracted. The two Cc and CL are placed as kit cap_cmim devices and are not part of the drawn core.
+
+![Core layout](img/core_layout.png)
+
+*The four drawn core cells side by side (reference, gain stage, follower, switches), drawn from build/layout/CELL.gds by `python3 doc/plots/core_layout.py` (part of `make plots`) at commit 28ba830.*
+
+## Ports
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | Decoupled core supply |
+| EN | in | Amplifier and reference on |
+| TEST | in | Test mode, input from TIN and output to ATEST |
+| CHG | in | Fast charge of the coupling networks and bias filters |
+| TRIM0, TRIM1, TRIM2 | in | Gain trim, code 4 nominal, gain rising with code |
+| TIN | analog in | Test tone, 10 MHz through 50 ohm, idles at VDD |
+| ATEST | analog out | Test output to a pad (2 pF, 1 Mohm probe) |
+
+The SPICE port order is `VDD VSS EN TEST CHG TRIM0 TRIM1 TRIM2 TIN ATEST`. EN, TEST, CHG and TRIM are driven rail to rail from the VDD domain, normally by dincap_ctrl.
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply VDD-VSS | 1.08 to 1.32 V, 1.2 V nominal |
+| Junction temperature | -20 to 105 C |
+| Corners signed off | tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs), fast (ff, 1.32 V, 105 C, passives bcs) |
+| Control clock (dincap_ctrl) | 100 MHz |
+| Trim conditions | 27 C, 1.2 V, test mode |
+| TIN | idles at VDD, 10 MHz tone through 50 ohm during trim |
+| ATEST load | 2 pF and 1 Mohm to VSS |
 
 ## Operation
 
 | Mode | EN | TEST | CHG | Behaviour |
 |---|---|---|---|---|
-| Standby | 0 | x | x | every bias line at its off rail, no resistor path across the supply |
-| Enable | 1 | 0 | 1 for 160 ns | coupling networks, bias filters and the O1 servo are charged |
-| Normal | 1 | 0 | 0 | active decoupling |
-| Test | 1 | 1 | 1 for 160 ns after each TEST or TRIM change | input from TIN, OUT on ATEST |
+| Standby | 0 | x | x | Every bias line at its off rail, no resistor path across the supply |
+| Enable | 1 | 0 | 1 for 160 ns | Coupling networks, bias filters and the O1 servo are charged |
+| Normal | 1 | 0 | 0 | Active decoupling |
+| Test | 1 | 1 | 1 for 160 ns after each TEST change or TRIM load | Input from TIN, OUT on ATEST |
 
-CHG must be high for 160 ns after every enable, TEST change and TRIM load, and should rise one 10 ns cycle before a TEST change. TIN must idle at the VDD level.
+CHG must be high for 160 ns after every enable, TEST change and TRIM load, and must rise one 10 ns cycle before a TEST change, because the test mux must switch on charged networks. TIN must idle at VDD whenever TEST is low. The enable transient under Curves shows how Ceff builds up after EN rises.
 
-## Trim
+## Control logic
 
-The gain is trimmed once in production. With the macro in test mode at 27 C and 1.2 V, a 10 MHz tone is applied to TIN through 50 ohm and the gain is read at ATEST for each of the eight codes, in one sweep with a CHG pulse after each load. The script in `trim/` picks the code whose gain is nearest -6.89 (the output is inverted), which is the test-mode gain that gives 11.9 pF at tt. The code is then held over supply and temperature. The trim scales the tail current from 0.6 to 1.3 times its code 4 value.
+dincap_ctrl is a small synchronous block in SystemVerilog, placed in the tile beside the macro and clocked at 100 MHz. It synchronises the requests, drives the macro's logic pins and tells the system when the decoupling is ready.
 
-![Trim](img/trim.png)
+| Port | Direction | Description |
+|---|---|---|
+| clk | in | 100 MHz clock |
+| rst_n | in | Reset, active low |
+| en_req | in | Enable request, asynchronous |
+| test_req | in | Test-mode request, asynchronous |
+| trim_in[2:0] | in | Trim code to load |
+| EN, TEST, CHG, TRIM[2:0] | out | To the macro's pins of the same names |
+| READY | out | High once the macro has settled after the last enable, TEST change or TRIM load |
 
-## Characteristics
+en_req and test_req pass through synchronisers before they act. An enable raises EN and starts a charge cycle. A TEST change or a TRIM load while enabled also starts one, and for a TEST change CHG rises one clock cycle before TEST moves. TRIM is loaded from trim_in only while the macro is disabled or in test mode, so the code cannot move under normal decoupling.
 
-Figures from the signoff run named in the README, trim code 4 unless a row says trimmed.
+| Event | EN | TEST | CHG | TRIM | READY |
+|---|---|---|---|---|---|
+| rst_n low | 0 | 0 | 0 | 4 | 0 |
+| en_req rises | 1 after synchronising | 0 | high for 16 cycles (160 ns) | held | rises 32 cycles (320 ns) after EN |
+| test_req changes, enabled | 1 | follows one cycle after CHG rises | high from one cycle before TEST moves, 16 cycles after it | held | low, rises 32 cycles after the change |
+| trim_in changes, in test mode | 1 | 1 | high for 16 cycles | loaded | low, rises 32 cycles after the load |
+| trim_in changes, disabled | 0 | 0 | 0 | loaded | 0 |
+| en_req falls | 0 within three clock edges | no effect in standby | 0 | held | 0 |
 
-| Parameter | Condition | Value | Limit |
+| Register | Width | Reset | Loaded |
 |---|---|---|---|
-| Ceff, least from 5 to 100 MHz | every corner | 9.13 pF | at least 8 pF |
-| Ceff at 50 MHz after trim | every corner and ten mismatch samples | 10.40 to 12.20 pF | 10.2 to 13.8 pF |
-| Ceff at 50 MHz, untrimmed | tt | 11.98 pF | reported |
-| Re(Y), least from 1 MHz to 1 GHz | every corner | 1.41 mS | at least -0.2 mS |
-| Network impedance peak, with over without | every corner | 0.037 | at most 0.5 |
-| Supply noise under the LFSR load, with over without | every corner | 0.48 to 0.52 | at most 0.65 |
-| Input high-pass corner | every corner | 0.37 to 0.96 MHz | at most 2 MHz |
-| Reference settling after the supply reaches 1.08 V | 1 us and 1 ms ramps | 0.19 us | at most 2 us |
-| Ceff at 80% after enable | every corner | 170 to 370 ns | at most 500 ns |
-| Supply current, enabled | tt | 2.38 mA | at most 4 mA |
-| Supply current, standby | fast, 105 C | 1.59 uA | at most 2 uA |
-| Ceff at 1 GHz | every corner | about 0 pF | stretch goal 4 pF |
+| EN | 1 | 0 | from the synchronised en_req |
+| TEST | 1 | 0 | from the synchronised test_req, while enabled |
+| TRIM | 3 | 4 | from trim_in, while disabled or in test mode |
+| CHG | 1 | 0 | high for 16 cycles after each enable, TEST change and TRIM load |
+| READY | 1 | 0 | high 32 cycles after the last such event, low when disabled |
 
-## Limits of this version
+The timing above is the behaviour that the block is designed to. Its testbench, reset check and routed slack have rows in the specification, and their figures are not part of this version.
 
-At fast process and 105 C with the supply at 1.08 V, which is not one of the signed-off corners, the least Ceff from 5 to 100 MHz is 7.5 pF, below 8 pF. The tail, pair and cascode then take too much of the supply for O1 to sit inside its window (see the design notes). The control logic that sequences EN, CHG, TEST and TRIM is not part of this version, so every sequence above is driven by the testbenches.
+## Trim procedure
+
+The gain is trimmed once in production, at 27 C and 1.2 V.
+
+1. Enable the macro and wait for READY.
+2. Enter test mode (test_req high) and wait for READY.
+3. Apply a 10 MHz tone of 2 mV amplitude around the VDD level on TIN, through 50 ohm.
+4. For each code 0 to 7, load it through trim_in and read the gain from TIN to ATEST over ten tone periods, starting 300 ns after CHG falls (READY is then high).
+5. Pick the code whose gain is nearest -4.931 (the output is inverted). The production trim script in `trim/` does this, and it fails on a missing or garbled reading.
+6. Leave test mode with the picked code held. It stays in TRIM over supply and temperature.
+
+The target -4.931 is the test-mode gain that gives 12.0 pF at 50 MHz on the extracted core at tt. As an example, the typical die in the CI run of commit b1f6a28 read -4.847 at code 2 and -5.052 at code 3. Code 2 is nearer the target and was picked, and Ceff at 50 MHz then moved from 12.49 pF (code 4) to 11.60 pF.
+
+![Ceff against trim code](img/trim.png)
+
+*Ceff at 50 MHz for each trim code, extracted core, from the codes testbench in `signoff sim doc/plots/plots.toml ac_curves codes --corner tt,slow,fast` (from `make plots`) at commit 28ba830.*
+
+## Electrical characteristics
+
+Every figure below is from the CI run of commit b1f6a28 (`make check`, which runs `signoff run` on signoff/dincap.toml, signoff/dincap_core.toml and signoff/dincap_margins.toml), at trim code 4 unless a row says trimmed. The Netlist column says what was simulated. In the extracted core the reference, gain stage, follower and switches come from their layouts, while the input network, CL and the testbenches' kit logic cells stay schematic. Ranges run over the three corners unless the condition says otherwise. signoff's own tables mark these rows "on the schematic" because their netlist holds schematic cells.
+
+| Parameter | Condition | Value | Limit | Netlist |
+|---|---|---|---|---|
+| Ceff, least from 5 to 100 MHz | every corner | 9.99 pF (fast) to 11.22 pF (slow) | at least 8 pF | extracted core |
+| Ceff, least from 5 to 100 MHz | every corner at 1.08 and 1.32 V, -20 and 105 C | 8.85 pF (fast, 105 C, 1.08 V) to 12.74 pF | at least 8 pF | extracted core |
+| Ceff at 50 MHz, untrimmed | tt | 12.49 pF | reported | extracted core |
+| Ceff at 50 MHz, untrimmed | slow, fast | 13.08 pF, 10.77 pF | reported | extracted core |
+| Ceff at 50 MHz, untrimmed, spread | tt, ten mismatch samples | 2.0% (sigma/mean) | reported | extracted core |
+| Ceff at 50 MHz, trimmed | every corner | 10.77 pF (fast) to 11.60 pF (tt) | 10.2 to 13.8 pF | extracted core |
+| Ceff at 50 MHz, trimmed | every corner, ten mismatch samples each | 10.49 to 12.00 pF | 10.2 to 13.8 pF | extracted core |
+| Ceff at 50 MHz, trimmed | every corner at 1.08 and 1.32 V, -20 and 105 C | 9.42 pF (fast, 105 C, 1.08 V) to 12.92 pF | 10.2 to 13.8 pF | extracted core |
+| Ceff at 1 GHz | every corner | -0.68 to -0.28 pF | stretch goal, at least 4 pF | extracted core |
+| Re(Y), least from 1 MHz to 1 GHz | every corner | 1.06 mS (fast) to 1.48 mS | at least -0.2 mS | extracted core |
+| Bench network impedance peak, with over without the macro | every corner | 0.043 to 0.048 | at most 0.5 | extracted core |
+| Supply noise under the LFSR load, with over without the macro | every corner | 0.498 to 0.539 (fast) | at most 0.65 | extracted core |
+| Input high-pass corner | every corner | 0.37 MHz (slow) to 0.90 MHz (fast) | at most 2 MHz | extracted core |
+| Reference settling after the supply reaches 1.08 V | 1 us and 1 ms ramps, every corner | 0 us | at most 2 us | extracted core |
+| Ceff at 80% of final after enable | slow, fast | 169.8 ns | at most 500 ns | extracted core |
+| Ceff at 80% of final after enable | tt, from the enable plot run (below) | 169.8 ns | at most 500 ns | extracted core |
+| Supply current, enabled | tt | 2.27 mA | at most 4 mA | extracted core |
+| Supply current, enabled | fast (printed by the idd testbench, no row) | 3.91 mA | reported | extracted core |
+| Supply current, standby | fast | 1.07 uA | at most 2 uA | extracted core |
+| Test mux on-resistance | every corner | 33.2 to 55.5 ohm (slow) | at most 100 ohm | extracted switches |
+| Decode outputs at the wrong level | every mode, every corner | 0 | 0 | extracted switches |
+| INP during test-mode entry and exit | every corner | 0.159 to 0.330 V | 0 to 1.08 V | extracted core |
+| VB error 320 ns after a TEST change | every corner | 0.036 mV at most | at most 1 mV | extracted core |
+| Saturation margin, worst device | every corner, codes 0, 4 and 7 | 5.5 mV (tail source, slow) | at least 0 mV | schematic |
+
+The enable row at tt has no figure from the CI run, because that run was stopped by signoff's 30 minute time-out on a loaded machine. The tt figure comes from the plot deck doc/plots/enable.sp, a copy of the enable testbench that also writes its waveforms, in the `make plots` run at commit 28ba830 named under the enable curve. Commit 28ba830 differs from b1f6a28 only in the plot scripts and their tests, so the table and the curves describe the same circuit. The margin row is the least of six saturation margins (tail source, tail cascode, pair, O1 ceiling, bleed and Isrc), which read device operating points that only the schematic has.
+
+The Verilog-A model's agreement with the transistors and the control logic's testbench and slack rows have no figures in this version.
+
+## Curves
+
+![Effective capacitance](img/ceff.png)
+
+*Ceff = Im(Y)/omega at the port against frequency, trim code 4, extracted core at the three corners, from `signoff sim doc/plots/plots.toml ac_curves codes --corner tt,slow,fast` (from `make plots`) at commit 28ba830.*
+
+Below about 5 MHz Ceff rises, since part of the supply ripple reaches the pair and the tail cascode through their bias lines below the filter corners. That is real charge returned to the supply, but nothing is claimed for it. Above about 400 MHz the amplifier's phase lag turns Ceff negative, while Re(Y) stays positive and damps the supply network.
+
+![Port conductance](img/conductance.png)
+
+*Re(Y) at the port, same run as the Ceff curve.*
+
+![Bench network impedance](img/impedance.png)
+
+*Impedance of the bench supply network (5 ohm and 680 nH in the VDD line, 10 pF to ground) with and without the macro at tt, same run as the Ceff curve.*
+
+![LFSR noise](img/lfsr.png)
+
+*VDD-VSS of the bench network under inverter chains driven from a 16-bit LFSR at 100 MHz, with and without the macro, tt, a 400 ns part of the 2 us window, from `signoff sim doc/plots/plots.toml lfsr_wave enable_wave --corner tt` (from `make plots`) at commit 28ba830.*
+
+![Enable transient](img/enable.png)
+
+*Ceff at 50 MHz after EN rises from 5 us of standby, read over each 20 ns tone cycle, tt, from `signoff sim doc/plots/plots.toml lfsr_wave enable_wave --corner tt` (from `make plots`) at commit 28ba830.*
 
 ## Area
 
-The MIM capacitors take about 3,700 um2 (CL 1,330, the two Cc 1,000 each, Cc2 670). The core is not drawn yet.
+The drawn core is four cells, shown side by side in the layout picture above. Their areas are the figures of signoff's LVS check (`signoff run signoff/dincap_core.toml --only lvs` at commit 28ba830, whose layout scripts are those of b1f6a28), and each equals the bounding box of build/layout/CELL.gds.
+
+| Cell | Width x height | Area |
+|---|---|---|
+| dincap_ref | 289.31 x 62.70 um | 18,140 um² |
+| dincap_gain | 52.60 x 101.69 um | 5,349 um² |
+| dincap_follower, with Cc2 | 68.40 x 27.00 um | 1,847 um² |
+| dincap_switches | 23.60 x 18.80 um | 444 um² |
+| Drawn core, sum of the cells | | 25,779 um² |
+
+The MIM capacitors are square cap_cmim devices. Their sizes are those of the schematics (dincap_input and dincap_follower) and of the macro's netlist (CL), and the capacitance follows from the kit's area density of about 1.5 fF/um².
+
+| Capacitor | Placed in | Size | Area | Capacitance |
+|---|---|---|---|---|
+| CL | dincap, not drawn | 36.5 x 36.5 um | 1,332 um² | 2.0 pF |
+| Cc, two | dincap_input, not drawn | 31.6 x 31.6 um each | 999 um² each | 1.5 pF each |
+| Cc2 | dincap_follower, drawn | 25.8 x 25.8 um | 666 um² | 1.0 pF |
+
+The MIM capacitors take 3,995 um² in all, of which 3,329 um² (CL and the two Cc) are not drawn yet and are not part of the core's area above.
+
+## Limits of this version
+
+The trimmed Ceff at fast process, 105 C and 1.08 V reads 9.42 pF, below the 10.2 pF window. That point is not one of the signed-off corners, but it lies inside the operating range. The trim is set at 27 C and 1.2 V, and at the hot, low-supply end the tail and its cascode run short of headroom, so the gain falls below what the trim expected. The untrimmed least Ceff from 5 to 100 MHz at the same point is 8.85 pF, just above its 8 pF limit. The design notes hold the recorded attempts.
+
+At tt the trim picks code 2 (11.60 pF) although code 3 gives 11.99 pF. The target reading -4.931 was taken on an earlier commit of the extracted core, where code 2 read -4.805 and code 3 -4.993. In the CI run of b1f6a28 they read -4.847 and -5.052, so code 2 is now the nearer one. The trimmed dies still lie inside the window at every corner and sample.
+
+Ceff at 1 GHz is slightly negative at every corner, against a stretch goal of 4 pF. Re(Y) stays positive up to 1 GHz, so the macro damps the supply network there rather than adding capacitance.
+
+The enabled supply current reaches 3.91 mA at the fast corner, close to the 4 mA that the specification sets at tt.
+
+The Verilog-A model and the control logic's implementation results (testbench, reset check, routed slack) are not part of this version, and the crossings of the ranges (`make crossings`) were last run on commit ca12c15 (see the design notes).

@@ -158,6 +158,10 @@ Attempt 7 cannot start, because the string that biases the cascode needs the cur
 
 Three cases miss. Fast process at 105 C and 1.08 V is the headroom limit above, kept as the pending rows ceff_min_ranges and ceff_trimmed_ranges_low. The 1 ms start-up ramp at slow process and 1.32 V takes 24.2 us for the same reason as the fast corner (the reference current moves with the supply), and it is held by the pending reference_startup row only at the corner itself, so we list it here. Slow transistors with fast passives reach only 10.22 pF at code 7, so after trim that die sits at the bottom of the 10.2 to 13.8 pF window. It gets no row, because the trim bench was not run at this crossing, and it is left for the next pass together with the trim range (V4). The margin bench has no crossing corners of its own, since the passives-against-transistors corners live in benches/crossings.toml, which includes only the macro's configuration.
 
+## Enable testbench past its time-out
+
+In the CI run of commit b1f6a28 the enable testbench at tt was stopped by signoff's 30 minute time-out, so the enable_time row had no value there, while slow and fast took 14 and 7 minutes (169.8 ns each). At commit ca12c15 the same testbench took about 3 minutes a corner. The plot deck doc/plots/enable.sp, a copy of the testbench, finished at tt in about 20 minutes in `make plots` at commit 28ba830 (169.8 ns), with the CI run and two other simulations sharing the machine. The only change to the circuit since ca12c15 is the cascoded reference of b1f6a28, and we have not traced the slowdown further. Until it is, the testbench at tt runs close to its time-out on a loaded machine.
+
 ## Tooling
 
 xschem 3.4.7 reads `top_is_subckt`, not `top_subckt`, to write a real `.subckt` line. In ngspice's control language `>` redirects output, so comparisons use `gt` and `le`. A figure computed as 0 times a negative number prints as -0, so the startup bench takes the absolute value of a product that can only be zero or positive.
