@@ -261,6 +261,10 @@ The whole 65535-cycle LFSR pattern was not run. A 300-cycle trial of the record 
 
 The planted fault swapped_trim_weights exchanges the mirror legs of TRIM1 and TRIM2 (9 and 4 units) in the reference's schematic and layout script. In a patched copy of the tree of commit 676dcae, rebuilt with `make views layout`, the model bench at tt read code_steps_falling = 1, with the model's Ceff at 50 MHz falling from 13.25 pF at code 3 to 12.08 pF at code 4, so the model_trim_monotonic row failed. The agreement row still held at 3.96%, since the model follows the transistors. The faults check of `signoff run` was not run here.
 
+## Enable testbench past its time-out
+
+In the CI run of commit b1f6a28 the enable testbench at tt was stopped by signoff's 30 minute time-out, so the enable_time row had no value there, while slow and fast took 14 and 7 minutes (169.8 ns each). At commit ca12c15 the same testbench took about 3 minutes a corner. The standby part alone (the first 4.9 us) ran more than 10 minutes at tt. The cascode bias vcg of the new reference had no standby clamp, so it floated between off devices. MOFG now pulls vcg to VSS while EN is low, like the other bias lines, and the standby part takes 1.7 minutes and the whole testbench 2.4 minutes at tt with the machine nearly idle (169.8 ns, `signoff sim signoff/dincap.toml enable --corner tt` on commit 944f396).
+
 ## Tooling
 
 xschem 3.4.7 reads `top_is_subckt`, not `top_subckt`, to write a real `.subckt` line. In ngspice's control language `>` redirects output, so comparisons use `gt` and `le`. A figure computed as 0 times a negative number prints as -0, so the startup bench takes the absolute value of a product that can only be zero or positive. `signoff sim` with `--at` runs every combination at once unless `-j` is given, so the record targets pass `-j`.
