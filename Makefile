@@ -7,19 +7,33 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := dincap_ref dincap_gain dincap_follower dincap_switches
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CTRL := build/ctrl/dincap_ctrl.spice
+CELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 PYTHON_EXE ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all views layout rules check signoff test plots crossings clean
+.PHONY: all views ctrl flow layout rules check signoff test plots crossings clean
 
 all: views
 	signoff sim $(CONFIG) ac --corner tt
 	signoff sim $(CONFIG) lfsr --corner tt
 
-views: $(NETLISTS)
+views: $(NETLISTS) $(CTRL)
 
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc xschem/netlist.sh
 	bash xschem/netlist.sh $*
+
+# Control logic in kit cells, simulated as transistors by the enable and trim benches
+ctrl: $(CTRL)
+
+$(CTRL): rtl/dincap_ctrl.sv rtl/synth.tcl ctrl/netlist.py
+	mkdir -p build/ctrl
+	CTRL_OUT=build/ctrl yosys -q -l build/ctrl/synth.log -c rtl/synth.tcl > /dev/null || { tail -20 build/ctrl/synth.log; exit 1; }
+	python3 ctrl/netlist.py build/ctrl/dincap_ctrl.json $(CELL_SPICE) $@
+
+# Stock OpenROAD flow for the control logic, under build/flow
+flow:
+	bash flow/run.sh
 
 layout: $(LAYOUTS)
 

@@ -1,0 +1,1 @@
+"""Reference model, waveform checks and netlist conversion for the Dincap control logic."""
