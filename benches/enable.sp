@@ -12,43 +12,41 @@ Vquiet source_quiet 0 {vdd}
 Rquiet source_quiet port_quiet 1
 Vsense_quiet port_quiet vdd_quiet 0
 
-* EN and CHG from kit buffers, CHG high for 16 clock cycles
+* Control logic in kit cells on its own supply, one logic for both copies. The 100 MHz clock
+* runs for 65 cycles from 4.7 us, through 50 ohm. Reset is released at 4.745 us and en_req rises
+* at 4.966 us, so EN rises on the third edge at 4.99 us, CHG falls 160 ns and READY rises 320 ns
+* later. The clock then stays low, because every cycle of the transistor netlist costs about a
+* second of CPU.
+.include $ROOT/build/ctrl/dincap_ctrl.spice
 Vclean clean 0 {vdd}
-Venable enable_in 0 pulse(0 {vdd} 5u 100p 100p 10u 20u)
-Vcharge charge_in 0 pulse(0 {vdd} 5u 100p 100p 160n 20u)
-xenable_tone en_tone enable_in clean 0 sg13g2_buf_2
-xcharge_tone chg_tone charge_in clean 0 sg13g2_buf_2
-xenable_quiet en_quiet enable_in clean 0 sg13g2_buf_2
-xcharge_quiet chg_quiet charge_in clean 0 sg13g2_buf_2
-
-* static pins at trim code 4
 Vlow low 0 0
-Rtest_tone low test_tone 1k
-Rtrim0_tone low trim0_tone 1k
-Rtrim1_tone low trim1_tone 1k
-Rtrim2_tone clean trim2_tone 1k
+Vclock clock_source 0 pulse(0 {vdd} 4.69995u 100p 100p 4.9n 10n 65)
+Rclock clock_source clock 50
+Vreset reset_source 0 pwl(0 0 4.745u 0 4.7451u {vdd})
+Rreset reset_source reset_n 1k
+Venable enable_source 0 pwl(0 0 4.966u 0 4.9661u {vdd})
+Renable enable_source enable_request 1k
+xctrl clock reset_n enable_request low low low clean en test chg trim0 trim1 trim2 ready clean 0 dincap_ctrl
+
+* TIN and pad
 Rtin_tone clean tin_tone 1k
 Catest_tone atest_tone 0 2p
 Ratest_tone atest_tone 0 1meg
-Rtest_quiet low test_quiet 1k
-Rtrim0_quiet low trim0_quiet 1k
-Rtrim1_quiet low trim1_quiet 1k
-Rtrim2_quiet clean trim2_quiet 1k
 Rtin_quiet clean tin_quiet 1k
 Catest_quiet atest_quiet 0 2p
 Ratest_quiet atest_quiet 0 1meg
 
-xdut_tone vdd_tone 0 en_tone test_tone chg_tone trim0_tone trim1_tone trim2_tone tin_tone atest_tone dincap
-xdut_quiet vdd_quiet 0 en_quiet test_quiet chg_quiet trim0_quiet trim1_quiet trim2_quiet tin_quiet atest_quiet dincap
+xdut_tone vdd_tone 0 en test chg trim0 trim1 trim2 tin_tone atest_tone dincap
+xdut_quiet vdd_quiet 0 en test chg trim0 trim1 trim2 tin_quiet atest_quiet dincap
 
 * 5 us in standby, 1.5 us after enable
 .tran 0.1n 6.5u 0 1n
 
 .control
-save port_tone port_quiet en_tone clean vsense_tone#branch vsense_quiet#branch
+save port_tone port_quiet en chg trim0 trim1 trim2 clean vsense_tone#branch vsense_quiet#branch
 run
 let half = 0.5*v(clean)[0]
-meas tran t_enable when v(en_tone)=$&half rise=1
+meas tran t_enable when v(en)=$&half rise=1
 set enable_time = "$&t_enable"
 
 * Ceff of each 20 ns tone cycle (200 steps), quadrature part of I/V

@@ -158,6 +158,24 @@ Attempt 7 cannot start, because the string that biases the cascode needs the cur
 
 Three cases miss. Fast process at 105 C and 1.08 V is the headroom limit above, kept as the pending rows ceff_min_ranges and ceff_trimmed_ranges_low. The 1 ms start-up ramp at slow process and 1.32 V takes 24.2 us for the same reason as the fast corner (the reference current moves with the supply), and it is held by the pending reference_startup row only at the corner itself, so we list it here. Slow transistors with fast passives reach only 10.22 pF at code 7, so after trim that die sits at the bottom of the 10.2 to 13.8 pF window. It gets no row, because the trim bench was not run at this crossing, and it is left for the next pass together with the trim range (V4). The margin bench has no crossing corners of its own, since the passives-against-transistors corners live in benches/crossings.toml, which includes only the macro's configuration.
 
+## Double clock edges in the logic bench
+
+The first run of the logic bench showed CHG released after 15 cycles instead of 16, and READY and TRIM loads one to four cycles early, while the same RTL in a plain Icarus testbench counted 16. The clock reached d_cosim through an adc_bridge with in_low at 0.4 and in_high at 0.6 of VDD. A 100 ps edge that left a sample inside that band gave the logic an x for a moment, and Icarus counts both 0 to x and x to 1 as rising edges. The bridges now switch at one threshold (VDD/2), and the edges stay 100 ps long on the analog side. The bench then read 0 failures with a stand-in model.
+
+## Logic outputs stuck low under d_cosim
+
+In the first trial deck every output of dincap_ctrl stayed at 0. d_cosim maps the bits of a vector port most significant bit first, so the clock had landed on trim_in[2]. The bench lists both vectors from the top bit down (INPUT_BITS and OUTPUT_BITS in benches/logic.py).
+
+## No slack per corner from the flow
+
+The flow's metrics give one worst setup and one worst hold slack over both Liberty corners, and `report_worst_slack -corner` stops with STA-0562 in this OpenROAD. flow/corner_slack.tcl runs after the flow's final report, in the same timing session with the extracted parasitics, and writes `report_checks -corner` for each corner and each of setup and hold into reports/.../6_corner_slack.rpt. flow/figures.py reads that file and the route and finish metrics.
+
+## A clocked transistor netlist in the long benches
+
+Synthesised to sg13g2 cells, dincap_ctrl is 76 cells (25 flip-flops). Alone at tt it took 95 s of CPU for 600 ns of a 100 MHz clock, so about 1.5 s a cycle. A clock running through the 14.4 us trim transient would add about half an hour to each of the 45 trim runs. In the trim bench the clock therefore runs in bursts, over the lead-in and over the first 250 ns of each slot, and is held low while the gain is read. The logic loads each code on the third edge after trim_in moves, 40 ns into the slot, and releases CHG 160 ns later, as the pulse sources did before. The lead-in slot is new, because reset gives EN low, and the macro must be enabled and in test mode before code 0 is read. In the enable bench the clock starts 300 ns before en_req rises.
+
+The AC runs of the trim bench are small-signal runs around normal mode, and a fresh operating point of the logic's flip-flops has no defined state. Each macro pin therefore has two resistors, 1 ohm from the logic and 1e12 ohm from a DC source. Between the transient and the AC runs the bench swaps them, so the AC runs see EN high, TEST and CHG low and the code on TRIM, as before. We kept one circuit instead of loading a second one for the AC runs, because the kit's mismatch is drawn when a circuit is parsed, and nothing makes a second circuit carry the same draw as the transient. The trim would then be set on one die and read on another.
+
 ## Tooling
 
 xschem 3.4.7 reads `top_is_subckt`, not `top_subckt`, to write a real `.subckt` line. In ngspice's control language `>` redirects output, so comparisons use `gt` and `le`. A figure computed as 0 times a negative number prints as -0, so the startup bench takes the absolute value of a product that can only be zero or positive.
