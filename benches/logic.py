@@ -66,7 +66,7 @@ def run(command, cwd, log, env=None):
     with open(log, "w") as output:
         done = subprocess.run(command, cwd=cwd, env=env, stdout=output, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     if done.returncode:
-        raise SystemExit(f"logic bench: {command[0]} failed (exit {done.returncode}); see {log}")
+        raise SystemExit(f"logic bench: {' '.join(map(str, command[:2]))} failed (exit {done.returncode}); see {log}")
     return Path(log).read_text(errors="replace")
 
 
