@@ -172,7 +172,9 @@ The flow's metrics give one worst setup and one worst hold slack over both Liber
 
 ## A clocked transistor netlist in the long benches
 
-Synthesised to sg13g2 cells, dincap_ctrl is 76 cells (25 flip-flops). Alone at tt it took 95 s of CPU for 600 ns of a 100 MHz clock, so about 1.5 s a cycle. A clock running through the 14.4 us trim transient would add about half an hour to each of the 45 trim runs. In the trim bench the clock therefore runs in bursts, over the lead-in and over the first 250 ns of each slot, and is held low while the gain is read. The logic loads each code on the third edge after trim_in moves, 40 ns into the slot, and releases CHG 160 ns later, as the pulse sources did before. The lead-in slot is new, because reset gives EN low, and the macro must be enabled and in test mode before code 0 is read. In the enable bench the clock starts 300 ns before en_req rises.
+Synthesised to sg13g2 cells, dincap_ctrl is 76 cells (25 flip-flops). Alone at tt it took 95 s of CPU for 600 ns of a 100 MHz clock, so about 1.5 s a cycle. A clock running through the 14.4 us trim transient would add about half an hour to each of the 45 trim runs. In the trim bench the clock therefore runs in bursts, over the lead-in and over the first 250 ns of each slot, and is held low while the gain is read. The logic loads each code on the third edge after trim_in moves, 40 ns into the slot, and releases CHG 160 ns later, as the pulse sources did before. The lead-in slot is new, because reset gives EN low, and the macro must be enabled and in test mode before code 0 is read. In the enable bench the clock runs for 65 cycles from 4.7 us (pulse with a count), which covers reset release, the enable and READY.
+
+With the logic in place the trim bench at tt took 30.4 CPU minutes against 2.7 before, and the enable bench 21.9 CPU minutes (it took about 20 before, not timed exactly). The enable bench's first version, with the clock running to the end, did not finish within signoff's 30 minutes on a loaded machine, and neither did the trim bench, so both benches now allow longer runs (`minutes` in signoff/dincap.toml). The results did not move in meaning. The trim bench (`signoff sim` of the trim bench alone at tt, samples 0) picked code 2 before and after, with 12.485 pF untrimmed and 11.601 pF trimmed both times, and the gains of the eight codes agreed within 0.02%. The enable bench read t_on = 169.8 ns before and 179.6 ns after, with a final Ceff of 12.709 and 12.707 pF. The bench reads Ceff in 20 ns windows on a fixed grid from t = 0, and EN now rises at 4.9903 us instead of 5.0001 us, at the end of a window instead of its start. Ceff passed 80% in the same window (centred at 5.17 us) both times, so the 10 ns is the grid and not the circuit.
 
 The AC runs of the trim bench are small-signal runs around normal mode, and a fresh operating point of the logic's flip-flops has no defined state. Each macro pin therefore has two resistors, 1 ohm from the logic and 1e12 ohm from a DC source. Between the transient and the AC runs the bench swaps them, so the AC runs see EN high, TEST and CHG low and the code on TRIM, as before. We kept one circuit instead of loading a second one for the AC runs, because the kit's mismatch is drawn when a circuit is parsed, and nothing makes a second circuit carry the same draw as the transient. The trim would then be set on one die and read on another.
 
