@@ -265,6 +265,26 @@ The planted fault swapped_trim_weights exchanges the mirror legs of TRIM1 and TR
 
 In the CI run of commit b1f6a28 the enable testbench at tt was stopped by signoff's 30 minute time-out, so the enable_time row had no value there, while slow and fast took 14 and 7 minutes (169.8 ns each). At commit ca12c15 the same testbench took about 3 minutes a corner. The standby part alone (the first 4.9 us) ran more than 10 minutes at tt. The cascode bias vcg of the new reference had no standby clamp, so it floated between off devices. MOFG now pulls vcg to VSS while EN is low, like the other bias lines, and the standby part takes 1.7 minutes and the whole testbench 2.4 minutes at tt with the machine nearly idle (169.8 ns, `signoff sim signoff/dincap.toml enable --corner tt` on commit 944f396).
 
+## Double clock edges in the logic bench
+
+The first run of the logic bench showed CHG released after 15 cycles instead of 16, and READY and TRIM loads one to four cycles early, while the same RTL in a plain Icarus testbench counted 16. The clock reached d_cosim through an adc_bridge with in_low at 0.4 and in_high at 0.6 of VDD. A 100 ps edge that left a sample inside that band gave the logic an x for a moment, and Icarus counts both 0 to x and x to 1 as rising edges. The bridges now switch at one threshold (VDD/2), and the edges stay 100 ps long on the analog side. The bench then read 0 failures with a stand-in model.
+
+## Logic outputs stuck low under d_cosim
+
+In the first trial deck every output of dincap_ctrl stayed at 0. d_cosim maps the bits of a vector port most significant bit first, so the clock had landed on trim_in[2]. The bench lists both vectors from the top bit down (INPUT_BITS and OUTPUT_BITS in benches/logic.py).
+
+## No slack per corner from the flow
+
+The flow's metrics give one worst setup and one worst hold slack over both Liberty corners, and `report_worst_slack -corner` stops with STA-0562 in this OpenROAD. flow/corner_slack.tcl runs after the flow's final report, in the same timing session with the extracted parasitics, and writes `report_checks -corner` for each corner and each of setup and hold into reports/.../6_corner_slack.rpt. flow/figures.py reads that file and the route and finish metrics.
+
+## A clocked transistor netlist in the long benches
+
+Synthesised to sg13g2 cells, dincap_ctrl is 76 cells (25 flip-flops). Alone at tt it took 95 s of CPU for 600 ns of a 100 MHz clock, so about 1.5 s a cycle. A clock running through the 14.4 us trim transient would add about half an hour to each of the 45 trim runs. In the trim bench the clock therefore runs in bursts, over the lead-in and over the first 250 ns of each slot, and is held low while the gain is read. The logic loads each code on the third edge after trim_in moves, 40 ns into the slot, and releases CHG 160 ns later, as the pulse sources did before. The lead-in slot is new, because reset gives EN low, and the macro must be enabled and in test mode before code 0 is read. In the enable bench the clock runs for 65 cycles from 4.7 us (pulse with a count), which covers reset release, the enable and READY.
+
+With the logic in place the trim bench at tt took 30.4 CPU minutes against 2.7 before, and the enable bench 21.9 CPU minutes (it took about 20 before, not timed exactly). The enable bench's first version, with the clock running to the end, did not finish within signoff's 30 minutes on a loaded machine, and neither did the trim bench, so both benches now allow longer runs (`minutes` in signoff/dincap.toml). The results did not move in meaning. The trim bench (`signoff sim` of the trim bench alone at tt, samples 0) picked code 2 before and after, with 12.485 pF untrimmed and 11.601 pF trimmed both times, and the gains of the eight codes agreed within 0.02%. The enable bench read t_on = 169.8 ns before and 179.6 ns after, with a final Ceff of 12.709 and 12.707 pF. The bench reads Ceff in 20 ns windows on a fixed grid from t = 0, and EN now rises at 4.9903 us instead of 5.0001 us, at the end of a window instead of its start. Ceff passed 80% in the same window (centred at 5.17 us) both times, so the 10 ns is the grid and not the circuit.
+
+The AC runs of the trim bench are small-signal runs around normal mode, and a fresh operating point of the logic's flip-flops has no defined state. Each macro pin therefore has two resistors, 1 ohm from the logic and 1e12 ohm from a DC source. Between the transient and the AC runs the bench swaps them, so the AC runs see EN high, TEST and CHG low and the code on TRIM, as before. We kept one circuit instead of loading a second one for the AC runs, because the kit's mismatch is drawn when a circuit is parsed, and nothing makes a second circuit carry the same draw as the transient. The trim would then be set on one die and read on another.
+
 ## Tooling
 
 xschem 3.4.7 reads `top_is_subckt`, not `top_subckt`, to write a real `.subckt` line. In ngspice's control language `>` redirects output, so comparisons use `gt` and `le`. A figure computed as 0 times a negative number prints as -0, so the startup bench takes the absolute value of a product that can only be zero or positive. `signoff sim` with `--at` runs every combination at once unless `-j` is given, so the record targets pass `-j`.
