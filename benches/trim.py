@@ -21,16 +21,6 @@ TONE_V = 2e-3
 EDGE_S = 100e-12
 MAX_STEP_S = 0.5e-9
 
-# Control logic clock, 100 MHz with rising edges on multiples of its period. It runs in bursts,
-# over the lead-in and over the TRIM load and CHG of each slot, and is held low while the gain
-# is read, because a clocked transistor netlist costs about a second of CPU a cycle.
-CLOCK_PERIOD_S = 10e-9
-LEAD_BURST_S = 400e-9
-SLOT_BURST_S = 250e-9
-RESET_RELEASE_S = 15e-9
-SYNC_EDGES = 3
-PINS = ("en", "test", "chg", "trim0", "trim1", "trim2")
-
 WAVEFORM = "sequence.txt"
 SCRIPT = "pick.ngs"
 RESULT = "pick.txt"
@@ -52,32 +42,23 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6g} {level:.6g}" for time, level in points) + ")"
 
 
-def clock_wave():
-    """Bursts of the logic clock, a rising edge at every whole period inside a burst."""
-    bursts = [(0, LEAD_BURST_S)] + [(sequence.slot_start(code), sequence.slot_start(code) + SLOT_BURST_S)
-                                    for code in range(trim.CODES)]
+def trim_wave(bit):
+    level = [TRIM_VDD * bits(code)[bit] for code in range(trim.CODES)]
+    points = [(0, level[0])]
+    for code in range(1, trim.CODES):
+        if level[code] != level[code - 1]:
+            start = sequence.slot_start(code)
+            points += [(start, level[code - 1]), (start + EDGE_S, level[code])]
+    return pwl(points + [(sequence.SEQUENCE_S, level[-1])])
+
+
+def charge_wave():
     points = [(0, 0)]
-    for start, stop in bursts:
-        first = max(1, round(start / CLOCK_PERIOD_S))
-        for index in range(first, round(stop / CLOCK_PERIOD_S)):
-            edge, fall = index * CLOCK_PERIOD_S, (index + 0.5) * CLOCK_PERIOD_S
-            points += [(edge - EDGE_S / 2, 0), (edge + EDGE_S / 2, TRIM_VDD), (fall - EDGE_S / 2, TRIM_VDD), (fall + EDGE_S / 2, 0)]
-    return pwl(points + [(sequence.SEQUENCE_S, 0)])
-
-
-def trim_in_wave(bit):
-    """trim_in of one bit: the reset code over the lead-in, then each code early enough that the
-    logic loads it on its third edge, CHARGE_DELAY_S into the slot."""
-    lead = bits(UNTRIMMED_CODE)[bit]
-    points = [(0, TRIM_VDD * lead)]
-    level = lead
     for code in range(trim.CODES):
-        new = bits(code)[bit]
-        if new != level:
-            change = sequence.slot_start(code) + sequence.CHARGE_DELAY_S - (SYNC_EDGES - 0.6) * CLOCK_PERIOD_S
-            points += [(change, TRIM_VDD * level), (change + EDGE_S, TRIM_VDD * new)]
-            level = new
-    return pwl(points + [(sequence.SEQUENCE_S, TRIM_VDD * level)])
+        rise = sequence.slot_start(code) + sequence.CHARGE_DELAY_S
+        fall = rise + sequence.CHARGE_S
+        points += [(rise, 0), (rise + EDGE_S, TRIM_VDD), (fall, TRIM_VDD), (fall + EDGE_S, 0)]
+    return pwl(points)
 
 
 def no_blank(path):
@@ -87,50 +68,37 @@ def no_blank(path):
     return str(path)
 
 
-def deck(root, header, netlist, cells, vdd, temp):
-    """The whole bench as one ngspice deck. The logic runs the test-mode sequence in the transient,
-    and DC levels hold the normal mode in the AC runs."""
+def deck(root, header, netlist, vdd, temp):
+    """The whole bench as one ngspice deck. DC values hold the normal mode, waveforms the test-mode sequence."""
     untrimmed = bits(UNTRIMMED_CODE)
-    levels = {"en": "{vdd}", "test": "0", "chg": "0"} | {f"trim{bit}": f"{{{untrimmed[bit]}*vdd}}" for bit in range(3)}
     pick = f"{no_blank(sys.executable)} {no_blank(Path(__file__).resolve())} pick {WAVEFORM} {SCRIPT} {RESULT} {vdd}"
     ac = f"ac lin 1 {CEFF_HZ:g} {CEFF_HZ:g}"
     ceff = f"1e12*imag(-i(vsup)/(v(vdd)-v(vss)))/(2*pi*{CEFF_HZ:g})"
-    printed_levels = " ".join(f"@vtrim{bit}[dc]" for bit in range(3))
-    trim_in = "\n".join(f"vtrim_in{bit} trim_in{bit}_feed 0 dc 0 {trim_in_wave(bit)}\nrtrim_in{bit} trim_in{bit}_feed trim_in{bit} 1k"
-                         for bit in range(3))
-    pins = "\n".join(f"rlogic_{pin} logic_{pin} {pin} 1\nv{pin} {pin}_feed 0 dc {levels[pin]}\nr{pin} {pin}_feed {pin} 1e12"
-                      for pin in PINS)
-    normal = "\n".join(f"alter rlogic_{pin} = 1e12\nalter r{pin} = 1k" for pin in PINS)
+    levels = " ".join(f"@vtrim{bit}[dc]" for bit in range(3))
     return f"""* Dincap production trim
 .include {header}
 .include {netlist}
-.include {cells}
 .include {root}/spice/dincap_core.spice
 .include {root}/spice/dincap.spice
-.include {root}/build/ctrl/dincap_ctrl.spice
 
 * Supply, port driven for the AC run
 vsup vdd_feed 0 dc {{vdd}} ac 1 {pwl([(0, TRIM_VDD), (sequence.SEQUENCE_S, TRIM_VDD)])}
 rsup vdd_feed vdd 10m
 rvss vss 0 10m
 
-* Control logic on its own supply. Reset is released at once, en_req and test_req are high,
-* and trim_in steps through the codes. Its DC levels hold it in reset.
-vlogic logic_vdd 0 {TRIM_VDD}
-vclock clock_feed 0 dc 0 {clock_wave()}
-rclock clock_feed clock 50
-vreset reset_feed 0 dc 0 {pwl([(0, 0), (RESET_RELEASE_S, 0), (RESET_RELEASE_S + EDGE_S, TRIM_VDD), (sequence.SEQUENCE_S, TRIM_VDD)])}
-rreset reset_feed reset_n 1k
-vrequest request_feed 0 dc 0 {pwl([(0, TRIM_VDD), (sequence.SEQUENCE_S, TRIM_VDD)])}
-rrequest request_feed request 1k
-{trim_in}
-xctrl clock reset_n request request trim_in0 trim_in1 trim_in2 logic_en logic_test logic_chg logic_trim0 logic_trim1 logic_trim2
-+ ready logic_vdd 0 dincap_ctrl
-
-* Macro pins from the logic in the transient. The AC runs swap the two resistors of each pin,
-* so the pins take the DC levels of normal mode and the code, and the logic's own operating
-* point (in reset) plays no part.
-{pins}
+* Logic pins
+ven en_feed 0 dc {{vdd}} {pwl([(0, TRIM_VDD), (sequence.SEQUENCE_S, TRIM_VDD)])}
+ren en_feed en 1k
+vtest test_feed 0 dc 0 {pwl([(0, TRIM_VDD), (sequence.SEQUENCE_S, TRIM_VDD)])}
+rtest test_feed test 1k
+vchg chg_feed 0 dc 0 {charge_wave()}
+rchg chg_feed chg 1k
+vtrim0 trim0_feed 0 dc {{{untrimmed[0]}*vdd}} {trim_wave(0)}
+rtrim0 trim0_feed trim0 1k
+vtrim1 trim1_feed 0 dc {{{untrimmed[1]}*vdd}} {trim_wave(1)}
+rtrim1 trim1_feed trim1 1k
+vtrim2 trim2_feed 0 dc {{{untrimmed[2]}*vdd}} {trim_wave(2)}
+rtrim2 trim2_feed trim2 1k
 
 * Test tone and pad
 vtin tin_feed 0 dc {{vdd}} sin({TRIM_VDD:g} {TONE_V:g} {trim.TONE_HZ:g} 0 0 0)
@@ -155,15 +123,14 @@ wrdata {WAVEFORM} v(tin) v(atest)
 shell {pick}
 
 * Normal mode at the corner, code {UNTRIMMED_CODE} then the picked code
-{normal}
 option temp={temp}
 {ac}
 let ceff50_untrimmed_pf = {ceff}
-print ceff50_untrimmed_pf {printed_levels}
+print ceff50_untrimmed_pf {levels}
 source {SCRIPT}
 {ac}
 let ceff50_trimmed_pf = {ceff}
-print ceff50_trimmed_pf {printed_levels}
+print ceff50_trimmed_pf {levels}
 .endc
 .end
 """
@@ -210,11 +177,7 @@ def main():
         (folder / stale).unlink(missing_ok=True)
 
     root = Path.cwd()
-    cells = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    for needed in (cells, root / "build/ctrl/dincap_ctrl.spice"):
-        if not needed.is_file():
-            raise SystemExit(f"trim bench: {needed} is missing (make views builds the logic netlist)")
-    (folder / DECK).write_text(deck(no_blank(root), no_blank(header), no_blank(netlist), no_blank(cells), vdd, temp))
+    (folder / DECK).write_text(deck(no_blank(root), no_blank(header), no_blank(netlist), vdd, temp))
     single = os.environ | {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
     # ngspice's notes on stderr can land inside a buffered stdout line, so the two go to separate files
     with open(folder / LOG, "w") as log, open(folder / ERRORS, "w") as errors:

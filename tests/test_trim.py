@@ -159,8 +159,7 @@ def test_tone_rejects_coarse_or_garbled_samples():
 def sequence_waveform(gains, step=0.5e-9):
     times = np.arange(0, sequence.SEQUENCE_S + step, step)
     tone = 0.002 * np.sin(2 * math.pi * trim.TONE_HZ * times)
-    slots = np.clip((times - sequence.LEAD_S) // sequence.SLOT_S, 0, trim.CODES - 1).astype(int)
-    gain = np.array(gains)[slots]
+    gain = np.array(gains)[np.minimum((times // sequence.SLOT_S).astype(int), trim.CODES - 1)]
     return times, 1.2 + tone, 0.8 + gain * tone
 
 

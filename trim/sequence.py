@@ -10,17 +10,16 @@ from .tone import tone
 TONE_HZ = 10e6
 CODES = 8
 
-# The control logic enables the macro and enters test mode in a lead-in slot. Then each code
-# gets one slot of whole tone periods, in which the logic loads TRIM and raises CHG together,
-# CHG is released on a tone zero crossing, and the gain is read over the last whole periods.
-LEAD_S = 1.6e-6
+# Each code gets one slot of whole tone periods. Within a slot, TRIM changes at the start,
+# CHG is raised after the trim edges and released on a tone zero crossing, and the gain is
+# read over the last whole periods.
 SLOT_S = 1.6e-6
 CHARGE_DELAY_S = 40e-9
 CHARGE_S = 160e-9
 WINDOW_DELAY_S = 500e-9
 WINDOW_PERIODS = 10
 
-SEQUENCE_S = LEAD_S + CODES * SLOT_S
+SEQUENCE_S = CODES * SLOT_S
 
 # Below this the tone is taken as absent, and the ratio would be noise over noise
 MIN_TONE_V = 1e-4
@@ -30,7 +29,7 @@ MIN_SIGN_COSINE = 0.5
 
 
 def slot_start(code):
-    return LEAD_S + code * SLOT_S
+    return code * SLOT_S
 
 
 def window_start(code):
