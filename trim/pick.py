@@ -7,10 +7,10 @@ from collections.abc import Mapping
 from .sequence import CODES
 
 # Test-mode gain at 10 MHz, 27 C and 1.2 V that gives Ceff = 12.0 pF at 50 MHz at the typical corner.
-# The output is inverted, so the gain is negative. Taken from the extracted core at tt with the trim
-# and codes benches: code 2 read -4.805 for 11.743 pF and code 3 read -4.993 for 12.127 pF, and
-# 12.0 pF interpolates to -4.931.
-TARGET_GAIN = -4.931
+# The output is inverted, so the gain is negative. Taken from the extracted core at tt: the trim
+# bench of the CI run of commit b1f6a28 read -4.847 at code 2 and -5.052 at code 3, the codes bench
+# (make plots at commit 28ba830) gave 11.601 and 11.99 pF for them, and 12.0 pF interpolates to -5.057.
+TARGET_GAIN = -5.057
 
 # A reading further than this factor from the target is a dead or saturated output, not a gain
 PLAUSIBLE_FACTOR = 10
