@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who worked concrete cases through it, and a second review of the plan added two more cases (S1 and S2). Each row gives the failing case, its severity, what the design does about it, and the test or run that covers it. Rows R1 to S2 came from the first review. Their figures are from the schematic in the CI run on a clean clone of commit e849b43 and describe that circuit, unless a row says otherwise. Rows V1 to V6 came from a review of commit 9dab91b, and their figures are from the extracted core. The README holds the figures of the final CI run.
+The plan was reviewed before design by reviewers who worked concrete cases through it, and a second review of the plan added two more cases (S1 and S2). Each row gives the failing case, its severity, what the design does about it, and the test or run that covers it. Rows R1 to S2 came from the first review. Their figures are from the schematic in the CI run on a clean clone of commit e849b43 and describe that circuit, unless a row says otherwise. Rows V1 to V6 came from a review of commit 9dab91b, and their figures are from the extracted core. Rows W1 to W5 are faults that later work on the reference, the model and the control logic found and fixed or listed. The README holds the figures of the final CI run.
 
 .. list-table::
    :header-rows: 1
@@ -71,12 +71,12 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
      - A start-up figure read on VB would track the supply ramp.
      - minor
      - The startup bench reads the reference through the voltage across Rs.
-     - reference_startup at 1 us and 1 ms ramps at every corner (at most 0.19 us).
+     - reference_startup at 1 us and 1 ms ramps at every corner. After the cascoded tail it missed at fast on the 1 ms ramp (54.5 us, CI run of commit ca12c15), and the cascoded reference (W1) brought it back to 0 us.
    * - S1
      - At fast process, 105 C and 1.08 V the tail, pair and cascode leave O1 no valid level, and no row runs there.
      - serious
-     - Six recorded attempts (design notes). The cascoded stage of V1 needs even more headroom there, so the crossing stays short.
-     - Own rows ceff_min_ranges and ceff_trimmed_ranges_low at 105 C and 1.08 V, both pending (5.3 pF and 8.5 pF at fast, extracted). ``make crossings`` runs every short bench there.
+     - Seven recorded attempts (design notes). The cascoded reference with its sinks held from their own bias (W1, W2) brought the least Ceff back to 8.85 pF at fast (CI run of commit b1f6a28), but the trimmed fast die still reads 9.42 pF there.
+     - Own rows ceff_min_ranges (met) and ceff_trimmed_ranges_low (pending with its attempts) at 105 C and 1.08 V. ``make crossings`` runs every short bench there.
    * - S2
      - Every row can pass on the schematic, though the specification asks for the extracted core. Wiring at O1 or swapped trim bits in the layout would go unseen.
      - serious
@@ -85,7 +85,7 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
    * - V1
      - Trimmed Ceff reached 14.04 pF at slow, -20 C and 1.32 V and 9.15 pF at fast, 105 C and 1.08 V, because the tail current followed the supply (+23% at tt) and the stage gain with it.
      - blocker
-     - A leaking start-up injector was fixed, the tail got a cascode and a wide-swing mirror, VB and VCAS come from a string held from VSS, and a third of Rs is rhigh so the gain holds when hot. The tail still moves 12.8% over the supply at tt (schematic), short of the 5% target, because the beta multiplier itself moves 5.6%.
+     - A leaking start-up injector was fixed, the tail got a cascode and a wide-swing mirror, VB and VCAS come from a string held from VSS, and a third of Rs is rhigh so the gain holds when hot. With the beta multiplier cascoded (W1) the tail current moves 4.7% from 1.08 to 1.32 V at tt, 5.5% at slow and 6.6% at fast, within 5% of its 1.2 V value at each process (operating-point probe, schematic of commit b1f6a28).
      - Own rows ceff_trimmed_ranges_low and ceff_trimmed_ranges_high at the ends of the supply and temperature ranges at every corner. The low row misses at 105 C and 1.08 V (pending, see S1).
    * - V2
      - O1 carried about 0.3 pF, so G lagged 18 to 24 degrees at 50 MHz and every femtofarad at O1 lowered Ceff unseen by the 10 MHz trim reading.
@@ -95,12 +95,12 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
    * - V3
      - The least Ceff from 5 to 100 MHz at 105 C and 1.08 V was 7.5 to 8.1 pF at every process.
      - serious
-     - V1 and V2 together hold it at tt and slow (9.2 and 10.1 pF, extracted). At fast it falls to 5.3 pF (S1).
-     - Own row ceff_min_ranges at every corner (pending at fast). The margin rows run at the three corners in signoff/dincap_margins.toml, on the schematic.
+     - V1, V2 and the reference of W1 and W2 hold it at every process: 8.85 pF at fast, 10.10 pF at tt and 11.01 pF at slow (extracted, CI run of commit b1f6a28).
+     - Own row ceff_min_ranges at every corner. The margin rows run at the three corners in signoff/dincap_margins.toml, on the schematic.
    * - V4
      - The fast die pinned the trim at code 7, the steps shrank at high codes, and the target gave 11.9 pF.
      - serious
-     - The gain is raised so the typical die trims at code 3, the target is the reading that gives 12.0 pF on the extracted core, and the weights (12 + 2, 4, 9 units) spread the steps from 4.7% to 1.6%. Binary weights cannot make them even, because G rises only as about I^0.3. The fast die trims at code 4, and code 7 reads 7% above the target there (trim bench at fast, commit bbf3457), short of 10%. The reading taken 300 ns after CHG is 0.5 to 1.1% below a fully settled one (tt, commit c11301d).
+     - The gain is raised so the typical die trims at code 3, the target is the reading that gives 12.0 pF on the extracted core, and the weights (12 + 2, 4, 9 units) spread the steps from 4.7% to 1.6%. Binary weights cannot make them even, because G rises only as about I^0.3. The fast die trims at code 4, and code 7 reads 7% above the target there (trim bench at fast, commit bbf3457), short of 10%. The cascoded reference raised the gain, so the target was taken again from the extracted core (-5.057 for 12.0 pF at tt), which puts the typical die back at code 3. The reading taken 300 ns after CHG is 0.5 to 1.1% below a fully settled one (tt, commit c11301d).
      - trim bench at every corner with ten mismatch samples. codes bench prints Ceff of every code.
    * - V5
      - The ac and lfsr benches set the supply at the source, so the port sat 12 mV low.
@@ -112,3 +112,28 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
      - minor
      - The wide tail is cascoded and the bleed is shorter. A forward-biased well found on the way (design notes) was fixed.
      - idd_disabled: 0.97 uA at the fast corner (extracted, CI run of commit ca12c15).
+   * - W1
+     - The reference current rose 10.5% from 1.08 to 1.32 V at fast and 105 C, so the reference missed its 5% band for 54.5 us on the 1 ms ramp. MPB had 0.16 V across it there, and MNA's drain followed VDD.
+     - serious
+     - vn units of 1u/2u (lower VGS), 1 um PMOS in the multiplier, and a cascode on MNA whose gate vcg comes from a bias branch of its own (MPX, MNCD, RX), so it starts with the rest. The current now moves 2.9 to 3.9% at every corner and temperature end (schematic).
+     - reference_startup: 0 us on both ramps at every corner (extracted). Design notes, "Reference start-up against enable time", with nine attempts.
+   * - W2
+     - With the new reference a slow mismatch sample read 8.83 pF after trim at -20 C and 1.08 V. The sink cascode took its gate from vnc, which is only 0.49 V when cold, so the sinks sat in triode and the gain fell 10% from 27 to -20 C, unseen by the trim.
+     - serious
+     - MNTC takes its gate from vcg. The tail current over Iref stays within 38.3 to 40.2 at every corner from -20 to 105 C. RPC and RB were lengthened to give the tail and pair their margin back.
+     - ceff_trimmed_mismatch at every corner with ten samples, margin rows of signoff/dincap_margins.toml.
+   * - W3
+     - The enable testbench at tt ran past signoff's 30 minute time-out (CI run of commit b1f6a28). The new cascode bias vcg had no standby clamp and floated between off devices.
+     - minor
+     - MOFG pulls vcg to VSS in standby like every other bias line. The testbench takes 2.4 minutes at tt without the logic.
+     - enable_time at every corner.
+   * - W4
+     - Driven by dincap_ctrl's transistor netlist, each trim run took 30.4 CPU minutes against 2.7, about 22 CPU hours for a CI run.
+     - minor
+     - The trim bench keeps its kit buffers on pulse sources, and the enable bench and the logic bench take the logic. Listed in signoff/pending (trim_logic).
+     - logic bench (CHG and TRIM timing around the model), enable bench with the logic as transistors.
+   * - W5
+     - The model reads 3.6 to 5.3% above the transistors at 50 MHz, always high, and 10.2% at slow, 105 C and 1.08 V, which is not one of the corners.
+     - minor
+     - The blocks are fitted with a quiet supply, so the supply's path into O1 through the bias, partly cancelled by the pair's common mode, is left out. Reading it from the macro in place would make the model agree by construction.
+     - model_agreement at every corner. ``make model-sweep`` records the 27 points (design notes).

@@ -273,14 +273,7 @@ def blocks_deck(header, netlist, root=ROOT):
         lets += parts(f"gain{code}_in", f"v(inpg_gain{code}) - v(inng_gain{code})") + parts(f"gain{code}_out", f"v(o1_gain{code})")
     vectors = " ".join(line.split()[1] for line in lets)
     return "\n".join([
-        "* Dincap model fit: block simulations",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {root}/spice/dincap_core.spice",
-        f".include {root}/spice/dincap.spice",
-        "",
-        "vhigh high 0 {vdd}",
-        "vlow low 0 0",
+        *deck_head("* Dincap model fit: block simulations", header, netlist, root),
         "",
         *copies,
         ".control",
@@ -300,18 +293,23 @@ def blocks_deck(header, netlist, root=ROOT):
         ""])
 
 
+def deck_head(title, header, netlist, root):
+    """Title, the run's models and netlist, the macro's levels above the leaves, and the rails."""
+    return [title,
+            f".include {header}",
+            f".include {netlist}",
+            f".include {root}/spice/dincap_core.spice",
+            f".include {root}/spice/dincap.spice",
+            "",
+            "vhigh high 0 {vdd}",
+            "vlow low 0 0"]
+
+
 def enable_deck(header, netlist, root=ROOT):
     """Two macros, one with a tone on its supply, enabled with CHG held for its pulse."""
     rise = "100p"
     period = f"{STOP_S * 2:g}"
-    lines = ["* Dincap model fit: enable transient",
-             f".include {header}",
-             f".include {netlist}",
-             f".include {root}/spice/dincap_core.spice",
-             f".include {root}/spice/dincap.spice",
-             "",
-             "vhigh high 0 {vdd}",
-             "vlow low 0 0",
+    lines = [*deck_head("* Dincap model fit: enable transient", header, netlist, root),
              f"venable enable 0 pulse(0 {{vdd}} {ENABLE_S:g} {rise} {rise} {STOP_S:g} {period})",
              f"vcharge charge 0 pulse(0 {{vdd}} {ENABLE_S:g} {rise} {rise} {CHARGE_S:g} {period})",
              ""]

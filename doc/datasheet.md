@@ -82,14 +82,18 @@ dincap_ctrl is a small synchronous block in SystemVerilog, placed in the tile be
 
 en_req and test_req pass through synchronisers before they act. An enable raises EN and starts a charge cycle. A TEST change or a TRIM load while enabled also starts one, and for a TEST change CHG rises one clock cycle before TEST moves. TRIM is loaded from trim_in only while the macro is disabled or in test mode, so the code cannot move under normal decoupling.
 
-| Event | EN | TEST | CHG | TRIM | READY |
-|---|---|---|---|---|---|
-| rst_n low | 0 | 0 | 0 | 4 | 0 |
-| en_req rises | 1 after synchronising | 0 | high for 16 cycles (160 ns) | held | rises 32 cycles (320 ns) after EN |
-| test_req changes, enabled | 1 | follows one cycle after CHG rises | high from one cycle before TEST moves, 16 cycles after it | held | low, rises 32 cycles after the change |
-| trim_in changes, in test mode | 1 | 1 | high for 16 cycles | loaded | low, rises 32 cycles after the load |
-| trim_in changes, disabled | 0 | 0 | 0 | loaded | 0 |
-| en_req falls | 0 within three clock edges | no effect in standby | 0 | held | 0 |
+Edges below are rising edges of clk, counted from the edge after the input changes.
+
+| Event | Outputs |
+|---|---|
+| rst_n low | EN, TEST, CHG and READY low and TRIM = 4 at once |
+| rst_n high | the block acts from edge 3, so EN can rise at edge 5 at the earliest |
+| en_req rises | EN and CHG rise at edge 3, CHG falls 16 cycles (160 ns) later and READY rises 32 cycles (320 ns) later |
+| test_req changes, enabled | CHG rises and READY falls at edge 3, TEST changes one cycle later, CHG falls 16 cycles and READY rises 32 cycles after the TEST change |
+| trim_in changes, in test mode | TRIM loads, CHG rises and READY falls at edge 3, CHG falls 16 cycles and READY rises 32 cycles later |
+| trim_in changes, disabled | TRIM follows at edge 3, with no CHG |
+| trim_in changes, enabled and not in test mode | ignored |
+| en_req falls | EN, TEST, CHG and READY low at edge 3 |
 
 | Register | Width | Reset | Loaded |
 |---|---|---|---|
