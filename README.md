@@ -74,7 +74,7 @@ Rows that are not met or not built yet stand in `signoff/pending` with their rea
 | `make check` | the test command: netlists, draws the core (`make layout`), `make rules`, `signoff run` on each configuration in `signoff/`, then the Python tests |
 | `make layout` | runs the Magic script of each core cell and writes `build/layout/CELL.gds`, with the resistor markers that Magic leaves off added by `layout/gds_fixup.py` |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the drawn GDS of the core cells with `layout/rules.py`, apart from the kit's DRC deck |
-| `make ctrl` | synthesises `rtl/dincap_ctrl.sv` to sg13g2 cells with Yosys and writes `build/ctrl/dincap_ctrl.spice` for the enable and trim benches; the netlisting step of `make` and `make check` builds it too |
+| `make ctrl` | synthesises `rtl/dincap_ctrl.sv` to sg13g2 cells with Yosys and writes `build/ctrl/dincap_ctrl.spice` for the enable bench; the netlisting step of `make` and `make check` builds it too |
 | `make flow` | runs the stock OpenROAD flow on the control logic in a copy under `build/flow` and prints its slack and violations |
 | `make plots` | redraws the datasheet curves and the core layout picture in `doc/img/` |
 | `make crossings` | runs the short benches at fast process with 1.08 V, slow process with 1.32 V, and slow and fast transistors against fast and slow passives (`benches/crossings.toml`), outside CI |

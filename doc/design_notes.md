@@ -152,23 +152,23 @@ With attempt 9 in place, a mismatch sample at slow, -20 C and 1.08 V read 8.83 p
 
 ## Crossings of the ranges
 
-`make crossings` was run once outside CI on commit ca12c15 (the same benches run in parallel by hand, one folder each, while the CI run of that commit was going). The extracted core was simulated at slow process and -20 C at 1.32 V, fast process and 105 C at 1.08 V, slow transistors with fast passives (bcs) and fast transistors with slow passives (wcs), both at their corner's supply and temperature. Figures are at trim code 4, untrimmed.
+`make crossings` was run once outside CI on commit bd38a86 (30 minutes, while the CI run of that commit was going). The extracted core was simulated at slow process and -20 C at 1.32 V, fast process and 105 C at 1.08 V, slow transistors with fast passives (bcs) and fast transistors with slow passives (wcs), both at their corner's supply and temperature. Figures are at trim code 4, untrimmed.
 
 | Bench | slow, 1.32 V | fast, 1.08 V | slow, passives bcs | fast, passives wcs |
 |---|---|---|---|---|
-| ac: least Ceff 5 to 100 MHz | 11.71 pF | 5.31 pF | 9.06 pF | 11.28 pF |
-| ac: Ceff at 50 MHz | 13.46 pF | 8.55 pF | 9.74 pF | 12.94 pF |
-| ac: least Re(Y) from 1 MHz | 1.41 mS | 3.05 mS | 1.85 mS | 1.08 mS |
-| ac: impedance peak ratio | 0.045 | 0.036 | 0.039 | 0.053 |
-| codes: Ceff at 50 MHz, code 0 to 7 | 11.40 to 14.31 pF | 7.52 to 8.82 pF | 8.53 to 10.22 pF | 10.78 to 13.85 pF |
-| input: corner | 0.37 MHz | 0.91 MHz | 0.72 MHz | 0.46 MHz |
-| idd: enabled, standby | 1.35 mA, 0.06 uA | 3.24 mA, 0.92 uA | 1.84 mA, 0.01 uA | 2.56 mA, 0.99 uA |
+| ac: least Ceff 5 to 100 MHz | 11.98 pF | 8.85 pF | 9.66 pF | 11.56 pF |
+| ac: Ceff at 50 MHz | 13.81 pF | 9.42 pF | 10.51 pF | 13.22 pF |
+| ac: least Re(Y) from 1 MHz | 1.38 mS | 2.24 mS | 1.54 mS | 1.04 mS |
+| ac: impedance peak ratio | 0.044 | 0.036 | 0.040 | 0.051 |
+| codes: Ceff at 50 MHz, code 0 to 7 | 11.57 to 14.74 pF | 8.25 to 9.75 pF | 9.18 to 10.98 pF | 11.05 to 14.12 pF |
+| input: corner | 0.37 MHz | 0.90 MHz | 0.71 MHz | 0.46 MHz |
+| idd: enabled, standby | 1.44 mA, 0.06 uA | 3.63 mA, 1.00 uA | 2.07 mA, 0.01 uA | 2.66 mA, 1.08 uA |
 | switches: mux on-resistance | 41.5 ohm | 41.0 ohm | 55.5 ohm | 33.2 ohm |
 | testmode: VB error after a TEST change | 0.04 mV | 0.02 mV | 0.01 mV | 0.05 mV |
-| startup: settling after 1.08 V, 1 us and 1 ms ramps | 0 and 24.2 us | 0 and 0 us | 0 and 0 us | 0 and 0 us |
-| margin (schematic): worst | 16.8 mV (tail) | -20.2 mV (tail cascode) | not run | not run |
+| startup: settling after 1.08 V, 1 us and 1 ms ramps | 0 and 0 us | 0 and 0 us | 0 and 0 us | 0 and 0 us |
+| margin (schematic): worst | 19.1 mV (pair) | -113 mV (tail cascode) | not run | not run |
 
-Three cases miss. Fast process at 105 C and 1.08 V is the headroom limit above, kept as the pending rows ceff_min_ranges and ceff_trimmed_ranges_low. The 1 ms start-up ramp at slow process and 1.32 V takes 24.2 us for the same reason as the fast corner (the reference current moves with the supply), and it is held by the pending reference_startup row only at the corner itself, so we list it here. Slow transistors with fast passives reach only 10.22 pF at code 7, so after trim that die sits at the bottom of the 10.2 to 13.8 pF window. It gets no row, because the trim bench was not run at this crossing, and it is left for the next pass together with the trim range (V4). The margin bench has no crossing corners of its own, since the passives-against-transistors corners live in benches/crossings.toml, which includes only the macro's configuration.
+The cascoded reference settles on the 1 ms ramp at slow and 1.32 V now (24.2 us on commit ca12c15). Fast process at 105 C and 1.08 V is the headroom limit above, with its trimmed row pending. The ac bench also runs the own range rows' points at each crossing corner, and slow transistors with fast passives read 7.47 pF there at 105 C and 1.08 V (least Ceff, 5 to 100 MHz), below 8 pF, for the same headroom reason. Slow transistors with fast passives reach 10.98 pF at code 7 at their own corner point, so after trim that die sits low in the 10.2 to 13.8 pF window. Neither case has a row, because the trim bench was not run at the crossings, and both stay listed. The margin bench has no crossing corners of its own, since the passives-against-transistors corners live in benches/crossings.toml, which includes only the macro's configuration.
 
 ## Verilog-A model
 
@@ -280,11 +280,13 @@ The flow's metrics give one worst setup and one worst hold slack over both Liber
 
 ## A clocked transistor netlist in the long benches
 
-Synthesised to sg13g2 cells, dincap_ctrl is 76 cells (25 flip-flops). Alone at tt it took 95 s of CPU for 600 ns of a 100 MHz clock, so about 1.5 s a cycle. A clock running through the 14.4 us trim transient would add about half an hour to each of the 45 trim runs. In the trim bench the clock therefore runs in bursts, over the lead-in and over the first 250 ns of each slot, and is held low while the gain is read. The logic loads each code on the third edge after trim_in moves, 40 ns into the slot, and releases CHG 160 ns later, as the pulse sources did before. The lead-in slot is new, because reset gives EN low, and the macro must be enabled and in test mode before code 0 is read. In the enable bench the clock runs for 65 cycles from 4.7 us (pulse with a count), which covers reset release, the enable and READY.
+Synthesised to sg13g2 cells, dincap_ctrl is 76 cells (25 flip-flops). Alone at tt it took 95 s of CPU for 600 ns of a 100 MHz clock, so about 1.5 s a cycle. A clock running through the 14.4 us trim transient would add about half an hour to each of the 45 trim runs. In the first trim bench with the logic the clock therefore ran in bursts, over the lead-in and over the first 250 ns of each slot, and was held low while the gain was read. The logic loaded each code on the third edge after trim_in moves, 40 ns into the slot, and released CHG 160 ns later, as the pulse sources do. A lead-in slot was needed, because reset gives EN low, and the macro must be enabled and in test mode before code 0 is read. In the enable bench the clock runs for 65 cycles from 4.7 us (pulse with a count), which covers reset release, the enable and READY.
 
-With the logic in place the trim bench at tt took 30.4 CPU minutes against 2.7 before, and the enable bench 21.9 CPU minutes (it took about 20 before, not timed exactly). The enable bench's first version, with the clock running to the end, did not finish within signoff's 30 minutes on a loaded machine, and neither did the trim bench, so both benches now allow longer runs (`minutes` in signoff/dincap.toml). The results did not move in meaning. The trim bench (`signoff sim` of the trim bench alone at tt, samples 0) picked code 2 before and after, with 12.485 pF untrimmed and 11.601 pF trimmed both times, and the gains of the eight codes agreed within 0.02%. The enable bench read t_on = 169.8 ns before and 179.6 ns after, with a final Ceff of 12.709 and 12.707 pF. The bench reads Ceff in 20 ns windows on a fixed grid from t = 0, and EN now rises at 4.9903 us instead of 5.0001 us, at the end of a window instead of its start. Ceff passed 80% in the same window (centred at 5.17 us) both times, so the 10 ns is the grid and not the circuit.
+With the logic in place the trim bench at tt took 30.4 CPU minutes against 2.7 before, and the enable bench 21.9 CPU minutes (it took about 20 before, when the standby part was still slow, see "Enable testbench past its time-out"). The results did not move in meaning. The trim bench (`signoff sim` of the trim bench alone at tt, samples 0) picked code 2 before and after, with 12.485 pF untrimmed and 11.601 pF trimmed both times, and the gains of the eight codes agreed within 0.02%. The enable bench read t_on = 169.8 ns before and 179.6 ns after, with a final Ceff of 12.709 and 12.707 pF. The bench reads Ceff in 20 ns windows on a fixed grid from t = 0, and EN now rises at 4.9903 us instead of 5.0001 us, at the end of a window instead of its start. Ceff passed 80% in the same window (centred at 5.17 us) both times, so the 10 ns is the grid and not the circuit.
 
-The AC runs of the trim bench are small-signal runs around normal mode, and a fresh operating point of the logic's flip-flops has no defined state. Each macro pin therefore has two resistors, 1 ohm from the logic and 1e12 ohm from a DC source. Between the transient and the AC runs the bench swaps them, so the AC runs see EN high, TEST and CHG low and the code on TRIM, as before. We kept one circuit instead of loading a second one for the AC runs, because the kit's mismatch is drawn when a circuit is parsed, and nothing makes a second circuit carry the same draw as the transient. The trim would then be set on one die and read on another.
+The AC runs of the trim bench are small-signal runs around normal mode, and a fresh operating point of the logic's flip-flops has no defined state. In that version each macro pin therefore had two resistors, 1 ohm from the logic and 1e12 ohm from a DC source. Between the transient and the AC runs the bench swapped them, so the AC runs see EN high, TEST and CHG low and the code on TRIM, as before. We kept one circuit instead of loading a second one for the AC runs, because the kit's mismatch is drawn when a circuit is parsed, and nothing makes a second circuit carry the same draw as the transient. The trim would then be set on one die and read on another.
+
+Over the 45 trim runs of a CI run the logic would cost about 22 CPU hours, far past the CI budget, so the trim bench went back to kit buffers on pulse sources with the same timing (commit bd38a86), and the enable bench keeps the logic. With the standby clamp of vcg the enable bench with the logic took 11.6 minutes at tt with three other runs beside it (`signoff sim signoff/dincap.toml enable --corner tt`, 179.6 ns). The trim bench's use of the logic stands in signoff/pending.
 
 ## Tooling
 
