@@ -75,7 +75,7 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
    * - S1
      - At fast process, 105 C and 1.08 V the tail, pair and cascode leave O1 no valid level, and no row runs there.
      - serious
-     - Seven recorded attempts (design notes). The cascoded reference with its sinks held from their own bias (W1, W2) brought the least Ceff back to 8.85 pF at fast (CI run of commit b1f6a28), but the trimmed fast die still reads 9.42 pF there.
+     - Seven recorded attempts (design notes). The cascoded reference with its sinks held from their own bias (W1, W2) brought the least Ceff back to 8.85 pF at fast (CI run of commit b1f6a28), but the trimmed fast die still reads 9.56 pF there (CI run of commit 1dc3ca0).
      - Own rows ceff_min_ranges (met) and ceff_trimmed_ranges_low (pending with its attempts) at 105 C and 1.08 V. ``make crossings`` runs every short bench there.
    * - S2
      - Every row can pass on the schematic, though the specification asks for the extracted core. Wiring at O1 or swapped trim bits in the layout would go unseen.

@@ -15,56 +15,59 @@ The leaf cells are xschem schematics in `xschem/`, one block a file. `spice/dinc
 
 ## Results
 
-The tables are the ones that `signoff run` wrote for each configuration when `.ci/run` ran on a clean clone of commit ca12c15 (8 cores, 2026-12-24). Later commits change only documents. The verdicts were SIGNOFF OPEN for signoff/dincap.toml (every failure is in `signoff/pending`), SIGNOFF PASS for signoff/dincap_core.toml (DRC clean and LVS matched on all four drawn cells, the extracted ac row met, the layout fault caught) and SIGNOFF PASS for signoff/dincap_margins.toml. Rows are held at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 105 C, passives bcs), the trim rows over ten mismatch samples at each corner, and the project's own range rows at 1.08 and 1.32 V and -20 and 105 C at every corner.
+The tables are the ones that `signoff run` wrote for each configuration when `.ci/run` ran on a clean clone of commit 1dc3ca0 (8 cores, 2026-12-24). Later commits change only documents and the wording of the reasons in `signoff/pending`. The verdicts were SIGNOFF OPEN for signoff/dincap.toml (the one failure is in `signoff/pending`, and the three planted faults were caught), SIGNOFF PASS for signoff/dincap_core.toml (DRC clean and LVS matched on all four drawn cells, the extracted ac row met, the layout fault caught) and SIGNOFF PASS for signoff/dincap_margins.toml, and the 182 tests of `tests/` passed. Rows are held at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 105 C, passives bcs), the trim rows over ten mismatch samples at each corner, and the project's own range rows at 1.08 and 1.32 V and -20 and 105 C at every corner.
 
-In the macro's configuration the reference, gain stage, follower and switches are simulated from their extracted layouts, and the input network, the 2 pF load and the kit's logic cells stay schematic. signoff writes "on the schematic" for any row whose netlist holds a schematic cell, so the Netlist column says what was simulated. The margin rows read device operating points, which only the schematic has.
+In the macro's configuration the reference, gain stage, follower and switches are simulated from their extracted layouts, and the input network, the 2 pF load and the kit's logic cells stay schematic. signoff writes "on the schematic" for any row whose netlist holds a schematic cell, so the Netlist column says what was simulated. "model" rows are figures of the fitted Verilog-A model, whose parameters come from block simulations of the extracted core in the same run, and "logic" rows are the control logic's testbench, reset test and routed flow. The margin rows read device operating points, which only the schematic has.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| Effective capacitance Im(Y)/omega, least from 5 to 100 MHz | at least 8 | 9.7661 | pF | fast | 9.7661 | 11.026 | extracted core | met |
-| Port conductance Re(Y), least from 1 MHz to 1 GHz | at least -0.2 | 1.3618 | mS | fast | 1.3618 | 1.429 | extracted core | met |
-| Bench network impedance peak, enabled macro over no macro | at most 0.5 | 0.046906 |  | slow | 0.045807 | 0.046906 | extracted core | met |
-| Effective capacitance at 1 GHz | at least 4 | -0.62183 | pF | fast | -0.62183 | -0.029727 | extracted core | missed (stretch) |
-| High-pass corner of the input coupling network | at most 2 | 0.89936 | MHz | fast | 0.37158 | 0.89936 | extracted core | met |
-| Effective capacitance at 50 MHz after trim, 12 pF +-15% | at least 10.2, at most 13.8 | 10.489 | pF | fast | 10.489 | 11.77 | extracted core | met |
-| Effective capacitance at 50 MHz after trim, every mismatch sample | at least 10.2, at most 13.8 | 10.331 | pF | fast sample 9 | 10.331 | 11.99 | extracted core | met |
-| Effective capacitance at 50 MHz before trim, trim code 4 (reported) | no limit | 12.25 | pF | tt | 10.489 | 12.25 | extracted core | measured (stretch) |
-| Relative spread of the untrimmed effective capacitance over mismatch (reported) | no limit | 0.020486 |  | tt, sigma/mean of 10 samples | 0.020486 | 0.020486 | extracted core | measured (stretch) |
-| Peak-to-peak VDD-VSS noise under the LFSR load, macro over no macro | at most 0.65 | 0.53901 |  | fast | 0.50767 | 0.53901 | extracted core | met |
-| Peak-to-peak VDD-VSS noise ratio at the typical corner | at most 0.65 | 0.50876 |  | tt | 0.50876 | 0.50876 | extracted core | met |
-| Reference within 5% of final, after the supply reaches 1.08 V, for 1 us and 1 ms ramps | at most 2 | 54.479 | us | fast tramp=0.001 | 0 | 54.479 | extracted core | missed |
-| Effective capacitance at 80% of its final value after enable | at most 500 | 189.77 | ns | slow | 169.81 | 189.77 | extracted core | met |
-| Supply current, enabled | at most 4 | 2.2113 | mA | tt | 2.2113 | 2.2113 | extracted core | met |
-| Supply current, disabled | at most 2 | 0.97427 | uA | fast | 0.97427 | 0.97427 | extracted core | met |
-| Model against transistors, effective capacitance at 50 MHz | at most 10 |  | % |  |  |  | none yet | not measured |
-| Self-checking bench failures of the control logic | at most 0 |  |  |  |  |  | none yet | not measured |
-| Outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | none yet | not measured |
-| Worst setup and hold slack at the slow corner, routed | at least 0 |  | ns |  |  |  | none yet | not measured |
-| Worst setup and hold slack at the fast corner, routed | at least 0 |  | ns |  |  |  | none yet | not measured |
-| Routing, DRC and antenna violations of the routed control logic | at most 0 |  |  |  |  |  | none yet | not measured |
-| Effective capacitance, least from 5 to 100 MHz, at the ends of the supply and temperature ranges | at least 8 | 5.3082 | pF | fast temp=105 vdd=1.08 | 5.3082 | 12.257 | extracted core | missed |
-| Trimmed effective capacitance at 50 MHz, code picked at 27 C and 1.2 V, at the ends of the supply and temperature ranges | at least 10.2 | 8.5505 | pF | fast temp=105 vdd=1.08 | 8.5505 | 12.973 | extracted core | missed |
-| Trimmed effective capacitance at 50 MHz, code picked at 27 C and 1.2 V, at the ends of the supply and temperature ranges | at most 13.8 | 12.973 | pF | slow temp=105 vdd=1.32 | 8.5505 | 12.973 | extracted core | met |
+| Effective capacitance Im(Y)/omega, least from 5 to 100 MHz | at least 8 | 9.9884 | pF | fast | 9.9884 | 11.221 | extracted core | met |
+| Port conductance Re(Y), least from 1 MHz to 1 GHz | at least -0.2 | 1.0564 | mS | fast | 1.0564 | 1.4848 | extracted core | met |
+| Bench network impedance peak, enabled macro over no macro | at most 0.5 | 0.047595 |  | fast | 0.042894 | 0.047595 | extracted core | met |
+| Effective capacitance at 1 GHz | at least 4 | -0.67759 | pF | fast | -0.67759 | -0.2809 | extracted core | missed (stretch) |
+| High-pass corner of the input coupling network | at most 2 | 0.89692 | MHz | fast | 0.36734 | 0.89692 | extracted core | met |
+| Effective capacitance at 50 MHz after trim, 12 pF +-15% | at least 10.2, at most 13.8 | 10.998 | pF | fast | 10.998 | 12.094 | extracted core | met |
+| Effective capacitance at 50 MHz after trim, every mismatch sample | at least 10.2, at most 13.8 | 10.773 | pF | fast sample 8 | 10.773 | 12.199 | extracted core | met |
+| Effective capacitance at 50 MHz before trim, trim code 4 (reported) | no limit | 12.487 | pF | tt | 10.772 | 13.082 | extracted core | measured (stretch) |
+| Relative spread of the untrimmed effective capacitance over mismatch (reported) | no limit | 0.021284 |  | tt, sigma/mean of 10 samples | 0.021284 | 0.021284 | extracted core | measured (stretch) |
+| Peak-to-peak VDD-VSS noise under the LFSR load, macro over no macro | at most 0.65 | 0.53897 |  | fast | 0.49802 | 0.53897 | extracted core | met |
+| Peak-to-peak VDD-VSS noise ratio at the typical corner | at most 0.65 | 0.50732 |  | tt | 0.50732 | 0.50732 | extracted core | met |
+| Reference within 5% of final, after the supply reaches 1.08 V, for 1 us and 1 ms ramps | at most 2 | 0 | us | tt tramp=1e-06 | 0 | 0 | extracted core | met |
+| Effective capacitance at 80% of its final value after enable | at most 500 | 179.72 | ns | fast | 179.49 | 179.72 | extracted core | met |
+| Supply current, enabled | at most 4 | 2.2691 | mA | tt | 2.2691 | 2.2691 | extracted core | met |
+| Supply current, disabled | at most 2 | 1.0665 | uA | fast | 1.0665 | 1.0665 | extracted core | met |
+| Model against transistors, effective capacitance at 50 MHz | at most 10 | 5.294 | % | slow | 3.591 | 5.294 | model and extracted core | met |
+| Self-checking bench failures of the control logic | at most 0 | 0 |  | tt | 0 | 0 | logic | met |
+| Outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | logic | met |
+| Worst setup and hold slack at the slow corner, routed | at least 0 | 0.3901 | ns | tt | 0.3901 | 0.3901 | logic | met |
+| Worst setup and hold slack at the fast corner, routed | at least 0 | 0.1002 | ns | tt | 0.1002 | 0.1002 | logic | met |
+| Routing, DRC and antenna violations of the routed control logic | at most 0 | 0 |  | tt | 0 | 0 | logic | met |
+| Effective capacitance, least from 5 to 100 MHz, at the ends of the supply and temperature ranges | at least 8 | 8.8469 | pF | fast temp=105 vdd=1.08 | 8.8469 | 12.746 | extracted core | met |
+| Trimmed effective capacitance at 50 MHz, code picked at 27 C and 1.2 V, at the ends of the supply and temperature ranges | at least 10.2 | 9.5625 | pF | fast temp=105 vdd=1.08 | 9.5625 | 13.471 | extracted core | missed |
+| Trimmed effective capacitance at 50 MHz, code picked at 27 C and 1.2 V, at the ends of the supply and temperature ranges | at most 13.8 | 13.471 | pF | slow temp=105 vdd=1.32 | 9.5625 | 13.471 | extracted core | met |
 | Test mux on-resistance from VDD to the coupling capacitor | at most 100 | 55.548 | ohm | slow | 33.233 | 55.548 | extracted core | met |
 | Decode outputs at the wrong level, over every mode | at most 0 | 0 |  | tt | 0 | 0 | extracted core | met |
-| Lowest INP over test-mode entry and exit | at least 0 | 0.16592 | V | slow | 0.16592 | 0.27259 | extracted core | met |
-| Highest INP over test-mode entry and exit | at most 1.08 | 0.31998 | V | fast | 0.21457 | 0.31998 | extracted core | met |
-| VB away from its final value 320 ns after a TEST change | at most 1 | 0.034382 | mV | fast | 0.013427 | 0.034382 | extracted core | met |
+| Lowest INP over test-mode entry and exit | at least 0 | 0.15854 | V | slow | 0.15854 | 0.28278 | extracted core | met |
+| Highest INP over test-mode entry and exit | at most 1.08 | 0.33031 | V | fast | 0.20623 | 0.33031 | extracted core | met |
+| VB away from its final value 320 ns after a TEST change | at most 1 | 0.035691 | mV | fast | 0.01522 | 0.035691 | extracted core | met |
+| Model in the bench network against the decoupling transfer with the model's own admittance, worst from 1 MHz to 1 GHz | at most 0.01 | 6.2e-09 | % | fast | 5.19e-09 | 6.2e-09 | model | met |
+| Transistor macro in the bench network against the decoupling transfer with its own admittance, worst from 1 MHz to 1 GHz | at most 0.01 | 3.92e-08 | % | fast | 3.57e-08 | 3.92e-08 | extracted core | met |
+| Trim steps over which the fitted model's Ceff at 50 MHz does not rise | at most 0 | 0 |  | tt | 0 | 0 | model | met |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| Effective capacitance Im(Y)/omega, least from 5 to 100 MHz, drawn core extracted | at least 8 | 9.7661 | pF | fast | 9.7661 | 11.026 | extracted core | met |
+| Effective capacitance Im(Y)/omega, least from 5 to 100 MHz, drawn core extracted | at least 8 | 9.9884 | pF | fast | 9.9884 | 11.221 | extracted core | met |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| Tail source above its saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 14.636 | mV | slow | 14.636 | 50.284 | schematic | met |
-| Tail cascode above its saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 64.994 | mV | slow | 64.994 | 106.62 | schematic | met |
-| Input pair above its saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 9.4615 | mV | slow | 9.4615 | 34.478 | schematic | met |
-| O1 below the cascode's saturation limit, worst of codes 0, 4 and 7 | at least 0 | 16.512 | mV | fast | 16.512 | 183.72 | schematic | met |
-| Cascode source above the bleed's saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 267.31 | mV | fast | 267.31 | 512.97 | schematic | met |
-| VDD-OUT above Isrc's saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 54.13 | mV | slow | 54.13 | 141.08 | schematic | met |
+| Tail source above its saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 5.4746 | mV | slow | 5.4746 | 115.22 | schematic | met |
+| Tail cascode above its saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 30.89 | mV | fast | 30.89 | 63.368 | schematic | met |
+| Input pair above its saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 11.923 | mV | slow | 11.923 | 44.082 | schematic | met |
+| O1 below the cascode's saturation limit, worst of codes 0, 4 and 7 | at least 0 | 16.267 | mV | fast | 16.267 | 158.81 | schematic | met |
+| Cascode source above the bleed's saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 267.39 | mV | fast | 267.39 | 504.59 | schematic | met |
+| VDD-OUT above Isrc's saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 47.098 | mV | slow | 47.098 | 172.6 | schematic | met |
 
-Rows that are not met or not built yet stand in `signoff/pending` with their reasons: the Verilog-A model and its agreement row, the control logic with its bench and flow rows, their two planted faults, the reference start-up on the 1 ms ramp at the fast corner, and the project's two range rows at 105 C and 1.08 V. The stretch row at 1 GHz is printed and gates nothing. The design notes hold the recorded attempts.
+Rows that are not met or not built stand in `signoff/pending` with their reasons: the trimmed Ceff at fast process, 105 C and 1.08 V (9.56 pF against 10.2, with five recorded attempts in the design notes), the crossing cases without rows of their own, the trim bench's use of the control logic as transistors, and the model's LFSR record over the whole pattern. The stretch row at 1 GHz is printed and gates nothing.
 
 ## Commands
 
@@ -103,4 +106,4 @@ The SPICE port order is `VDD VSS EN TEST CHG TRIM0 TRIM1 TRIM2 TIN ATEST`.
 
 ## Run time
 
-The CI run of commit ca12c15 took 1613 s of wall time on 8 cores (`make check` 1612 s), with 10,245 s of user CPU time in its own processes. For about ten minutes of that run, `make crossings` ran beside it on the same machine, so the wall time is longer than CI alone would take. The lfsr bench at the slow corner ran for more than 13 minutes and sets the wall time, and each of the 45 trim runs takes a few minutes, since every bench now simulates the extracted core. The time of each bench was not measured separately for this commit. Every ngspice run uses one thread.
+The CI run of commit 1dc3ca0 took 1881 s of wall time on 8 cores (`make check` 1880 s), with 12,907 s of user CPU time in its own processes. For its first eight minutes the CI run of the previous commit was finishing on the same machine. The trim bench (45 runs on the extracted core) and the lfsr bench at the slow corner set the wall time, and the model and logic benches take about two minutes a corner. Every ngspice run uses one thread.

@@ -103,7 +103,7 @@ Edges below are rising edges of clk, counted from the edge after the input chang
 | CHG | 1 | 0 | high for 16 cycles after each enable, TEST change and TRIM load |
 | READY | 1 | 0 | high 32 cycles after the last such event, low when disabled |
 
-The timing above is the behaviour that the block is designed to. Its testbench, reset check and routed slack have rows in the specification, and their figures are not part of this version.
+The logic testbench drives the macro's Verilog-A model from dincap_ctrl in ngspice (d_cosim with Icarus) through enable, test-mode entry and exit, a TRIM load, disable and a reset in the middle of a sequence, and checks the edge times and levels of every output. In the CI run of commit 1dc3ca0 it found 0 failures, the reset test in Icarus found 0 unknown outputs from random and all-ones starting states, and the stock OpenROAD flow routed the 76 cells with 0 violations and 0.390 ns (slow) and 0.100 ns (fast) of worst slack with a 5% derate. The enable testbench takes EN and CHG from the synthesised netlist of dincap_ctrl as transistors.
 
 ## Trim procedure
 
@@ -113,10 +113,10 @@ The gain is trimmed once in production, at 27 C and 1.2 V.
 2. Enter test mode (test_req high) and wait for READY.
 3. Apply a 10 MHz tone of 2 mV amplitude around the VDD level on TIN, through 50 ohm.
 4. For each code 0 to 7, load it through trim_in and read the gain from TIN to ATEST over ten tone periods, starting 300 ns after CHG falls (READY is then high).
-5. Pick the code whose gain is nearest -4.931 (the output is inverted). The production trim script in `trim/` does this, and it fails on a missing or garbled reading.
+5. Pick the code whose gain is nearest -5.057 (the output is inverted). The production trim script in `trim/` does this, and it fails on a missing or garbled reading.
 6. Leave test mode with the picked code held. It stays in TRIM over supply and temperature.
 
-The target -4.931 is the test-mode gain that gives 12.0 pF at 50 MHz on the extracted core at tt. As an example, the typical die in the CI run of commit b1f6a28 read -4.847 at code 2 and -5.052 at code 3. Code 2 is nearer the target and was picked, and Ceff at 50 MHz then moved from 12.49 pF (code 4) to 11.60 pF.
+The target -5.057 is the test-mode gain that gives 12.0 pF at 50 MHz on the extracted core at tt. As an example, the typical die in the CI run of commit 1dc3ca0 read -4.847 at code 2 and -5.052 at code 3. Code 3 is nearer the target and was picked, and Ceff at 50 MHz then moved from 12.49 pF (code 4) to 11.99 pF.
 
 ![Ceff against trim code](img/trim.png)
 
@@ -124,38 +124,38 @@ The target -4.931 is the test-mode gain that gives 12.0 pF at 50 MHz on the extr
 
 ## Electrical characteristics
 
-Every figure below is from the CI run of commit b1f6a28 (`make check`, which runs `signoff run` on signoff/dincap.toml, signoff/dincap_core.toml and signoff/dincap_margins.toml), at trim code 4 unless a row says trimmed. The Netlist column says what was simulated. In the extracted core the reference, gain stage, follower and switches come from their layouts, while the input network, CL and the testbenches' kit logic cells stay schematic. Ranges run over the three corners unless the condition says otherwise. signoff's own tables mark these rows "on the schematic" because their netlist holds schematic cells.
+Every figure below is from the CI run of commit 1dc3ca0 (`make check`, which runs `signoff run` on signoff/dincap.toml, signoff/dincap_core.toml and signoff/dincap_margins.toml), at trim code 4 unless a row says trimmed. The Netlist column says what was simulated. In the extracted core the reference, gain stage, follower and switches come from their layouts, while the input network, CL and the testbenches' kit logic cells stay schematic. Ranges run over the three corners unless the condition says otherwise. signoff's own tables mark these rows "on the schematic" because their netlist holds schematic cells.
 
 | Parameter | Condition | Value | Limit | Netlist |
 |---|---|---|---|---|
 | Ceff, least from 5 to 100 MHz | every corner | 9.99 pF (fast) to 11.22 pF (slow) | at least 8 pF | extracted core |
-| Ceff, least from 5 to 100 MHz | every corner at 1.08 and 1.32 V, -20 and 105 C | 8.85 pF (fast, 105 C, 1.08 V) to 12.74 pF | at least 8 pF | extracted core |
+| Ceff, least from 5 to 100 MHz | every corner at 1.08 and 1.32 V, -20 and 105 C | 8.85 pF (fast, 105 C, 1.08 V) to 12.75 pF | at least 8 pF | extracted core |
 | Ceff at 50 MHz, untrimmed | tt | 12.49 pF | reported | extracted core |
 | Ceff at 50 MHz, untrimmed | slow, fast | 13.08 pF, 10.77 pF | reported | extracted core |
-| Ceff at 50 MHz, untrimmed, spread | tt, ten mismatch samples | 2.0% (sigma/mean) | reported | extracted core |
-| Ceff at 50 MHz, trimmed | every corner | 10.77 pF (fast) to 11.60 pF (tt) | 10.2 to 13.8 pF | extracted core |
-| Ceff at 50 MHz, trimmed | every corner, ten mismatch samples each | 10.49 to 12.00 pF | 10.2 to 13.8 pF | extracted core |
-| Ceff at 50 MHz, trimmed | every corner at 1.08 and 1.32 V, -20 and 105 C | 9.42 pF (fast, 105 C, 1.08 V) to 12.92 pF | 10.2 to 13.8 pF | extracted core |
+| Ceff at 50 MHz, untrimmed, spread | tt, ten mismatch samples | 2.1% (sigma/mean) | reported | extracted core |
+| Ceff at 50 MHz, trimmed | every corner | 11.00 pF (fast) to 12.09 pF | 10.2 to 13.8 pF | extracted core |
+| Ceff at 50 MHz, trimmed | every corner, ten mismatch samples each | 10.77 to 12.20 pF | 10.2 to 13.8 pF | extracted core |
+| Ceff at 50 MHz, trimmed | every corner at 1.08 and 1.32 V, -20 and 105 C | 9.56 pF (fast, 105 C, 1.08 V) to 13.47 pF | 10.2 to 13.8 pF | extracted core |
 | Ceff at 1 GHz | every corner | -0.68 to -0.28 pF | stretch goal, at least 4 pF | extracted core |
 | Re(Y), least from 1 MHz to 1 GHz | every corner | 1.06 mS (fast) to 1.48 mS | at least -0.2 mS | extracted core |
 | Bench network impedance peak, with over without the macro | every corner | 0.043 to 0.048 | at most 0.5 | extracted core |
 | Supply noise under the LFSR load, with over without the macro | every corner | 0.498 to 0.539 (fast) | at most 0.65 | extracted core |
 | Input high-pass corner | every corner | 0.37 MHz (slow) to 0.90 MHz (fast) | at most 2 MHz | extracted core |
 | Reference settling after the supply reaches 1.08 V | 1 us and 1 ms ramps, every corner | 0 us | at most 2 us | extracted core |
-| Ceff at 80% of final after enable | slow, fast | 169.8 ns | at most 500 ns | extracted core |
-| Ceff at 80% of final after enable | tt, from the enable plot run (below) | 169.8 ns | at most 500 ns | extracted core |
+| Ceff at 80% of final after enable, EN and CHG from dincap_ctrl | every corner | 179.5 to 179.7 ns | at most 500 ns | extracted core, logic as transistors |
 | Supply current, enabled | tt | 2.27 mA | at most 4 mA | extracted core |
-| Supply current, enabled | fast (printed by the idd testbench, no row) | 3.91 mA | reported | extracted core |
 | Supply current, standby | fast | 1.07 uA | at most 2 uA | extracted core |
 | Test mux on-resistance | every corner | 33.2 to 55.5 ohm (slow) | at most 100 ohm | extracted switches |
 | Decode outputs at the wrong level | every mode, every corner | 0 | 0 | extracted switches |
 | INP during test-mode entry and exit | every corner | 0.159 to 0.330 V | 0 to 1.08 V | extracted core |
 | VB error 320 ns after a TEST change | every corner | 0.036 mV at most | at most 1 mV | extracted core |
 | Saturation margin, worst device | every corner, codes 0, 4 and 7 | 5.5 mV (tail source, slow) | at least 0 mV | schematic |
+| Model against transistors, Ceff at 50 MHz | every corner | 3.59% (fast) to 5.29% (slow) | at most 10% | model and extracted core |
+| Model's own Ceff at 5, 50 and 100 MHz | tt | 18.68, 13.00 and 11.65 pF | reported | model |
+| Model's own Ceff at 50 MHz | slow, fast | 13.77 pF, 11.16 pF | reported | model |
+| Port impedance against the decoupling transfer, worst from 1 MHz to 1 GHz | model's own Y, macro's own Y, every corner | 6.2e-9 %, 3.9e-8 % | at most 0.01% | model, extracted core |
 
-The enable row at tt has no figure from the CI run, because that run was stopped by signoff's 30 minute time-out on a loaded machine. The tt figure comes from the plot deck doc/plots/enable.sp, a copy of the enable testbench that also writes its waveforms, in the `make plots` run at commit 28ba830 named under the enable curve. Commit 28ba830 differs from b1f6a28 only in the plot scripts and their tests, so the table and the curves describe the same circuit. The margin row is the least of six saturation margins (tail source, tail cascode, pair, O1 ceiling, bleed and Isrc), which read device operating points that only the schematic has.
-
-The Verilog-A model's agreement with the transistors and the control logic's testbench and slack rows have no figures in this version.
+The margin row is the least of six saturation margins (tail source, tail cascode, pair, O1 ceiling, bleed and Isrc), which read device operating points that only the schematic has. The model's figures are those of the fitted Verilog-A model (`model/dincap.va`), whose parameters come from block simulations of the extracted core in the same run. It reads 3.6 to 5.3% above the transistors at 50 MHz, because its blocks are fitted with a quiet supply, and it reads low below 10 MHz.
 
 ## Curves
 
@@ -183,15 +183,15 @@ Below about 5 MHz Ceff rises, since part of the supply ripple reaches the pair a
 
 ## Area
 
-The drawn core is four cells, shown side by side in the layout picture above. Their areas are the figures of signoff's LVS check (`signoff run signoff/dincap_core.toml --only lvs` at commit 28ba830, whose layout scripts are those of b1f6a28), and each equals the bounding box of build/layout/CELL.gds.
+The drawn core is four cells, shown side by side in the layout picture above. Their areas are the bounding boxes of build/layout/CELL.gds at commit 1dc3ca0 (`make layout`, read with KLayout), which equal the area figures of signoff's LVS check.
 
 | Cell | Width x height | Area |
 |---|---|---|
-| dincap_ref | 289.31 x 62.70 um | 18,140 um² |
+| dincap_ref | 291.42 x 62.70 um | 18,272 um² |
 | dincap_gain | 52.60 x 101.69 um | 5,349 um² |
 | dincap_follower, with Cc2 | 68.40 x 27.00 um | 1,847 um² |
 | dincap_switches | 23.60 x 18.80 um | 444 um² |
-| Drawn core, sum of the cells | | 25,779 um² |
+| Drawn core, sum of the cells | | 25,912 um² |
 
 The MIM capacitors are square cap_cmim devices. Their sizes are those of the schematics (dincap_input and dincap_follower) and of the macro's netlist (CL), and the capacitance follows from the kit's area density of about 1.5 fF/um².
 
@@ -205,12 +205,12 @@ The MIM capacitors take 3,995 um² in all, of which 3,329 um² (CL and the two C
 
 ## Limits of this version
 
-The trimmed Ceff at fast process, 105 C and 1.08 V reads 9.42 pF, below the 10.2 pF window. That point is not one of the signed-off corners, but it lies inside the operating range. The trim is set at 27 C and 1.2 V, and at the hot, low-supply end the tail and its cascode run short of headroom, so the gain falls below what the trim expected. The untrimmed least Ceff from 5 to 100 MHz at the same point is 8.85 pF, just above its 8 pF limit. The design notes hold the recorded attempts.
-
-At tt the trim picks code 2 (11.60 pF) although code 3 gives 11.99 pF. The target reading -4.931 was taken on an earlier commit of the extracted core, where code 2 read -4.805 and code 3 -4.993. In the CI run of b1f6a28 they read -4.847 and -5.052, so code 2 is now the nearer one. The trimmed dies still lie inside the window at every corner and sample.
+The trimmed Ceff at fast process, 105 C and 1.08 V reads 9.56 pF, below the 10.2 pF window. That point is not one of the signed-off corners, but it lies inside the operating range. The trim is set at 27 C and 1.2 V, and at the hot, low-supply end the tail and its cascode run short of headroom, so the gain falls below what the trim expected. The untrimmed least Ceff from 5 to 100 MHz at the same point is 8.85 pF, just above its 8 pF limit. The design notes hold the recorded attempts. Slow transistors with fast passives read 7.47 pF there (`make crossings` on commit bd38a86).
 
 Ceff at 1 GHz is slightly negative at every corner, against a stretch goal of 4 pF. Re(Y) stays positive up to 1 GHz, so the macro damps the supply network there rather than adding capacitance.
 
 The enabled supply current reaches 3.91 mA at the fast corner, close to the 4 mA that the specification sets at tt.
 
-The Verilog-A model and the control logic's implementation results (testbench, reset check, routed slack) are not part of this version, and the crossings of the ranges (`make crossings`) were last run on commit ca12c15 (see the design notes).
+The trim testbench drives TRIM and CHG from kit buffers on pulse sources with the controller's timing, rather than from dincap_ctrl's transistor netlist, because the netlist made each trim run ten times longer. The model's LFSR record over the whole 65535-cycle pattern has not been run.
+
+The curves above were drawn at commit 28ba830, whose circuit differs from the signed-off one in the standby clamp of the reference's cascode bias and the trim target, neither of which moves the curves of code 4 in normal operation.

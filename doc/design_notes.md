@@ -104,8 +104,9 @@ The trimmed row at the same crossing was tried with the cascoded stage:
 | 5 | As 4 with the pair drop in rhigh and the whole core extracted (commit c964c22, same command) | 8.93 pF at fast | 8.05 pF at fast, code 4 |
 | 6 | As 5 with a third of Rs in rhigh against the gain's fall when hot, 4 um vn sinks (commit bbf3457, same command) | 8.49 pF at fast, 9.87 pF at tt | 5.3 pF at fast, code 4 |
 | 7 | Cascoded reference on 1u/2u vn units, sinks held from the cascode bias vcg (commit b1f6a28, CI run of that commit) | 9.42 pF at fast, 10.48 pF at tt | 8.85 pF at fast, code 4 |
+| 8 | As 7 with the trim target taken again for 12.0 pF at tt (-5.057), which moves the dies up by about half a step (commit 1dc3ca0, CI run of that commit) | 9.56 pF at fast | 8.85 pF at fast, code 4 |
 
-Attempt 6 keeps the gain within 2% from -20 to 105 C at 1.32 V, which the corners need, but the current it adds when hot takes the last of the headroom at 1.08 V. There the tail and its cascode leave saturation, and the tail line then passes VDD ripple below 10 MHz, so the least Ceff falls to 5.3 pF near 5 MHz. A stack with one device less, or a bias that does not rise when hot, is what is left to try. Attempt 7 brought the least Ceff there back above 8 pF, so ceff_min_ranges holds at every corner, but the fast die, trimmed at 27 C and 1.2 V, still reads 9.42 pF at 50 MHz at 105 C and 1.08 V, 12% below its 1.2 V, 27 C value. The best figure of the trimmed row at this point is 9.42 pF.
+Attempt 6 keeps the gain within 2% from -20 to 105 C at 1.32 V, which the corners need, but the current it adds when hot takes the last of the headroom at 1.08 V. There the tail and its cascode leave saturation, and the tail line then passes VDD ripple below 10 MHz, so the least Ceff falls to 5.3 pF near 5 MHz. A stack with one device less, or a bias that does not rise when hot, is what is left to try. Attempt 7 brought the least Ceff there back above 8 pF, so ceff_min_ranges holds at every corner, but the fast die, trimmed at 27 C and 1.2 V, still reads 9.42 pF at 50 MHz at 105 C and 1.08 V, 12% below its 1.2 V, 27 C value. With the target re-centred (attempt 8) it reads 9.56 pF, the best figure of the trimmed row at this point.
 
 ## Extra load at O1 and the follower gate
 
