@@ -281,7 +281,7 @@ The flow's metrics give one worst setup and one worst hold slack over both Liber
 
 ## A clocked transistor netlist in the long benches
 
-Synthesised to sg13g2 cells, dincap_ctrl is 76 cells (25 flip-flops). Alone at tt it took 95 s of CPU for 600 ns of a 100 MHz clock, so about 1.5 s a cycle. A clock running through the 14.4 us trim transient would add about half an hour to each of the 45 trim runs. In the first trim bench with the logic the clock therefore ran in bursts, over the lead-in and over the first 250 ns of each slot, and was held low while the gain was read. The logic loaded each code on the third edge after trim_in moves, 40 ns into the slot, and released CHG 160 ns later, as the pulse sources do. A lead-in slot was needed, because reset gives EN low, and the macro must be enabled and in test mode before code 0 is read. In the enable bench the clock runs for 65 cycles from 4.7 us (pulse with a count), which covers reset release, the enable and READY.
+Synthesised to sg13g2 cells, dincap_ctrl is 76 cells (25 flip-flops). Alone at tt it took 95 s of CPU for 600 ns of a 100 MHz clock, so about 1.5 s a cycle. A clock running through the 14.4 us trim transient would add about half an hour to each of the 45 trim runs. In the first trim bench with the logic the clock therefore ran in bursts, over an opening slot and over the first 250 ns of each code slot, and was held low while the gain was read. The logic loaded each code on the third edge after trim_in moves, 40 ns into the slot, and released CHG 160 ns later, as the pulse sources do. The opening slot was needed, because reset gives EN low, and the macro must be enabled and in test mode before code 0 is read. In the enable bench the clock runs for 65 cycles from 4.7 us (pulse with a count), which covers reset release, the enable and READY.
 
 With the logic in place the trim bench at tt took 30.4 CPU minutes against 2.7 before, and the enable bench 21.9 CPU minutes (it took about 20 before, when the standby part was still slow, see "Enable testbench past its time-out"). The results did not move in meaning. The trim bench (`signoff sim` of the trim bench alone at tt, samples 0) picked code 2 before and after, with 12.485 pF untrimmed and 11.601 pF trimmed both times, and the gains of the eight codes agreed within 0.02%. The enable bench read t_on = 169.8 ns before and 179.6 ns after, with a final Ceff of 12.709 and 12.707 pF. The bench reads Ceff in 20 ns windows on a fixed grid from t = 0, and EN now rises at 4.9903 us instead of 5.0001 us, at the end of a window instead of its start. Ceff passed 80% in the same window (centred at 5.17 us) both times, so the 10 ns is the grid and not the circuit.
 
