@@ -31,11 +31,7 @@ def network_lines(r, l, c0):
 def control_lines(extra_vectors=""):
     # The port, not the source, is held at the corner supply, as in the ac bench
     return [".csparam vset = {vdd}",
-            ".control",
-            "set num_threads=1",
-            "set numdgt=10",
-            "set wr_singlescale",
-            "set wr_vecnames",
+            *fit.CONTROL_SETTINGS,
             "op",
             "let vsource = vset + vset - v(porta)",
             "alter vsa dc = $&vsource",

@@ -37,6 +37,9 @@ CHARGE_S = 160e-9
 STOP_S = 1.4e-6
 SETTLED = 0.8
 
+# One thread, full precision, and wrdata with one time column and named columns
+CONTROL_SETTINGS = [".control", "set num_threads=1", "set numdgt=10", "set wr_singlescale", "set wr_vecnames"]
+
 # Lines of an ngspice log that void the run
 FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|interrupted due to error|"
                      r"no such command|unable to open|could not open|cannot open|undefined parameter|too (few|many) parameters|"
@@ -276,11 +279,7 @@ def blocks_deck(header, netlist, root=ROOT):
         *deck_head("* Dincap model fit: block simulations", header, netlist, root),
         "",
         *copies,
-        ".control",
-        "set num_threads=1",
-        "set numdgt=10",
-        "set wr_singlescale",
-        "set wr_vecnames",
+        *CONTROL_SETTINGS,
         "op",
         "let idd_a = -i(vsup_port)",
         "let out_dc_v = v(out_port)",
@@ -324,11 +323,7 @@ def enable_deck(header, netlist, root=ROOT):
         lines += [f"rtin_{name} high tin_{name} 50", f"cpad_{name} atest_{name} 0 2p", f"rpad_{name} atest_{name} 0 1meg",
                   f"xdut_{name} vdd_{name} 0 en_{name} test_{name} chg_{name} trim0_{name} trim1_{name} trim2_{name} "
                   f"tin_{name} atest_{name} dincap", ""]
-    lines += [".control",
-              "set num_threads=1",
-              "set numdgt=10",
-              "set wr_singlescale",
-              "set wr_vecnames",
+    lines += [*CONTROL_SETTINGS,
               "save port_tone port_quiet vsense_tone#branch vsense_quiet#branch",
               f"tran {STEP_S:g} {STOP_S:g} 0 1n",
               f"linearize v(port_tone) v(port_quiet) i(vsense_tone) i(vsense_quiet)",
