@@ -77,6 +77,9 @@ crossings: views layout
 	for corner in "slow --at vdd=1.32" "fast --at vdd=1.08"; do \
 		signoff sim signoff/dincap_margins.toml margin --corner $$corner --out build/crossings/margin; \
 	done 2>&1 | tee -a build/crossings/summary.txt
+	# the trim bench at the passives-against-transistors corners and their range points, no samples
+	signoff sim -j 2 benches/crossings.toml trim --corner slow_passives_bcs,fast_passives_wcs --samples 0 \
+		--out build/crossings/trim 2>&1 | tee -a build/crossings/summary.txt
 
 # Records with the fitted model, too long for CI: the LFSR noise over the whole pattern at each
 # corner (about 3.5 hours each), and Ceff at every trim code over the supply and temperature ranges

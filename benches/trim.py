@@ -11,16 +11,22 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import trim  # noqa: E402
-from trim import sequence  # noqa: E402
+from trim import logic, sequence  # noqa: E402
+from trim.logic import bits, pwl  # noqa: E402
 
 TRIM_VDD = 1.2
 TRIM_TEMP = 27
 UNTRIMMED_CODE = 4
 CEFF_HZ = 50e6
 TONE_V = 2e-3
-EDGE_S = 100e-12
+# Series resistance of each replayed logic output, about that of a drive-1 kit cell
+PIN_R_OHM = 1e3
 MAX_STEP_S = 0.5e-9
 
+LOGIC_DECK = "logic.sp"
+LOGIC_WAVEFORM = "logic.txt"
+LOGIC_LOG = "logic.log"
+LOGIC_ERRORS = "logic.err"
 WAVEFORM = "sequence.txt"
 SCRIPT = "pick.ngs"
 RESULT = "pick.txt"
@@ -34,33 +40,6 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\
                      re.IGNORECASE)
 
 
-def bits(code):
-    return [(code >> bit) & 1 for bit in range(3)]
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6g} {level:.6g}" for time, level in points) + ")"
-
-
-def trim_wave(bit):
-    level = [TRIM_VDD * bits(code)[bit] for code in range(trim.CODES)]
-    points = [(0, level[0])]
-    for code in range(1, trim.CODES):
-        if level[code] != level[code - 1]:
-            start = sequence.slot_start(code)
-            points += [(start, level[code - 1]), (start + EDGE_S, level[code])]
-    return pwl(points + [(sequence.SEQUENCE_S, level[-1])])
-
-
-def charge_wave():
-    points = [(0, 0)]
-    for code in range(trim.CODES):
-        rise = sequence.slot_start(code) + sequence.CHARGE_DELAY_S
-        fall = rise + sequence.CHARGE_S
-        points += [(rise, 0), (rise + EDGE_S, TRIM_VDD), (fall, TRIM_VDD), (fall + EDGE_S, 0)]
-    return pwl(points)
-
-
 def no_blank(path):
     # ngspice's shell command splits on white space and drops quotes
     if re.search(r"\s|['\"\\]", str(path)):
@@ -68,13 +47,20 @@ def no_blank(path):
     return str(path)
 
 
-def deck(root, header, netlist, vdd, temp):
-    """The whole bench as one ngspice deck. DC values hold the normal mode, waveforms the test-mode sequence."""
+def deck(root, header, netlist, vdd, temp, replays):
+    """The whole bench as one ngspice deck. The logic's replayed outputs drive the test-mode
+    transient from reset; DC values then hold the normal mode for the AC runs."""
     untrimmed = bits(UNTRIMMED_CODE)
+    reset = bits(logic.TRIM_RESET)
     pick = f"{no_blank(sys.executable)} {no_blank(Path(__file__).resolve())} pick {WAVEFORM} {SCRIPT} {RESULT} {vdd}"
     ac = f"ac lin 1 {CEFF_HZ:g} {CEFF_HZ:g}"
     ceff = f"1e12*imag(-i(vsup)/(v(vdd)-v(vss)))/(2*pi*{CEFF_HZ:g})"
-    levels = " ".join(f"@vtrim{bit}[dc]" for bit in range(3))
+    levels = " ".join(f"@vtrim{bit}[dc]" for bit in range(3)) + " @ven[dc] @vtest[dc] @vchg[dc] @vsup[dc]"
+    normal = [f"alter vsup dc = {vdd:g}", f"alter ven dc = {vdd:g}", "alter vtest dc = 0", "alter vchg dc = 0"]
+    normal += [f"alter vtrim{bit} dc = {level * vdd:g}" for bit, level in enumerate(untrimmed)]
+    pins = "\n".join(f"v{name} {name}_feed 0 dc {level * TRIM_VDD:g} {pwl(replays[name])}\nr{name} {name}_feed {name} {PIN_R_OHM:g}"
+                     for name, level in zip(logic.OUTPUTS, [0, 0, 0] + reset))
+    normal_mode = "\n".join(normal)
     return f"""* Dincap production trim
 .include {header}
 .include {netlist}
@@ -82,26 +68,16 @@ def deck(root, header, netlist, vdd, temp):
 .include {root}/spice/dincap.spice
 
 * Supply, port driven for the AC run
-vsup vdd_feed 0 dc {{vdd}} ac 1 {pwl([(0, TRIM_VDD), (sequence.SEQUENCE_S, TRIM_VDD)])}
+vsup vdd_feed 0 dc {TRIM_VDD:g} ac 1
 rsup vdd_feed vdd 10m
 rvss vss 0 10m
 
-* Logic pins
-ven en_feed 0 dc {{vdd}} {pwl([(0, TRIM_VDD), (sequence.SEQUENCE_S, TRIM_VDD)])}
-ren en_feed en 1k
-vtest test_feed 0 dc 0 {pwl([(0, TRIM_VDD), (sequence.SEQUENCE_S, TRIM_VDD)])}
-rtest test_feed test 1k
-vchg chg_feed 0 dc 0 {charge_wave()}
-rchg chg_feed chg 1k
-vtrim0 trim0_feed 0 dc {{{untrimmed[0]}*vdd}} {trim_wave(0)}
-rtrim0 trim0_feed trim0 1k
-vtrim1 trim1_feed 0 dc {{{untrimmed[1]}*vdd}} {trim_wave(1)}
-rtrim1 trim1_feed trim1 1k
-vtrim2 trim2_feed 0 dc {{{untrimmed[2]}*vdd}} {trim_wave(2)}
-rtrim2 trim2_feed trim2 1k
+* Logic pins: dincap_ctrl's outputs from its own transistor run, replayed through about the
+* output resistance of its drive-1 cells. The DC values are its reset state for the transient.
+{pins}
 
 * Test tone and pad
-vtin tin_feed 0 dc {{vdd}} sin({TRIM_VDD:g} {TONE_V:g} {trim.TONE_HZ:g} 0 0 0)
+vtin tin_feed 0 dc {TRIM_VDD:g} sin({TRIM_VDD:g} {TONE_V:g} {trim.TONE_HZ:g} 0 0 0)
 rtin tin_feed tin 50
 cpad atest vss 2p
 rpad atest vss 1meg
@@ -116,13 +92,15 @@ set wr_singlescale
 set wr_vecnames
 save v(tin) v(atest) vsup#branch v(vdd) v(vss)
 
-* Test mode at the trim conditions
+* Test mode at the trim conditions, from reset
 option temp={TRIM_TEMP}
-tran 0.1n {sequence.SEQUENCE_S:g} 0 {MAX_STEP_S:g}
+tran 0.1n {sequence.SEQUENCE_S:.9g} 0 {MAX_STEP_S:g}
 wrdata {WAVEFORM} v(tin) v(atest)
 shell {pick}
 
 * Normal mode at the corner, code {UNTRIMMED_CODE} then the picked code
+{normal_mode}
+alter vtin dc = {vdd:g}
 option temp={temp}
 {ac}
 let ceff50_untrimmed_pf = {ceff}
@@ -166,6 +144,46 @@ def printed(text, name, count=1):
     return values
 
 
+def ngspice(folder, deck_name, log_name, errors_name):
+    """Run one deck in batch mode on one thread; the log and stderr go to separate files, because
+    ngspice's notes on stderr can land inside a buffered stdout line."""
+    single = os.environ | {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
+    with open(folder / log_name, "w") as log, open(folder / errors_name, "w") as errors:
+        done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=single, stdout=log, stderr=errors,
+                              stdin=subprocess.DEVNULL)
+    return done, (folder / log_name).read_text(errors="replace"), (folder / errors_name).read_text(errors="replace")
+
+
+def logic_outputs(folder, root, header):
+    """Step one: dincap_ctrl alone through the sequence at the corner; its outputs as pwl points."""
+    netlist = root / "build" / "ctrl" / "dincap_ctrl.spice"
+    stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    for needed in (netlist, stdcells):
+        if not needed.is_file():
+            raise SystemExit(f"trim bench: {needed} is missing (make ctrl writes the logic's netlist)")
+    for reltol in (logic.FAST_RELTOL, None):
+        (folder / LOGIC_DECK).write_text(logic.deck(header, no_blank(stdcells), no_blank(netlist), TRIM_VDD, TRIM_TEMP,
+                                                    LOGIC_WAVEFORM, reltol))
+        done, text, error_text = ngspice(folder, LOGIC_DECK, LOGIC_LOG, LOGIC_ERRORS)
+        failures = [line.strip() for line in (text + error_text).splitlines() if FAILURE.search(line)]
+        if not (done.returncode or failures):
+            break
+        if reltol and any("timestep too small" in line.lower() for line in failures):
+            print(f"note: the logic's run at reltol {reltol:g} stopped on a time step too small; "
+                  "run again at the header's tolerance", file=sys.stderr)
+            continue
+        raise SystemExit(f"trim bench: the logic's run failed (exit {done.returncode}): {failures[:2]}; "
+                         f"see {folder / LOGIC_LOG}")
+    try:
+        columns = trim.read_columns(folder / LOGIC_WAVEFORM)
+        findings = logic.check(columns, TRIM_VDD)
+        if findings:
+            raise SystemExit("trim bench: dincap_ctrl did not run the sequence: " + "; ".join(findings[:3]))
+        return {name: logic.replay(columns, name) for name in logic.OUTPUTS}
+    except ValueError as problem:
+        raise SystemExit(f"trim bench: the logic's waveform: {problem}") from None
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
@@ -173,18 +191,13 @@ def main():
         vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     except KeyError as missing:
         raise SystemExit(f"trim bench: {missing} is not set")
-    for stale in (WAVEFORM, SCRIPT, RESULT, LOG, ERRORS):
+    for stale in (WAVEFORM, SCRIPT, RESULT, LOG, ERRORS, LOGIC_WAVEFORM, LOGIC_LOG, LOGIC_ERRORS):
         (folder / stale).unlink(missing_ok=True)
 
     root = Path.cwd()
-    (folder / DECK).write_text(deck(no_blank(root), no_blank(header), no_blank(netlist), vdd, temp))
-    single = os.environ | {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
-    # ngspice's notes on stderr can land inside a buffered stdout line, so the two go to separate files
-    with open(folder / LOG, "w") as log, open(folder / ERRORS, "w") as errors:
-        done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, env=single, stdout=log, stderr=errors, stdin=subprocess.DEVNULL)
-    text = (folder / LOG).read_text(errors="replace")
-    error_text = (folder / ERRORS).read_text(errors="replace")
-
+    replays = logic_outputs(folder, root, no_blank(header))
+    (folder / DECK).write_text(deck(no_blank(root), no_blank(header), no_blank(netlist), vdd, temp, replays))
+    done, text, error_text = ngspice(folder, DECK, LOG, ERRORS)
     failures = [line.strip() for line in (text + error_text).splitlines() if FAILURE.search(line)]
     if done.returncode or failures:
         raise SystemExit(f"trim bench: ngspice failed (exit {done.returncode}): {failures[:2]}; see {folder / LOG}")
@@ -199,6 +212,9 @@ def main():
     for code, levels in zip((UNTRIMMED_CODE, int(picked["trim_code"])), held):
         if any(abs(level - bit * vdd) > 1e-6 for level, bit in zip(levels, bits(code))):
             raise SystemExit(f"trim bench: an AC run held TRIM at {levels} V, not code {code}")
+    for name, level in (("@ven[dc]", vdd), ("@vtest[dc]", 0), ("@vchg[dc]", 0), ("@vsup[dc]", vdd)):
+        if any(abs(value - level) > 1e-6 for value in printed(text, name, 2)):
+            raise SystemExit(f"trim bench: an AC run held {name} away from {level:g} V, not in normal mode")
     (untrimmed,), (trimmed,) = printed(text, "ceff50_untrimmed_pf"), printed(text, "ceff50_trimmed_pf")
 
     print(f"ceff50_trimmed_pf = {trimmed:.5g}")

@@ -159,7 +159,8 @@ def test_tone_rejects_coarse_or_garbled_samples():
 def sequence_waveform(gains, step=0.5e-9):
     times = np.arange(0, sequence.SEQUENCE_S + step, step)
     tone = 0.002 * np.sin(2 * math.pi * trim.TONE_HZ * times)
-    gain = np.array(gains)[np.minimum((times // sequence.SLOT_S).astype(int), trim.CODES - 1)]
+    slot = (times - sequence.OPENING_S) // sequence.SLOT_S
+    gain = np.array(gains)[np.clip(slot.astype(int), 0, trim.CODES - 1)]
     return times, 1.2 + tone, 0.8 + gain * tone
 
 

@@ -10,16 +10,17 @@ from .tone import tone
 TONE_HZ = 10e6
 CODES = 8
 
-# Each code gets one slot of whole tone periods. Within a slot, TRIM changes at the start,
-# CHG is raised after the trim edges and released on a tone zero crossing, and the gain is
-# read over the last whole periods.
+# An opening slot brings the macro out of reset into test mode. Each code then gets one slot of
+# whole tone periods. Within a slot the logic loads TRIM and raises CHG together, releases CHG
+# on a tone zero crossing, and the gain is read over the last whole periods.
+OPENING_S = 600e-9
 SLOT_S = 1.6e-6
 CHARGE_DELAY_S = 40e-9
 CHARGE_S = 160e-9
 WINDOW_DELAY_S = 500e-9
 WINDOW_PERIODS = 10
 
-SEQUENCE_S = CODES * SLOT_S
+SEQUENCE_S = OPENING_S + CODES * SLOT_S
 
 # Below this the tone is taken as absent, and the ratio would be noise over noise
 MIN_TONE_V = 1e-4
@@ -29,7 +30,7 @@ MIN_SIGN_COSINE = 0.5
 
 
 def slot_start(code):
-    return code * SLOT_S
+    return OPENING_S + code * SLOT_S
 
 
 def window_start(code):
