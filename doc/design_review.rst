@@ -130,10 +130,15 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
    * - W4
      - Driven by dincap_ctrl's transistor netlist, each trim run took 30.4 CPU minutes against 2.7, about 22 CPU hours for a CI run.
      - minor
-     - The trim bench keeps its kit buffers on pulse sources, and the enable bench and the logic bench take the logic. Listed in signoff/pending (trim_logic).
-     - logic bench (CHG and TRIM timing around the model), enable bench with the logic as transistors.
+     - The trim bench runs dincap_ctrl's netlist alone at the corner, with the clock in bursts, checks its outputs' timing and levels at every code slot, and replays them on the macro's pins. Ten mismatch samples at tt and the five fast runs picked the same codes as with the pulse sources, with the same Ceff.
+     - ceff_trimmed, ceff_trimmed_mismatch and the trimmed range rows at every corner, through the trim bench; tests/test_trim_logic.py for the bursts, the check and the replay.
    * - W5
      - The model reads 3.6 to 5.3% above the transistors at 50 MHz, always high, and 10.2% at slow, 105 C and 1.08 V, which is not one of the corners.
      - minor
      - The blocks are fitted with a quiet supply, so the supply's path into O1 through the bias, partly cancelled by the pair's common mode, is left out. Reading it from the macro in place would make the model agree by construction.
      - model_agreement at every corner. ``make model-sweep`` records the 27 points (design notes).
+   * - W6
+     - The trim bench at the crossings (commit 02deee2) trims slow transistors with fast passives to 10.17 pF at their corner point (-20 C, 1.08 V), below 10.2, and to 8.39 pF at 105 C and 1.08 V. The trim reads the voltage gain from TIN to ATEST, so the MIM's 10% spread in CL passes into Ceff untrimmed, and with fast passives CL is 10% small.
+     - serious
+     - Not mended. A trim that reads Ceff itself (the test tone's current into the port, or a reading of CL against a reference) would take out the MIM spread; the gain target alone cannot, since the trimmed spread over the corners and ranges is already wider than the 10.2 to 13.8 pF window. Listed in signoff/pending (crossings).
+     - ``make crossings`` (trim bench at both passives-against-transistors corners and their range points, design notes).

@@ -46,7 +46,7 @@ def test_clock_bursts_cover_the_opening_and_each_load():
         # two synchroniser edges before the load and the edge that drops CHG after it
         assert np.min(np.abs(edges - (load - 2 * logic.CLOCK_S))) < 1e-15
         assert np.min(np.abs(edges - (load + 16 * logic.CLOCK_S))) < 1e-15
-        assert load - logic.TRIM_IN_LEAD_S < load - 2 * logic.CLOCK_S
+        assert load - logic.TRIM_IN_AHEAD_S < load - 2 * logic.CLOCK_S
 
 
 def test_trim_in_steps_through_the_codes():

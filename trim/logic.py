@@ -27,7 +27,7 @@ OPENING_LAST_EDGE_S = 230e-9
 
 # In each code slot trim_in moves 25 ns before the loading edge, which comes on the third clock
 # edge (two synchroniser stages), and the clock runs until the edge that drops CHG
-TRIM_IN_LEAD_S = 25e-9
+TRIM_IN_AHEAD_S = 25e-9
 SYNC_EDGES = 2
 CHARGE_CYCLES = 16
 
@@ -99,7 +99,7 @@ def step_points(changes, start, vdd):
 
 def trim_in_points(bit, vdd):
     reset = bits(TRIM_RESET)[bit]
-    changes = [(load_edge(code) - TRIM_IN_LEAD_S, bits(code)[bit]) for code in range(sequence.CODES)]
+    changes = [(load_edge(code) - TRIM_IN_AHEAD_S, bits(code)[bit]) for code in range(sequence.CODES)]
     return step_points(changes, reset, vdd)
 
 

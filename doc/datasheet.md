@@ -116,6 +116,8 @@ The gain is trimmed once in production, at 27 C and 1.2 V.
 5. Pick the code whose gain is nearest -5.057 (the output is inverted). The production trim script in `trim/` does this, and it fails on a missing or garbled reading.
 6. Leave test mode with the picked code held. It stays in TRIM over supply and temperature.
 
+The trim testbench runs steps 1, 2 and 4 with dincap_ctrl's synthesised netlist of kit cells as transistors at each corner: the logic runs alone first, with its clock in bursts around each load and held low while the gain is read, and its outputs are then replayed on the macro's pins (design notes, "Logic replayed in the trim bench"). With the clock held, READY does not rise in the testbench; each gain window opens 300 ns after CHG falls, 140 ns after READY would have risen.
+
 The target -5.057 is the test-mode gain that gives 12.0 pF at 50 MHz on the extracted core at tt. As an example, the typical die in the CI run of commit 1dc3ca0 read -4.847 at code 2 and -5.052 at code 3. Code 3 is nearer the target and was picked, and Ceff at 50 MHz then moved from 12.49 pF (code 4) to 11.99 pF.
 
 ![Ceff against trim code](img/trim.png)
@@ -210,7 +212,5 @@ The trimmed Ceff at fast process, 105 C and 1.08 V reads 9.56 pF, below the 10.2
 Ceff at 1 GHz is slightly negative at every corner, against a stretch goal of 4 pF. Re(Y) stays positive up to 1 GHz, so the macro damps the supply network there rather than adding capacitance.
 
 The enabled supply current reaches 3.91 mA at the fast corner, close to the 4 mA that the specification sets at tt.
-
-The trim testbench drives TRIM and CHG from kit buffers on pulse sources with the controller's timing, rather than from dincap_ctrl's transistor netlist, because the netlist made each trim run ten times longer. The model's LFSR record over the whole 65535-cycle pattern has not been run.
 
 The curves above were drawn at commit 28ba830, whose circuit differs from the signed-off one in the standby clamp of the reference's cascode bias and the trim target, neither of which moves the curves of code 4 in normal operation.

@@ -171,6 +171,18 @@ With attempt 9 in place, a mismatch sample at slow, -20 C and 1.08 V read 8.83 p
 
 The cascoded reference settles on the 1 ms ramp at slow and 1.32 V now (24.2 us on commit ca12c15). Fast process at 105 C and 1.08 V is the headroom limit above, with its trimmed row pending. The ac bench also runs the own range rows' points at each crossing corner, and slow transistors with fast passives read 7.47 pF there at 105 C and 1.08 V (least Ceff, 5 to 100 MHz), below 8 pF, for the same headroom reason. Slow transistors with fast passives reach 10.98 pF at code 7 at their own corner point, so after trim that die sits low in the 10.2 to 13.8 pF window. Neither case has a row, because the trim bench was not run at the crossings, and both stay listed. The margin bench has no crossing corners of its own, since the passives-against-transistors corners live in benches/crossings.toml, which includes only the macro's configuration.
 
+With the logic in the trim bench, the trim bench was run at both passives-against-transistors corners and their range points (`signoff sim -j 2 benches/crossings.toml trim --corner slow_passives_bcs,fast_passives_wcs --samples 0`, the line that `make crossings` now ends with, on commit 02deee2). Both dies trim to code 3.
+
+| Point | slow, passives bcs: untrimmed | trimmed | fast, passives wcs: untrimmed | trimmed |
+|---|---|---|---|---|
+| corner point | 10.51 pF | 10.17 pF | 13.22 pF | 12.63 pF |
+| -20 C, 1.08 V | 10.51 pF | 10.17 pF | 12.76 pF | 12.20 pF |
+| -20 C, 1.32 V | 11.26 pF | 10.86 pF | 13.32 pF | 12.72 pF |
+| 105 C, 1.08 V | 8.46 pF | 8.39 pF | 12.52 pF | 11.99 pF |
+| 105 C, 1.32 V | 11.16 pF | 10.80 pF | 13.22 pF | 12.63 pF |
+
+Slow transistors with fast passives miss the 10.2 pF floor after trim, at their own corner point by 0.3% and at 105 C and 1.08 V by 18%. The trim reads the voltage gain from TIN to ATEST at 27 C and 1.2 V (code 3 read -5.024 against the target -5.057), and the gain does not see CL: the fast passives make the MIM 10% small (cap_bcs scales its area capacitance by 0.9), so Ceff = Cpar + CL(1 + G) comes out about 10% low at the right gain. The hot, low-supply point adds the headroom loss of "Headroom at 105 C and 1.08 V". Fast transistors with slow passives sit inside the window everywhere. The fast corner holds the same small MIM and trims to 11.00 pF at 105 C and 1.32 V (CI run of 1dc3ca0), and the slow die with the same MIM reads 10.80 pF there; what takes the slow crossing below the floor is the low supply, which costs it 6% at -20 C (10.86 to 10.17 pF) and 22% at 105 C. A gain target cannot mend this: the trimmed spread over the corners and ranges (9.56 to 13.47 pF) is already wider than the window's ratio. A trim that reads Ceff itself would take the MIM spread out; that is a change to the test mode and the trim procedure, not made here, and the case stays listed.
+
 ## Verilog-A model
 
 The model (`model/dincap.va`, module dincap_va, compiled by OpenVAF and loaded in ngspice as OSDI) writes the port admittance as Y = jw·Cpar + (jw·(CL + Csrc) + gsrc)·(1 + G) + gbias. G is the product of the input coupling (h_in with its high-pass corner), the gain stage (the gain of the selected trim code with the O1 pole), and the follower with its Cc2 corner and output pole (k_f·h_f). `model/fit.py` takes every parameter from one AC run of the macro wired from its leaf cells at the run's corner. Each block is driven at its own input through a zero-volt link, with the supply quiet and its next stage as the load, and the port terms are read with the supply driven. A short enable transient sets the time constant of the enable state. The model bench (`benches/model.py`) then puts the transistor macro and the model into the ac bench's network.
@@ -287,7 +299,15 @@ With the logic in place the trim bench at tt took 30.4 CPU minutes against 2.7 b
 
 The AC runs of the trim bench are small-signal runs around normal mode, and a fresh operating point of the logic's flip-flops has no defined state. In that version each macro pin therefore had two resistors, 1 ohm from the logic and 1e12 ohm from a DC source. Between the transient and the AC runs the bench swapped them, so the AC runs see EN high, TEST and CHG low and the code on TRIM, as before. We kept one circuit instead of loading a second one for the AC runs, because the kit's mismatch is drawn when a circuit is parsed, and nothing makes a second circuit carry the same draw as the transient. The trim would then be set on one die and read on another.
 
-Over the 45 trim runs of a CI run the logic would cost about 22 CPU hours, far past the CI budget, so the trim bench went back to kit buffers on pulse sources with the same timing (commit bd38a86), and the enable bench keeps the logic. With the standby clamp of vcg the enable bench with the logic took 11.6 minutes at tt with three other runs beside it (`signoff sim signoff/dincap.toml enable --corner tt`, 179.6 ns). The trim bench's use of the logic stands in signoff/pending.
+Over the 45 trim runs of a CI run the logic would cost about 22 CPU hours, far past the CI budget, so the trim bench went back to kit buffers on pulse sources with the same timing (commit bd38a86), and the enable bench keeps the logic. With the standby clamp of vcg the enable bench with the logic took 11.6 minutes at tt with three other runs beside it (`signoff sim signoff/dincap.toml enable --corner tt`, 179.6 ns). The trim bench's use of the logic stood in signoff/pending until the two-step bench below.
+
+## Logic replayed in the trim bench
+
+Simulated together, the logic's clock edges set the time step of the whole macro and the macro's steps set those of the logic, so each paid for the other. ngspice spent 21 of its 24 s in device evaluation for 20 cycles of the logic alone (`rusage all`), about 5 ms an iteration for its 900 PSP transistors, so the logic's own cost is about a second a cycle whatever the step. The trim bench now runs in two steps (trim/logic.py). First dincap_ctrl's netlist of kit cells runs alone at the run's corner, at 1.2 V and 27 C like the test-mode transient, each output loaded with 20 fF: reset, en_req and test_req together, then trim_in moved 25 ns before each slot's loading edge. The clock runs in bursts, 22 edges over the opening slot and 19 edges a code slot (two synchroniser edges, the load, 16 cycles of CHG), 174 in all, and is held low in between. The bench checks that CHG rose within 2 ns of each load and stayed high for 160 ns, and that EN and TEST were high, CHG low and TRIM on the slot's code at both ends of each gain window; any miss fails the run. Each output is then cut to the points that keep it within 2 mV (about 900 points for the six) and replayed as a pwl source through 1 kohm on the macro's pin. The macro's transient starts from the logic's reset state, with a 600 ns opening slot in which EN, TEST and CHG come up, and the AC runs set the normal-mode levels on the same sources by their DC values. The logic's run draws its own mismatch; the macro's circuit is the same as before, so its draw is unchanged.
+
+At the header's relative tolerance of 1e-4 the logic alone took 405 s at tt (three other runs beside it). At 1e-3 its edges landed within 7 ps of those at 1e-4, in 201 s, but with 100 ps clock edges the run at tt stopped once on a time step too small at the clock node, on code 7's loading edge. With 200 ps clock edges all 33 distinct logic runs of a CI run (three corners, ten samples each, and the nominal die, whose range points share it) passed the check at 1e-3, in 170 to 330 s of CPU each with four to seven runs on the machine (the logic decks of commit 02deee2, run by hand with the headers of the CI run of commit 3e98a9d). Where the run at 1e-3 still stops on a time step too small, the bench runs it again at the header's tolerance and says so on stderr.
+
+The trim bench at tt (`signoff sim signoff/dincap.toml trim --corner tt`, all 15 runs at once, tree of commit 02deee2 before the clock edges were slowed) picked the same code as the CI run of 3e98a9d in all ten mismatch samples, with the same trimmed and untrimmed Ceff to the printed 5 digits, and the eight gains within 0.02%. The nominal and range runs of that try stopped in the logic's run (the time step above).
 
 ## Tooling
 
