@@ -15,7 +15,7 @@ The leaf cells are xschem schematics in `xschem/`, one block a file. `spice/dinc
 
 ## Results
 
-The tables are the ones that `signoff run` wrote for each configuration when `.ci/run` ran on a clean clone of commit 1dc3ca0 (8 cores, 2026-12-24). Later commits change only documents and the wording of the reasons in `signoff/pending`. The verdicts were SIGNOFF OPEN for signoff/dincap.toml (the one failure is in `signoff/pending`, and the three planted faults were caught), SIGNOFF PASS for signoff/dincap_core.toml (DRC clean and LVS matched on all four drawn cells, the extracted ac row met, the layout fault caught) and SIGNOFF PASS for signoff/dincap_margins.toml, and the 182 tests of `tests/` passed. Rows are held at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 105 C, passives bcs), the trim rows over ten mismatch samples at each corner, and the project's own range rows at 1.08 and 1.32 V and -20 and 105 C at every corner.
+The tables are the ones that `signoff run` wrote for each configuration when `.ci/run` ran on a clean clone of commit d6fded0 (8 cores, 2026-12-24). The later commit changes only documents and drops the row of the model's LFSR record from `signoff/pending`, which that record now closes. The verdicts were SIGNOFF OPEN for signoff/dincap.toml (the one failure is in `signoff/pending`, and the three planted faults were caught), SIGNOFF PASS for signoff/dincap_core.toml (DRC clean and LVS matched on all four drawn cells, the extracted ac row met, the layout fault caught) and SIGNOFF PASS for signoff/dincap_margins.toml, and the 192 tests of `tests/` passed. Rows are held at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 105 C, passives bcs), the trim rows over ten mismatch samples at each corner, and the project's own range rows at 1.08 and 1.32 V and -20 and 105 C at every corner.
 
 In the macro's configuration the reference, gain stage, follower and switches are simulated from their extracted layouts, and the input network, the 2 pF load and the kit's logic cells stay schematic. signoff writes "on the schematic" for any row whose netlist holds a schematic cell, so the Netlist column says what was simulated. "model" rows are figures of the fitted Verilog-A model, whose parameters come from block simulations of the extracted core in the same run, and "logic" rows are the control logic's testbench, reset test and routed flow. The margin rows read device operating points, which only the schematic has.
 
@@ -67,7 +67,7 @@ In the macro's configuration the reference, gain stage, follower and switches ar
 | Cascode source above the bleed's saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 267.39 | mV | fast | 267.39 | 504.59 | schematic | met |
 | VDD-OUT above Isrc's saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 47.098 | mV | slow | 47.098 | 172.6 | schematic | met |
 
-Rows that are not met or not built stand in `signoff/pending` with their reasons: the trimmed Ceff at fast process, 105 C and 1.08 V (9.56 pF against 10.2, with five recorded attempts in the design notes), the crossing cases without rows of their own, the trim bench's use of the control logic as transistors, and the model's LFSR record over the whole pattern. The stretch row at 1 GHz is printed and gates nothing.
+Rows that are not met or not built stand in `signoff/pending` with their reasons: the trimmed Ceff at fast process, 105 C and 1.08 V (9.56 pF against 10.2, with five recorded attempts in the design notes), and the crossing cases without rows of their own (after trim, slow transistors with fast passives read 10.17 pF at their corner point and 8.39 pF at 105 C and 1.08 V, because the trim reads the voltage gain and does not see the MIM's spread). The stretch row at 1 GHz is printed and gates nothing.
 
 ## Commands
 
@@ -106,4 +106,4 @@ The SPICE port order is `VDD VSS EN TEST CHG TRIM0 TRIM1 TRIM2 TIN ATEST`.
 
 ## Run time
 
-The CI run of commit 1dc3ca0 took 1881 s of wall time on 8 cores (`make check` 1880 s), with 12,907 s of user CPU time in its own processes. For its first eight minutes the CI run of the previous commit was finishing on the same machine. The trim bench (45 runs on the extracted core) and the lfsr bench at the slow corner set the wall time, and the model and logic benches take about two minutes a corner. Every ngspice run uses one thread.
+The CI run of commit d6fded0 took 4050 s of wall time on 8 cores (`make check` 4049 s), with 26,218 s of user CPU time in its own processes. For its first 25 to 38 minutes the three LFSR record runs of the model were finishing on three of the cores. The trim bench (45 runs on the extracted core) sets the wall time: each run first simulates dincap_ctrl's transistor netlist through the trim sequence (about 3 to 5 minutes of CPU), then the macro with the logic's outputs replayed. The CI run of commit 1dc3ca0, before the logic went into the trim bench, took 1881 s and 12,907 s of user CPU. Every ngspice run uses one thread.

@@ -269,7 +269,15 @@ At fast process with bcs passives, model figures in pF:
 
 The steps rise with the code at every point. The agreement is worst at 105 C and 1.08 V, where it misses 10% at slow process (10.22%). That point is not one of the three corners, so no row holds it, but it is where the tail stack runs out of headroom (see "Headroom at 105 C and 1.08 V") and the supply's path into O1, which the model leaves out (see "Model reads 3 to 5% high"), grows. At typical process and 1.08 V the model's code 4 falls by 2.9% from -20 to 105 C, while the transistors fall by 5.7%, so the model understates the drift at the low supply.
 
-The whole 65535-cycle LFSR pattern was not run. A 300-cycle trial of the record deck took 65 s of CPU at tt, so the whole pattern needs about 2.7 hours a corner, which this pass did not have. `make model-lfsr` runs it at the three corners. The longest run so far covers the first 6000 cycles (60 us after 1 us of settling) at tt: `signoff sim -j 1 benches/records.toml model_lfsr --corner tt --at cycles=6000` on commit 2d4b8ed reads 115.2 mV peak to peak without the macro and 51.8 mV with the model, a noise ratio of 0.450 (model) against 0.65 allowed. The no-macro noise over this window is 17% above the 98.7 mV of the first 300 cycles (the hand-run trial above).
+The whole 65535-cycle LFSR pattern was run with the model at the three corners on commit 3e98a9d (`signoff sim -j 1 benches/records.toml model_lfsr --corner C`, the three corners side by side, each fitted from the extracted core at its corner; 2.8 to 3.0 hours of wall time each, sharing the machine with other runs). The window runs from 1 us to 656.35 us.
+
+| Corner | without the macro | with the model | noise ratio (model) |
+|---|---|---|---|
+| tt | 131.48 mV | 53.63 mV | 0.408 |
+| slow | 116.22 mV | 45.49 mV | 0.391 |
+| fast | 145.27 mV | 65.31 mV | 0.450 |
+
+All three stay below the 0.65 of the specification. The whole pattern raises the no-macro noise by 14% at tt over its first 6000 cycles (115.2 mV, commit 2d4b8ed), and the model's ratio there falls from 0.450 to 0.408, so the largest swings of the no-macro network lie past the first 60 us. The CI rows of the lfsr bench use the transistor macro over 2 us of the pattern (0.539 worst, at fast, CI run of commit 1dc3ca0); the model reads about 5% high in Ceff at 50 MHz ("Model reads 3 to 5% high"), so these model ratios lean low.
 
 ## Model fault
 
