@@ -2,7 +2,7 @@
 
 CELLS := dincap_input dincap_ref dincap_gain dincap_follower dincap_switches
 CONFIG := signoff/dincap.toml
-CONFIGS := signoff/dincap.toml signoff/dincap_core.toml signoff/dincap_margins.toml
+CONFIGS := signoff/dincap.toml signoff/dincap_core.toml signoff/dincap_margins.toml signoff/dincap_crossings.toml
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := dincap_ref dincap_gain dincap_follower dincap_switches
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
@@ -63,9 +63,11 @@ plots: views layout
 	python3 doc/plots/make_plots.py
 	python3 doc/plots/core_layout.py
 
-# Crossings of the ranges outside the three corners: slow and cold at the high supply, fast and hot
-# at the low supply, and passives against transistors (benches/crossings.toml adds those corners)
-CROSSING_BENCHES := ac input startup switches testmode idd codes
+# Crossings of the ranges outside CI, for the benches without range rows: slow and cold at the
+# high supply, fast and hot at the low supply, and passives against transistors (benches/crossings.toml
+# adds those corners). CI runs ac and trim at the passives corners (signoff/dincap_crossings.toml),
+# and ac and trim at every range point of the three corners.
+CROSSING_BENCHES := input startup switches testmode idd codes
 crossings: views layout
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
@@ -77,9 +79,6 @@ crossings: views layout
 	for corner in "slow --at vdd=1.32" "fast --at vdd=1.08"; do \
 		signoff sim signoff/dincap_margins.toml margin --corner $$corner --out build/crossings/margin; \
 	done 2>&1 | tee -a build/crossings/summary.txt
-	# the trim bench at the passives-against-transistors corners and their range points, no samples
-	signoff sim -j 2 benches/crossings.toml trim --corner slow_passives_bcs,fast_passives_wcs --samples 0 \
-		--out build/crossings/trim 2>&1 | tee -a build/crossings/summary.txt
 
 # Records with the fitted model, too long for CI: the LFSR noise over the whole pattern at each
 # corner (about 3.5 hours each), and Ceff at every trim code over the supply and temperature ranges

@@ -140,5 +140,5 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
    * - W6
      - The trim bench at the crossings (commit 02deee2) trims slow transistors with fast passives to 10.17 pF at their corner point (-20 C, 1.08 V), below 10.2, and to 8.39 pF at 105 C and 1.08 V. The trim reads the voltage gain from TIN to ATEST, so the MIM's 10% spread in CL passes into Ceff untrimmed, and with fast passives CL is 10% small.
      - serious
-     - Not mended. A trim that reads Ceff itself (the test tone's current into the port, or a reading of CL against a reference) would take out the MIM spread; the gain target alone cannot, since the trimmed spread over the corners and ranges is already wider than the 10.2 to 13.8 pF window. Listed in signoff/pending (crossings).
-     - ``make crossings`` (trim bench at both passives-against-transistors corners and their range points, design notes).
+     - Not mended. A trim that reads Ceff itself (the test tone's current into the port, or a reading of CL against a reference) would take out the MIM spread; the gain target alone cannot, since the trimmed spread over the corners and ranges is already wider than the 10.2 to 13.8 pF window. Listed in signoff/pending (the rows of dincap_crossings).
+     - Rows ceff_trimmed and ceff_trimmed_ranges of signoff/dincap_crossings.toml (trim bench at both passives-against-transistors corners and their range points, design notes).

@@ -67,7 +67,7 @@ In the macro's configuration the reference, gain stage, follower and switches ar
 | Cascode source above the bleed's saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 267.39 | mV | fast | 267.39 | 504.59 | schematic | met |
 | VDD-OUT above Isrc's saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 47.098 | mV | slow | 47.098 | 172.6 | schematic | met |
 
-Rows that are not met or not built stand in `signoff/pending` with their reasons: the trimmed Ceff at fast process, 105 C and 1.08 V (9.56 pF against 10.2, with five recorded attempts in the design notes), and the crossing cases without rows of their own (after trim, slow transistors with fast passives read 10.17 pF at their corner point and 8.39 pF at 105 C and 1.08 V, because the trim reads the voltage gain and does not see the MIM's spread). The stretch row at 1 GHz is printed and gates nothing.
+Rows that are not met or not built stand in `signoff/pending` with their reasons: the trimmed Ceff at fast process, 105 C and 1.08 V (9.56 pF against 10.2, with five recorded attempts in the design notes), and the rows of the crossings configuration (`signoff/dincap_crossings.toml`: after trim, slow transistors with fast passives read 10.17 pF at their corner point and 8.39 pF at 105 C and 1.08 V, because the trim reads the voltage gain and does not see the MIM's spread). The stretch row at 1 GHz is printed and gates nothing.
 
 ## Commands
 
@@ -80,7 +80,7 @@ Rows that are not met or not built stand in `signoff/pending` with their reasons
 | `make ctrl` | synthesises `rtl/dincap_ctrl.sv` to sg13g2 cells with Yosys and writes `build/ctrl/dincap_ctrl.spice` for the enable bench; the netlisting step of `make` and `make check` builds it too |
 | `make flow` | runs the stock OpenROAD flow on the control logic in a copy under `build/flow` and prints its slack and violations |
 | `make plots` | redraws the datasheet curves and the core layout picture in `doc/img/` |
-| `make crossings` | runs the short benches at fast process with 1.08 V, slow process with 1.32 V, and slow and fast transistors against fast and slow passives (`benches/crossings.toml`), outside CI |
+| `make crossings` | runs the short benches that have no range or crossing rows at fast process with 1.08 V, slow process with 1.32 V, and slow and fast transistors against fast and slow passives (`benches/crossings.toml`), outside CI |
 | `make model-sweep` | fits the Verilog-A model at every corner, supply and temperature end and prints the model's Ceff at 50 MHz for each trim code, outside CI |
 | `make model-lfsr` | runs the lfsr bench over the whole 65535-cycle pattern with the fitted model in place of the macro (`benches/records.toml`), outside CI |
 

@@ -320,3 +320,9 @@ The trim bench at tt (`signoff sim signoff/dincap.toml trim --corner tt`, all 15
 ## Tooling
 
 xschem 3.4.7 reads `top_is_subckt`, not `top_subckt`, to write a real `.subckt` line. In ngspice's control language `>` redirects output, so comparisons use `gt` and `le`. A figure computed as 0 times a negative number prints as -0, so the startup bench takes the absolute value of a product that can only be zero or positive. `signoff sim` with `--at` runs every combination at once unless `-j` is given, so the record targets pass `-j`.
+
+## Crossings configuration
+
+The passives-against-transistors corners now have rows of their own in signoff/dincap_crossings.toml, which CI runs: slow_passives_bcs (ss transistors, bcs passives, 1.08 V, -20 C) and fast_passives_wcs (ff transistors, wcs passives, 1.32 V, 105 C), on the extracted core like the macro's configuration. It does not include the locked limits, so only its own rows run there: the trimmed Ceff on the nominal die (10.2 to 13.8 pF) and the least Ceff from 5 to 100 MHz at code 4 (at least 8 pF), each at the corner point and at the ends of the supply and temperature ranges. `make crossings` keeps the runs that CI does not make, the benches without range rows at slow with 1.32 V, at fast with 1.08 V and at both crossing corners, and the margin bench at the first two.
+
+The ac bench on this configuration (`signoff sim -j 2 signoff/dincap_crossings.toml ac`, circuit of commit bcf91bc, 32 s of CPU for all ten runs) gave the figures of "Crossings of the ranges" again to the printed digits: least Ceff 9.66 pF at slow_passives_bcs and 11.56 pF at fast_passives_wcs, and at their range points 7.47 to 10.41 pF and 10.88 to 11.56 pF. The 7.47 pF at slow_passives_bcs, 105 C and 1.08 V misses ceff_min_ranges. The trim bench was not run on this configuration, since it takes about 30 CPU minutes a run while it simulates the logic's netlist. Its rows stand in the pending list with the figures of commit 02deee2 from "Crossings of the ranges" (10.17 pF at slow_passives_bcs, 8.39 pF there at 105 C and 1.08 V).
