@@ -66,7 +66,7 @@ plots: views layout
 # Crossings of the ranges outside CI, for the benches without range rows: slow and cold at the
 # high supply, fast and hot at the low supply, and passives against transistors (benches/crossings.toml
 # adds those corners). CI runs ac and trim at the passives corners (signoff/dincap_crossings.toml),
-# and ac and trim at every range point of the three corners.
+# and ac, trim and compression at every range point of the three corners.
 CROSSING_BENCHES := input startup switches testmode idd codes
 crossings: views layout
 	mkdir -p build/crossings

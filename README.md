@@ -67,7 +67,7 @@ In the macro's configuration the reference, gain stage, follower and switches ar
 | Cascode source above the bleed's saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 267.39 | mV | fast | 267.39 | 504.59 | schematic | met |
 | VDD-OUT above Isrc's saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 47.098 | mV | slow | 47.098 | 172.6 | schematic | met |
 
-Rows that are not met or not built stand in `signoff/pending` with their reasons: the trimmed Ceff at fast process, 105 C and 1.08 V (9.56 pF against 10.2, with five recorded attempts in the design notes), and the rows of the crossings configuration (`signoff/dincap_crossings.toml`: after trim, slow transistors with fast passives read 10.17 pF at their corner point and 8.39 pF at 105 C and 1.08 V, because the trim reads the voltage gain and does not see the MIM's spread). The stretch row at 1 GHz is printed and gates nothing.
+Rows that are not met or not built stand in `signoff/pending` with their reasons: the trimmed Ceff at fast process, 105 C and 1.08 V (9.56 pF against 10.2, with five recorded attempts in the design notes), the rows of the crossings configuration (`signoff/dincap_crossings.toml`: after trim, slow transistors with fast passives read 10.17 pF at their corner point and 8.39 pF at 105 C and 1.08 V, because the trim reads the voltage gain and does not see the MIM's spread), and the compression rows (a 30 mV droop reads 0.887 to 0.951 of the small-signal Ceff, against 0.95). The stretch row at 1 GHz is printed and gates nothing.
 
 ## Commands
 

@@ -321,6 +321,34 @@ The trim bench at tt (`signoff sim signoff/dincap.toml trim --corner tt`, all 15
 
 xschem 3.4.7 reads `top_is_subckt`, not `top_subckt`, to write a real `.subckt` line. In ngspice's control language `>` redirects output, so comparisons use `gt` and `le`. A figure computed as 0 times a negative number prints as -0, so the startup bench takes the absolute value of a product that can only be zero or positive. `signoff sim` with `--at` runs every combination at once unless `-j` is given, so the record targets pass `-j`.
 
+## Compression under a 30 mV droop
+
+The ac bench reads Ceff for an infinitesimal droop, but the amplifier moves O1 about 6 mV per mV of droop, so a droop of tens of mV can take a device of the stack out of saturation. The compression bench (benches/compression.sp, trim code 4) drives the macro's port through 1 ohm from a source whose DC part holds the port at the corner's supply, as in the ac bench. A tone on top rises over four periods on a raised cosine and is left four more periods to settle. The post script (benches/compression.py) then takes the fundamentals of the port's own voltage and current over the next eight whole periods with `tone` of trim/tone.py and forms Ceff = Im(I/V)/omega. An AC run in the same deck at the same operating point gives the small-signal Ceff. The deck runs four transients, a 30 mV and a 1 mV amplitude at 20 and at 50 MHz, and the bench prints each Ceff over its small-signal value.
+
+| Figure | Meaning | Row |
+|---|---|---|
+| ceff20_ratio, ceff50_ratio | 30 mV droop, large-signal over small-signal Ceff | at least 0.95 at every corner and range point |
+| small20_ratio, small50_ratio | the same at 1 mV, which shows that the bench reads the small-signal value | 0.99 to 1.01 at every corner |
+| ceff20_pf, ceff50_pf, ceff20_small_pf, ceff50_small_pf, droop20_mv, droop50_mv | the 30 mV readings and the port amplitude | none |
+
+A sine switched on at full amplitude carries a DC part that charges the input and follower coupling networks (corners near 0.6 and 0.15 MHz), and the offset would take microseconds to leave, hence the ramp. The post script fails when the port amplitude lies more than 5% from the drive, a waveform is missing or short, or a value is not a number.
+
+The time step is held to 200 steps a period (0.25 ns at 20 MHz, 0.1 ns at 50 MHz). With 400 steps a period (the tt deck of the run below, by hand in ngspice) ceff20_ratio moved from 0.94243 to 0.94227 and ceff50_ratio from 0.93117 to 0.93095, and the 1 mV ratios from 1.0002 to 1.0000. Reading the window four or seven periods later (a longer run of the same deck) moved the 30 mV ratios by at most 0.0003, so the tone has settled. A run takes 72 s of CPU at tt alone and 79 to 91 s with one to four others beside it (`/usr/bin/time` on `signoff sim`).
+
+A macro whose amplifier never starts is a passive port and reads a ratio of 1, so the compression rows pass it. With EN held low (the tt deck by hand) both ratios read 1.0003 at 0.78 pF. The row that catches a dead amplifier is ceff_min (at least 8 pF from 5 to 100 MHz).
+
+The present circuit misses the 30 mV rows at every corner (`signoff sim signoff/dincap.toml compression --corner tt`, the same with `--corner slow` and `--corner fast`, which also run the range points, and `signoff sim -j 2 signoff/dincap.toml compression --corner tt --at vdd=1.08,1.32 --at temp=-20,105`, circuit of commit bcf91bc):
+
+| Point | tt 20 MHz | tt 50 MHz | slow 20 MHz | slow 50 MHz | fast 20 MHz | fast 50 MHz |
+|---|---|---|---|---|---|---|
+| corner point | 0.942 | 0.931 | 0.900 | 0.887 | 0.946 | 0.940 |
+| -20 C, 1.08 V | 0.926 | 0.910 | 0.900 | 0.887 | 0.945 | 0.929 |
+| -20 C, 1.32 V | 0.937 | 0.923 | 0.916 | 0.903 | 0.951 | 0.937 |
+| 105 C, 1.08 V | 0.936 | 0.925 | 0.925 | 0.916 | 0.940 | 0.930 |
+| 105 C, 1.32 V | 0.947 | 0.941 | 0.946 | 0.939 | 0.946 | 0.940 |
+
+The 1 mV ratios read 1.0002 to 1.0003 at every point. Only fast at -20 C and 1.32 V holds 0.95 at 20 MHz. The slow, cold die at the low supply compresses most (11% at 50 MHz), where the margin bench finds the thinnest margins (5.5 mV on the tail and 12 mV on the pair in the CI run of d6fded0), but which device leaves saturation first was not probed. The architecture's linear range asks about 180 mV from O1's rest level to its ceiling and to its floor. The four 30 mV rows stand in the pending list.
+
 ## Crossings configuration
 
 The passives-against-transistors corners now have rows of their own in signoff/dincap_crossings.toml, which CI runs: slow_passives_bcs (ss transistors, bcs passives, 1.08 V, -20 C) and fast_passives_wcs (ff transistors, wcs passives, 1.32 V, 105 C), on the extracted core like the macro's configuration. It does not include the locked limits, so only its own rows run there: the trimmed Ceff on the nominal die (10.2 to 13.8 pF) and the least Ceff from 5 to 100 MHz at code 4 (at least 8 pF), each at the corner point and at the ends of the supply and temperature ranges. `make crossings` keeps the runs that CI does not make, the benches without range rows at slow with 1.32 V, at fast with 1.08 V and at both crossing corners, and the margin bench at the first two.
