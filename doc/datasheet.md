@@ -146,7 +146,7 @@ Every figure below is from the CI run of commit 1dc3ca0 (`make check`, which run
 | Reference settling after the supply reaches 1.08 V | 1 us and 1 ms ramps, every corner | 0 us | at most 2 us | extracted core |
 | Ceff at 80% of final after enable, EN and CHG from dincap_ctrl | every corner | 179.5 to 179.7 ns | at most 500 ns | extracted core, logic as transistors |
 | Supply current, enabled | tt | 2.27 mA | at most 4 mA | extracted core |
-| Supply current, standby | fast | 1.07 uA | at most 2 uA | extracted core |
+| Supply current, standby, code 4 | fast | 1.07 uA | at most 2 uA | extracted core |
 | Test mux on-resistance | every corner | 33.2 to 55.5 ohm (slow) | at most 100 ohm | extracted switches |
 | Decode outputs at the wrong level | every mode, every corner | 0 | 0 | extracted switches |
 | INP during test-mode entry and exit | every corner | 0.159 to 0.330 V | 0 to 1.08 V | extracted core |
@@ -156,6 +156,8 @@ Every figure below is from the CI run of commit 1dc3ca0 (`make check`, which run
 | Model's own Ceff at 5, 50 and 100 MHz | tt | 18.68, 13.00 and 11.65 pF | reported | model |
 | Model's own Ceff at 50 MHz | slow, fast | 13.77 pF, 11.16 pF | reported | model |
 | Port impedance against the decoupling transfer, worst from 1 MHz to 1 GHz | model's own Y, macro's own Y, every corner | 6.2e-9 %, 3.9e-8 % | at most 0.01% | model, extracted core |
+
+The standby row judges the worse of codes 4 and 7, because the fast dies trim to codes 5 and 6. The idd testbench reads both, each 3 us after the last change of EN or TRIM, and the run above read code 4 only. At commit d509ccf the fast corner read 1.07 uA at code 4 and 1.10 uA at code 7 (`signoff sim -j 1 signoff/dincap.toml idd --corner fast`).
 
 The margin row is the least of six saturation margins (tail source, tail cascode, pair, O1 ceiling, bleed and Isrc), which read device operating points that only the schematic has. The model's figures are those of the fitted Verilog-A model (`model/dincap.va`), whose parameters come from block simulations of the extracted core in the same run. It reads 3.6 to 5.3% above the transistors at 50 MHz, because its blocks are fitted with a quiet supply, and it reads low below 10 MHz.
 

@@ -320,3 +320,21 @@ The trim bench at tt (`signoff sim signoff/dincap.toml trim --corner tt`, all 15
 ## Tooling
 
 xschem 3.4.7 reads `top_is_subckt`, not `top_subckt`, to write a real `.subckt` line. In ngspice's control language `>` redirects output, so comparisons use `gt` and `le`. A figure computed as 0 times a negative number prints as -0, so the startup bench takes the absolute value of a product that can only be zero or positive. `signoff sim` with `--at` runs every combination at once unless `-j` is given, so the record targets pass `-j`.
+
+## Start-up row blind to a dead reference
+
+startup.settle_us compares the current across Rs with the run's own final value, so a reference that never starts is settled from the first point and reads 0 us. The startup bench now also prints current_ratio, the final voltage across Rs over the one that an operating point of the same deck gives at the corner's full supply, and the row reference_current holds it between 0.9 and 1.1 on both ramps. The supply source carries a dc value beside its ramp, since ngspice's op takes a source's dc value while the transient starts from the ramp's 0 V (a note in the log says so).
+
+The beta multiplier also has a zero-current state, and the operating point can land there too. ngspice's first Newton solve of the macro does not converge from its all-zero start, and the gmin stepping that follows drops any nodeset. With the planted fault injector_drain_on_vn (the injector's drain on vn instead of vp, so it holds the NMOS gates down) the operating point at slow came out at 0.00065 mV across Rs with a nodeset on vp and vn only, and the ratio read 5.6: a fail, but by chance. A nodeset on seven nets of the reference (vp, vn, su, sb, tcr, vptr, vpfr, within about 0.1 V of the working state at every corner) lets the first solve converge directly on the working state. We checked this by running ngspice on the decks that signoff generates, with the extracted netlist edited by hand, at every corner for three circuits: the good reference, the fault above, and an injector whose enable device MSU2 has its gate on ENB. The voltage across Rs was 63.72, 87.16 and 122.70 mV (slow, tt, fast) in every case.
+
+With the fault applied to a copy of the tree and its reference rebuilt (`signoff sim -j 1 signoff/dincap.toml startup --corner C --at tramp=1e-6,1e-3` for each corner, on the tree of commit d509ccf):
+
+| Corner | Operating point | 1 us ramp: final, ratio, settle_us | 1 ms ramp: final, ratio, settle_us |
+|---|---|---|---|
+| tt | 87.163 mV | 0.027 mV, 0.00031, 5.51 us | 0.0069 mV, 0.000079, 0 us |
+| slow | 63.723 mV | 0.0037 mV, 0.000059, 3.11 us | 0.0015 mV, 0.000023, 0 us |
+| fast | 122.68 mV | 0.30 mV, 0.0025, 1.77 us | 122.68 mV, 1.00, 0 us |
+
+The new row catches the fault on five of the six runs, where settle_us alone catches it on two. At fast process and 105 C on the 1 ms ramp the reference starts without the injector. Its loop already conducts in weak inversion at a few tens of mV of supply (0.12 mV across Rs at 66 mV, 10 mV at 0.32 V), and su, pulled up only by the weak MSIP, never passes 0.25 V, so the misplaced injector hardly conducts. The reference also starts by itself with MSU2's gate on ENB (injector off) in five of six runs, 0.72 us after the supply passes 1.08 V on the 1 us ramp at tt; only slow on the 1 us ramp stays dead (0.015 mV, ratio 0.00023). We left the circuit as it is.
+
+The 1 ms ramp ran at a maximum step of 20 ns throughout, about 50,000 time points and about 240 s of CPU at fast. The step now follows the ramp (tramp/1000, so 1 us) until the supply reaches 1.08 V. From there a 0 V source repeating every 100 ns sets a breakpoint, and ngspice cuts the step after each breakpoint to a tenth of the interval, so the step stays between about 10 and 100 ns. The 1 ms ramp now takes 30 s of CPU at tt, 10 s at slow (where the supply reaches 1.08 V only at the end of the ramp) and 49 s at fast, and the 1 us ramp takes 5 to 7 s. settle_us read 0 us at every corner and ramp before and after, as in the CI run of commit bcf91bc.
