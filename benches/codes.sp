@@ -19,6 +19,7 @@ foreach c 0 1 2 3 4 5 6 7
   let ceff50_code$c = imag(-i(VDD)) / (2*pi*50e6) * 1e12
   print ceff50_code$c
 end
+rusage time
 .endc
 
 .end

@@ -94,6 +94,7 @@ end
 let t_on_ns = 1e9*(centre[start] + (settled - start)*(centre[1] - centre[0]) - edge)
 let ceff_final_pf = 1e12*ceff_final
 print t_on_ns ceff_final_pf
+rusage time
 .endc
 
 .end

@@ -18,6 +18,7 @@ meas ac h_in find h at=50meg
 meas ac corner_hz when h=h_in*0.7071 rise=1
 let corner_mhz = corner_hz / 1e6
 print corner_mhz
+rusage time
 .endc
 
 .end

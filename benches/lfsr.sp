@@ -107,6 +107,7 @@ let vpp_off_mv = 1e3*vpp_off
 let vpp_on_mv = 1e3*vpp_on
 let noise_ratio = vpp_on/vpp_off
 print vpp_off_mv vpp_on_mv noise_ratio
+rusage time
 .endc
 
 .end

@@ -10,6 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+import spicerun  # noqa: E402
 import trim  # noqa: E402
 from ctrl import model, waves  # noqa: E402
 
@@ -56,9 +57,6 @@ INPUT_BITS = ("trim_in2", "trim_in1", "trim_in0", "test_req", "en_req", "rst_n",
 OUTPUT_BITS = ("READY", "TRIM2", "TRIM1", "TRIM0", "CHG", "TEST", "EN")
 
 WAVEFORM = "logic.txt"
-FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|interrupted due to error|"
-                     r"no such command|unable to open|could not open|cannot open|can't find|unknown model|"
-                     r"failed to load|undefined parameter|too (few|many) parameters", re.IGNORECASE)
 
 
 def run(command, cwd, log, env=None):
@@ -237,12 +235,11 @@ def cosim(root, folder, vdd):
         folder, folder / "iverilog.log")
 
     events = stimulus()
-    (folder / "logic.sp").write_text(deck(events, vdd))
     (folder / WAVEFORM).unlink(missing_ok=True)
-    text = run(["ngspice", "-b", "logic.sp"], folder, folder / "logic.log", env)
-    errors = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
-    if errors:
-        raise SystemExit(f"logic bench: ngspice reported {errors[:2]}; see {folder / 'logic.log'}")
+    try:
+        spicerun.run(folder, "logic.sp", "logic.log", deck(events, vdd))
+    except spicerun.SpiceError as problem:
+        raise SystemExit(f"logic bench: {problem}") from None
     try:
         columns = trim.read_columns(folder / WAVEFORM)
     except (OSError, ValueError) as error:

@@ -39,6 +39,7 @@ let bleed_mv = worst[3] * 1e3
 let isrc_mv = worst[4] * 1e3
 let tail_cascode_mv = worst[5] * 1e3
 print tail_mv tail_cascode_mv pair_mv o1_ceiling_mv bleed_mv isrc_mv
+rusage time
 .endc
 
 .end

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT))
 
 import fit  # noqa: E402
+import spicerun  # noqa: E402
 import network  # noqa: E402
 
 AC_BENCH = ROOT / "benches" / "ac.sp"
@@ -127,10 +128,10 @@ def main():
     results = {}
     try:
         for name, text in (("transistor", transistor_deck(header, netlist, values)), ("model", model_deck(folder, vdd, values))):
-            fit.run_ngspice(folder, f"{name}.sp", text, f"{name}.log")
+            spicerun.run(folder, f"{name}.sp", f"{name}.log", text)
             (folder / "network.txt").rename(folder / f"{name}.txt")
             results[name] = fit.read_table(folder / f"{name}.txt")
-    except fit.FitError as problem:
+    except (fit.FitError, spicerun.SpiceError) as problem:
         raise SystemExit(f"model bench: {problem}")
 
     figures = {}

@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT))
 
 import fit  # noqa: E402
+import spicerun  # noqa: E402
 
 LFSR_BENCH = ROOT / "benches" / "lfsr.sp"
 SETTLE_S = 1e-6
@@ -64,9 +65,9 @@ def main():
         raise SystemExit(f"model lfsr: the fit failed: {(done.stdout + done.stderr).strip()[-600:]}")
 
     try:
-        log = fit.run_ngspice(folder, "lfsr.sp", deck(folder, header, cycles), "lfsr.log")
-        figures = {name: fit.printed(log, name) for name in ("vpp_off_mv", "vpp_on_mv", "noise_ratio")}
-    except fit.FitError as problem:
+        log = spicerun.run(folder, "lfsr.sp", "lfsr.log", deck(folder, header, cycles))
+        figures = {name: spicerun.value(log, name) for name in ("vpp_off_mv", "vpp_on_mv", "noise_ratio")}
+    except (fit.FitError, spicerun.SpiceError) as problem:
         raise SystemExit(f"model lfsr: {problem}")
     print(f"lfsr_cycles = {cycles}")
     for name, value in figures.items():

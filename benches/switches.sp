@@ -156,6 +156,7 @@ let wrong = wrong + (standby_eni_v gt low) + (standby_enb_v lt high) + (standby_
 let wrong = wrong + (standby_chgi_v gt low) + (standby_chgb_v lt high)
 let decode_errors = wrong
 print decode_errors
+rusage time
 .endc
 
 .end

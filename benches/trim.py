@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Production trim bench, run by signoff once for each corner and mismatch sample."""
 
-import math
 import os
 import re
 import subprocess
@@ -10,34 +9,24 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+import spicerun  # noqa: E402
 import trim  # noqa: E402
 from trim import logic, sequence  # noqa: E402
-from trim.logic import bits, pwl  # noqa: E402
+from trim.logic import bits  # noqa: E402
 
 TRIM_VDD = 1.2
 TRIM_TEMP = 27
 UNTRIMMED_CODE = 4
 CEFF_HZ = 50e6
 TONE_V = 2e-3
-# Series resistance of each replayed logic output, about that of a drive-1 kit cell
-PIN_R_OHM = 1e3
 MAX_STEP_S = 0.5e-9
 
-LOGIC_DECK = "logic.sp"
-LOGIC_WAVEFORM = "logic.txt"
-LOGIC_LOG = "logic.log"
-LOGIC_ERRORS = "logic.err"
+VVP = "ctrl.vvp"
 WAVEFORM = "sequence.txt"
 SCRIPT = "pick.ngs"
 RESULT = "pick.txt"
 DECK = "trim.sp"
 LOG = "trim.log"
-ERRORS = "trim.err"
-
-# Lines of an ngspice log that void the run
-FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|interrupted due to error|"
-                     r"no such command|unable to open|could not open|cannot open|undefined parameter|too (few|many) parameters",
-                     re.IGNORECASE)
 
 
 def no_blank(path):
@@ -47,20 +36,17 @@ def no_blank(path):
     return str(path)
 
 
-def deck(root, header, netlist, vdd, temp, replays):
-    """The whole bench as one ngspice deck. The logic's replayed outputs drive the test-mode
-    transient from reset; DC values then hold the normal mode for the AC runs."""
+def deck(root, header, netlist, vdd, temp):
+    """The whole bench as one ngspice deck. dincap_ctrl drives the macro's pins through the
+    test-mode transient from reset; DC sources then hold the normal mode for the AC runs."""
     untrimmed = bits(UNTRIMMED_CODE)
-    reset = bits(logic.TRIM_RESET)
+    normal_levels = dict(zip(logic.OUTPUTS, [vdd, 0, 0] + [level * vdd for level in untrimmed]))
     pick = f"{no_blank(sys.executable)} {no_blank(Path(__file__).resolve())} pick {WAVEFORM} {SCRIPT} {RESULT} {vdd}"
     ac = f"ac lin 1 {CEFF_HZ:g} {CEFF_HZ:g}"
     ceff = f"1e12*imag(-i(vsup)/(v(vdd)-v(vss)))/(2*pi*{CEFF_HZ:g})"
     levels = " ".join(f"@vtrim{bit}[dc]" for bit in range(3)) + " @ven[dc] @vtest[dc] @vchg[dc] @vsup[dc]"
-    normal = [f"alter vsup dc = {vdd:g}", f"alter ven dc = {vdd:g}", "alter vtest dc = 0", "alter vchg dc = 0"]
-    normal += [f"alter vtrim{bit} dc = {level * vdd:g}" for bit, level in enumerate(untrimmed)]
-    pins = "\n".join(f"v{name} {name}_feed 0 dc {level * TRIM_VDD:g} {pwl(replays[name])}\nr{name} {name}_feed {name} {PIN_R_OHM:g}"
-                     for name, level in zip(logic.OUTPUTS, [0, 0, 0] + reset))
-    normal_mode = "\n".join(normal)
+    paths = " ".join(f"@rlogic_{name}[resistance] @r{name}[resistance]" for name in logic.OUTPUTS)
+    pins = " ".join(f"v({name})" for name in logic.OUTPUTS)
     return f"""* Dincap production trim
 .include {header}
 .include {netlist}
@@ -72,9 +58,7 @@ vsup vdd_feed 0 dc {TRIM_VDD:g} ac 1
 rsup vdd_feed vdd 10m
 rvss vss 0 10m
 
-* Logic pins: dincap_ctrl's outputs from its own transistor run, replayed through about the
-* output resistance of its drive-1 cells. The DC values are its reset state for the transient.
-{pins}
+{logic.netlist(TRIM_VDD, normal_levels, VVP)}
 
 * Test tone and pad
 vtin tin_feed 0 dc {TRIM_VDD:g} sin({TRIM_VDD:g} {TONE_V:g} {trim.TONE_HZ:g} 0 0 0)
@@ -90,25 +74,26 @@ set numdgt=10
 set norefvalue
 set wr_singlescale
 set wr_vecnames
-save v(tin) v(atest) vsup#branch v(vdd) v(vss)
+save v(tin) v(atest) {pins} vsup#branch v(vdd) v(vss)
 
 * Test mode at the trim conditions, from reset
 option temp={TRIM_TEMP}
 tran 0.1n {sequence.SEQUENCE_S:.9g} 0 {MAX_STEP_S:g}
-wrdata {WAVEFORM} v(tin) v(atest)
+wrdata {WAVEFORM} v(tin) v(atest) {pins}
 shell {pick}
 
 * Normal mode at the corner, code {UNTRIMMED_CODE} then the picked code
-{normal_mode}
+{logic.normal_mode()}
+alter vsup dc = {vdd:g}
 alter vtin dc = {vdd:g}
 option temp={temp}
 {ac}
 let ceff50_untrimmed_pf = {ceff}
-print ceff50_untrimmed_pf {levels}
+print ceff50_untrimmed_pf {levels} {paths}
 source {SCRIPT}
 {ac}
 let ceff50_trimmed_pf = {ceff}
-print ceff50_trimmed_pf {levels}
+print ceff50_trimmed_pf {levels} {paths}
 .endc
 .end
 """
@@ -130,58 +115,23 @@ def pick(waveform, script, result, vdd):
     Path(result).write_text("\n".join(figures) + "\n")
 
 
-def printed(text, name, count=1):
-    """The values that ngspice printed under a name, in order."""
-    found = re.findall(rf"(?m)^\s*(?:\w+\.)?{re.escape(name)}\s*=\s*(\S+)", text)
-    if len(found) != count:
-        raise SystemExit(f"trim bench: the log shows {len(found)} values of {name}, not {count}")
+def compile_logic(folder, root):
+    command = ["iverilog", "-g2012", "-o", VVP, str(root / "benches" / "ctrl_cosim.sv"), str(root / "rtl" / "dincap_ctrl.sv")]
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    (folder / "iverilog.log").write_text(done.stdout + done.stderr)
+    if done.returncode or not (folder / VVP).is_file():
+        raise SystemExit(f"trim bench: iverilog failed (exit {done.returncode}); see {folder / 'iverilog.log'}")
+
+
+def checked_logic(folder):
+    """dincap_ctrl's outputs on the macro's pins over the test-mode transient; any miss fails the run."""
     try:
-        values = [float(value) for value in found]
-    except ValueError:
-        raise SystemExit(f"trim bench: {name} = {found} is not a number") from None
-    if not all(map(math.isfinite, values)):
-        raise SystemExit(f"trim bench: {name} = {values}")
-    return values
-
-
-def ngspice(folder, deck_name, log_name, errors_name):
-    """Run one deck in batch mode on one thread; the log and stderr go to separate files, because
-    ngspice's notes on stderr can land inside a buffered stdout line."""
-    single = os.environ | {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
-    with open(folder / log_name, "w") as log, open(folder / errors_name, "w") as errors:
-        done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=single, stdout=log, stderr=errors,
-                              stdin=subprocess.DEVNULL)
-    return done, (folder / log_name).read_text(errors="replace"), (folder / errors_name).read_text(errors="replace")
-
-
-def logic_outputs(folder, root, header):
-    """Step one: dincap_ctrl alone through the sequence at the corner; its outputs as pwl points."""
-    netlist = root / "build" / "ctrl" / "dincap_ctrl.spice"
-    stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    for needed in (netlist, stdcells):
-        if not needed.is_file():
-            raise SystemExit(f"trim bench: {needed} is missing (make ctrl writes the logic's netlist)")
-    for reltol in (logic.FAST_RELTOL, None):
-        (folder / LOGIC_DECK).write_text(logic.deck(header, no_blank(stdcells), no_blank(netlist), TRIM_VDD, TRIM_TEMP,
-                                                    LOGIC_WAVEFORM, reltol))
-        done, text, error_text = ngspice(folder, LOGIC_DECK, LOGIC_LOG, LOGIC_ERRORS)
-        failures = [line.strip() for line in (text + error_text).splitlines() if FAILURE.search(line)]
-        if not (done.returncode or failures):
-            break
-        if reltol and any("timestep too small" in line.lower() for line in failures):
-            print(f"note: the logic's run at reltol {reltol:g} stopped on a time step too small; "
-                  "run again at the header's tolerance", file=sys.stderr)
-            continue
-        raise SystemExit(f"trim bench: the logic's run failed (exit {done.returncode}): {failures[:2]}; "
-                         f"see {folder / LOGIC_LOG}")
-    try:
-        columns = trim.read_columns(folder / LOGIC_WAVEFORM)
-        findings = logic.check(columns, TRIM_VDD)
-        if findings:
-            raise SystemExit("trim bench: dincap_ctrl did not run the sequence: " + "; ".join(findings[:3]))
-        return {name: logic.replay(columns, name) for name in logic.OUTPUTS}
-    except ValueError as problem:
-        raise SystemExit(f"trim bench: the logic's waveform: {problem}") from None
+        columns = trim.read_columns(folder / WAVEFORM)
+    except (OSError, ValueError) as problem:
+        raise SystemExit(f"trim bench: the transient's waveform: {problem}") from None
+    findings = logic.check(columns, TRIM_VDD)
+    if findings:
+        raise SystemExit("trim bench: dincap_ctrl did not run the sequence: " + "; ".join(findings[:3]))
 
 
 def main():
@@ -191,31 +141,42 @@ def main():
         vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     except KeyError as missing:
         raise SystemExit(f"trim bench: {missing} is not set")
-    for stale in (WAVEFORM, SCRIPT, RESULT, LOG, ERRORS, LOGIC_WAVEFORM, LOGIC_LOG, LOGIC_ERRORS):
+    for stale in (VVP, WAVEFORM, SCRIPT, RESULT, LOG):
         (folder / stale).unlink(missing_ok=True)
 
     root = Path.cwd()
-    replays = logic_outputs(folder, root, no_blank(header))
-    (folder / DECK).write_text(deck(no_blank(root), no_blank(header), no_blank(netlist), vdd, temp, replays))
-    done, text, error_text = ngspice(folder, DECK, LOG, ERRORS)
-    failures = [line.strip() for line in (text + error_text).splitlines() if FAILURE.search(line)]
-    if done.returncode or failures:
-        raise SystemExit(f"trim bench: ngspice failed (exit {done.returncode}): {failures[:2]}; see {folder / LOG}")
+    compile_logic(folder, root)
+    text = deck(no_blank(root), no_blank(header), no_blank(netlist), vdd, temp)
+    try:
+        log = spicerun.run(folder, DECK, LOG, text)
+    except spicerun.SpiceError as problem:
+        raise SystemExit(f"trim bench: {problem}") from None
+    checked_logic(folder)
     if not (folder / RESULT).exists():
         raise SystemExit(f"trim bench: the code pick wrote no result; see {folder / LOG}")
 
-    # Each AC run must have held its own code on the TRIM pins
+    # Each AC run must have held normal mode and its own code on the pins, from the DC sources
     picked = dict(re.findall(r"(?m)^(\w+) = (\S+)$", (folder / RESULT).read_text()))
     if "trim_code" not in picked:
         raise SystemExit(f"trim bench: {folder / RESULT} names no code")
-    held = zip(*(printed(text, f"@vtrim{bit}[dc]", 2) for bit in range(3)))
+    try:
+        held = list(zip(*(spicerun.printed(log, f"@vtrim{bit}[dc]", 2) for bit in range(3))))
+        normal = {name: spicerun.printed(log, name, 2) for name in ("@ven[dc]", "@vtest[dc]", "@vchg[dc]", "@vsup[dc]")}
+        paths = {name: spicerun.printed(log, f"@r{name}[resistance]", 2) for name in logic.OUTPUTS}
+        cut = {name: spicerun.printed(log, f"@rlogic_{name}[resistance]", 2) for name in logic.OUTPUTS}
+        (untrimmed,), (trimmed,) = spicerun.printed(log, "ceff50_untrimmed_pf"), spicerun.printed(log, "ceff50_trimmed_pf")
+    except spicerun.SpiceError as problem:
+        raise SystemExit(f"trim bench: {problem}") from None
     for code, levels in zip((UNTRIMMED_CODE, int(picked["trim_code"])), held):
         if any(abs(level - bit * vdd) > 1e-6 for level, bit in zip(levels, bits(code))):
             raise SystemExit(f"trim bench: an AC run held TRIM at {levels} V, not code {code}")
     for name, level in (("@ven[dc]", vdd), ("@vtest[dc]", 0), ("@vchg[dc]", 0), ("@vsup[dc]", vdd)):
-        if any(abs(value - level) > 1e-6 for value in printed(text, name, 2)):
+        if any(abs(value - level) > 1e-6 for value in normal[name]):
             raise SystemExit(f"trim bench: an AC run held {name} away from {level:g} V, not in normal mode")
-    (untrimmed,), (trimmed,) = printed(text, "ceff50_untrimmed_pf"), printed(text, "ceff50_trimmed_pf")
+    for name in logic.OUTPUTS:
+        if any(value != logic.PIN_R_OHM for value in paths[name]) or any(value != logic.OPEN_OHM for value in cut[name]):
+            raise SystemExit(f"trim bench: an AC run left {name} on the logic ({cut[name]} ohm) "
+                             f"rather than its DC source ({paths[name]} ohm)")
 
     print(f"ceff50_trimmed_pf = {trimmed:.5g}")
     print(f"ceff50_untrimmed_pf = {untrimmed:.5g}")

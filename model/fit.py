@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+import spicerun  # noqa: E402
 from trim import read_columns  # noqa: E402
 
 CODES = 8
@@ -39,13 +40,6 @@ SETTLED = 0.8
 
 # One thread, full precision, and wrdata with one time column and named columns
 CONTROL_SETTINGS = [".control", "set num_threads=1", "set numdgt=10", "set wr_singlescale", "set wr_vecnames"]
-
-# Lines of an ngspice log that void the run
-FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|interrupted due to error|"
-                     r"no such command|unable to open|could not open|cannot open|undefined parameter|too (few|many) parameters|"
-                     r"singular matrix|gmin stepping failed|source stepping failed",
-                     re.IGNORECASE)
-
 
 class FitError(Exception):
     pass
@@ -336,36 +330,6 @@ def enable_deck(header, netlist, root=ROOT):
     return "\n".join(lines)
 
 
-def run_ngspice(folder, deck_name, text, log_name):
-    """Run one deck in the folder; any error line or a non-zero exit fails the fit."""
-    (folder / deck_name).write_text(text)
-    log, errors = folder / log_name, folder / (Path(log_name).stem + ".err")
-    env = os.environ | {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
-    # ngspice's notes on stderr can land inside a buffered stdout line, so the two go to separate files
-    with open(log, "w") as out, open(errors, "w") as err:
-        done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=env, stdout=out, stderr=err,
-                              stdin=subprocess.DEVNULL)
-    text = log.read_text(errors="replace") + errors.read_text(errors="replace")
-    failures = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
-    if done.returncode or failures:
-        raise FitError(f"ngspice failed on {deck_name} (exit {done.returncode}): {failures[:2]}; see {log}")
-    return log.read_text(errors="replace")
-
-
-def printed(text, name):
-    """The one value that ngspice printed under a name."""
-    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
-    if len(found) != 1:
-        raise FitError(f"the log shows {len(found)} values of {name}, not 1")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise FitError(f"{name} = {found[0]} is not a number") from None
-    if not math.isfinite(value):
-        raise FitError(f"{name} = {value}")
-    return value
-
-
 def complex_column(columns, name):
     try:
         return columns[f"{name}_re"] + 1j * columns[f"{name}_im"]
@@ -476,11 +440,12 @@ def main(argv):
         (folder / stale).unlink(missing_ok=True)
 
     try:
-        log = run_ngspice(folder, "blocks.sp", blocks_deck(header, netlist), "blocks.log")
-        params = fit_blocks(read_table(folder / "blocks.txt"), printed(log, "idd_a"), printed(log, "out_dc_v"), vdd)
-        run_ngspice(folder, "enable.sp", enable_deck(header, netlist), "enable.log")
+        log = spicerun.run(folder, "blocks.sp", "blocks.log", blocks_deck(header, netlist))
+        idd, out_dc = spicerun.value(log, "idd_a"), spicerun.value(log, "out_dc_v")
+        params = fit_blocks(read_table(folder / "blocks.txt"), idd, out_dc, vdd)
+        spicerun.run(folder, "enable.sp", "enable.log", enable_deck(header, netlist))
         params = fit_enable(read_table(folder / "enable.txt"), params)
-    except FitError as problem:
+    except (FitError, spicerun.SpiceError) as problem:
         raise SystemExit(f"fit: {problem}")
 
     (folder / INCLUDE).write_text(model_card(params))

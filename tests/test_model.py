@@ -155,16 +155,6 @@ def test_read_table_missing_file_fails(tmp_path):
         fit.read_table(tmp_path / "blocks.txt")
 
 
-def test_printed_value():
-    assert fit.printed("idd_a = 2.2697e-03\n", "idd_a") == pytest.approx(2.2697e-3)
-
-
-@pytest.mark.parametrize("text", ["", "idd_a = 1\nidd_a = 2\n", "idd_a = nan\n", "idd_a = x\n"])
-def test_printed_missing_or_garbled_fails(text):
-    with pytest.raises(fit.FitError):
-        fit.printed(text, "idd_a")
-
-
 # Enable transient
 
 def test_window_ceff_of_a_capacitor():

@@ -1,4 +1,4 @@
-"""The trim bench's logic step: clock bursts, waveform replay and the sequence check."""
+"""The trim bench's logic: clock bursts, the d_cosim netlist and the sequence check."""
 
 import sys
 from pathlib import Path
@@ -78,31 +78,59 @@ def test_missing_load_is_found():
 def test_missing_column_is_found():
     columns = ideal_outputs()
     del columns["v(test)"]
-    assert logic.check(columns, VDD) == ["the logic's waveform has no column v(test)"]
+    assert logic.check(columns, VDD) == ["the waveform has no column v(test)"]
 
 
-def test_replay_stays_within_tolerance_with_few_points():
-    columns = ideal_outputs()
-    times = columns["time"]
-    for name in logic.OUTPUTS:
-        points = logic.replay(columns, name)
-        assert len(points) < 100
-        replayed = np.interp(times, [time for time, _ in points], [level for _, level in points])
-        assert np.max(np.abs(replayed - columns[f"v({name})"])) <= logic.REPLAY_TOLERANCE_V
-
-
-def test_replay_keeps_a_ripple_larger_than_the_tolerance():
-    times = np.linspace(0, sequence.SEQUENCE_S, 20001)
-    values = np.where(np.abs(times - 5e-6) < 1e-9, 0.01, 0.0)
-    points = logic.replay({"time": times, "v(en)": values}, "en")
-    assert max(level for _, level in points) == pytest.approx(0.01)
-
-
-def test_replay_needs_the_whole_sequence():
+def test_short_waveform_is_found():
     columns = ideal_outputs()
     short = columns["time"] < sequence.SEQUENCE_S / 2
-    with pytest.raises(ValueError, match="not over the sequence"):
-        logic.replay({key: value[short] for key, value in columns.items()}, "en")
+    findings = logic.check({key: value[short] for key, value in columns.items()}, VDD)
+    assert len(findings) == 1 and "before the sequence ends" in findings[0]
+
+
+def test_output_stuck_low_is_found():
+    columns = ideal_outputs()
+    columns["v(en)"] = np.zeros_like(columns["time"])
+    findings = logic.check(columns, VDD)
+    assert sum("en=0" in finding for finding in findings) == 2 * sequence.CODES
+
+
+def test_swapped_trim_bits_are_found():
+    columns = ideal_outputs()
+    columns["v(trim0)"], columns["v(trim2)"] = columns["v(trim2)"], columns["v(trim0)"]
+    findings = logic.check(columns, VDD)
+    # codes 1, 3, 4 and 6 differ in their outer bits, at both ends of each window
+    assert len(findings) == 8
+    assert {finding.split(":")[0] for finding in findings} == {"code 1", "code 3", "code 4", "code 6"}
+
+
+def test_late_charge_is_found():
+    columns = ideal_outputs()
+    columns["time"] = columns["time"] + np.where(columns["time"] > 1e-6, 5e-9, 0)
+    findings = logic.check(columns, VDD)
+    assert any("did not rise within 2 ns" in finding for finding in findings)
+
+
+def test_netlist_maps_the_vectors_top_bit_first():
+    text = logic.netlist(VDD, dict.fromkeys(logic.OUTPUTS, 0.0))
+    cosim = next(line for line in text.splitlines() if line.startswith("alogic"))
+    assert cosim.split("] [")[0] == "alogic [d_trim_in2 d_trim_in1 d_trim_in0 d_test_req d_en_req d_rst_n d_clk"
+    assert cosim.split("] [")[1].startswith("d_ready d_trim2 d_trim1 d_trim0 d_chg d_test d_en]")
+    # ctrl_cosim.sv: inputs[0] is the clock and outputs[0] is EN
+    source = (Path(__file__).resolve().parents[1] / "benches" / "ctrl_cosim.sv").read_text()
+    assert ".clk(inputs[0])" in source and ".EN(outputs[0])" in source and ".trim_in(inputs[6:4])" in source
+    assert "in_low=0.6 in_high=0.6" in text
+
+
+def test_netlist_gives_each_pin_two_paths_and_normal_mode_swaps_them():
+    text = logic.netlist(VDD, dict(zip(logic.OUTPUTS, [1.32, 0, 0, 0, 0, 1.32])))
+    for name in logic.OUTPUTS:
+        assert f"rlogic_{name} logic_{name} {name} 1000" in text
+        assert f"r{name} {name}_feed {name} 1e+12" in text
+    assert "ven en_feed 0 dc 1.32" in text and "vtrim0 trim0_feed 0 dc 0" in text
+    swap = logic.normal_mode().splitlines()
+    assert "alter rlogic_chg = 1e+12" in swap and "alter rchg = 1000" in swap
+    assert len(swap) == 2 * len(logic.OUTPUTS)
 
 
 def test_pwl_wraps_and_rejects_unordered_times():

@@ -1,19 +1,11 @@
-"""dincap_ctrl's part of the trim sequence: the logic alone, as transistors, and its outputs replayed.
-
-The trim bench runs in two steps. First dincap_ctrl's netlist of kit cells runs alone at the
-corner, at the trim supply and temperature, through reset, enable, test-mode entry and a TRIM
-load in each code slot. Its outputs are then replayed as piecewise-linear sources on the macro's
-pins in the trim transient. Simulated together, the logic's clock edges set the time step of the
-whole macro and the macro's steps set those of the logic, which cost ten times the bench alone.
-"""
+"""dincap_ctrl's part of the trim sequence: its RTL in Icarus through ngspice's d_cosim, in the
+macro's own transient, and the check of what it drove onto the macro's pins."""
 
 import numpy as np
 
 from . import sequence
 
 CLOCK_S = 10e-9
-# Clock edges as a clock tree gives them; with 100 ps edges the logic's run stopped on a time step
-# too small at tt once (code 7's loading edge, relative tolerance 1e-3)
 CLOCK_EDGE_S = 200e-12
 
 # TRIM after reset (RTL of dincap_ctrl)
@@ -31,14 +23,21 @@ TRIM_IN_AHEAD_S = 25e-9
 SYNC_EDGES = 2
 CHARGE_CYCLES = 16
 
-# Each logic output drives gates of the switches' input stage (EN the most, 11 um of 0.13 um
-# gates, about 15 fF with overlap and wiring), so each is loaded with 20 fF here
-PIN_LOAD_F = 20e-15
+# Bridges around the logic. The inputs switch at one threshold, because a band between in_low
+# and in_high gives x, and 0-x-1 is two rising edges to the logic.
+LOGIC_DELAY_S = 100e-12
+BRIDGE_EDGE_S = 200e-12
+
+# Output resistance of a drive-1 kit cell, between each bridge and its macro pin
+PIN_R_OHM = 1e3
+# The path that is switched off: the logic's in the AC runs, the DC source's in the transient
+OPEN_OHM = 1e12
 
 OUTPUTS = ("en", "test", "chg", "trim0", "trim1", "trim2")
 
-# A replayed waveform stays within this of the logic's own
-REPLAY_TOLERANCE_V = 2e-3
+# d_cosim takes each vector most significant bit first (ctrl_cosim's inputs[6:0] and outputs[6:0])
+COSIM_INPUTS = ("trim_in2", "trim_in1", "trim_in0", "test_req", "en_req", "rst_n", "clk")
+COSIM_OUTPUTS = ("ready", "trim2", "trim1", "trim0", "chg", "test", "en")
 
 # At the gain windows an output counts as high above 90% of the supply and low below 10%
 LEVEL_FRACTION = 0.1
@@ -103,76 +102,41 @@ def trim_in_points(bit, vdd):
     return step_points(changes, reset, vdd)
 
 
-# Levels and edge times are all that is read from the logic's run. At ngspice's own relative
-# tolerance the edges land within 7 ps of those at the header's 1e-4 (tt), in half the time.
-# Where that run stops on a time step too small, the bench runs it again at the header's tolerance.
-FAST_RELTOL = 1e-3
+def netlist(vdd, levels, vvp="ctrl.vvp"):
+    """Deck lines from the logic's input sources to the macro's pins.
+
+    Each pin has two paths: the logic's bridge through PIN_R_OHM, and a DC source at the given
+    level (a dict by output) through OPEN_OHM. normal_mode() swaps the two for the AC runs."""
+    sources = {"clk": clock_points(vdd), "rst_n": step_points([(RESET_RELEASE_S, 1)], 0, vdd),
+               "en_req": step_points([(REQUEST_S, 1)], 0, vdd), "test_req": step_points([(REQUEST_S, 1)], 0, vdd)}
+    sources |= {f"trim_in{bit}": trim_in_points(bit, vdd) for bit in range(3)}
+    inputs = "\n".join(f"v{name} {name} 0 {pwl(sources[name])}" for name in COSIM_INPUTS)
+    digital_in = " ".join(f"d_{name}" for name in COSIM_INPUTS)
+    digital_out = " ".join(f"d_{name}" for name in COSIM_OUTPUTS)
+    bridged = " ".join(f"logic_{name}" for name in COSIM_OUTPUTS)
+    pins = "\n".join(f"rlogic_{name} logic_{name} {name} {PIN_R_OHM:g}\n"
+                     f"v{name} {name}_feed 0 dc {levels[name]:g}\nr{name} {name}_feed {name} {OPEN_OHM:g}"
+                     for name in OUTPUTS)
+    return f"""* Logic inputs, the clock in bursts around each load
+{inputs}
+ainputs [{' '.join(COSIM_INPUTS)}] [{digital_in}] threshold
+.model threshold adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=10p fall_delay=10p
+
+* dincap_ctrl's RTL in Icarus
+alogic [{digital_in}] [{digital_out}] dincap_ctrl
+.model dincap_ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={LOGIC_DELAY_S:g}
+
+* Outputs with real edges, each through about a drive-1 cell's output resistance onto its pin.
+* The DC sources behind OPEN_OHM hold the pins in the AC runs, after normal_mode's swap.
+aoutputs [{digital_out}] [{bridged}] driver
+.model driver dac_bridge out_low=0 out_high={vdd:g} out_undef=0 t_rise={BRIDGE_EDGE_S:g} t_fall={BRIDGE_EDGE_S:g}
+{pins}
+cready logic_ready 0 20f"""
 
 
-def deck(header, stdcells, netlist, vdd, temp, waveform, reltol=FAST_RELTOL):
-    """ngspice deck of the logic alone through the trim sequence; wrdata writes its outputs.
-    reltol None keeps the header's tolerance."""
-    tolerance = f"option reltol={reltol:g}" if reltol else "* relative tolerance as the header sets it"
-    requests = step_points([(REQUEST_S, 1)], 0, vdd)
-    reset = step_points([(RESET_RELEASE_S, 1)], 0, vdd)
-    loads = "\n".join(f"cload_{name} {name} 0 {PIN_LOAD_F:g}" for name in OUTPUTS)
-    trim_in = "\n".join(f"vtrim_in{bit} trim_in{bit} 0 {pwl(trim_in_points(bit, vdd))}" for bit in range(3))
-    return f"""* dincap_ctrl through the trim sequence, as transistors
-.include {header}
-.include {stdcells}
-.include {netlist}
-
-vlogic logic_vdd 0 {vdd:g}
-vclock clock_source 0 {pwl(clock_points(vdd))}
-rclock clock_source clock 50
-vreset reset_n 0 {pwl(reset)}
-vrequest request 0 {pwl(requests)}
-{trim_in}
-xctrl clock reset_n request request trim_in0 trim_in1 trim_in2 en test chg trim0 trim1 trim2 ready logic_vdd 0 dincap_ctrl
-{loads}
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option temp={temp:g}
-{tolerance}
-save {" ".join(f"v({name})" for name in OUTPUTS)}
-tran 0.1n {sequence.SEQUENCE_S:.9g} 0 {sequence.SLOT_S:g}
-wrdata {waveform} {" ".join(f"v({name})" for name in OUTPUTS)}
-.endc
-.end
-"""
-
-
-def simplified(times, values, tolerance=REPLAY_TOLERANCE_V):
-    """Indices of the points that keep a waveform within tolerance under linear interpolation."""
-    keep = np.zeros(len(times), dtype=bool)
-    keep[[0, -1]] = True
-    spans = [(0, len(times) - 1)]
-    while spans:
-        first, last = spans.pop()
-        if last - first < 2:
-            continue
-        inner = np.arange(first + 1, last)
-        line = np.interp(times[inner], times[[first, last]], values[[first, last]])
-        error = np.abs(values[inner] - line)
-        worst = int(np.argmax(error))
-        if error[worst] > tolerance:
-            middle = int(inner[worst])
-            keep[middle] = True
-            spans += [(first, middle), (middle, last)]
-    return np.flatnonzero(keep)
-
-
-def replay(columns, name):
-    """A logic output as ngspice pwl points, within REPLAY_TOLERANCE_V of the logic's waveform."""
-    times, values = columns["time"], columns[f"v({name})"]
-    if times[0] != 0 or times[-1] < sequence.SEQUENCE_S * (1 - 1e-9):
-        raise ValueError(f"the logic's waveform runs from {times[0]:.4g} to {times[-1]:.4g} s, not over the sequence")
-    points = [(times[index], values[index]) for index in simplified(times, values)]
-    # wrdata's times can lie closer than the deck's 1 fs print resolution; such a pair keeps its first point
-    return [point for index, point in enumerate(points) if index == 0 or point[0] - points[index - 1][0] > 1e-14]
+def normal_mode():
+    """Control lines that hand the macro's pins from the logic to the DC sources."""
+    return "\n".join(f"alter rlogic_{name} = {OPEN_OHM:g}\nalter r{name} = {PIN_R_OHM:g}" for name in OUTPUTS)
 
 
 def level_at(columns, name, time, vdd):
@@ -200,9 +164,11 @@ def crossing(columns, name, after, vdd):
 def check(columns, vdd):
     """What the logic did wrong in the trim sequence, as a list of findings (empty when right)."""
     findings = []
-    for name in OUTPUTS:
-        if f"v({name})" not in columns:
-            return [f"the logic's waveform has no column v({name})"]
+    for name in ("time", *(f"v({name})" for name in OUTPUTS)):
+        if name not in columns:
+            return [f"the waveform has no column {name}"]
+    if columns["time"][-1] < sequence.SEQUENCE_S * (1 - 1e-9):
+        return [f"the waveform stops at {columns['time'][-1]:.4g} s, before the sequence ends"]
     for code in range(sequence.CODES):
         start, window = load_edge(code), sequence.window_start(code)
         window_end = window + sequence.WINDOW_PERIODS / sequence.TONE_HZ
