@@ -47,8 +47,22 @@ build/layout/%.gds: layout/%.tcl layout/gds_fixup.py
 rules: $(LAYOUTS)
 	python3 layout/rules.py $(LAYOUTS)
 
-# Every configuration runs even when an earlier one fails, and any failure fails the target
-RUN_CONFIGS = status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done
+# The configurations run side by side, each into its own log under build/check, and any failure
+# fails the target. The macro's configuration takes every core, because its long runs (enable,
+# lfsr) are queued behind the trim runs and set the wall time; the others take two cores each
+# and end early. Each writes only its own build/signoff/NAME.
+CORES := $(shell nproc)
+SIDE_CORES := 2
+RUN_CONFIGS = mkdir -p build/check; status=0; pids=; \
+	for config in $(CONFIGS); do \
+		cores=$(SIDE_CORES); [ $$config = $(CONFIG) ] && cores=$(CORES); \
+		signoff run -j $$cores $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	set -- $$pids; \
+	for config in $(CONFIGS); do \
+		wait $$1 || status=1; shift; \
+		echo "== signoff run $$config"; cat build/check/$$(basename $$config .toml).log; \
+	done
 
 check: views rules
 	$(RUN_CONFIGS); python3 -m pytest -q tests || status=1; exit $$status

@@ -1,6 +1,7 @@
 """CPU time of each bench from signoff's run folders: python3 -m spicerun.cpu [build/signoff ...]"""
 
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -15,15 +16,30 @@ def run_folders(root):
     return sorted({log.parent for name in RUN_LOGS for log in Path(root).rglob(name)})
 
 
+def log_lifetime(log):
+    """Seconds from the creation of a log to its last write, or None where the file system keeps
+    no creation time. signoff opens a deck's log as ngspice starts, so this is the run's wall time."""
+    done = subprocess.run(["stat", "-c", "%W %.9Y", str(log)], capture_output=True, text=True)
+    born, written = (done.stdout.split() + ["0", "0"])[:2]
+    if done.returncode or float(born) <= 0:
+        return None
+    return max(float(written) - float(born), 0.0)
+
+
 def run_seconds(folder):
-    """Seconds of one run and where they came from: the logs' timing lines, or else the span of
-    the folder's file times (wall time, for decks without a timing line)."""
+    """Seconds of one run and where they came from: the logs' timing lines ("cpu"), or else the
+    wall time of the run's log ("wall"), for decks without a timing line."""
     found = [float(value) for log in sorted(folder.rglob("*.log"))
              for value in TIMES.findall(log.read_text(errors="replace"))]
     if found:
         return sum(found), "cpu"
-    times = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
-    return max(times) - min(times), "span"
+    for name in RUN_LOGS:
+        if (folder / name).is_file():
+            seconds = log_lifetime(folder / name)
+            if seconds is None:
+                raise SystemExit(f"bench cpu: {folder / name} has no timing line and no creation time")
+            return seconds, "wall"
+    raise SystemExit(f"bench cpu: {folder} holds no run log")
 
 
 def bench_table(roots):

@@ -39,12 +39,13 @@ def test_runner_line_is_read(tmp_path):
     assert cpu.TIMES.findall(text) == ["12.5"]
 
 
-def test_run_without_timing_takes_the_span_of_its_files(tmp_path):
-    folder = run_folder(tmp_path, "ac", "tt", {"run.sp": "clean.log", "run.log": "clean.log"})
-    os.utime(folder / "run.sp", (1000, 1000))
-    os.utime(folder / "run.log", (1042, 1042))
-    assert cpu.run_seconds(folder) == (pytest.approx(42), "span")
-    assert cpu.bench_table([tmp_path])[0][-1] == "span"
+def test_run_without_timing_takes_the_life_of_its_log(tmp_path):
+    folder = run_folder(tmp_path, "ac", "tt", {"run.log": "clean.log"})
+    assert cpu.log_lifetime(folder / "run.log") is not None, "the file system keeps no creation times"
+    os.utime(folder / "run.log", (os.stat(folder / "run.log").st_atime, os.stat(folder / "run.log").st_mtime + 42))
+    seconds, source = cpu.run_seconds(folder)
+    assert source == "wall" and seconds == pytest.approx(42, abs=1)
+    assert cpu.bench_table([tmp_path])[0][-1] == "wall"
 
 
 def test_missing_or_empty_folder_fails(tmp_path):

@@ -116,7 +116,7 @@ The gain is trimmed once in production, at 27 C and 1.2 V.
 5. Pick the code whose gain is nearest -5.057 (the output is inverted). The production trim script in `trim/` does this, and it fails on a missing or garbled reading.
 6. Leave test mode with the picked code held. It stays in TRIM over supply and temperature.
 
-The trim testbench runs steps 1, 2 and 4 with dincap_ctrl's synthesised netlist of kit cells as transistors at each corner: the logic runs alone first, with its clock in bursts around each load and held low while the gain is read, and its outputs are then replayed on the macro's pins (design notes, "Logic replayed in the trim bench"). With the clock held, READY does not rise in the testbench; each gain window opens 300 ns after CHG falls, 140 ns after READY would have risen.
+The trim testbench runs steps 1, 2 and 4 with dincap_ctrl's RTL in Icarus, through ngspice's d_cosim, in the macro's own transient at each corner. The clock runs in bursts around each load and is held low while the gain is read, and the testbench checks CHG and the levels of EN, TEST, CHG and TRIM on the macro's pins at every code (design notes, "Logic through d_cosim in the trim bench"). The synthesised netlist of kit cells is simulated as transistors in the enable testbench. With the clock held, READY does not rise in the testbench; each gain window opens 300 ns after CHG falls, 140 ns after READY would have risen.
 
 The target -5.057 is the test-mode gain that gives 12.0 pF at 50 MHz on the extracted core at tt. As an example, the typical die in the CI run of commit 1dc3ca0 read -4.847 at code 2 and -5.052 at code 3. Code 3 is nearer the target and was picked, and Ceff at 50 MHz then moved from 12.49 pF (code 4) to 11.99 pF.
 

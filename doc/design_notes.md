@@ -320,3 +320,41 @@ The trim bench at tt (`signoff sim signoff/dincap.toml trim --corner tt`, all 15
 ## Tooling
 
 xschem 3.4.7 reads `top_is_subckt`, not `top_subckt`, to write a real `.subckt` line. In ngspice's control language `>` redirects output, so comparisons use `gt` and `le`. A figure computed as 0 times a negative number prints as -0, so the startup bench takes the absolute value of a product that can only be zero or positive. `signoff sim` with `--at` runs every combination at once unless `-j` is given, so the record targets pass `-j`.
+
+## Logic through d_cosim in the trim bench
+
+The two-step trim bench above still cost 5.7 CPU minutes a run at tt (341 s on average over the five tt runs, 1702 s of user time for `signoff sim -j 1 signoff/dincap.toml trim --corner tt --samples 0` on commit bcf91bc), and most of it went into dincap_ctrl's 900 transistors. A CI run makes 45 trim runs. The enable bench keeps the transistor netlist at every corner, so the trim bench now takes EN, TEST, CHG and TRIM from the same RTL (rtl/dincap_ctrl.sv) in Icarus, through ngspice's d_cosim, in the macro's own transient. This is the logic bench's arrangement: one input vector and one output vector through benches/ctrl_cosim.sv, adc bridges at one threshold (VDD/2), dac bridges with 200 ps edges, and each output through 1 kohm, about a drive-1 kit cell, onto the macro's pin. The clock keeps its bursts (22 edges over the opening slot and 19 a code slot), so the logic's events do not set the time step through the gain windows.
+
+The bench reads the logic from the same transient. It writes the six pins beside TIN and ATEST and fails the run unless CHG rose within 2 ns of each load and stayed high for 160 ns, and EN and TEST were high, CHG low and TRIM on the slot's code at both ends of each gain window (trim/logic.py). At tt CHG crosses VDD/2 0.26 ns after each loading edge.
+
+The AC runs need normal mode on the pins, and the logic's state at a fresh operating point is not the one we want. Each pin therefore has two paths, the logic's 1 kohm and a DC source behind 1e12 ohm, and before the AC runs the bench swaps the two resistances. The macro stays one circuit, so the transient and the AC runs share one mismatch draw. Both AC runs print the resistances and the DC levels, and the bench checks them. ngspice starts the co-simulation again for each AC analysis and warns "mismatched XSPICE/co-simulator input counts: 7/0", because the Icarus side has no ports the second time. The logic is cut off by then, so the warning is harmless, and the transient, where the logic counts, has no such warning.
+
+We compared it with the two-step bench at tt and its four range points (`signoff sim -j 1 signoff/dincap.toml trim --corner tt --samples 0`, commit bcf91bc against the working tree of this change). Every run picked code 3, and every trimmed and untrimmed Ceff agreed to the printed five digits (values.csv identical):
+
+| Point | untrimmed | trimmed |
+|---|---|---|
+| tt, 27 C, 1.2 V | 12.487 pF | 11.991 pF |
+| -20 C, 1.08 V | 11.844 pF | 11.377 pF |
+| -20 C, 1.32 V | 12.416 pF | 11.914 pF |
+| 105 C, 1.08 V | 11.167 pF | 10.792 pF |
+| 105 C, 1.32 V | 12.658 pF | 12.151 pF |
+
+At tt nominal the AC figures agree to 1e-7 (12.486589 against 12.486588 pF untrimmed), since the AC runs see the same DC levels through the same 1 kohm. The eight gains moved by at most 0.004% with the 0.5 ns step limit of both benches (code 0 read -4.34181 before and -4.34163 after, code 3 -5.05162 and -5.05142). The run took 184 s of CPU instead of 341 s, now with no separate logic run.
+
+## Trim transient step limit
+
+With the logic out of the way, the macro's transient is the whole cost of a trim run, and its 0.5 ns step limit gave 200 points a tone period where the gain reading needs 16. We ran the same tt nominal deck of the d_cosim bench by hand at three limits (ngspice alone, one thread, machine otherwise quiet):
+
+| Step limit | CPU | code 0 gain | code 3 gain | code 7 gain | code |
+|---|---|---|---|---|---|
+| 0.5 ns | 184 s | -4.34163 | -5.05142 | -5.73718 | 3 |
+| 1 ns | 109 s | -4.34166 | -5.05146 | -5.73725 | 3 |
+| 2 ns | 81 s | -4.34153 | -5.05135 | -5.73719 | 3 |
+
+Between 0.5 and 2 ns every gain moved by less than 0.003%, against trim steps of 1.6 to 4.7% and a typical die 0.1% from the target, and the logic check passed on each. The Ceff figures come from the AC runs and do not depend on the step. The bench now limits the step to 2 ns. Through signoff the five tt runs took 82 s on average (`signoff sim -j 1 signoff/dincap.toml trim --corner tt --samples 0`, same figures as in the table above), and the gains moved by at most 0.007% from the two-step bench.
+
+## One runner for the command benches
+
+The trim, model (with the fit) and logic benches each ran ngspice with a failure pattern of their own, and only the fit's pattern caught "gmin stepping failed", "source stepping failed" and "singular matrix". They now share spicerun/, with the union of the three patterns and one value reader. Taken plainly, the union would void good runs, because ngspice prints a singular matrix or a failed gmin stepping on its way to an operating point that source stepping then finds. Those two count only when no later line says that a stepping completed. A failed source stepping always voids the run, because ngspice then falls back to a transient operating point, which leaves latches metastable. None of the trim bench's ten logs at tt (old and new bench) or the model and logic logs holds a failure by the new pattern, and the model bench (`signoff sim -j 1 signoff/dincap.toml model --corner tt`) and the logic bench (`signoff sim -j 1 signoff/dincap.toml logic`) wrote the same values.csv on commit bcf91bc and on this change (model_agreement 4.114%, model_transfer 5.71e-9 %, macro_transfer 3.73e-8 %, code_steps_falling 0; logic failures 0, unknown_outputs 0).
+
+The runner also appends ngspice's CPU time to each log, and `python3 -m spicerun.cpu build/signoff` sums it for each bench. Decks that print `rusage time` give their analysis time instead. The ac, idd and startup decks print neither, so for them the script takes the time from the creation of the run's log to its last write. The first version used the span of all files in the run folder, which was wrong, because signoff writes the netlists and header of a run when it queues it, long before the run starts.
