@@ -23,7 +23,7 @@ views: $(NETLISTS) $(CTRL)
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc xschem/netlist.sh
 	bash xschem/netlist.sh $*
 
-# Control logic in kit cells, simulated as transistors by the enable and trim benches
+# Control logic in kit cells, simulated as transistors by the enable bench
 ctrl: $(CTRL)
 
 $(CTRL): rtl/dincap_ctrl.sv rtl/synth.tcl ctrl/netlist.py

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who worked concrete cases through it, and a second review of the plan added two more cases (S1 and S2). Each row gives the failing case, its severity, what the design does about it, and the test or run that covers it. Rows R1 to S2 came from the first review. Their figures are from the schematic in the CI run on a clean clone of commit e849b43 and describe that circuit, unless a row says otherwise. Rows V1 to V6 came from a review of commit 9dab91b, and their figures are from the extracted core. Rows W1 to W5 are faults that later work on the reference, the model and the control logic found and fixed or listed. The README holds the figures of the final CI run.
+The plan was reviewed before design by reviewers who worked concrete cases through it, and a second review of the plan added two more cases (S1 and S2). Each row gives the failing case, its severity, what the design does about it, and the test or run that covers it. Rows R1 to S2 came from the first review. Their figures are from the schematic in the CI run on a clean clone of commit e849b43 and describe that circuit, unless a row says otherwise. Rows V1 to V6 came from a review of commit 9dab91b, and their figures are from the extracted core. Rows W1 to W6 are faults that later work on the reference, the model and the control logic found and fixed or listed. Row X6 came from a review of commit bcf91bc. The README holds the figures of the final CI run.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,8 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
      - serious
      - Not mended. A trim that reads Ceff itself (the test tone's current into the port, or a reading of CL against a reference) would take out the MIM spread; the gain target alone cannot, since the trimmed spread over the corners and ranges is already wider than the 10.2 to 13.8 pF window. Listed in signoff/pending (crossings).
      - ``make crossings`` (trim bench at both passives-against-transistors corners and their range points, design notes).
+   * - X6
+     - A CI run took 60.7 minutes of wall time and 445 CPU minutes on 8 cores (CI run of commit bcf91bc), twice the 30-minute aim, because each of the 45 trim runs first simulated dincap_ctrl's transistor netlist (341 s a run at tt with the macro).
+     - minor
+     - The trim bench takes the logic from the same RTL through ngspice's d_cosim in the macro's own transient, at a 2 ns step limit, and checks the logic's outputs on the pins at every code; 82 s a run at tt with the same codes and Ceff. The enable bench keeps the transistor netlist at every corner. The configurations of ``make check`` run side by side.
+     - Wall time of ``.ci/run`` on a clean clone, with each bench's CPU time from ``python3 -m spicerun.cpu`` (README, "Run time"); the trim figures before and after in the design notes.

@@ -106,4 +106,25 @@ The SPICE port order is `VDD VSS EN TEST CHG TRIM0 TRIM1 TRIM2 TIN ATEST`.
 
 ## Run time
 
-The CI run of commit d6fded0 took 4050 s of wall time on 8 cores (`make check` 4049 s), with 26,218 s of user CPU time in its own processes. For its first 25 to 38 minutes the three LFSR record runs of the model were finishing on three of the cores. The trim bench (45 runs on the extracted core) sets the wall time: each run first simulates dincap_ctrl's transistor netlist through the trim sequence (about 3 to 5 minutes of CPU), then the macro with the logic's outputs replayed. The CI run of commit 1dc3ca0, before the logic went into the trim bench, took 1881 s and 12,907 s of user CPU. Every ngspice run uses one thread.
+`.ci/run` ends by printing the CPU time of the whole run (bash's `times`, children's line) and a table of each bench's CPU time, which `python3 -m spicerun.cpu build/signoff` sums from the run folders. The command benches log ngspice's CPU time after each deck, and most decks print `rusage time` (analysis time). The ac, idd and startup decks print neither, so their figure is the wall time of the run's log. Every ngspice run uses one thread.
+
+`make check` runs the configurations side by side. The macro's configuration takes every core and the others two each, and each writes its log to build/check. The macro's configuration sets the wall time, because signoff queues its runs in the order of the rows, and the enable and LFSR runs, the longest, come after the 33 trim runs of ceff_trimmed and ceff_trimmed_mismatch.
+
+Each bench's CPU time a run, taken one bench at a time at tt on an otherwise idle machine (`signoff sim -j 1 signoff/dincap.toml BENCH --corner tt --samples 0`, margin from signoff/dincap_margins.toml, DRC and LVS from `signoff run -j 1 signoff/dincap_core.toml --only drc,lvs`, the trim bench on commit 771305e and the others on commit 2708442, which differ only in the trim bench's step limit), and the runs that a CI run makes:
+
+| Bench | CPU a run | Runs in CI | CPU minutes |
+|---|---|---|---|
+| trim | 82 s (93 s at slow) | 45 | 65 |
+| enable | 592 s | 3 | 30 |
+| startup | 3 s (1 us ramp), 225 s (1 ms ramp), wall | 6 | 11 |
+| lfsr | 427 s | 3 | 21 |
+| model | 88 s | 3, and 3 for the fault on model_trim_monotonic | 9 |
+| logic | 95 s | 1, and 1 for the fault on logic_bench | 3 |
+| testmode | 27 s | 3 | 1.4 |
+| ac | 3 s, wall | 15, 3 for the fault on ceff_min, 3 in dincap_core | 1.1 |
+| flow | 65 s on two threads (56 s wall) | 1 | 1.1 |
+| idd | 6 s, wall | 3 | 0.3 |
+| DRC and LVS of the core | 18 s | 1, and the DRC fault | 0.6 |
+| switches, input, codes, margin | 3 s, 1 s, 1 s, 0.5 s | 3 each | 0.3 |
+
+That is about 144 CPU minutes, or 18 minutes on 8 cores if the runs packed perfectly. The enable runs (592 s at tt here; the slow run took 14 minutes in the CI run of commit b1f6a28, before the standby clamp of vcg) start after the trim runs ahead of them in the queue, about 7 minutes in, and end about 21 to 23 minutes into the configuration's run. Before this change the trim bench took 341 s a run at tt (dincap_ctrl's transistor netlist alone, then the macro), and a CI run of commit bcf91bc took 60.7 minutes of wall time and 445 CPU minutes. The CI run of commit d6fded0 took 4050 s of wall time on 8 cores (`make check` 4049 s), with 26,218 s of user CPU time, and the CI run of commit 1dc3ca0, before the logic went into the trim bench, took 1881 s and 12,907 s.

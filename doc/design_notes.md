@@ -350,11 +350,20 @@ With the logic out of the way, the macro's transient is the whole cost of a trim
 | 0.5 ns | 184 s | -4.34163 | -5.05142 | -5.73718 | 3 |
 | 1 ns | 109 s | -4.34166 | -5.05146 | -5.73725 | 3 |
 | 2 ns | 81 s | -4.34153 | -5.05135 | -5.73719 | 3 |
+| 4 ns | 70 s | -4.3416 | -5.05149 | -5.73718 | 3 |
 
-Between 0.5 and 2 ns every gain moved by less than 0.003%, against trim steps of 1.6 to 4.7% and a typical die 0.1% from the target, and the logic check passed on each. The Ceff figures come from the AC runs and do not depend on the step. The bench now limits the step to 2 ns. Through signoff the five tt runs took 82 s on average (`signoff sim -j 1 signoff/dincap.toml trim --corner tt --samples 0`, same figures as in the table above), and the gains moved by at most 0.007% from the two-step bench.
+Between 0.5 and 2 ns every gain moved by less than 0.003%, against trim steps of 1.6 to 4.7% and a typical die 0.1% from the target, and the logic check passed on each. The Ceff figures come from the AC runs and do not depend on the step. The bench now limits the step to 2 ns. A 4 ns limit saved only another 14% and leaves 25 steps a tone period, near the reader's floor of 16, so we did not take it. Through signoff the five tt runs took 82 s on average (`signoff sim -j 1 signoff/dincap.toml trim --corner tt --samples 0`, same figures as in the table above), and the gains moved by at most 0.007% from the two-step bench.
 
 ## One runner for the command benches
 
 The trim, model (with the fit) and logic benches each ran ngspice with a failure pattern of their own, and only the fit's pattern caught "gmin stepping failed", "source stepping failed" and "singular matrix". They now share spicerun/, with the union of the three patterns and one value reader. Taken plainly, the union would void good runs, because ngspice prints a singular matrix or a failed gmin stepping on its way to an operating point that source stepping then finds. Those two count only when no later line says that a stepping completed. A failed source stepping always voids the run, because ngspice then falls back to a transient operating point, which leaves latches metastable. None of the trim bench's ten logs at tt (old and new bench) or the model and logic logs holds a failure by the new pattern, and the model bench (`signoff sim -j 1 signoff/dincap.toml model --corner tt`) and the logic bench (`signoff sim -j 1 signoff/dincap.toml logic`) wrote the same values.csv on commit bcf91bc and on this change (model_agreement 4.114%, model_transfer 5.71e-9 %, macro_transfer 3.73e-8 %, code_steps_falling 0; logic failures 0, unknown_outputs 0).
 
 The runner also appends ngspice's CPU time to each log, and `python3 -m spicerun.cpu build/signoff` sums it for each bench. Decks that print `rusage time` give their analysis time instead. The ac, idd and startup decks print neither, so for them the script takes the time from the creation of the run's log to its last write. The first version used the span of all files in the run folder, which was wrong, because signoff writes the netlists and header of a run when it queues it, long before the run starts.
+
+## CI past 30 minutes
+
+The CI run of commit bcf91bc took 60.7 minutes of wall time and 445 CPU minutes on 8 cores, against 31 minutes before the logic went into the trim bench. With the trim bench on d_cosim at a 2 ns step, the benches of a CI run add up to about 144 CPU minutes (README, "Run time", with each bench's time a run at tt). The trim bench is still the largest part (45 runs of about 85 s), then the enable bench (3 runs of about 10 minutes, dincap_ctrl's transistor netlist included) and the LFSR bench (3 runs of 7 minutes).
+
+The wall time then depends on when the long runs start. signoff queues a configuration's runs in the order of its rows, so the enable and LFSR runs wait behind the 33 trim runs of ceff_trimmed and ceff_trimmed_mismatch. `make check` used to run the configurations one after the other, so the core, margin and crossings configurations added their own time at the end. They now run side by side: the macro's configuration with every core (`-j $(nproc)`), each other one with two. We kept the others to two cores so the long runs of the macro's configuration do not share a core with many others for long, since each run gets its share of a core for as long as more runs than cores are active. Each signoff run writes only its own build/signoff/NAME, and the views and layouts are built by make before any of them starts.
+
+We also tried a 200 ps step limit in the LFSR bench (run.sp of `signoff sim -j 1 signoff/dincap.toml lfsr --corner tt`, run by hand). It saved 16% of the 427 s but moved the no-macro peak-to-peak from 98.66 to 99.57 mV and the noise ratio from 0.5073 to 0.5030, which eases the row, so the bench keeps its 100 ps.
