@@ -325,7 +325,7 @@ xschem 3.4.7 reads `top_is_subckt`, not `top_subckt`, to write a real `.subckt` 
 
 The two-step trim bench above still cost 5.7 CPU minutes a run at tt (341 s on average over the five tt runs, 1702 s of user time for `signoff sim -j 1 signoff/dincap.toml trim --corner tt --samples 0` on commit bcf91bc), and most of it went into dincap_ctrl's 900 transistors. A CI run makes 45 trim runs. The enable bench keeps the transistor netlist at every corner, so the trim bench now takes EN, TEST, CHG and TRIM from the same RTL (rtl/dincap_ctrl.sv) in Icarus, through ngspice's d_cosim, in the macro's own transient. This is the logic bench's arrangement: one input vector and one output vector through benches/ctrl_cosim.sv, adc bridges at one threshold (VDD/2), dac bridges with 200 ps edges, and each output through 1 kohm, about a drive-1 kit cell, onto the macro's pin. The clock keeps its bursts (22 edges over the opening slot and 19 a code slot), so the logic's events do not set the time step through the gain windows.
 
-The bench reads the logic from the same transient. It writes the six pins beside TIN and ATEST and fails the run unless CHG rose within 2 ns of each load and stayed high for 160 ns, and EN and TEST were high, CHG low and TRIM on the slot's code at both ends of each gain window (trim/logic.py). At tt CHG crosses VDD/2 0.26 ns after each loading edge.
+The bench reads the logic from the same transient. It writes the six pins beside TIN and ATEST and fails the run unless CHG rose within 2 ns of each load and stayed high for 160 ns, and EN and TEST were high, CHG low and TRIM on the slot's code at both ends of each gain window (trim/logic.py). At tt CHG crosses VDD/2 0.26 ns after each loading edge. With CHARGE_CYCLES set to 15 in a copy of the RTL (tree of commit 5626133, tt nominal run by hand with signoff's header and netlist), the bench stopped with "code 0: CHG was high for 150.0 ns, not 160 ns" and exit 1.
 
 The AC runs need normal mode on the pins, and the logic's state at a fresh operating point is not the one we want. Each pin therefore has two paths, the logic's 1 kohm and a DC source behind 1e12 ohm, and before the AC runs the bench swaps the two resistances. The macro stays one circuit, so the transient and the AC runs share one mismatch draw. Both AC runs print the resistances and the DC levels, and the bench checks them. ngspice starts the co-simulation again for each AC analysis and warns "mismatched XSPICE/co-simulator input counts: 7/0", because the Icarus side has no ports the second time. The logic is cut off by then, so the warning is harmless, and the transient, where the logic counts, has no such warning.
 
