@@ -112,7 +112,7 @@ def test_late_charge_is_found():
 
 
 def test_netlist_maps_the_vectors_top_bit_first():
-    text = logic.netlist(VDD, dict.fromkeys(logic.OUTPUTS, 0.0))
+    text = logic.netlist(VDD)
     cosim = next(line for line in text.splitlines() if line.startswith("alogic"))
     assert cosim.split("] [")[0] == "alogic [d_trim_in2 d_trim_in1 d_trim_in0 d_test_req d_en_req d_rst_n d_clk"
     assert cosim.split("] [")[1].startswith("d_ready d_trim2 d_trim1 d_trim0 d_chg d_test d_en]")
@@ -122,15 +122,11 @@ def test_netlist_maps_the_vectors_top_bit_first():
     assert "in_low=0.6 in_high=0.6" in text
 
 
-def test_netlist_gives_each_pin_two_paths_and_normal_mode_swaps_them():
-    text = logic.netlist(VDD, dict(zip(logic.OUTPUTS, [1.32, 0, 0, 0, 0, 1.32])))
+def test_netlist_drives_each_pin_through_a_cell_resistance_only():
+    text = logic.netlist(VDD)
     for name in logic.OUTPUTS:
         assert f"rlogic_{name} logic_{name} {name} 1000" in text
-        assert f"r{name} {name}_feed {name} 1e+12" in text
-    assert "ven en_feed 0 dc 1.32" in text and "vtrim0 trim0_feed 0 dc 0" in text
-    swap = logic.normal_mode().splitlines()
-    assert "alter rlogic_chg = 1e+12" in swap and "alter rchg = 1000" in swap
-    assert len(swap) == 2 * len(logic.OUTPUTS)
+        assert f"{name}_feed" not in text
 
 
 def test_pwl_wraps_and_rejects_unordered_times():

@@ -30,8 +30,6 @@ BRIDGE_EDGE_S = 200e-12
 
 # Output resistance of a drive-1 kit cell, between each bridge and its macro pin
 PIN_R_OHM = 1e3
-# The path that is switched off: the logic's in the AC runs, the DC source's in the transient
-OPEN_OHM = 1e12
 
 OUTPUTS = ("en", "test", "chg", "trim0", "trim1", "trim2")
 
@@ -102,11 +100,8 @@ def trim_in_points(bit, vdd):
     return step_points(changes, reset, vdd)
 
 
-def netlist(vdd, levels, vvp="ctrl.vvp"):
-    """Deck lines from the logic's input sources to the macro's pins.
-
-    Each pin has two paths: the logic's bridge through PIN_R_OHM, and a DC source at the given
-    level (a dict by output) through OPEN_OHM. normal_mode() swaps the two for the AC runs."""
+def netlist(vdd, vvp="ctrl.vvp"):
+    """Deck lines from the logic's input sources, through d_cosim, to the macro's pins."""
     sources = {"clk": clock_points(vdd), "rst_n": step_points([(RESET_RELEASE_S, 1)], 0, vdd),
                "en_req": step_points([(REQUEST_S, 1)], 0, vdd), "test_req": step_points([(REQUEST_S, 1)], 0, vdd)}
     sources |= {f"trim_in{bit}": trim_in_points(bit, vdd) for bit in range(3)}
@@ -114,9 +109,7 @@ def netlist(vdd, levels, vvp="ctrl.vvp"):
     digital_in = " ".join(f"d_{name}" for name in COSIM_INPUTS)
     digital_out = " ".join(f"d_{name}" for name in COSIM_OUTPUTS)
     bridged = " ".join(f"logic_{name}" for name in COSIM_OUTPUTS)
-    pins = "\n".join(f"rlogic_{name} logic_{name} {name} {PIN_R_OHM:g}\n"
-                     f"v{name} {name}_feed 0 dc {levels[name]:g}\nr{name} {name}_feed {name} {OPEN_OHM:g}"
-                     for name in OUTPUTS)
+    pins = "\n".join(f"rlogic_{name} logic_{name} {name} {PIN_R_OHM:g}" for name in OUTPUTS)
     return f"""* Logic inputs, the clock in bursts around each load
 {inputs}
 ainputs [{' '.join(COSIM_INPUTS)}] [{digital_in}] threshold
@@ -126,17 +119,11 @@ ainputs [{' '.join(COSIM_INPUTS)}] [{digital_in}] threshold
 alogic [{digital_in}] [{digital_out}] dincap_ctrl
 .model dincap_ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={LOGIC_DELAY_S:g}
 
-* Outputs with real edges, each through about a drive-1 cell's output resistance onto its pin.
-* The DC sources behind OPEN_OHM hold the pins in the AC runs, after normal_mode's swap.
+* Outputs with real edges, each through about a drive-1 cell's output resistance onto its pin
 aoutputs [{digital_out}] [{bridged}] driver
 .model driver dac_bridge out_low=0 out_high={vdd:g} out_undef=0 t_rise={BRIDGE_EDGE_S:g} t_fall={BRIDGE_EDGE_S:g}
 {pins}
 cready logic_ready 0 20f"""
-
-
-def normal_mode():
-    """Control lines that hand the macro's pins from the logic to the DC sources."""
-    return "\n".join(f"alter rlogic_{name} = {OPEN_OHM:g}\nalter r{name} = {PIN_R_OHM:g}" for name in OUTPUTS)
 
 
 def level_at(columns, name, time, vdd):

@@ -379,7 +379,7 @@ The two-step trim bench above still cost 5.7 CPU minutes a run at tt (341 s on a
 
 The bench reads the logic from the same transient. It writes the six pins beside TIN and ATEST and fails the run unless CHG rose within 2 ns of each load and stayed high for 160 ns, and EN and TEST were high, CHG low and TRIM on the slot's code at both ends of each gain window (trim/logic.py). At tt CHG crosses VDD/2 0.26 ns after each loading edge. With CHARGE_CYCLES set to 15 in a copy of the RTL (tree of commit 5626133, tt nominal run by hand with signoff's header and netlist), the bench stopped with "code 0: CHG was high for 150.0 ns, not 160 ns" and exit 1.
 
-The AC runs need normal mode on the pins, and the logic's state at a fresh operating point is not the one we want. Each pin therefore has two paths, the logic's 1 kohm and a DC source behind 1e12 ohm, and before the AC runs the bench swaps the two resistances. The macro stays one circuit, so the transient and the AC runs share one mismatch draw. Both AC runs print the resistances and the DC levels, and the bench checks them. ngspice starts the co-simulation again for each AC analysis and warns "mismatched XSPICE/co-simulator input counts: 7/0", because the Icarus side has no ports the second time. The logic is cut off by then, so the warning is harmless, and the transient, where the logic counts, has no such warning.
+The AC runs at the corner need normal mode on the pins. They run in a second ngspice deck (trim_ac.sp) with the same elements in the same order, the pins held by DC sources through the same 1 kohm and no logic, and the bench picks the code in Python between the two decks. The header's seed then gives the macro the same mismatch draw in both decks (see "Trim run hung in d_cosim" below for why the logic cannot share a deck with the AC runs). Both AC runs print the DC levels of the pins and the supply, and the bench checks them against normal mode and the code.
 
 We compared it with the two-step bench at tt and its four range points (`signoff sim -j 1 signoff/dincap.toml trim --corner tt --samples 0`, commit bcf91bc against the working tree of this change). Every run picked code 3, and every trimmed and untrimmed Ceff agreed to the printed five digits (values.csv identical):
 
@@ -419,3 +419,7 @@ The CI run of commit bcf91bc took 60.7 minutes of wall time and 445 CPU minutes 
 The wall time then depends on when the long runs start. signoff queues a configuration's runs in the order of its rows, so the enable and LFSR runs wait behind the 33 trim runs of ceff_trimmed and ceff_trimmed_mismatch. `make check` used to run the configurations one after the other, so the core, margin and crossings configurations added their own time at the end. They now run side by side: the macro's configuration with every core (`-j $(nproc)`), each other one with two. We kept the others to two cores so the long runs of the macro's configuration do not share a core with many others for long, since each run gets its share of a core for as long as more runs than cores are active. Each signoff run writes only its own build/signoff/NAME, and the views and layouts are built by make before any of them starts.
 
 We also tried a 200 ps step limit in the LFSR bench (run.sp of `signoff sim -j 1 signoff/dincap.toml lfsr --corner tt`, run by hand). It saved 16% of the 427 s but moved the no-macro peak-to-peak from 98.66 to 99.57 mV and the noise ratio from 0.5073 to 0.5030, which eases the row, so the bench keeps its 100 ps.
+
+## Trim run hung in d_cosim
+
+In the first CI run with the logic in d_cosim (clean clone of commit 84477e1), the trim run at fast, mismatch sample 8, stopped using CPU after its second AC analysis and sat there until signoff's time-out. That bench ran the transient and both AC runs in one deck. ngspice restarts every code model at each analysis, and for d_cosim the Icarus side answers "This VVP simulation has already run and can not be reused"; most runs went on past it, this one waited for ever. The logic must therefore see exactly one analysis in a process. The transient with the logic is now one deck, and the two AC runs are a second deck without the logic, with the pins on DC sources through the logic's 1 kohm. Both decks place the macro's elements in the same order, so the header's seed gives the same mismatch draw. We checked this on two samples of that CI run by running the new AC deck with the run's own header and netlist and the code it had picked: tt sample 3 read 11.762721 and 12.030577 pF (untrimmed, trimmed) against 11.762721 and 12.030577 pF from the single deck, and slow sample 5 read 12.769838 and 11.823848 pF against 12.769839 and 11.823847 pF.
