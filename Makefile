@@ -48,10 +48,11 @@ rules: $(LAYOUTS)
 	python3 layout/rules.py $(LAYOUTS)
 
 # The configurations run side by side, each into its own log under build/check, and any failure
-# fails the target. The macro's configuration takes every core, because its long runs (enable,
-# lfsr) are queued behind the trim runs and set the wall time; the others take two cores each
-# and end early. Each writes only its own build/signoff/NAME.
-CORES := $(shell nproc)
+# fails the target. The macro's configuration takes half as many runs again as there are cores,
+# because signoff splits its cores among the four faults, which run after every row, and the
+# long runs (enable, lfsr) are queued behind the trim runs. The others take two cores each and
+# end early. Each writes only its own build/signoff/NAME.
+CORES := $(shell echo $$(( $$(nproc) * 3 / 2 )))
 SIDE_CORES := 2
 RUN_CONFIGS = mkdir -p build/check; status=0; pids=; \
 	for config in $(CONFIGS); do \

@@ -12,8 +12,8 @@ from trim.tone import tone  # noqa: E402
 
 # Tone timing of benches/compression.sp, in periods of the tone
 RAMP_PERIODS = 4
-SETTLE_PERIODS = 4
-WINDOW_PERIODS = 8
+SETTLE_PERIODS = 2
+WINDOW_PERIODS = 4
 
 # A port amplitude this far from the deck's drive means the bench did not run as written
 AMPLITUDE_TOLERANCE = 0.05

@@ -44,14 +44,14 @@ let hz = real(frequency)
 let ceff = real(imag(i(vsense)/v(port))/(2*pi*frequency))
 wrdata small_signal.txt hz ceff
 
-* 30 mV and 1 mV tones at 20 and 50 MHz, 16 periods each at 200 steps a period. The post script
-* reads the last 8 periods, as RAMP_PERIODS, SETTLE_PERIODS and WINDOW_PERIODS there say.
+* 30 mV and 1 mV tones at 20 and 50 MHz, 10 periods each at 200 steps a period. The post script
+* reads the last 4 periods, as RAMP_PERIODS, SETTLE_PERIODS and WINDOW_PERIODS there say.
 foreach millivolts 30 1
   foreach megahertz 20 50
     alter vfrequency dc = $megahertz
     alter vamplitude dc = $millivolts
     let max_step = 1e-6/$megahertz/200
-    let stop_time = 16e-6/$megahertz
+    let stop_time = 10e-6/$megahertz
     tran $&max_step $&stop_time 0 $&max_step
     wrdata tone_{$megahertz}mhz_{$millivolts}mv.txt v(port) i(vsense)
   end

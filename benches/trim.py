@@ -19,8 +19,8 @@ TRIM_TEMP = 27
 UNTRIMMED_CODE = 4
 CEFF_HZ = 50e6
 TONE_V = 2e-3
-# At least 50 steps a tone period. Against a 0.5 ns limit the gains move by at most 0.004%, in 45% of the CPU time.
-MAX_STEP_S = 2e-9
+# At least 25 steps a tone period. Against a 0.5 ns limit the gains move by at most 0.003%, in 38% of the CPU time.
+MAX_STEP_S = 4e-9
 
 VVP = "ctrl.vvp"
 WAVEFORM = "sequence.txt"

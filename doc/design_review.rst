@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who worked concrete cases through it, and a second review of the plan added two more cases (S1 and S2). Each row gives the failing case, its severity, what the design does about it, and the test or run that covers it. Rows R1 to S2 came from the first review. Their figures are from the schematic in the CI run on a clean clone of commit e849b43 and describe that circuit, unless a row says otherwise. Rows V1 to V6 came from a review of commit 9dab91b, and their figures are from the extracted core. Rows W1 to W6 are faults that later work on the reference, the model and the control logic found and fixed or listed. Row X6 came from a review of commit bcf91bc. The README holds the figures of the final CI run.
+The plan was reviewed before design by reviewers who worked concrete cases through it, and a second review of the plan added two more cases (S1 and S2). Each row gives the failing case, its severity, what the design does about it, and the test or run that covers it. Rows R1 to S2 came from the first review. Their figures are from the schematic in the CI run on a clean clone of commit e849b43 and describe that circuit, unless a row says otherwise. Rows V1 to V6 came from a review of commit 9dab91b, and their figures are from the extracted core. Rows W1 to W6 are faults that later work on the reference, the model and the control logic found and fixed or listed. Rows X1 to X6 came from a review of commit bcf91bc, and their figures are from the CI run on a clean clone of commit 84477e1 (extracted core) unless a row says otherwise. The README holds the figures of the final CI run.
 
 .. list-table::
    :header-rows: 1
@@ -46,12 +46,12 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
      - The fast corner runs out of headroom because constant-gm bias makes saturation voltages and I·R levels about twice as large.
      - serious
      - O1 held by the bleed servo, VBF replica for the follower, wide tail, cascodes and bleed. Still short at fast process, 105 C and 1.08 V (S1).
-     - margin bench and its own rows at every corner, codes 0, 4 and 7 (worst 31 mV). The 40 mV, 20 MHz compression run is not yet run. supply_noise at fast is 0.52.
+     - margin bench and its own rows at every corner, codes 0, 4 and 7 (worst 31 mV). The compression bench of X3 runs 30 mV at 20 and 50 MHz; the 40 mV case with its 3% bar is not run. supply_noise at fast is 0.54 (CI run of commit 84477e1).
    * - R8
      - The start-up injector fights the EN clamp in standby.
      - serious
      - The injector has a series device gated by EN (MSU2), and no replica chain conducts in standby (MENB).
-     - idd bench prints startup_off_ua (0.003 uA at fast). idd_disabled is 1.59 uA at fast.
+     - idd_disabled at the fast corner, the worse of codes 4 and 7: 1.10 uA (CI run of commit 84477e1). No bench reads the start-up branch's own current; the figure of 0.003 uA once quoted here came from a probe that no bench keeps. reference_current (X2) shows the injector still starts the reference.
    * - R9
      - The Ceff formula put k_f on the 1, and the trim target sat at the window's edge.
      - serious
@@ -111,7 +111,7 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
      - Standby was 1.74 uA at fast, 105 C, code 7.
      - minor
      - The wide tail is cascoded and the bleed is shorter. A forward-biased well found on the way (design notes) was fixed.
-     - idd_disabled: 0.97 uA at the fast corner (extracted, CI run of commit ca12c15).
+     - idd_disabled at the fast corner: 1.07 uA at code 4 and 1.10 uA at code 7 (extracted, CI run of commit 84477e1).
    * - W1
      - The reference current rose 10.5% from 1.08 to 1.32 V at fast and 105 C, so the reference missed its 5% band for 54.5 us on the 1 ms ramp. MPB had 0.16 V across it there, and MNA's drain followed VDD.
      - serious
@@ -142,6 +142,31 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
      - serious
      - Not mended. A trim that reads Ceff itself (the test tone's current into the port, or a reading of CL against a reference) would take out the MIM spread; the gain target alone cannot, since the trimmed spread over the corners and ranges is already wider than the 10.2 to 13.8 pF window. Listed in signoff/pending (the rows of dincap_crossings).
      - Rows ceff_trimmed and ceff_trimmed_ranges of signoff/dincap_crossings.toml (trim bench at both passives-against-transistors corners and their range points, design notes).
+   * - X1
+     - Trimmed Ceff holds only where process, supply and temperature are correlated as in the three corners. The gain stage is five high between the rails, so at 1.08 V and 105 C the tail and its cascode leave saturation, and the trim reads the voltage gain, so the MIM's 10% spread passes into Ceff.
+     - blocker
+     - Not mended here. The rows now stand in CI and the misses are listed in signoff/pending with their figures: 9.56 pF at fast, 105 C and 1.08 V; 10.17 pF for ss transistors with bcs passives at their corner point and 8.39 pF at 105 C and 1.08 V, where their least Ceff untrimmed is 7.47 pF. Fast transistors with wcs passives read 11.99 to 12.72 pF. A gain stage with more headroom and a trim target scaled by a reading of the MIM are the planned fix.
+     - ceff_trimmed_ranges_low and _high at every corner; signoff/dincap_crossings.toml with ceff_trimmed, ceff_trimmed_ranges, ceff_min and ceff_min_ranges at both crossings, extracted core.
+   * - X2
+     - The start-up row cannot fail on a reference that never starts, because settle_us compares the current across Rs with the run's own final value.
+     - serious
+     - The startup bench also reads the final current across Rs over the value of an operating point of the same deck at the full supply. A node set on seven reference nets makes that operating point land on the working state even with a dead injector. The planted fault injector_drain_on_vn puts the injector's drain on vn in the schematic and the layout script.
+     - reference_current (0.9 to 1.1) at every corner and both ramps: 1.000 everywhere. Under the fault it reads 2.3e-5 to 3.1e-4 at tt and slow on both ramps and 2.5e-3 at fast on the 1 us ramp, so every corner fails. At fast on the 1 ms ramp the reference starts by its own weak-inversion current and reads 1.000.
+   * - X3
+     - The linear range was neither measured nor met.
+     - serious
+     - Not mended here. The compression bench drives the port through 1 ohm with a 30 mV and a 1 mV tone at 20 and 50 MHz and takes Ceff from the fundamentals of the port's own voltage and current against an AC run at the same operating point. At 30 mV Ceff reads 0.887 to 0.951 of its small-signal value (worst at slow, -20 C, 1.08 V, 50 MHz), listed in signoff/pending. The 1 mV reading is 1.0002 to 1.0003.
+     - compression_20mhz and _50mhz with their _ranges rows (at least 0.95) at every corner and range end; compression_reading_20mhz and _50mhz (0.99 to 1.01) at every corner. A dead amplifier reads about 1 on these rows, and ceff_min catches it.
+   * - X4
+     - Standby current was judged at code 4 only, though the fast dies trim to codes 5 and 6.
+     - serious
+     - The idd bench moves TRIM from 4 to 7 while disabled and prints the worse of the two standby readings as idd_off_ua.
+     - idd_disabled at the fast corner: 1.07 uA at code 4, 1.10 uA at code 7.
+   * - X5
+     - The macro costs far more area than the kit decap it replaces, and the core cells are not assembled into one layout.
+     - serious
+     - Not mended here. The whole macro in one GDS with its LEF, the MIMs over the core and MOS decap under them, is not drawn; it stands in signoff/pending.
+     - None yet.
    * - X6
      - A CI run took 60.7 minutes of wall time and 445 CPU minutes on 8 cores (CI run of commit bcf91bc), twice the 30-minute aim, because each of the 45 trim runs first simulated dincap_ctrl's transistor netlist (341 s a run at tt with the macro).
      - minor

@@ -404,7 +404,7 @@ With the logic out of the way, the macro's transient is the whole cost of a trim
 | 2 ns | 81 s | -4.34153 | -5.05135 | -5.73719 | 3 |
 | 4 ns | 70 s | -4.3416 | -5.05149 | -5.73718 | 3 |
 
-Between 0.5 and 2 ns every gain moved by less than 0.003%, against trim steps of 1.6 to 4.7% and a typical die 0.1% from the target, and the logic check passed on each. The Ceff figures come from the AC runs and do not depend on the step. The bench now limits the step to 2 ns. A 4 ns limit saved only another 14% and leaves 25 steps a tone period, near the reader's floor of 16, so we did not take it. Through signoff the five tt runs took 82 s on average (`signoff sim -j 1 signoff/dincap.toml trim --corner tt --samples 0`, same figures as in the table above), and the gains moved by at most 0.007% from the two-step bench.
+Between 0.5 and 2 ns every gain moved by less than 0.003%, against trim steps of 1.6 to 4.7% and a typical die 0.1% from the target, and the logic check passed on each. The Ceff figures come from the AC runs and do not depend on the step. The bench first limited the step to 2 ns, since a 4 ns limit saves only another 14% and leaves 25 steps a tone period, nearer the reader's floor of 16. The first CI run with the new benches (commit 84477e1) still took more than 30 minutes, so the bench now limits the step to 4 ns, where the gains stay within 0.003% of the 0.5 ns run. Through signoff at 2 ns the five tt runs took 82 s on average (`signoff sim -j 1 signoff/dincap.toml trim --corner tt --samples 0`, same figures as in the table above), and the gains moved by at most 0.007% from the two-step bench.
 
 ## One runner for the command benches
 
