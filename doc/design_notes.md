@@ -323,7 +323,7 @@ xschem 3.4.7 reads `top_is_subckt`, not `top_subckt`, to write a real `.subckt` 
 
 ## Compression under a 30 mV droop
 
-The ac bench reads Ceff for an infinitesimal droop, but the amplifier moves O1 about 6 mV per mV of droop, so a droop of tens of mV can take a device of the stack out of saturation. The compression bench (benches/compression.sp, trim code 4) drives the macro's port through 1 ohm from a source whose DC part holds the port at the corner's supply, as in the ac bench. A tone on top rises over four periods on a raised cosine and is left four more periods to settle. The post script (benches/compression.py) then takes the fundamentals of the port's own voltage and current over the next eight whole periods with `tone` of trim/tone.py and forms Ceff = Im(I/V)/omega. An AC run in the same deck at the same operating point gives the small-signal Ceff. The deck runs four transients, a 30 mV and a 1 mV amplitude at 20 and at 50 MHz, and the bench prints each Ceff over its small-signal value.
+The ac bench reads Ceff for an infinitesimal droop, but the amplifier moves O1 about 6 mV per mV of droop, so a droop of tens of mV can take a device of the stack out of saturation. The compression bench (benches/compression.sp, trim code 4) drives the macro's port through 1 ohm from a source whose DC part holds the port at the corner's supply, as in the ac bench. A tone on top rises over four periods on a raised cosine and is left two more periods to settle. The post script (benches/compression.py) then takes the fundamentals of the port's own voltage and current over the next four whole periods with `tone` of trim/tone.py and forms Ceff = Im(I/V)/omega. An AC run in the same deck at the same operating point gives the small-signal Ceff. The deck runs four transients, a 30 mV and a 1 mV amplitude at 20 and at 50 MHz, and the bench prints each Ceff over its small-signal value.
 
 | Figure | Meaning | Row |
 |---|---|---|
@@ -333,7 +333,7 @@ The ac bench reads Ceff for an infinitesimal droop, but the amplifier moves O1 a
 
 A sine switched on at full amplitude carries a DC part that charges the input and follower coupling networks (corners near 0.6 and 0.15 MHz), and the offset would take microseconds to leave, hence the ramp. The post script fails when the port amplitude lies more than 5% from the drive, a waveform is missing or short, or a value is not a number.
 
-The time step is held to 200 steps a period (0.25 ns at 20 MHz, 0.1 ns at 50 MHz). With 400 steps a period (the tt deck of the run below, by hand in ngspice) ceff20_ratio moved from 0.94243 to 0.94227 and ceff50_ratio from 0.93117 to 0.93095, and the 1 mV ratios from 1.0002 to 1.0000. Reading the window four or seven periods later (a longer run of the same deck) moved the 30 mV ratios by at most 0.0003, so the tone has settled. A run takes 72 s of CPU at tt alone and 79 to 91 s with one to four others beside it (`/usr/bin/time` on `signoff sim`).
+The time step is held to 200 steps a period (0.25 ns at 20 MHz, 0.1 ns at 50 MHz). With 400 steps a period (the tt deck of the run below, by hand in ngspice) ceff20_ratio moved from 0.94243 to 0.94227 and ceff50_ratio from 0.93117 to 0.93095, and the 1 mV ratios from 1.0002 to 1.0000. Reading the window four or seven periods later (a longer run of the same deck) moved the 30 mV ratios by at most 0.0003, so the tone has settled. The bench first read eight periods after four of settling, and a run took 72 s of CPU at tt alone and 79 to 91 s with one to four others beside it (`/usr/bin/time` on `signoff sim`). For CI time it now reads four periods after two of settling, ten periods a transient instead of sixteen. At tt the 30 mV ratios moved from 0.94243 to 0.94262 (20 MHz) and from 0.93116 to 0.93130 (50 MHz), and the 1 mV ratios stayed at 1.0002 (`signoff sim -j 1 signoff/dincap.toml compression --corner tt` on the tree of commit 06fc567, against the CI run of commit 84477e1). The table below is from the eight-period reading.
 
 A macro whose amplifier never starts is a passive port and reads a ratio of 1, so the compression rows pass it. With EN held low (the tt deck by hand) both ratios read 1.0003 at 0.78 pF. The row that catches a dead amplifier is ceff_min (at least 8 pF from 5 to 100 MHz).
 
