@@ -58,7 +58,7 @@ def run(folder, deck_name, log_name, deck_text=None):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = log.read_text(errors="replace")
 
-    # ngspice's CPU time, for tools/bench_cpu.py
+    # ngspice's CPU time, for python3 -m spicerun.cpu
     seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     with open(log, "a") as out:
         out.write(f"\n{CPU_LINE} = {seconds:.2f}\n")

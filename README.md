@@ -15,7 +15,7 @@ The leaf cells are xschem schematics in `xschem/`, one block a file. `spice/dinc
 
 ## Results
 
-The tables are the ones that `signoff run` wrote for each configuration when `.ci/run` ran on a clean clone of commit d6fded0 (8 cores, 2026-12-24). The later commit changes only documents and drops the row of the model's LFSR record from `signoff/pending`, which that record now closes. The verdicts were SIGNOFF OPEN for signoff/dincap.toml (the one failure is in `signoff/pending`, and the three planted faults were caught), SIGNOFF PASS for signoff/dincap_core.toml (DRC clean and LVS matched on all four drawn cells, the extracted ac row met, the layout fault caught) and SIGNOFF PASS for signoff/dincap_margins.toml, and the 192 tests of `tests/` passed. Rows are held at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 105 C, passives bcs), the trim rows over ten mismatch samples at each corner, and the project's own range rows at 1.08 and 1.32 V and -20 and 105 C at every corner.
+The tables are the ones that `signoff run` wrote for each configuration when `.ci/run` ran on a clean clone of commit 06fc567 (8 cores, 2026-12-24). The later commit changes only the priority at which `make check` starts the side configurations, and documents. The verdicts were SIGNOFF OPEN for signoff/dincap.toml (every failure is in `signoff/pending`, and the four planted faults were caught), SIGNOFF PASS for signoff/dincap_core.toml (DRC clean and LVS matched on all four drawn cells, the extracted ac row met, the layout fault caught), SIGNOFF PASS for signoff/dincap_margins.toml and SIGNOFF OPEN for signoff/dincap_crossings.toml (every failure in `signoff/pending`), and the 241 tests of `tests/` passed. Rows are held at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 105 C, passives bcs), the trim rows over ten mismatch samples at each corner, and the project's own range rows at 1.08 and 1.32 V and -20 and 105 C at every corner. The crossings configuration holds ss transistors with bcs passives at 1.08 V and -20 C, and ff transistors with wcs passives at 1.32 V and 105 C, with the same range points.
 
 In the macro's configuration the reference, gain stage, follower and switches are simulated from their extracted layouts, and the input network, the 2 pF load and the kit's logic cells stay schematic. signoff writes "on the schematic" for any row whose netlist holds a schematic cell, so the Netlist column says what was simulated. "model" rows are figures of the fitted Verilog-A model, whose parameters come from block simulations of the extracted core in the same run, and "logic" rows are the control logic's testbench, reset test and routed flow. The margin rows read device operating points, which only the schematic has.
 
@@ -35,7 +35,7 @@ In the macro's configuration the reference, gain stage, follower and switches ar
 | Reference within 5% of final, after the supply reaches 1.08 V, for 1 us and 1 ms ramps | at most 2 | 0 | us | tt tramp=1e-06 | 0 | 0 | extracted core | met |
 | Effective capacitance at 80% of its final value after enable | at most 500 | 179.72 | ns | fast | 179.49 | 179.72 | extracted core | met |
 | Supply current, enabled | at most 4 | 2.2691 | mA | tt | 2.2691 | 2.2691 | extracted core | met |
-| Supply current, disabled | at most 2 | 1.0665 | uA | fast | 1.0665 | 1.0665 | extracted core | met |
+| Supply current, disabled | at most 2 | 1.0954 | uA | fast | 1.0954 | 1.0954 | extracted core | met |
 | Model against transistors, effective capacitance at 50 MHz | at most 10 | 5.294 | % | slow | 3.591 | 5.294 | model and extracted core | met |
 | Self-checking bench failures of the control logic | at most 0 | 0 |  | tt | 0 | 0 | logic | met |
 | Outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | logic | met |
@@ -53,10 +53,31 @@ In the macro's configuration the reference, gain stage, follower and switches ar
 | Model in the bench network against the decoupling transfer with the model's own admittance, worst from 1 MHz to 1 GHz | at most 0.01 | 6.2e-09 | % | fast | 5.19e-09 | 6.2e-09 | model | met |
 | Transistor macro in the bench network against the decoupling transfer with its own admittance, worst from 1 MHz to 1 GHz | at most 0.01 | 3.92e-08 | % | fast | 3.57e-08 | 3.92e-08 | extracted core | met |
 | Trim steps over which the fitted model's Ceff at 50 MHz does not rise | at most 0 | 0 |  | tt | 0 | 0 | model | met |
+| Ceff at 20 MHz for a 30 mV droop amplitude over its small-signal value, trim code 4 | at least 0.95 | 0.90101 |  | slow | 0.90101 | 0.94625 | extracted core | missed |
+| Ceff at 50 MHz for a 30 mV droop amplitude over its small-signal value, trim code 4 | at least 0.95 | 0.88723 |  | slow | 0.88723 | 0.94017 | extracted core | missed |
+| Ceff at 20 MHz for a 30 mV droop amplitude over its small-signal value, at the ends of the supply and temperature ranges | at least 0.95 | 0.90101 |  | slow temp=-20 vdd=1.08 | 0.90101 | 0.95089 | extracted core | missed |
+| Ceff at 50 MHz for a 30 mV droop amplitude over its small-signal value, at the ends of the supply and temperature ranges | at least 0.95 | 0.88723 |  | slow temp=-20 vdd=1.08 | 0.88723 | 0.94116 | extracted core | missed |
+| Ceff at 20 MHz for a 1 mV droop amplitude over its small-signal value: the bench reads the small-signal value | at least 0.99, at most 1.01 | 1.0003 |  | fast | 1.0001 | 1.0003 | extracted core | met |
+| Ceff at 50 MHz for a 1 mV droop amplitude over its small-signal value: the bench reads the small-signal value | at least 0.99, at most 1.01 | 1.0003 |  | fast | 1.0001 | 1.0003 | extracted core | met |
+| Reference current after the supply ramp over its operating-point value at the full supply, for 1 us and 1 ms ramps | at least 0.9, at most 1.1 | 1 |  | fast tramp=1e-06 | 1 | 1 | extracted core | met |
+| Trimmed effective capacitance at 50 MHz of the nominal typical die, within 3% of 12.0 pF | at least 11.64, at most 12.36 | 11.991 | pF | tt | 11.991 | 11.991 | extracted core | met |
+
+Crossings (signoff/dincap_crossings.toml):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| Effective capacitance at 50 MHz after trim, 12 pF +-15% | at least 10.2, at most 13.8 | 10.171 | pF | slow_passives_bcs | 10.171 | 12.628 | extracted core | missed |
+| Trimmed effective capacitance at 50 MHz, code picked at 27 C and 1.2 V, at the ends of the supply and temperature ranges | at least 10.2, at most 13.8 | 8.3909 | pF | slow_passives_bcs temp=105 vdd=1.08 | 8.3909 | 12.724 | extracted core | missed |
+| Effective capacitance Im(Y)/omega, least from 5 to 100 MHz, trim code 4 | at least 8 | 9.6566 | pF | slow_passives_bcs | 9.6566 | 11.564 | extracted core | met |
+| Effective capacitance, least from 5 to 100 MHz, at the ends of the supply and temperature ranges | at least 8 | 7.4691 | pF | slow_passives_bcs temp=105 vdd=1.08 | 7.4691 | 11.564 | extracted core | missed |
+
+Drawn core (signoff/dincap_core.toml):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
 | Effective capacitance Im(Y)/omega, least from 5 to 100 MHz, drawn core extracted | at least 8 | 9.9884 | pF | fast | 9.9884 | 11.221 | extracted core | met |
+
+Saturation margins (signoff/dincap_margins.toml):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -67,7 +88,7 @@ In the macro's configuration the reference, gain stage, follower and switches ar
 | Cascode source above the bleed's saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 267.39 | mV | fast | 267.39 | 504.59 | schematic | met |
 | VDD-OUT above Isrc's saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 47.098 | mV | slow | 47.098 | 172.6 | schematic | met |
 
-Rows that are not met or not built stand in `signoff/pending` with their reasons: the trimmed Ceff at fast process, 105 C and 1.08 V (9.56 pF against 10.2, with five recorded attempts in the design notes), the rows of the crossings configuration (`signoff/dincap_crossings.toml`: after trim, slow transistors with fast passives read 10.17 pF at their corner point and 8.39 pF at 105 C and 1.08 V, because the trim reads the voltage gain and does not see the MIM's spread), and the compression rows (a 30 mV droop reads 0.887 to 0.951 of the small-signal Ceff, against 0.95). The stretch row at 1 GHz is printed and gates nothing.
+Rows that are not met or not built stand in `signoff/pending` with their reasons. The trimmed Ceff at fast process, 105 C and 1.08 V reads 9.56 pF against 10.2, with five recorded attempts in the design notes. Slow transistors with fast passives trim to 10.17 pF at their corner point and 8.39 pF at 105 C and 1.08 V, where their least Ceff untrimmed is 7.47 pF, because the trim reads the voltage gain and the MIM's spread passes into Ceff. Under a 30 mV droop Ceff falls to 0.887 to 0.951 of its small-signal value, against the 0.95 of the linear-range rows. The whole macro is not yet drawn as one layout. The stretch row at 1 GHz is printed and gates nothing.
 
 ## Commands
 
@@ -106,25 +127,36 @@ The SPICE port order is `VDD VSS EN TEST CHG TRIM0 TRIM1 TRIM2 TIN ATEST`.
 
 ## Run time
 
-`.ci/run` ends by printing the CPU time of the whole run (bash's `times`, children's line) and a table of each bench's CPU time, which `python3 -m spicerun.cpu build/signoff` sums from the run folders. The command benches log ngspice's CPU time after each deck, and most decks print `rusage time` (analysis time). The ac, idd and startup decks print neither, so their figure is the wall time of the run's log. Every ngspice run uses one thread.
+The CI run of commit cf7e324 on a clean clone with an empty HOME took 31.2 minutes of wall time on 8 cores (`make check` 1869 s), with 194 minutes of user CPU time in its own processes, so it misses the 30-minute aim by about a minute. The CI run of commit 06fc567 took 31.9 minutes and 197 CPU minutes, and the one of commit 84477e1, where one trim run hung until signoff's time-out, 42.4 minutes. Every ngspice run uses one thread.
 
-`make check` runs the configurations side by side. The macro's configuration takes every core and the others two each, and each writes its log to build/check. The macro's configuration sets the wall time, because signoff queues its runs in the order of the rows, and the enable and LFSR runs, the longest, come after the 33 trim runs of ceff_trimmed and ceff_trimmed_mismatch.
+`make check` runs the configurations side by side, each into its own log under build/check. The macro's configuration runs one and a half times as many runs as there are cores, because signoff splits its cores among the four planted faults, and the others run two at a time at a lower priority. The wall time is set by the enable run at the slow corner, about 18.5 minutes of CPU, which signoff queues behind the 33 trim runs, the LFSR runs and the start-up runs in the order of the specification's rows, so it starts about 7 minutes in.
 
-Each bench's CPU time a run, taken one bench at a time at tt on an otherwise idle machine (`signoff sim -j 1 signoff/dincap.toml BENCH --corner tt --samples 0`, margin from signoff/dincap_margins.toml, DRC and LVS from `signoff run -j 1 signoff/dincap_core.toml --only drc,lvs`, the trim bench on commit 771305e and the others on commit 2708442, which differ only in the trim bench's step limit), and the runs that a CI run makes:
+`.ci/run` ends by printing the CPU time of the whole run (bash's `times`) and the table below, which `python3 -m spicerun.cpu build/signoff` sums from the run folders. The command benches log ngspice's CPU time after each deck, and most decks print ngspice's analysis time, which grows when the machine is loaded (the LFSR run took 427 s alone at tt and 867 s on average here). The ac, idd, startup and compression decks print neither, so their figure is the wall time of the run's log ("wall"). The table is from the CI run of commit cf7e324.
 
-| Bench | CPU a run | Runs in CI | CPU minutes |
-|---|---|---|---|
-| trim | 82 s (93 s at slow) | 45 | 65 |
-| enable | 592 s | 3 | 30 |
-| startup | 3 s (1 us ramp), 225 s (1 ms ramp), wall | 6 | 11 |
-| lfsr | 427 s | 3 | 21 |
-| model | 88 s | 3, and 3 for the fault on model_trim_monotonic | 9 |
-| logic | 95 s | 1, and 1 for the fault on logic_bench | 3 |
-| testmode | 27 s | 3 | 1.4 |
-| ac | 3 s, wall | 15, 3 for the fault on ceff_min, 3 in dincap_core | 1.1 |
-| flow | 65 s on two threads (56 s wall) | 1 | 1.1 |
-| idd | 6 s, wall | 3 | 0.3 |
-| DRC and LVS of the core | 18 s | 1, and the DRC fault | 0.6 |
-| switches, input, codes, margin | 3 s, 1 s, 1 s, 0.5 s | 3 each | 0.3 |
+| Bench (run folder) | Runs | Total minutes | Mean s | Largest s | Source |
+|---|---|---|---|---|---|
+| dincap/faults | 4 | 8.3 | 125 | 317 | mixed |
+| dincap/faults/injector_drain_on_vn/run/spec/startup | 6 | 2.4 | 24 | 62 | wall |
+| dincap/faults/late_charge_release/run/spec/logic | 1 | 1.6 | 94 | 94 | cpu |
+| dincap/faults/swapped_pair_gates/run/spec/ac | 3 | 0.3 | 6 | 6 | wall |
+| dincap/faults/swapped_trim_weights/run/spec/model | 3 | 5.3 | 106 | 113 | cpu |
+| dincap/spec/ac | 15 | 1.3 | 5 | 7 | wall |
+| dincap/spec/compression | 15 | 25.7 | 103 | 117 | wall |
+| dincap/spec/enable | 3 | 52.8 | 1056 | 1300 | cpu |
+| dincap/spec/flow | 1 | 1.8 | 106 | 106 | wall |
+| dincap/spec/idd | 2 | 0.4 | 12 | 13 | wall |
+| dincap/spec/input | 3 | 0.1 | 1 | 2 | cpu |
+| dincap/spec/lfsr | 3 | 43.4 | 867 | 884 | cpu |
+| dincap/spec/logic | 1 | 1.6 | 94 | 94 | cpu |
+| dincap/spec/model | 3 | 4.7 | 95 | 110 | cpu |
+| dincap/spec/startup | 6 | 3.7 | 37 | 98 | wall |
+| dincap/spec/switches | 3 | 0.3 | 5 | 6 | cpu |
+| dincap/spec/testmode | 3 | 2.8 | 57 | 59 | cpu |
+| dincap/spec/trim | 45 | 68.1 | 91 | 103 | cpu |
+| dincap_core/faults | 1 | 2.1 | 126 | 126 | wall |
+| dincap_core/spec/ac | 3 | 1.9 | 38 | 43 | wall |
+| dincap_crossings/spec/ac | 10 | 0.6 | 4 | 5 | wall |
+| dincap_crossings/spec/trim | 10 | 16.9 | 101 | 117 | cpu |
+| dincap_margins/spec/margin | 3 | 0.0 | 0 | 0 | cpu |
 
-That is about 144 CPU minutes, or 18 minutes on 8 cores if the runs packed perfectly. The enable runs (592 s at tt here; the slow run took 14 minutes in the CI run of commit b1f6a28, before the standby clamp of vcg) start after the trim runs ahead of them in the queue, about 7 minutes in, and end about 21 to 23 minutes into the configuration's run. Before this change the trim bench took 341 s a run at tt (dincap_ctrl's transistor netlist alone, then the macro), and a CI run of commit bcf91bc took 60.7 minutes of wall time and 445 CPU minutes. The CI run of commit d6fded0 took 4050 s of wall time on 8 cores (`make check` 4049 s), with 26,218 s of user CPU time, and the CI run of commit 1dc3ca0, before the logic went into the trim bench, took 1881 s and 12,907 s.
+Before the trim bench took the logic through d_cosim, each trim run first simulated dincap_ctrl's transistor netlist, and the CI run of commit bcf91bc took 60.7 minutes and 445 CPU minutes.

@@ -423,3 +423,11 @@ We also tried a 200 ps step limit in the LFSR bench (run.sp of `signoff sim -j 1
 ## Trim run hung in d_cosim
 
 In the first CI run with the logic in d_cosim (clean clone of commit 84477e1), the trim run at fast, mismatch sample 8, stopped using CPU after its second AC analysis and sat there until signoff's time-out. That bench ran the transient and both AC runs in one deck. ngspice restarts every code model at each analysis, and for d_cosim the Icarus side answers "This VVP simulation has already run and can not be reused"; most runs went on past it, this one waited for ever. The logic must therefore see exactly one analysis in a process. The transient with the logic is now one deck, and the two AC runs are a second deck without the logic, with the pins on DC sources through the logic's 1 kohm. Both decks place the macro's elements in the same order, so the header's seed gives the same mismatch draw. We checked this on two samples of that CI run by running the new AC deck with the run's own header and netlist and the code it had picked: tt sample 3 read 11.762721 and 12.030577 pF (untrimmed, trimmed) against 11.762721 and 12.030577 pF from the single deck, and slow sample 5 read 12.769838 and 11.823848 pF against 12.769839 and 11.823847 pF.
+
+## CI time with the new rows
+
+The first CI run with the crossings, compression, start-up and standby rows (clean clone of commit 84477e1) took 42.4 minutes of wall time and 220 CPU minutes. One trim run hung for signoff's 30 minutes there (see above). The other runs of the rows ended 30 minutes in, with one of the eight slots held by the hung run from minute 9, and the planted faults took another 5 minutes after them. The second run (commit 06fc567, trim step 4 ns, compression read over 4 periods after 2 of settling, the macro's configuration at one and a half runs a core) took 31.9 minutes of wall time and 197 CPU minutes, with the faults down to 106 s, because signoff splits a configuration's cores among its four faults and the model fault's three runs now go side by side.
+
+The wall time is set by the enable run at the slow corner. It needs about 18.5 minutes of CPU (1112 s of analysis time in the first run, alone on a core for most of it), and signoff queues it behind the 33 trim runs of ceff_trimmed and ceff_trimmed_mismatch, the three LFSR runs and the six start-up runs, in the order of the specification's rows. It started about 9 minutes into both runs and ended last. The side configurations now start at a lower priority, so that they use the cores that the macro's last long runs leave idle instead of slowing those runs. With that the CI run of commit cf7e324 took 31.2 minutes and 194 CPU minutes, the enable run at slow starting about 7 minutes in and ending last, so the 30-minute aim is still missed by about a minute. Making the slow enable run cheaper, or the trim transient shorter, are the next steps.
+
+We also tried a shorter standby in the enable bench (2 us instead of 5 us before EN, the run starting from the standby operating point either way). At tt it was still running after 10.5 minutes against 573 s before, so it was stopped and the bench kept as it was. What makes the enabled part of the slow run cost twice the typical one was not found.
