@@ -109,9 +109,8 @@ print ceff50_trimmed_pf {held}
 """
 
 
-def pick(folder):
+def pick(folder, columns):
     """The gains of the eight codes from the transient, and the code the production trim picks."""
-    columns = trim.read_columns(folder / WAVEFORM)
     for name in ("time", "v(tin)", "v(atest)"):
         if name not in columns:
             raise SystemExit(f"trim bench: {WAVEFORM} has no column {name}")
@@ -130,12 +129,15 @@ def compile_logic(folder, root):
         raise SystemExit(f"trim bench: iverilog failed (exit {done.returncode}); see {folder / 'iverilog.log'}")
 
 
-def checked_logic(folder):
-    """dincap_ctrl's outputs on the macro's pins over the test-mode transient; any miss fails the run."""
+def transient_columns(folder):
     try:
-        columns = trim.read_columns(folder / WAVEFORM)
+        return trim.read_columns(folder / WAVEFORM)
     except (OSError, ValueError) as problem:
         raise SystemExit(f"trim bench: the transient's waveform: {problem}") from None
+
+
+def checked_logic(columns):
+    """dincap_ctrl's outputs on the macro's pins over the test-mode transient; any miss fails the run."""
     findings = logic.check(columns, TRIM_VDD)
     if findings:
         raise SystemExit("trim bench: dincap_ctrl did not run the sequence: " + "; ".join(findings[:3]))
@@ -158,9 +160,10 @@ def main():
         spicerun.run(folder, TRAN_DECK, TRAN_LOG, tran_deck(root, header, netlist))
     except spicerun.SpiceError as problem:
         raise SystemExit(f"trim bench: {problem}") from None
-    checked_logic(folder)
+    columns = transient_columns(folder)
+    checked_logic(columns)
     try:
-        code = pick(folder)
+        code = pick(folder, columns)
     except ValueError as problem:
         raise SystemExit(f"trim bench: {problem}") from None
 
