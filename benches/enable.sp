@@ -13,18 +13,18 @@ Rquiet source_quiet port_quiet 1
 Vsense_quiet port_quiet vdd_quiet 0
 
 * Control logic in kit cells on its own supply, one logic for both copies. The 100 MHz clock
-* runs for 65 cycles from 4.7 us, through 50 ohm. Reset is released at 4.745 us and en_req rises
-* at 4.966 us, so EN rises on the third edge at 4.99 us, CHG falls 160 ns and READY rises 320 ns
+* runs for 65 cycles from 0.3 us, through 50 ohm. Reset is released at 0.345 us and en_req rises
+* at 0.566 us, so EN rises on the third edge at 0.59 us, CHG falls 160 ns and READY rises 320 ns
 * later. The clock then stays low, because every cycle of the transistor netlist costs about a
 * second of CPU.
 .include $ROOT/build/ctrl/dincap_ctrl.spice
 Vclean clean 0 {vdd}
 Vlow low 0 0
-Vclock clock_source 0 pulse(0 {vdd} 4.69995u 100p 100p 4.9n 10n 65)
+Vclock clock_source 0 pulse(0 {vdd} 0.29995u 100p 100p 4.9n 10n 65)
 Rclock clock_source clock 50
-Vreset reset_source 0 pwl(0 0 4.745u 0 4.7451u {vdd})
+Vreset reset_source 0 pwl(0 0 0.345u 0 0.3451u {vdd})
 Rreset reset_source reset_n 1k
-Venable enable_source 0 pwl(0 0 4.966u 0 4.9661u {vdd})
+Venable enable_source 0 pwl(0 0 0.566u 0 0.5661u {vdd})
 Renable enable_source enable_request 1k
 xctrl clock reset_n enable_request low low low clean en test chg trim0 trim1 trim2 ready clean 0 dincap_ctrl
 
@@ -39,8 +39,9 @@ Ratest_quiet atest_quiet 0 1meg
 xdut_tone vdd_tone 0 en test chg trim0 trim1 trim2 tin_tone atest_tone dincap
 xdut_quiet vdd_quiet 0 en test chg trim0 trim1 trim2 tin_quiet atest_quiet dincap
 
-* 5 us in standby, 1.5 us after enable
-.tran 0.1n 6.5u 0 1n
+* The run starts from the standby operating point, so 0.6 us of standby is enough. Every time
+* sits 220 windows earlier than with 5 us of standby, so EN keeps its place in a 20 ns window.
+.tran 0.1n 2.1u 0 1n
 
 .control
 save port_tone port_quiet en chg trim0 trim1 trim2 clean vsense_tone#branch vsense_quiet#branch

@@ -301,7 +301,7 @@ The flow's metrics give one worst setup and one worst hold slack over both Liber
 
 ## A clocked transistor netlist in the long benches
 
-Synthesised to sg13g2 cells, dincap_ctrl is 76 cells (25 flip-flops). Alone at tt it took 95 s of CPU for 600 ns of a 100 MHz clock, so about 1.5 s a cycle. A clock running through the 14.4 us trim transient would add about half an hour to each of the 45 trim runs. In the first trim bench with the logic the clock therefore ran in bursts, over an opening slot and over the first 250 ns of each code slot, and was held low while the gain was read. The logic loaded each code on the third edge after trim_in moves, 40 ns into the slot, and released CHG 160 ns later, as the pulse sources do. The opening slot was needed, because reset gives EN low, and the macro must be enabled and in test mode before code 0 is read. In the enable bench the clock runs for 65 cycles from 4.7 us (pulse with a count), which covers reset release, the enable and READY.
+Synthesised to sg13g2 cells, dincap_ctrl is 76 cells (25 flip-flops). Alone at tt it took 95 s of CPU for 600 ns of a 100 MHz clock, so about 1.5 s a cycle. A clock running through the 14.4 us trim transient would add about half an hour to each of the 45 trim runs. In the first trim bench with the logic the clock therefore ran in bursts, over an opening slot and over the first 250 ns of each code slot, and was held low while the gain was read. The logic loaded each code on the third edge after trim_in moves, 40 ns into the slot, and released CHG 160 ns later, as the pulse sources do. The opening slot was needed, because reset gives EN low, and the macro must be enabled and in test mode before code 0 is read. In the enable bench the clock runs for 65 cycles (pulse with a count), which covers reset release, the enable and READY.
 
 With the logic in place the trim bench at tt took 30.4 CPU minutes against 2.7 before, and the enable bench 21.9 CPU minutes (it took about 20 before, when the standby part was still slow, see "Enable testbench past its time-out"). The results did not move in meaning. The trim bench (`signoff sim` of the trim bench alone at tt, samples 0) picked code 2 before and after, with 12.485 pF untrimmed and 11.601 pF trimmed both times, and the gains of the eight codes agreed within 0.02%. The enable bench read t_on = 169.8 ns before and 179.6 ns after, with a final Ceff of 12.709 and 12.707 pF. The bench reads Ceff in 20 ns windows on a fixed grid from t = 0, and EN now rises at 4.9903 us instead of 5.0001 us, at the end of a window instead of its start. Ceff passed 80% in the same window (centred at 5.17 us) both times, so the 10 ns is the grid and not the circuit.
 
@@ -431,3 +431,9 @@ The first CI run with the crossings, compression, start-up and standby rows (cle
 The wall time is set by the enable run at the slow corner. It needs about 18.5 minutes of CPU (1112 s of analysis time in the first run, alone on a core for most of it), and signoff queues it behind the 33 trim runs of ceff_trimmed and ceff_trimmed_mismatch, the three LFSR runs and the six start-up runs, in the order of the specification's rows. It started about 9 minutes into both runs and ended last. The side configurations now start at a lower priority, so that they use the cores that the macro's last long runs leave idle instead of slowing those runs. With that the CI run of commit cf7e324 took 31.2 minutes and 194 CPU minutes, the enable run at slow starting about 7 minutes in and ending last, so the 30-minute aim is still missed by about a minute. Making the slow enable run cheaper, or the trim transient shorter, are the next steps.
 
 We also tried a shorter standby in the enable bench (2 us instead of 5 us before EN, the run starting from the standby operating point either way). At tt it was still running after 10.5 minutes against 573 s before, so it was stopped and the bench kept as it was. What makes the enabled part of the slow run cost twice the typical one was not found.
+
+## Standby part of the enable bench
+
+The enable run at slow spends most of its time in standby. We ran the deck of that run from the CI run of commit cf7e324 by hand with ngspice's `rusage all`, alone on an otherwise quiet machine. The whole 6.5 us took 810 s of analysis time (10,479 accepted and 1,049 rejected time points, 39,476 iterations), and the first 4.95 us, which end just before EN, took 433 s on their own. Standby is not cheap, because the 50 MHz tone runs through it and every step loads both extracted macros and the logic's transistors.
+
+The run starts from the standby operating point, so the 5 us of standby only repeated that state. Every time of the deck was moved 4.4 us earlier (220 windows of 20 ns and 220 tone periods, so EN keeps its place in the window grid and the tone its phase), which leaves 0.59 us of standby for the logic's reset and enable. The same deck then took 483 s, and read t_on = 179.488 ns and a final Ceff of 12.56429 pF against 179.490 ns and 12.56445 pF. The earlier try with 2 us of standby, stopped at tt after 10.5 minutes, had been run while a CI run was using every core, so its time cannot be set against a run alone.
