@@ -437,3 +437,5 @@ We also tried a shorter standby in the enable bench (2 us instead of 5 us before
 The enable run at slow spends most of its time in standby. We ran the deck of that run from the CI run of commit cf7e324 by hand with ngspice's `rusage all`, alone on an otherwise quiet machine. The whole 6.5 us took 810 s of analysis time (10,479 accepted and 1,049 rejected time points, 39,476 iterations), and the first 4.95 us, which end just before EN, took 433 s on their own. Standby is not cheap, because the 50 MHz tone runs through it and every step loads both extracted macros and the logic's transistors.
 
 The run starts from the standby operating point, so the 5 us of standby only repeated that state. Every time of the deck was moved 4.4 us earlier (220 windows of 20 ns and 220 tone periods, so EN keeps its place in the window grid and the tone its phase), which leaves 0.59 us of standby for the logic's reset and enable. The same deck then took 483 s, and read t_on = 179.488 ns and a final Ceff of 12.56429 pF against 179.490 ns and 12.56445 pF. The earlier try with 2 us of standby, stopped at tt after 10.5 minutes, had been run while a CI run was using every core, so its time cannot be set against a run alone.
+
+With this change the CI run of commit 0e835c7 on a clean clone took 24.0 minutes of wall time and 169 CPU minutes, against 31.2 minutes at commit cf7e324. The enable run at slow took 835 s there, still the last of the macro's rows, and every other value in the run's table of values was unchanged from the CI run of commit cf7e324.
