@@ -27,6 +27,8 @@ WAVEFORM = "sequence.txt"
 RESULT = "pick.txt"
 TRAN_DECK, TRAN_LOG = "trim.sp", "trim.log"
 AC_DECK, AC_LOG = "trim_ac.sp", "trim_ac.log"
+MIM_DECK, MIM_LOG = "mim.sp", "mim.log"
+MIM_HZ = 1e6
 
 
 def no_blank(path):
@@ -81,44 +83,94 @@ wrdata {WAVEFORM} v(tin) v(atest) {pins}
 """
 
 
-def ac_deck(root, header, netlist, vdd, temp, code):
-    """Normal mode at the corner: Ceff at 50 MHz at code 4, then at the picked code. The pins are
-    held by DC sources through the same resistance as the logic's, because d_cosim cannot run
-    more than one analysis in a process (ngspice restarts the co-simulation, and the run can hang)."""
-    levels = dict(zip(logic.OUTPUTS, [vdd, 0, 0] + [level * vdd for level in bits(UNTRIMMED_CODE)]))
-    pins = "\n".join(f"v{name} {name}_feed 0 dc {levels[name]:g}\nr{name} {name}_feed {name} {logic.PIN_R_OHM:g}"
-                     for name in logic.OUTPUTS)
-    ac = f"ac lin 1 {CEFF_HZ:g} {CEFF_HZ:g}"
-    ceff = f"1e12*imag(-i(vsup)/(v(vdd)-v(vss)))/(2*pi*{CEFF_HZ:g})"
-    held = " ".join(f"@vtrim{bit}[dc]" for bit in range(3)) + " @ven[dc] @vtest[dc] @vchg[dc] @vsup[dc]"
-    picked = "\n".join(f"alter vtrim{bit} dc = {level * vdd:g}" for bit, level in enumerate(bits(code)))
-    return f"""{circuit(root, header, netlist, vdd, pins, vdd)}
+def mim_deck(header):
+    """The MIM test structure alone, at the run's corner and seed and at 27 C, as a wafer's
+    process-control structure is read. The macro's decks do not hold it, so their mismatch draw
+    does not move."""
+    return f"""* Dincap MIM test structure
+.include {header}
+
+vmim mim_feed 0 dc 0 ac 1
+rmim mim_feed mim 1
+xmim mim 0 cap_cmim w={trim.MIM_SIDE_UM:g}u l={trim.MIM_SIDE_UM:g}u
+
 .control
 set num_threads=1
 set numdgt=10
-option temp={temp}
-{ac}
-let ceff50_untrimmed_pf = {ceff}
-print ceff50_untrimmed_pf {held}
-{picked}
-{ac}
-let ceff50_trimmed_pf = {ceff}
-print ceff50_trimmed_pf {held}
+option temp={TRIM_TEMP}
+ac lin 1 {MIM_HZ:g} {MIM_HZ:g}
+let mim_pf = 1e12*imag(-i(vmim)/v(mim))/(2*pi*{MIM_HZ:g})
+print mim_pf
 .endc
 .end
 """
 
 
-def pick(folder, columns):
-    """The gains of the eight codes from the transient, and the code the production trim picks."""
+def ac_deck(root, header, netlist, vdd, temp, codes):
+    """Normal mode at the corner: Ceff at 50 MHz at each code in turn, the first being the untrimmed
+    code 4. The pins are held by DC sources through the same resistance as the logic's, because
+    d_cosim cannot run more than one analysis in a process (ngspice restarts the co-simulation,
+    and the run can hang)."""
+    levels = dict(zip(logic.OUTPUTS, [vdd, 0, 0] + [level * vdd for level in bits(UNTRIMMED_CODE)]))
+    pins = "\n".join(f"v{name} {name}_feed 0 dc {levels[name]:g}\nr{name} {name}_feed {name} {logic.PIN_R_OHM:g}"
+                     for name in logic.OUTPUTS)
+    ceff = f"1e12*imag(-i(vsup)/(v(vdd)-v(vss)))/(2*pi*{CEFF_HZ:g})"
+    held = " ".join(f"@vtrim{bit}[dc]" for bit in range(3)) + " @ven[dc] @vtest[dc] @vchg[dc] @vsup[dc]"
+    runs = []
+    for code in codes:
+        runs += [f"alter vtrim{bit} dc = {level * vdd:g}" for bit, level in enumerate(bits(code))]
+        runs += [f"ac lin 1 {CEFF_HZ:g} {CEFF_HZ:g}", f"let ceff50_pf = {ceff}", f"print ceff50_pf {held}"]
+    analyses = "\n".join(runs)
+    return f"""{circuit(root, header, netlist, vdd, pins, vdd)}
+.control
+set num_threads=1
+set numdgt=10
+option temp={temp}
+{analyses}
+.endc
+.end
+"""
+
+
+def ac_codes(picked):
+    """The codes of the AC runs: code 4, then every other picked code once."""
+    return [UNTRIMMED_CODE] + sorted(set(picked.values()) - {UNTRIMMED_CODE})
+
+
+def figures(ceff, picked):
+    """The bench's Ceff figures from Ceff at each code and the codes picked for each reading."""
+    misread = [ceff[picked["high"]], ceff[picked["low"]]]
+    return {"ceff50_trimmed_pf": ceff[picked["as_read"]],
+            "ceff50_untrimmed_pf": ceff[UNTRIMMED_CODE],
+            "ceff50_trimmed_mim_high_pf": misread[0],
+            "ceff50_trimmed_mim_low_pf": misread[1],
+            "ceff50_trimmed_mim_least_pf": min(misread),
+            "ceff50_trimmed_mim_most_pf": max(misread)}
+
+
+def pick(folder, columns, mim):
+    """The gains of the eight codes from the transient, and the codes the production trim picks with
+    the MIM reading as taken and with it taken high and low by the reading error."""
     for name in ("time", "v(tin)", "v(atest)"):
         if name not in columns:
             raise SystemExit(f"trim bench: {WAVEFORM} has no column {name}")
     gains = trim.code_gains(columns["time"], columns["v(tin)"], columns["v(atest)"])
-    code = trim.pick_code(gains)
-    figures = [f"gain_code{index} = {gain:.6g}" for index, gain in enumerate(gains)] + [f"trim_code = {code}"]
-    (folder / RESULT).write_text("\n".join(figures) + "\n")
-    return code
+    picked = trim.reading_codes(gains, mim)
+    lines = [f"gain_code{index} = {gain:.6g}" for index, gain in enumerate(gains)]
+    lines += [f"target_gain = {trim.target_gain(mim):.6g}", f"trim_code = {picked['as_read']}",
+              f"trim_code_mim_high = {picked['high']}", f"trim_code_mim_low = {picked['low']}"]
+    (folder / RESULT).write_text("\n".join(lines) + "\n")
+    return picked
+
+
+def mim_reading(folder, header):
+    """The MIM structure's capacitance in pF and the ratio m to its typical value."""
+    try:
+        log = spicerun.run(folder, MIM_DECK, MIM_LOG, mim_deck(header))
+        capacitance = spicerun.value(log, "mim_pf")
+        return capacitance, trim.mim_ratio(capacitance)
+    except (spicerun.SpiceError, ValueError) as problem:
+        raise SystemExit(f"trim bench: MIM reading: {problem}") from None
 
 
 def compile_logic(folder, root):
@@ -150,9 +202,12 @@ def main():
         vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     except KeyError as missing:
         raise SystemExit(f"trim bench: {missing} is not set")
-    for stale in (VVP, WAVEFORM, RESULT, TRAN_LOG, AC_LOG):
+    for stale in (VVP, WAVEFORM, RESULT, TRAN_LOG, AC_LOG, MIM_LOG):
         (folder / stale).unlink(missing_ok=True)
     root, header, netlist = no_blank(Path.cwd()), no_blank(header), no_blank(netlist)
+
+    # MIM test structure at 27 C
+    capacitance, mim = mim_reading(folder, header)
 
     # Test mode at the trim conditions, with the logic
     compile_logic(folder, Path(root))
@@ -163,27 +218,30 @@ def main():
     columns = transient_columns(folder)
     checked_logic(columns)
     try:
-        code = pick(folder, columns)
+        picked = pick(folder, columns, mim)
     except ValueError as problem:
         raise SystemExit(f"trim bench: {problem}") from None
 
-    # Normal mode at the corner
+    # Normal mode at the corner, at code 4 and each picked code
+    codes = ac_codes(picked)
     try:
-        log = spicerun.run(folder, AC_DECK, AC_LOG, ac_deck(root, header, netlist, vdd, temp, code))
-        held = list(zip(*(spicerun.printed(log, f"@vtrim{bit}[dc]", 2) for bit in range(3))))
-        normal = {name: spicerun.printed(log, name, 2) for name in ("@ven[dc]", "@vtest[dc]", "@vchg[dc]", "@vsup[dc]")}
-        (untrimmed,), (trimmed,) = spicerun.printed(log, "ceff50_untrimmed_pf"), spicerun.printed(log, "ceff50_trimmed_pf")
+        log = spicerun.run(folder, AC_DECK, AC_LOG, ac_deck(root, header, netlist, vdd, temp, codes))
+        ceff = dict(zip(codes, spicerun.printed(log, "ceff50_pf", len(codes))))
+        held = list(zip(*(spicerun.printed(log, f"@vtrim{bit}[dc]", len(codes)) for bit in range(3))))
+        normal = {name: spicerun.printed(log, name, len(codes)) for name in ("@ven[dc]", "@vtest[dc]", "@vchg[dc]", "@vsup[dc]")}
     except spicerun.SpiceError as problem:
         raise SystemExit(f"trim bench: {problem}") from None
-    for wanted, levels in zip((UNTRIMMED_CODE, code), held):
+    for wanted, levels in zip(codes, held):
         if any(abs(level - bit * vdd) > 1e-6 for level, bit in zip(levels, bits(wanted))):
             raise SystemExit(f"trim bench: an AC run held TRIM at {levels} V, not code {wanted}")
     for name, level in (("@ven[dc]", vdd), ("@vtest[dc]", 0), ("@vchg[dc]", 0), ("@vsup[dc]", vdd)):
         if any(abs(value - level) > 1e-6 for value in normal[name]):
             raise SystemExit(f"trim bench: an AC run held {name} away from {level:g} V, not in normal mode")
 
-    print(f"ceff50_trimmed_pf = {trimmed:.5g}")
-    print(f"ceff50_untrimmed_pf = {untrimmed:.5g}")
+    for name, value in figures(ceff, picked).items():
+        print(f"{name} = {value:.5g}")
+    print(f"mim_structure_pf = {capacitance:.6g}")
+    print(f"mim_ratio = {mim:.6g}")
     print((folder / RESULT).read_text(), end="")
 
 

@@ -1,7 +1,10 @@
 """Production trim of the Dincap amplifier gain."""
 
-from .pick import TARGET_GAIN, checked_gains, pick_code
+from .pick import (MIM_READING_ERROR, MIM_SIDE_UM, MIM_TYPICAL_PF, TARGET_GAIN, checked_gains, checked_mim, mim_ratio,
+                   pick_code, reading_codes, target_gain)
 from .sequence import CODES, TONE_HZ, code_gains, read_columns, signed_gain
 from .tone import tone
 
-__all__ = ["CODES", "TARGET_GAIN", "TONE_HZ", "checked_gains", "code_gains", "pick_code", "read_columns", "signed_gain", "tone"]
+__all__ = ["CODES", "MIM_READING_ERROR", "MIM_SIDE_UM", "MIM_TYPICAL_PF", "TARGET_GAIN", "TONE_HZ", "checked_gains",
+           "checked_mim", "code_gains", "mim_ratio", "pick_code", "read_columns", "reading_codes", "signed_gain",
+           "target_gain", "tone"]

@@ -1,4 +1,4 @@
-"""Choice of the trim code from the measured gains."""
+"""Choice of the trim code from the measured gains and the die's MIM reading."""
 
 import math
 import numbers
@@ -11,9 +11,60 @@ from .sequence import CODES
 # bench of the CI run of commit b1f6a28 read -4.847 at code 2 and -5.052 at code 3, the codes bench
 # (make plots at commit 28ba830) gave 11.601 and 11.99 pF for them, and 12.0 pF interpolates to -5.057.
 TARGET_GAIN = -5.057
+TARGET_CEFF_PF = 12.0
 
 # A reading further than this factor from the target is a dead or saturated output, not a gain
 PLAUSIBLE_FACTOR = 10
+
+# MIM reading
+#
+# The test structure is a cap_cmim drawn like CL (36.5 x 36.5 um), read at 27 C. Its reading over
+# MIM_TYPICAL_PF is the die's MIM ratio m. The kit's MIM corners are +-10%, so a ratio outside
+# MIM_RANGE is a broken structure or a wrong value. The trim is budgeted for a 2% reading error.
+MIM_SIDE_UM = 36.5
+MIM_TYPICAL_PF = 2.0042
+MIM_RANGE = (0.7, 1.3)
+MIM_READING_ERROR = 0.02
+
+# Target against the MIM
+#
+# Ceff = CPAR_PF + m * CL_PF * (1 + G), where G is the amplifier's gain and the test-mode gain is
+# proportional to it. TARGET_GAIN gives TARGET_CEFF_PF at m = 1, so a die with ratio m needs
+#     1 + G(m) = (TARGET_CEFF_PF - CPAR_PF) / (m * CL_PF)
+# and its target gain is TARGET_GAIN * G(m) / G(1). CL_PF is the load's typical value, read from
+# the trim bench's MIM deck at tt. CPAR_PF comes from the extracted core at tt, commit 0e835c7: a
+# straight line through Ceff at 50 MHz (codes bench) against the test-mode gain (trim bench) of
+# the eight codes, `signoff sim signoff/dincap.toml codes --corner tt` and `... trim --corner tt
+# --samples 0`, is Ceff = 2.4967 pF + 1.8777 pF * |g| within 0.013 pF, and its intercept is
+# CPAR_PF + CL_PF. The target moves by only 0.05% at m = 0.9 for 0.1 pF of CPAR_PF.
+CL_PF = MIM_TYPICAL_PF
+CPAR_PF = 0.49
+
+
+def checked_mim(ratio):
+    """The MIM ratio m as a float, or ValueError for a missing, garbled or implausible one."""
+    if isinstance(ratio, bool) or not isinstance(ratio, numbers.Real):
+        raise ValueError(f"the MIM reading is not a number: {ratio!r}")
+    if not math.isfinite(ratio) or ratio <= 0:
+        raise ValueError(f"the MIM reading is {ratio}")
+    low, high = MIM_RANGE
+    if not low <= ratio <= high:
+        raise ValueError(f"the MIM reading is {ratio:.4g} of its typical value, outside {low:g} to {high:g}")
+    return float(ratio)
+
+
+def mim_ratio(capacitance_pf):
+    """The MIM ratio m from the test structure's capacitance at 27 C."""
+    if isinstance(capacitance_pf, bool) or not isinstance(capacitance_pf, numbers.Real):
+        raise ValueError(f"the MIM structure's capacitance is not a number: {capacitance_pf!r}")
+    return checked_mim(capacitance_pf / MIM_TYPICAL_PF)
+
+
+def target_gain(mim):
+    """The test-mode gain that gives TARGET_CEFF_PF on a die whose MIM ratio is mim."""
+    mim = checked_mim(mim)
+    load_gain = (TARGET_CEFF_PF - CPAR_PF) / CL_PF
+    return TARGET_GAIN * (load_gain / mim - 1) / (load_gain - 1)
 
 
 def checked_gains(gains):
@@ -35,7 +86,7 @@ def checked_gains(gains):
     return [float(gain) for gain in gains]
 
 
-def pick_code(gains, target=TARGET_GAIN):
+def pick_code(gains, target):
     """The code whose gain is nearest the target. On an exact tie the lower code wins."""
     gains = checked_gains(gains)
     for code, gain in enumerate(gains):
@@ -44,3 +95,9 @@ def pick_code(gains, target=TARGET_GAIN):
         if not 1 / PLAUSIBLE_FACTOR < gain / target < PLAUSIBLE_FACTOR:
             raise ValueError(f"the gain of code {code} is {gain:.4g}, implausible for a target of {target:.4g}")
     return min(range(CODES), key=lambda code: (abs(gains[code] - target), code))
+
+
+def reading_codes(gains, mim):
+    """The codes picked with the MIM reading as taken, and taken MIM_READING_ERROR high and low."""
+    factors = {"as_read": 1.0, "high": 1 + MIM_READING_ERROR, "low": 1 - MIM_READING_ERROR}
+    return {reading: pick_code(gains, target_gain(mim * factor)) for reading, factor in factors.items()}
