@@ -19,8 +19,10 @@ PLAUSIBLE_FACTOR = 10
 # MIM reading
 #
 # The test structure is a cap_cmim drawn like CL (36.5 x 36.5 um), read at 27 C. Its reading over
-# MIM_TYPICAL_PF is the die's MIM ratio m. The kit's MIM corners are +-10%, so a ratio outside
-# MIM_RANGE is a broken structure or a wrong value. The trim is budgeted for a 2% reading error.
+# MIM_TYPICAL_PF, its value at tt (2.004215 pF in the trim bench's MIM deck, `signoff sim
+# signoff/dincap.toml trim --corner tt --samples 0` at commit d7e4fdc), is the die's MIM ratio m.
+# The kit's MIM corners are +-10%, so a ratio outside MIM_RANGE is a broken structure or a wrong
+# value. The trim is budgeted for a 2% reading error.
 MIM_SIDE_UM = 36.5
 MIM_TYPICAL_PF = 2.0042
 MIM_RANGE = (0.7, 1.3)
@@ -31,12 +33,13 @@ MIM_READING_ERROR = 0.02
 # Ceff = CPAR_PF + m * CL_PF * (1 + G), where G is the amplifier's gain and the test-mode gain is
 # proportional to it. TARGET_GAIN gives TARGET_CEFF_PF at m = 1, so a die with ratio m needs
 #     1 + G(m) = (TARGET_CEFF_PF - CPAR_PF) / (m * CL_PF)
-# and its target gain is TARGET_GAIN * G(m) / G(1). CL_PF is the load's typical value, read from
-# the trim bench's MIM deck at tt. CPAR_PF comes from the extracted core at tt, commit 0e835c7: a
-# straight line through Ceff at 50 MHz (codes bench) against the test-mode gain (trim bench) of
-# the eight codes, `signoff sim signoff/dincap.toml codes --corner tt` and `... trim --corner tt
-# --samples 0`, is Ceff = 2.4967 pF + 1.8777 pF * |g| within 0.013 pF, and its intercept is
-# CPAR_PF + CL_PF. The target moves by only 0.05% at m = 0.9 for 0.1 pF of CPAR_PF.
+# and its target gain is TARGET_GAIN * G(m) / G(1). CL_PF is the load's typical value. CPAR_PF
+# comes from the extracted core at tt, commit 0e835c7: a straight line through Ceff at 50 MHz
+# (codes bench) against the test-mode gain (trim bench) of the eight codes, `signoff sim
+# signoff/dincap.toml codes --corner tt` and `... trim --corner tt --samples 0`, is
+# Ceff = 2.4967 pF + 1.8777 pF * |g| within 0.013 pF, and its intercept is CPAR_PF + CL_PF.
+# When the gain stage changes, TARGET_GAIN is the constant to take again. The target at m = 0.9
+# moves by only 0.05% for 0.1 pF of CPAR_PF.
 CL_PF = MIM_TYPICAL_PF
 CPAR_PF = 0.49
 

@@ -90,6 +90,10 @@ Saturation margins (signoff/dincap_margins.toml):
 
 Rows that are not met or not built stand in `signoff/pending` with their reasons. The trimmed Ceff at fast process, 105 C and 1.08 V reads 9.56 pF against 10.2, with five recorded attempts in the design notes. Slow transistors with fast passives trim to 10.17 pF at their corner point and 8.39 pF at 105 C and 1.08 V, where their least Ceff untrimmed is 7.47 pF, because the trim reads the voltage gain and the MIM's spread passes into Ceff. Under a 30 mV droop Ceff falls to 0.887 to 0.951 of its small-signal value, against the 0.95 of the linear-range rows. The whole macro is not yet drawn as one layout. The stretch row at 1 GHz is printed and gates nothing.
 
+## Production trim
+
+The trim is set once per die at 27 C and 1.2 V. The trim script in `trim/` reads the test-mode gain from TIN to ATEST at each of the eight codes and picks the code nearest a target gain. The gain cannot see CL, so the tester also supplies the die's MIM reading: the capacitance at 27 C of a cap_cmim test structure drawn like CL (36.5 × 36.5 um, 2.0042 pF at the typical corner). The script scales its target with the ratio m of that reading to 2.0042 pF, so that the trimmed Ceff does not follow the MIM's ±10% spread, and it refuses a ratio outside 0.7 to 1.3. The trim is budgeted for a reading error of 2%. The datasheet's "Trim procedure" gives the sequence and the target equation.
+
 ## Commands
 
 | Command | What it does |

@@ -107,18 +107,31 @@ The logic testbench drives the macro's Verilog-A model from dincap_ctrl in ngspi
 
 ## Trim procedure
 
-The gain is trimmed once in production, at 27 C and 1.2 V.
+The gain is trimmed once in production, at 27 C and 1.2 V. The test-mode gain follows G but cannot see CL, whose MIM capacitance spreads by ±10% over the process, so the tester also supplies the die's MIM reading and the trim aims at a gain that gives 12.0 pF with that CL.
 
-1. Enable the macro and wait for READY.
-2. Enter test mode (test_req high) and wait for READY.
-3. Apply a 10 MHz tone of 2 mV amplitude around the VDD level on TIN, through 50 ohm.
-4. For each code 0 to 7, load it through trim_in and read the gain from TIN to ATEST over ten tone periods, starting 300 ns after CHG falls (READY is then high).
-5. Pick the code whose gain is nearest -5.057 (the output is inverted). The production trim script in `trim/` does this, and it fails on a missing or garbled reading.
-6. Leave test mode with the picked code held. It stays in TRIM over supply and temperature.
+1. Read the MIM test structure at 27 C: a cap_cmim drawn like CL, 36.5 × 36.5 um (1332 um²), which is 2.0042 pF at the typical corner. The MIM ratio m is its capacitance over 2.0042 pF.
+2. Enable the macro and wait for READY.
+3. Enter test mode (test_req high) and wait for READY.
+4. Apply a 10 MHz tone of 2 mV amplitude around the VDD level on TIN, through 50 ohm.
+5. For each code 0 to 7, load it through trim_in and read the gain from TIN to ATEST over ten tone periods, starting 300 ns after CHG falls (READY is then high).
+6. Pick the code whose gain is nearest the target for the die's m (the output is inverted). The production trim script in `trim/` does this, and it fails on a missing or garbled gain reading and on a MIM ratio that is not a number or lies outside 0.7 to 1.3.
+7. Leave test mode with the picked code held. It stays in TRIM over supply and temperature.
 
-The trim testbench runs steps 1, 2 and 4 with dincap_ctrl's RTL in Icarus, through ngspice's d_cosim, in the macro's own transient at each corner. The clock runs in bursts around each load and is held low while the gain is read, and the testbench checks CHG and the levels of EN, TEST, CHG and TRIM on the macro's pins at every code (design notes, "Logic through d_cosim in the trim bench"). The synthesised netlist of kit cells is simulated as transistors in the enable testbench. With the clock held, READY does not rise in the testbench; each gain window opens 300 ns after CHG falls, 140 ns after READY would have risen.
+The target comes from Ceff = Cpar + m·CL·(1 + G). With Cpar = 0.49 pF and CL = 2.0042 pF on the typical MIM, 12.0 pF needs 1 + G = 5.743, so a die with ratio m needs 1 + G = 5.743/m, and the target gain is -5.057 · (5.743/m - 1)/4.743. A few values:
 
-The target -5.057 is the test-mode gain that gives 12.0 pF at 50 MHz on the extracted core at tt. As an example, the typical die in the CI run of commit 1dc3ca0 read -4.847 at code 2 and -5.052 at code 3. Code 3 is nearer the target and was picked, and Ceff at 50 MHz then moved from 12.49 pF (code 4) to 11.99 pF.
+| MIM ratio m | Target gain |
+|---|---|
+| 0.90 | -5.737 |
+| 0.98 | -5.182 |
+| 1.00 | -5.057 |
+| 1.02 | -4.937 |
+| 1.10 | -4.500 |
+
+The trim is budgeted for an error of 2% in the MIM reading. A reading 2% high lowers the target by about 2.4%, which is at most one code, and the project's own rows hold the trimmed Ceff within 10.2 to 13.8 pF with the reading 2% high and 2% low.
+
+The trim testbench runs steps 2, 3 and 5 with dincap_ctrl's RTL in Icarus, through ngspice's d_cosim, in the macro's own transient at each corner. It runs step 1 in a deck of its own, with the MIM structure at the corner and mismatch sample of the run and at 27 C. The clock runs in bursts around each load and is held low while the gain is read, and the testbench checks CHG and the levels of EN, TEST, CHG and TRIM on the macro's pins at every code (design notes, "Logic through d_cosim in the trim bench"). The synthesised netlist of kit cells is simulated as transistors in the enable testbench. With the clock held, READY does not rise in the testbench; each gain window opens 300 ns after CHG falls, 140 ns after READY would have risen.
+
+The target -5.057 at m = 1 is the test-mode gain that gives 12.0 pF at 50 MHz on the extracted core at tt. As an example, the typical die in the CI run of commit 1dc3ca0 read -4.847 at code 2 and -5.052 at code 3. Code 3 is nearer the target and was picked, and Ceff at 50 MHz then moved from 12.49 pF (code 4) to 11.99 pF.
 
 ![Ceff against trim code](img/trim.png)
 

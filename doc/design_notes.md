@@ -437,3 +437,40 @@ We also tried a shorter standby in the enable bench (2 us instead of 5 us before
 The enable run at slow spends most of its time in standby. We ran the deck of that run from the CI run of commit cf7e324 by hand with ngspice's `rusage all`, alone on an otherwise quiet machine. The whole 6.5 us took 810 s of analysis time (10,479 accepted and 1,049 rejected time points, 39,476 iterations), and the first 4.95 us, which end just before EN, took 433 s on their own. Standby is not cheap, because the 50 MHz tone runs through it and every step loads both extracted macros and the logic's transistors.
 
 The run starts from the standby operating point, so the 5 us of standby only repeated that state. Every time of the deck was moved 4.4 us earlier (220 windows of 20 ns and 220 tone periods, so EN keeps its place in the window grid and the tone its phase), which leaves 0.59 us of standby for the logic's reset and enable. The same deck then took 483 s, and read t_on = 179.488 ns and a final Ceff of 12.56429 pF against 179.490 ns and 12.56445 pF. The earlier try with 2 us of standby, stopped at tt after 10.5 minutes, had been run while a CI run was using every core, so its time cannot be set against a run alone.
+
+## MIM spread in the trim
+
+The trim read the test-mode gain and picked the code nearest -5.057, and the gain cannot see CL. The MIM layer's ±10% then went straight into Ceff: slow transistors with fast (bcs) passives trimmed to 10.17 pF at their corner point, against the floor of 10.2 pF (see "Crossings of the ranges"). The tester now supplies the capacitance of a MIM test structure at 27 C, a cap_cmim drawn like CL (36.5 × 36.5 um), and the trim scales its target with the ratio m of that reading to the structure's typical value. The structure reads 2.004215 pF at tt, which is the kit's 1.5 fF/um² over 1332.25 um² plus 40 aF/um over the 146 um edge. Only the area term moves with the corner, so the bcs and wcs corners read m = 0.9003 and 1.0997.
+
+We write Ceff = Cpar + m·CL·(1 + G) with G proportional to the test-mode gain g. The old target gives 12.0 pF at m = 1, so a die with ratio m needs 1 + G = (12.0 - Cpar)/(m·CL), and its target is -5.057 · G(m)/G(1) (trim/pick.py). CL is 2.0042 pF. For Cpar we ran the codes bench (`signoff sim -j 2 signoff/dincap.toml codes --corner tt`) and the trim bench (`signoff sim -j 2 signoff/dincap.toml trim --corner tt --samples 0`) on the extracted core at commit 0e835c7. A straight line through the eight codes' Ceff at 50 MHz (10.638 to 13.257 pF) against their |g| (4.342 to 5.737) is Ceff = 2.4967 pF + 1.8777 pF·|g|, within 0.013 pF at every code, and it reaches 12.0 pF at |g| = 5.061, 0.08% from the old target. Its intercept is Cpar + CL, so Cpar = 0.49 pF. The target is not sensitive to it, since 0.1 pF more Cpar moves the target at m = 0.9 by 0.05%. At m = 0.9 the target is -5.737 and at m = 1.1 it is -4.500.
+
+The trim bench reads the structure in a deck of its own (mim.sp) that includes the run's header, so it sees the run's corner files and seed, with an AC run at 1 MHz and 27 C. It costs 0.15 s of CPU. The macro's two decks hold no new element, so the seed still gives the macro the same mismatch draw in both. The bench then picks a code with the reading as taken, and again with it 2% high and 2% low, and runs the AC deck at code 4 and at each other picked code once. The AC deck took 2.7 s on average over the 15 runs below against 2.0 s before. A missing, garbled or implausible reading (not a finite number above zero, or m outside 0.7 to 1.3) fails the run.
+
+The trim bench at the crossings and at tt, before on commit 0e835c7 and after on commit d7e4fdc, with `signoff sim -j 2 signoff/dincap_crossings.toml trim --corner slow_passives_bcs --samples 0`, the same with `--corner fast_passives_wcs`, and `signoff sim -j 2 signoff/dincap.toml trim --corner tt --samples 0`, trimmed Ceff at 50 MHz (code in brackets):
+
+| Point | slow, passives bcs: before | after | fast, passives wcs: before | after | tt: before | after |
+|---|---|---|---|---|---|---|
+| corner point | 10.171 pF (3) | 10.978 pF (7) | 12.628 pF (3) | 11.644 pF (1) | 11.991 pF (3) | 11.991 pF (3) |
+| -20 C, 1.08 V | 10.171 pF | 10.978 pF | 12.201 pF | 11.260 pF | 11.377 pF | 11.377 pF |
+| -20 C, 1.32 V | 10.858 pF | 11.872 pF | 12.724 pF | 11.733 pF | 11.914 pF | 11.914 pF |
+| 105 C, 1.08 V | 8.391 pF | 8.246 pF | 11.988 pF | 11.085 pF | 10.792 pF | 10.792 pF |
+| 105 C, 1.32 V | 10.799 pF | 11.669 pF | 12.628 pF | 11.644 pF | 12.151 pF | 12.151 pF |
+
+With the reading 2% high or low the picked code moves by at most one. At tt a high reading picks code 2, which reads 11.603 pF at the corner point and 10.478 pF at 105 C and 1.08 V, and a low one keeps code 3. At fast transistors with slow passives a low reading picks code 2 (12.168 pF, and 12.261 pF at -20 C and 1.32 V at most). Slow transistors with fast passives pick code 7 with either reading.
+
+Both crossings now meet the floor at their corner point. Their corner points are cold or hot, so we also ran them at the trim conditions (the same commands with `--at vdd=1.2 --at temp=27`). There the slow die with fast passives reads 11.73 pF at code 7 and the fast die with slow passives 11.73 pF at code 1 (12.25 pF at code 2). The equation, with the die's own gains, gives 11.84 and 11.96 pF for those codes, so it holds to 1% and 2% on dies whose transistors are far from tt. The slow die with fast passives runs out of trim: code 7 reads -5.641 against a target of -5.735. Its hot, low-supply point falls from 8.39 to 8.25 pF, because code 7 draws more tail current than code 3 and loses more headroom there. That point stays listed in signoff/pending for the gain stage's headroom, as in "Headroom at 105 C and 1.08 V".
+
+The macro's own corners hold the opposite passives, so they move too (`signoff sim -j 2 signoff/dincap.toml trim --corner fast` and `--corner slow`, commit d7e4fdc, with their ten mismatch samples, against the CI run of commit cf7e324):
+
+| Point | slow (passives wcs): before | after | fast (passives bcs): before | after |
+|---|---|---|---|---|
+| corner point | 12.094 pF (2) | 11.003 pF (0) | 10.998 pF (5) | 11.362 pF (7) |
+| -20 C, 1.08 V | 12.094 pF | 11.003 pF | 10.705 pF | 11.076 pF |
+| -20 C, 1.32 V | 12.737 pF | 11.570 pF | 11.188 pF | 11.590 pF |
+| 105 C, 1.08 V | 11.852 pF | 10.899 pF | 9.563 pF | 9.750 pF |
+| 105 C, 1.32 V | 13.471 pF | 12.278 pF | 10.998 pF | 11.362 pF |
+| ten mismatch samples | 11.509 to 12.050 pF | 10.442 to 11.442 pF | 10.773 to 11.130 pF | 10.937 to 11.529 pF |
+
+The slow die (m = 1.0997) now picks code 0, the bottom of the trim (-4.566 against a target of -4.502), and the fast die (m = 0.9003) picks code 7 at the corner point and at every sample, so the trim span is short at both ends for a die whose MIM and transistors lie at opposite corners. The fast die's hot, low-supply point rises from 9.56 to 9.75 pF but still misses 10.2 pF, and stays listed. In both runs signoff sim also printed the row ceff_trimmed_centre at slow and fast as missed (11.003 and 11.362 pF). That row is held at tt alone, where it reads 11.991 pF as before.
+
+To check that the macro keeps its mismatch draw, we ran the new MIM and AC decks by hand on the header and netlist of tt sample 3 from the CI run of commit cf7e324, with that run's gains. The structure read m = 0.99957, the pick stayed at code 5 (code 4 with the reading 2% high, code 6 with it 2% low), and Ceff read 11.762721369 pF at code 4 and 12.030576979 pF at code 5, against 11.762721341 and 12.030576979 pF in that run.
