@@ -127,7 +127,7 @@ The target comes from Ceff = Cpar + m·CL·(1 + G). With Cpar = 0.49 pF and CL =
 | 1.02 | -4.937 |
 | 1.10 | -4.500 |
 
-The trim is budgeted for an error of 2% in the MIM reading. A reading 2% high lowers the target by about 2.4%, which is at most one code, and the project's own rows hold the trimmed Ceff within 10.2 to 13.8 pF with the reading 2% high and 2% low.
+The trim is budgeted for an error of 2% in the MIM reading. A reading 2% high lowers the target by about 2.4% and a reading 2% low raises it by about 2.5%, which moved the pick by at most one code in every run of the design notes' "MIM spread in the trim". The project's own rows hold the trimmed Ceff within 10.2 to 13.8 pF with the reading 2% high and with it 2% low.
 
 The trim testbench runs steps 2, 3 and 5 with dincap_ctrl's RTL in Icarus, through ngspice's d_cosim, in the macro's own transient at each corner. It runs step 1 in a deck of its own, with the MIM structure at the corner and mismatch sample of the run and at 27 C. The clock runs in bursts around each load and is held low while the gain is read, and the testbench checks CHG and the levels of EN, TEST, CHG and TRIM on the macro's pins at every code (design notes, "Logic through d_cosim in the trim bench"). The synthesised netlist of kit cells is simulated as transistors in the enable testbench. With the clock held, READY does not rise in the testbench; each gain window opens 300 ns after CHG falls, 140 ns after READY would have risen.
 

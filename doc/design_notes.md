@@ -440,7 +440,7 @@ The run starts from the standby operating point, so the 5 us of standby only rep
 
 ## MIM spread in the trim
 
-The trim read the test-mode gain and picked the code nearest -5.057, and the gain cannot see CL. The MIM layer's ±10% then went straight into Ceff: slow transistors with fast (bcs) passives trimmed to 10.17 pF at their corner point, against the floor of 10.2 pF (see "Crossings of the ranges"). The tester now supplies the capacitance of a MIM test structure at 27 C, a cap_cmim drawn like CL (36.5 × 36.5 um), and the trim scales its target with the ratio m of that reading to the structure's typical value. The structure reads 2.004215 pF at tt, which is the kit's 1.5 fF/um² over 1332.25 um² plus 40 aF/um over the 146 um edge. Only the area term moves with the corner, so the bcs and wcs corners read m = 0.9003 and 1.0997.
+The trim read the test-mode gain and picked the code nearest -5.057, and the gain cannot see CL. The MIM layer's ±10% then went straight into Ceff: slow transistors with fast (bcs) passives trimmed to 10.17 pF at their corner point, against the floor of 10.2 pF (see "Crossings of the ranges"). The tester now supplies the capacitance of a MIM test structure at 27 C, a cap_cmim drawn like CL (36.5 × 36.5 um), and the trim scales its target with the ratio m of that reading to the structure's typical value. The structure reads 2.004215 pF at tt (trim bench at tt, commit d7e4fdc), which is the kit's 1.5 fF/um² over 1332.25 um² plus 40 aF/um over the 146 um edge. Only the area term moves with the corner, so the bcs and wcs corners read m = 0.9003 and 1.0997.
 
 We write Ceff = Cpar + m·CL·(1 + G) with G proportional to the test-mode gain g. The old target gives 12.0 pF at m = 1, so a die with ratio m needs 1 + G = (12.0 - Cpar)/(m·CL), and its target is -5.057 · G(m)/G(1) (trim/pick.py). CL is 2.0042 pF. For Cpar we ran the codes bench (`signoff sim -j 2 signoff/dincap.toml codes --corner tt`) and the trim bench (`signoff sim -j 2 signoff/dincap.toml trim --corner tt --samples 0`) on the extracted core at commit 0e835c7. A straight line through the eight codes' Ceff at 50 MHz (10.638 to 13.257 pF) against their |g| (4.342 to 5.737) is Ceff = 2.4967 pF + 1.8777 pF·|g|, within 0.013 pF at every code, and it reaches 12.0 pF at |g| = 5.061, 0.08% from the old target. Its intercept is Cpar + CL, so Cpar = 0.49 pF. The target is not sensitive to it, since 0.1 pF more Cpar moves the target at m = 0.9 by 0.05%. At m = 0.9 the target is -5.737 and at m = 1.1 it is -4.500.
 
@@ -471,6 +471,6 @@ The macro's own corners hold the opposite passives, so they move too (`signoff s
 | 105 C, 1.32 V | 13.471 pF | 12.278 pF | 10.998 pF | 11.362 pF |
 | ten mismatch samples | 11.509 to 12.050 pF | 10.442 to 11.442 pF | 10.773 to 11.130 pF | 10.937 to 11.529 pF |
 
-The slow die (m = 1.0997) now picks code 0, the bottom of the trim (-4.566 against a target of -4.502), and the fast die (m = 0.9003) picks code 7 at the corner point and at every sample, so the trim span is short at both ends for a die whose MIM and transistors lie at opposite corners. The fast die's hot, low-supply point rises from 9.56 to 9.75 pF but still misses 10.2 pF, and stays listed. In both runs signoff sim also printed the row ceff_trimmed_centre at slow and fast as missed (11.003 and 11.362 pF). That row is held at tt alone, where it reads 11.991 pF as before.
+The slow die (m = 1.0997) now picks code 0, the bottom of the trim (-4.566 against a target of -4.502), and the fast die (m = 0.9003) picks code 7 at the corner point and at every sample, so the trim span is short at both ends once the MIM no longer hides in the gain. The slow die needs less gain than code 0 gives and the fast die more than code 7 gives, and the gain stage's redesign should widen the span for them. The fast die's hot, low-supply point rises from 9.56 to 9.75 pF but still misses 10.2 pF, and stays listed. signoff sim also printed the row ceff_trimmed_centre as missed at slow and fast (11.003 and 11.362 pF), because it was asked for those corners. That row is held at tt alone, where it reads 11.991 pF as before.
 
 To check that the macro keeps its mismatch draw, we ran the new MIM and AC decks by hand on the header and netlist of tt sample 3 from the CI run of commit cf7e324, with that run's gains. The structure read m = 0.99957, the pick stayed at code 5 (code 4 with the reading 2% high, code 6 with it 2% low), and Ceff read 11.762721369 pF at code 4 and 12.030576979 pF at code 5, against 11.762721341 and 12.030576979 pF in that run.
