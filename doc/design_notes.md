@@ -473,4 +473,4 @@ The macro's own corners hold the opposite passives, so they move too (`signoff s
 
 The slow die (m = 1.0997) now picks code 0, the bottom of the trim (-4.566 against a target of -4.502), and the fast die (m = 0.9003) picks code 7 at the corner point and at every sample, so the trim span is short at both ends once the MIM no longer hides in the gain. The slow die needs less gain than code 0 gives and the fast die more than code 7 gives, and the gain stage's redesign should widen the span for them. The fast die's hot, low-supply point rises from 9.56 to 9.75 pF but still misses 10.2 pF, and stays listed. signoff sim also printed the row ceff_trimmed_centre as missed at slow and fast (11.003 and 11.362 pF), because it was asked for those corners. That row is held at tt alone, where it reads 11.991 pF as before.
 
-To check that the macro keeps its mismatch draw, we ran the new MIM and AC decks by hand on the header and netlist of tt sample 3 from the CI run of commit cf7e324, with that run's gains. The structure read m = 0.99957, the pick stayed at code 5 (code 4 with the reading 2% high, code 6 with it 2% low), and Ceff read 11.762721369 pF at code 4 and 12.030576979 pF at code 5, against 11.762721341 and 12.030576979 pF in that run.
+To check that the macro keeps its mismatch draw, we ran the new MIM and AC decks by hand on the header and netlist of tt sample 3 from the CI run of commit cf7e324, with that run's gains. The structure read m = 0.99957, the pick stayed at code 5 (code 4 with the reading 2% high, code 6 with it 2% low), and Ceff read 11.762721369 pF at code 4 and 12.030576979 pF at code 5, against 11.762721341 and 12.030576979 pF in that run. The tt corner with its ten mismatch samples (`signoff sim -j 2 signoff/dincap.toml trim --corner tt`, commit bd20fcc) then picked the same code and read the same trimmed Ceff to the printed five digits as that CI run at every sample (11.753 to 12.199 pF). With the reading 2% high the samples read 11.605 to 11.887 pF, and with it 2% low 12.097 to 12.392 pF.
