@@ -7,7 +7,7 @@
 
 .subckt dincap_core VDD VSS EN TEST CHG TRIM0 TRIM1 TRIM2 TIN ATEST TOP VB OUT INP INN CHGI CHGB
 xswitches VDD VSS EN TEST CHG TIN TOP OUT ATEST eni enb CHGI CHGB dincap_switches
-xref VDD VSS eni enb CHGI CHGB TRIM0 TRIM1 TRIM2 vpt vptc vpf VB vcas vbf dincap_ref
-xgain VDD VSS INP INN o1 vpt vptc vcas ish CHGI dincap_gain
+xref VDD VSS eni enb CHGI CHGB TRIM0 TRIM1 TRIM2 vpt vpf VB vcas vbf dincap_ref
+xgain VDD VSS INP INN o1 vpt vcas ish CHGI dincap_gain
 xfollower VDD VSS o1 OUT vpf vbf CHGI CHGB dincap_follower
 .ends

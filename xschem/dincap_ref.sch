@@ -14,7 +14,6 @@ C {ipin.sym} -400 -190 0 0 {name=p7 lab=TRIM0}
 C {ipin.sym} -400 -160 0 0 {name=p8 lab=TRIM1}
 C {ipin.sym} -400 -130 0 0 {name=p9 lab=TRIM2}
 C {opin.sym} -400 -100 0 0 {name=p10 lab=VPT}
-C {opin.sym} -400 -70 0 0 {name=p11 lab=VPTC}
 C {opin.sym} -400 -40 0 0 {name=p12 lab=VPF}
 C {opin.sym} -400 -10 0 0 {name=p13 lab=VB}
 C {opin.sym} -400 20 0 0 {name=p14 lab=VCAS}
@@ -124,12 +123,12 @@ C {lab_pin.sym} 980 -300 0 0 {name=l64 sig_type=std_logic lab=vptr}
 C {lab_pin.sym} 1020 -270 0 1 {name=l65 sig_type=std_logic lab=tcr}
 C {lab_pin.sym} 1020 -300 0 1 {name=l66 sig_type=std_logic lab=VDD}
 T {1/8 of the tail, same L and 10 um fingers} 1120 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -180 0 0 {name=MPTDC l=0.13u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -180 0 0 {name=MPTDC l=0.13u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -210 0 1 {name=l67 sig_type=std_logic lab=tcr}
-C {lab_pin.sym} 980 -180 0 0 {name=l68 sig_type=std_logic lab=VPTC}
+C {lab_pin.sym} 980 -180 0 0 {name=l68 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 1020 -150 0 1 {name=l69 sig_type=std_logic lab=vptr}
-C {lab_pin.sym} 1020 -180 0 1 {name=l70 sig_type=std_logic lab=VDD}
-T {1/8 of MTC, so MPTD works at the tail VSD} 1120 -200 0 0 0.25 0.25 {}
+C {lab_pin.sym} 1020 -180 0 1 {name=l70 sig_type=std_logic lab=tcr}
+T {a quarter of M1 on VB, well on its source, so tcr copies ts and MPTD works at the tail VSD} 1120 -200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -60 0 0 {name=MNTC l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -90 0 1 {name=l71 sig_type=std_logic lab=vptr}
 C {lab_pin.sym} 980 -60 0 0 {name=l72 sig_type=std_logic lab=vcg}
@@ -202,41 +201,13 @@ C {lab_pin.sym} 1020 1350 0 1 {name=l117 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 1380 0 0 {name=l118 sig_type=std_logic lab=ENI}
 C {lab_pin.sym} 1020 1410 0 1 {name=l119 sig_type=std_logic lab=vptr}
 C {lab_pin.sym} 1020 1380 0 1 {name=l120 sig_type=std_logic lab=VDD}
-T {Tail cascode bias} 1600 -440 0 0 0.5 0.5 {}
+T {Replica chains switch} 1600 -440 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=MENB l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -330 0 1 {name=l121 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1580 -300 0 0 {name=l122 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1620 -270 0 1 {name=l123 sig_type=std_logic lab=vdds}
 C {lab_pin.sym} 1620 -300 0 1 {name=l124 sig_type=std_logic lab=VDD}
 T {opens the chains from VDD in standby} 1720 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1600 -180 0 0 {name=RPC w=1e-6 l=23e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 -210 0 1 {name=l125 sig_type=std_logic lab=vdds}
-C {lab_pin.sym} 1600 -150 0 1 {name=l126 sig_type=std_logic lab=spc}
-T {tail VSD, about 0.25 V at tt} 1720 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -60 0 0 {name=MPPC l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -90 0 1 {name=l127 sig_type=std_logic lab=spc}
-C {lab_pin.sym} 1580 -60 0 0 {name=l128 sig_type=std_logic lab=VPTC}
-C {lab_pin.sym} 1620 -30 0 1 {name=l129 sig_type=std_logic lab=VPTC}
-C {lab_pin.sym} 1620 -60 0 1 {name=l130 sig_type=std_logic lab=VDD}
-T {cascode replica near the density of MTC, well on VDD like MTC} 1720 -80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 60 0 0 {name=MNPC l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 30 0 1 {name=l131 sig_type=std_logic lab=VPTC}
-C {lab_pin.sym} 1580 60 0 0 {name=l132 sig_type=std_logic lab=vn}
-C {lab_pin.sym} 1620 90 0 1 {name=l133 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620 60 0 1 {name=l134 sig_type=std_logic lab=VSS}
-T {Iref sink} 1720 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 180 0 0 {name=MCPC l=5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 150 0 1 {name=l135 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1580 180 0 0 {name=l136 sig_type=std_logic lab=VPTC}
-C {lab_pin.sym} 1620 210 0 1 {name=l137 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1620 180 0 1 {name=l138 sig_type=std_logic lab=VDD}
-T {holds VPTC to VDD at signal frequencies} 1720 160 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 300 0 0 {name=MOFPC l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 270 0 1 {name=l139 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1580 300 0 0 {name=l140 sig_type=std_logic lab=ENI}
-C {lab_pin.sym} 1620 330 0 1 {name=l141 sig_type=std_logic lab=VPTC}
-C {lab_pin.sym} 1620 300 0 1 {name=l142 sig_type=std_logic lab=VDD}
-T {cascodes off in standby} 1720 280 0 0 0.25 0.25 {}
 T {Follower source line} 2200 -440 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -300 0 0 {name=MPSD l=0.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -330 0 1 {name=l143 sig_type=std_logic lab=VDD}
@@ -284,18 +255,18 @@ C {lab_pin.sym} 2780 -300 0 0 {name=l170 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 2820 -270 0 1 {name=l171 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 2820 -300 0 1 {name=l172 sig_type=std_logic lab=VDD}
 T {Iref copy, a twin of MPA so vp stays lightly loaded} 2920 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2800 -180 0 0 {name=R0 w=1e-6 l=58.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 -180 0 0 {name=R0 w=1e-6 l=52.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 -210 0 1 {name=l173 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 2800 -150 0 1 {name=l174 sig_type=std_logic lab=VB}
-T {top of the string, which the start-up senses} 2920 -200 0 0 0.25 0.25 {}
+T {top of the string, which the start-up senses; shortened by what RC gained} 2920 -200 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 2800 -60 0 0 {name=RB w=1e-6 l=2.85e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 -90 0 1 {name=l175 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 2800 -30 0 1 {name=l176 sig_type=std_logic lab=VCAS}
 T {pair VSD, rhigh so the drop holds over temperature} 2920 -80 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2800 60 0 0 {name=RC w=1e-6 l=12.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 60 0 0 {name=RC w=1e-6 l=18.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 30 0 1 {name=l177 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 2800 90 0 1 {name=l178 sig_type=std_logic lab=VSS}
-T {cascode gate, about 0.12 V} 2920 40 0 0 0.25 0.25 {}
+T {cascode gate, about 0.15 V at tt; longer than before, since the free tail headroom goes to d1 and the O1 ceiling} 2920 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 180 0 0 {name=MOFB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 150 0 1 {name=l179 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 2780 180 0 0 {name=l180 sig_type=std_logic lab=ENB}
@@ -308,10 +279,10 @@ C {lab_pin.sym} 2780 300 0 0 {name=l184 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 2820 330 0 1 {name=l185 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 300 0 1 {name=l186 sig_type=std_logic lab=VSS}
 T {Follower bias replica} 3400 -440 0 0 0.5 0.5 {}
-C {sg13g2_pr/rppd.sym} 3400 -300 0 0 {name=RFB w=1e-6 l=38e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3400 -300 0 0 {name=RFB w=1e-6 l=72e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3400 -330 0 1 {name=l187 sig_type=std_logic lab=vdds}
 C {lab_pin.sym} 3400 -270 0 1 {name=l188 sig_type=std_logic lab=sf}
-T {VDD-OUT at Isrc VDSAT plus margin} 3520 -320 0 0 0.25 0.25 {}
+T {VDD-OUT at Isrc VDSAT plus the 0.2 V that OUT moves against VDD under a 30 mV droop} 3520 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -180 0 0 {name=MPF l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3420 -210 0 1 {name=l189 sig_type=std_logic lab=sf}
 C {lab_pin.sym} 3380 -180 0 0 {name=l190 sig_type=std_logic lab=VBF}

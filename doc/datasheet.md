@@ -159,7 +159,7 @@ Every figure below is from the CI run of commit 1dc3ca0 (`make check`, which run
 
 The standby row judges the worse of codes 4 and 7, because the fast dies trim to codes 5 and 6. The idd testbench reads both, each 3 us after the last change of EN or TRIM, and the run above read code 4 only. At commit d509ccf the fast corner read 1.07 uA at code 4 and 1.10 uA at code 7 (`signoff sim -j 1 signoff/dincap.toml idd --corner fast`).
 
-The margin row is the least of six saturation margins (tail source, tail cascode, pair, O1 ceiling, bleed and Isrc), which read device operating points that only the schematic has. The model's figures are those of the fitted Verilog-A model (`model/dincap.va`), whose parameters come from block simulations of the extracted core in the same run. It reads 3.6 to 5.3% above the transistors at 50 MHz, because its blocks are fitted with a quiet supply, and it reads low below 10 MHz.
+The margin row is the least of six margins (tail source, pair, O1 ceiling, O1 floor, bleed and Isrc), which read device operating points that only the schematic has. The model's figures are those of the fitted Verilog-A model (`model/dincap.va`), whose parameters come from block simulations of the extracted core in the same run. It reads 3.6 to 5.3% above the transistors at 50 MHz, because its blocks are fitted with a quiet supply, and it reads low below 10 MHz.
 
 ## Curves
 
@@ -167,7 +167,7 @@ The margin row is the least of six saturation margins (tail source, tail cascode
 
 *Ceff = Im(Y)/omega at the port against frequency, trim code 4, extracted core at the three corners, from `signoff sim doc/plots/plots.toml ac_curves codes --corner tt,slow,fast` (from `make plots`) at commit 28ba830.*
 
-Below about 5 MHz Ceff rises, since part of the supply ripple reaches the pair and the tail cascode through their bias lines below the filter corners. That is real charge returned to the supply, but nothing is claimed for it. Above about 400 MHz the amplifier's phase lag turns Ceff negative, while Re(Y) stays positive and damps the supply network.
+Below about 5 MHz Ceff rises, since part of the supply ripple reaches the pair and the tail through their bias lines below the filter corners. That is real charge returned to the supply, but nothing is claimed for it. Above about 400 MHz the amplifier's phase lag turns Ceff negative, while Re(Y) stays positive and damps the supply network.
 
 ![Port conductance](img/conductance.png)
 
