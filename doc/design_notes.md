@@ -437,3 +437,85 @@ We also tried a shorter standby in the enable bench (2 us instead of 5 us before
 The enable run at slow spends most of its time in standby. We ran the deck of that run from the CI run of commit cf7e324 by hand with ngspice's `rusage all`, alone on an otherwise quiet machine. The whole 6.5 us took 810 s of analysis time (10,479 accepted and 1,049 rejected time points, 39,476 iterations), and the first 4.95 us, which end just before EN, took 433 s on their own. Standby is not cheap, because the 50 MHz tone runs through it and every step loads both extracted macros and the logic's transistors.
 
 The run starts from the standby operating point, so the 5 us of standby only repeated that state. Every time of the deck was moved 4.4 us earlier (220 windows of 20 ns and 220 tone periods, so EN keeps its place in the window grid and the tone its phase), which leaves 0.59 us of standby for the logic's reset and enable. The same deck then took 483 s, and read t_on = 179.488 ns and a final Ceff of 12.56429 pF against 179.490 ns and 12.56445 pF. The earlier try with 2 us of standby, stopped at tt after 10.5 minutes, had been run while a CI run was using every core, so its time cannot be set against a run alone.
+
+## Four-high gain stage
+
+The five-high stack (tail, tail cascode, pair, cascode, load) did not fit between the rails at 1.08 V and 105 C, where the tail cascode sat 113 mV below its saturation voltage at the fast corner. We dropped the tail cascode MTC, so the tail MT drives ts directly and the stack is four high. The tail's mirror keeps its accuracy over the supply in a different way. MPTDC, the cascode of the mirror diode MPTD, is now a quarter-width copy of M1 (48 um, 0.13 um, well on its source) with its gate on VB, so its source tcr sits at the level of ts and MPTD works at the tail's own VSD. The tail cascode bias (RPC, MPPC, MNPC, MCPC, MOFPC) and the VPTC line went with MTC, which removes VPTC from the pin lists of dincap_ref and dincap_gain.
+
+The freed headroom went to d1 and O1's ceiling. RC grew from 12.6 to 18.3 um, which lifts VB and VCAS by about 60 mV at the fast corner and 30 mV at the slow one, since I·R scales with the constant-gm current. R0 shrank from 58.4 to 52.7 um so that vnc, which the start-up senses, stays where it was. Without the cascode the tail's output conductance passes the common-mode ripple of ts into both sides again (see "VDD ripple on the tail lowered the gain"), and the stage lost about 5% of gain, so RL grew from 12.1 to 13.7 um. The typical die now reads 12.03 pF at code 3.
+
+The margin bench lost its tail cascode probe and gained O1's floor (the O1 level itself, since the cascode current O1/RL runs out at VSS). Figures on the schematic, commit a85366c, `signoff sim -j 2 signoff/dincap_margins.toml margin --corner tt,slow,fast`, worst of codes 0, 4 and 7:
+
+| Margin | tt | slow | fast | worst range point |
+|---|---|---|---|---|
+| Tail | 222 mV | 143 mV | 276 mV | -0.03 mV (slow, 105 C, 1.08 V, code 7) |
+| Pair | 40 mV | 18 mV | 55 mV | 18 mV (slow, -20 C, 1.08 V) |
+| O1 ceiling | 139 mV | 183 mV | 77 mV | 55 mV (fast, 105 C, 1.08 V) |
+| O1 floor | 257 mV | 298 mV | 213 mV | 209 mV (fast, 105 C, 1.08 V) |
+| Bleed | 441 mV | 528 mV | 326 mV | 301 mV (fast, 105 C, 1.08 V) |
+| Isrc | 261 mV | 169 mV | 328 mV | 120 mV (slow, 105 C, 1.08 V) |
+
+The range points come from the same command with `--at vdd=1.08,1.32 --at temp=-20,105`. The old stack read -113 mV on the tail cascode at fast, 105 C and 1.08 V.
+
+## Compression set by Isrc's headroom
+
+With the four-high stage in place, the compression bench still read 0.886 and 0.880 (20 and 50 MHz) at slow (schematic, the tree of commit a85366c with RFB at 38 um). Raising the pair's VSD (RB from 2.85 to 3.6 um) made it worse, 0.874 and 0.868. The cause was in the follower. A 30 mV droop moves OUT by about 0.2 V against VDD, and the VBF replica held VDD-OUT only 36 mV above Isrc's saturation voltage at slow, so Isrc spent part of each cycle in triode. RFB went from 38 to 72 um. The compression rows then hold at every corner and at every range point but one (`signoff sim -j 2 signoff/dincap.toml compression --corner tt,slow,fast --schematic`, commit a85366c):
+
+| Point | tt 20 MHz | tt 50 MHz | slow 20 MHz | slow 50 MHz | fast 20 MHz | fast 50 MHz |
+|---|---|---|---|---|---|---|
+| corner point | 0.966 | 0.965 | 0.967 | 0.965 | 0.960 | 0.958 |
+| -20 C, 1.08 V | 0.968 | 0.966 | 0.967 | 0.965 | 0.967 | 0.965 |
+| -20 C, 1.32 V | 0.969 | 0.967 | 0.970 | 0.969 | 0.967 | 0.965 |
+| 105 C, 1.08 V | 0.955 | 0.952 | 0.950 | 0.949 | 0.956 | 0.954 |
+| 105 C, 1.32 V | 0.961 | 0.960 | 0.963 | 0.962 | 0.960 | 0.958 |
+
+The one point that misses was read on each attempt (`signoff sim -j 2 signoff/dincap.toml compression --corner slow --schematic`, which also runs the range points, on the tree of commit a85366c with the reference netlist edited by hand for every attempt but 4):
+
+| Attempt | Change | slow 50 MHz | slow, 105 C, 1.08 V, 50 MHz |
+|---|---|---|---|
+| 1 | four-high stage, RFB 38 um | 0.880 | 0.912 |
+| 2 | as 1, RB 3.6 um | 0.868 | 0.911 |
+| 3 | RFB 60 um | 0.957 | 0.943 |
+| 4 | RFB 72 um (commit a85366c) | 0.965 | 0.949 |
+| 5 | as 4, RC 17 um and R0 54 um | 0.965 | 0.948 |
+
+At 1.08 V the longer RFB takes VBF down to about 0.15 V, where its sink MNF leaves saturation, so a longer RFB buys nothing more at the low supply. The miss at slow, 105 C and 1.08 V (0.949 at 50 MHz) did not move when RC went back to 17 um (0.948), which gave the tail 12.5 mV there, so the tail is not what limits that point.
+
+## Gain drift over the supply
+
+The drift bench reads Ceff at 50 MHz, code 4, at the run's point over the same die at 27 C and 1.2 V, in one deck. The reference run sets the supply with `alterparam` and the temperature with `option temp` after `reset`, because `reset` restores the header's `.temp`. A 1 kohm resistor with a coefficient of 0.01/K reads the temperature of each run, and the rows drift_reference_temp and drift_reference_vdd fail a reference run at the wrong point. Setting the temperature before `reset` left it at the run's own, which those rows caught on the first try. A passive port reads a ratio near 1, so a dead amplifier passes the drift rows, and ceff_min is the row that catches it.
+
+At 1.32 V the gain holds within 3% at every process and temperature, and the misses are all at 1.08 V. At tt, -20 C, the stage gain rose 5.4% from 1.08 to 1.32 V (AC and operating-point probes of attempt 9 below): the tail current rose 4.6%, 2.8% of it from the reference and 1.8% from the mirror, whose replica diode cannot follow a tail VSD above about 0.41 V (with MPB at 1 um the reference rose 5.1% at fast and 105 C, attempt 1); the tail's common-mode error fell with its output conductance (0.35 to 0.20 mS); and k_f rose 0.8%. The cascodes carry only O1/RL, about 85 uA of some 600 uA a side, so gm_c (1.4 to 2 mS) is hardly above the pair's gds (0.7 to 1.1 mS at 0.13 um), and everything that moves either moves the gain.
+
+Attempts, all with `signoff sim -j 2 signoff/dincap.toml drift --corner fast,slow,tt --schematic --at vdd=1.08,1.32 --at temp=-20,105`, giving the least and largest drift ratio over the twelve range points. Attempts 1 to 7 ran on the netlists of commit 0e835c7, edited by hand in build/xschem. Attempts 8 to 11 edited the netlists of the working tree of commit a85366c with RFB still at 38 um.
+
+| Attempt | Change | Least | Largest |
+|---|---|---|---|
+| 0 | circuit of commit 0e835c7 | 0.870 (fast, 105 C, 1.08 V) | 1.040 (slow, 105 C, 1.32 V) |
+| 1 | MTC dropped, MPTDC on VB as a pair replica | 0.905 (fast, 105 C, 1.08 V) | 1.045 |
+| 2 | as 1, RC 25.7 um and R0 45.3 um | 0.838 (slow, 105 C, 1.08 V, tail in triode) | 1.045 |
+| 3 | as 1, RC 18.3 um and R0 52.7 um | 0.913 (fast, 105 C, 1.08 V) | 1.047 |
+| 4 | as 3, VB from VDD through a pair-replica diode (MPPC) and 5.8 um of rhigh into an Iref sink, so the tail VSD holds over the supply | 0.855 (fast, 105 C, 1.08 V) | 1.044 |
+| 5 | as 4, with an ideal 20 pF from VCAS to VSS | 0.871 | 1.045 |
+| 6 | as 4, tail 1920 um at 1 um | 0.868 | 1.048 |
+| 7 | as 3, RL 13 um | 0.908 | 1.043 |
+| 8 | circuit of commit a85366c with RFB at 38 um | 0.898 (fast, 105 C, 1.08 V) | 1.043 |
+| 9 | as 8, MPB 192 um at 2 um | 0.872 (slow, 105 C, 1.08 V) | 1.032 |
+| 10 | as 9, RS 7.35 um to bring Iref back | 0.896 | 1.030 |
+| 11 | as 8, tail 1280 um and MPTD 160 um | 0.899 | 1.045 |
+| 12 | as 8, pair at 0.2 um | 0.881 (slow, -20 C, 1.08 V) | 1.083 |
+| 13 | commit a85366c (RFB 72 um) | 0.908 (fast, 105 C, 1.08 V) | 1.028 |
+
+Attempt 4 holds the tail's VSD, but it puts the supply change across the cascode, whose output resistance is only about three times its ro with this weak gm_c, and the drift got worse. A longer MPB (attempts 9 and 10) takes about 2% off the cold end and nothing off the hot one. A pair at 0.2 um lowers its gds by only 30% and leaves it near triode at slow and -20 C. What is left to try is a stronger cascode (more of the side current through it, or a boosted gate) and a reference whose current does not rise with the supply. The drift rows stand in the pending list with the figures of attempt 13:
+
+| Point | tt | slow | fast |
+|---|---|---|---|
+| corner point | 1.000 | 0.940 | 0.998 |
+| -20 C, 1.08 V | 0.954 | 0.940 | 0.965 |
+| -20 C, 1.32 V | 1.013 | 0.997 | 1.025 |
+| 105 C, 1.08 V | 0.922 | 0.921 | 0.908 |
+| 105 C, 1.32 V | 1.013 | 1.028 | 0.998 |
+
+## Slow transistors with fast passives, hot and at 1.08 V
+
+The bcs passives lower Rs, so the reference current rises as 1/Rs² while the VB string's I·R rises as 1/Rs. With slow transistors at 105 C and 1.08 V the tail then sits 7 mV below its saturation voltage (operating-point probe, schematic, working tree of commit a85366c before RFB changed), and the least Ceff from 5 to 100 MHz reads 7.21 pF there at code 4 (`signoff sim -j 2 signoff/dincap_crossings.toml ac drift --corner slow_passives_bcs,fast_passives_wcs --schematic`, commit a85366c), against 7.47 pF on the extracted core of commit 84477e1. The drift there is 0.799. A 33% wider tail lowered its saturation voltage by only 15 mV (attempt 11 above), and moving VB down gives the fast corner's O1 ceiling away.
