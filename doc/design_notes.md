@@ -519,3 +519,32 @@ Attempt 4 holds the tail's VSD, but it puts the supply change across the cascode
 ## Slow transistors with fast passives, hot and at 1.08 V
 
 The bcs passives lower Rs, so the reference current rises as 1/Rs² while the VB string's I·R rises as 1/Rs. With slow transistors at 105 C and 1.08 V the tail then sits 7 mV below its saturation voltage (operating-point probe, schematic, working tree of commit a85366c before RFB changed), and the least Ceff from 5 to 100 MHz reads 7.21 pF there at code 4 (`signoff sim -j 2 signoff/dincap_crossings.toml ac drift --corner slow_passives_bcs,fast_passives_wcs --schematic`, commit a85366c), against 7.47 pF on the extracted core of commit 84477e1. The drift there is 0.799. A 33% wider tail lowered its saturation voltage by only 15 mV (attempt 11 above), and moving VB down gives the fast corner's O1 ceiling away.
+
+## Other rows on the four-high stage
+
+The rest of the macro's rows were run once on the schematic of commit a85366c, each with `signoff sim -j 2 signoff/dincap.toml BENCH --corner tt,slow,fast --schematic` (the model bench at tt with `-j 1`). The layouts still hold the five-high stage, so none of this is extracted.
+
+| Row | tt | slow | fast | Before (extracted, CI run of commit 84477e1 unless noted) |
+|---|---|---|---|---|
+| ceff_min, least Ceff 5 to 100 MHz | 11.56 pF | 11.95 pF | 10.17 pF | 8.85 pF least over the range points |
+| ceff_min_ranges, least over the range points | 10.65 pF | 11.91 pF | 9.19 pF (105 C, 1.08 V) | |
+| port_conductance, least Re(Y) | 1.61 mS | 1.52 mS | 1.75 mS | |
+| impedance_peak | 0.050 | 0.050 | 0.048 | |
+| input_corner | 0.51 MHz | 0.35 MHz | 0.85 MHz | |
+| idd_enabled, idd_disabled | 2.26 mA, 0.022 uA | 1.31 mA, 0.007 uA | 3.90 mA, 1.05 uA | |
+| reference_startup, reference_current | 0 us, 1.000 | 0 us, 1.000 | 0 us, 1.000 | |
+| enable_time | 179.6 ns | 179.5 ns | 179.7 ns | 179.5 ns at tt (commit cf7e324) |
+| supply_noise | 0.518 | 0.508 | 0.548 | 0.54 at fast |
+| model_agreement | 8.58% | 9.77% | 7.66% | 4.11%, 5.29%, 3.59% (commit 2d4b8ed) |
+
+The model now reads 7.7 to 9.8% above the transistors at 50 MHz, against 3.6 to 5.3% before, which leaves the slow corner 0.23% inside its 10% row. Without the tail cascode the tail's output conductance turns the supply's common-mode ripple at ts into a current on both sides, and the model's blocks are fitted with a quiet supply, so it misses this term (see "Model reads 3 to 5% high"). A common-mode fit of the gain stage in place is what would close it.
+
+Ceff at 50 MHz for each code (codes bench, the same command with `--at vdd=1.2 --at temp=27`, which is where the trim reads):
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 10.74 | 11.23 | 11.66 | 12.03 | 12.50 | 12.78 | 13.02 | 13.25 |
+| slow process | 12.11 | 12.72 | 13.25 | 13.71 | 14.30 | 14.64 | 14.95 | 15.23 |
+| fast process | 9.33 | 9.72 | 10.06 | 10.36 | 10.73 | 10.95 | 11.14 | 11.31 |
+
+Every code rises, and the typical die reads 12.03 pF at code 3. The steps still fall from 4.6% to 1.7% in Ceff at tt, as in "Trim steps uneven". At the fast process code 7 reads 5.4% more Ceff than code 4, about 7% more G with 2 pF of CL, so the trim still has less than 10% of gain above the fast die's code 4 reading.
