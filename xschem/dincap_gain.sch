@@ -14,12 +14,12 @@ C {ipin.sym} -400 -160 0 0 {name=p8 lab=VCAS}
 C {iopin.sym} -400 -130 0 0 {name=p9 lab=ISH}
 C {ipin.sym} -400 -100 0 0 {name=p10 lab=CHGI}
 T {Tail and pair} -200 -440 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -300 0 0 {name=MT l=0.5u w=960u ng=96 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -300 0 0 {name=MT l=1u w=1920u ng=192 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -330 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -220 -300 0 0 {name=l2 sig_type=std_logic lab=VPT}
 C {lab_pin.sym} -180 -270 0 1 {name=l3 sig_type=std_logic lab=ts}
 C {lab_pin.sym} -180 -300 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {10 um fingers like MPTD, 1.2 mA at code 3, no cascode so the stack is four high} -80 -320 0 0 0.25 0.25 {}
+T {10 um fingers like MPTD, 1.2 mA at code 3; no cascode, so the stack is four high, and 1 um long to keep the common-mode current of its gds small} -80 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -60 0 0 {name=M1 l=0.13u w=192u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -90 0 1 {name=l9 sig_type=std_logic lab=ts}
 C {lab_pin.sym} -220 -60 0 0 {name=l10 sig_type=std_logic lab=INP}
@@ -45,11 +45,11 @@ C {lab_pin.sym} -180 330 0 1 {name=l23 sig_type=std_logic lab=o2}
 C {lab_pin.sym} -180 300 0 1 {name=l24 sig_type=std_logic lab=d2}
 T {matches MC1} -80 280 0 0 0.25 0.25 {}
 T {Loads, bleed and common-mode servo} 400 -440 0 0 0.5 0.5 {}
-C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=RL1 w=1e-6 l=13.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=RL1 w=1e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -330 0 1 {name=l25 sig_type=std_logic lab=O1}
 C {lab_pin.sym} 400 -270 0 1 {name=l26 sig_type=std_logic lab=VSS}
-T {rppd like Rs, so gm RL holds over process; 13.7 um sets the gain lost with the tail cascode} 520 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 400 -180 0 0 {name=RL2 w=1e-6 l=13.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {rppd like Rs, so gm RL holds over process; 13 um puts the typical die at code 3 without the tail cascode} 520 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 400 -180 0 0 {name=RL2 w=1e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -210 0 1 {name=l27 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 400 -150 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {matches RL1} 520 -200 0 0 0.25 0.25 {}

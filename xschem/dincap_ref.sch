@@ -117,7 +117,7 @@ C {lab_pin.sym} 420 330 0 1 {name=l61 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 300 0 1 {name=l62 sig_type=std_logic lab=VSS}
 T {clamp vn to VSS in standby} 520 280 0 0 0.25 0.25 {}
 T {Tail line with trim} 1000 -440 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MPTD l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MPTD l=1u w=240u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 1 {name=l63 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 -300 0 0 {name=l64 sig_type=std_logic lab=vptr}
 C {lab_pin.sym} 1020 -270 0 1 {name=l65 sig_type=std_logic lab=tcr}
