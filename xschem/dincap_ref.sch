@@ -184,12 +184,12 @@ C {lab_pin.sym} 980 1020 0 0 {name=l106 sig_type=std_logic lab=VPT}
 C {lab_pin.sym} 1020 1050 0 1 {name=l107 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 1020 0 1 {name=l108 sig_type=std_logic lab=VDD}
 T {0.7 pF to VDD, tail gate holds its VGS} 1120 1000 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1140 0 0 {name=MCHT l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1140 0 0 {name=MCHT l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 1110 0 1 {name=l109 sig_type=std_logic lab=VPT}
 C {lab_pin.sym} 980 1140 0 0 {name=l110 sig_type=std_logic lab=CHGB}
 C {lab_pin.sym} 1020 1170 0 1 {name=l111 sig_type=std_logic lab=vptr}
 C {lab_pin.sym} 1020 1140 0 1 {name=l112 sig_type=std_logic lab=VDD}
-T {shorts the filter under CHG} 1120 1120 0 0 0.25 0.25 {}
+T {shorts the filter under CHG; 16 um, since the 1 um tail gate holds four times the charge} 1120 1120 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1260 0 0 {name=MOFT l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 1230 0 1 {name=l113 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 1260 0 0 {name=l114 sig_type=std_logic lab=ENI}
