@@ -442,34 +442,34 @@ The run starts from the standby operating point, so the 5 us of standby only rep
 
 The five-high stack (tail, tail cascode, pair, cascode, load) did not fit between the rails at 1.08 V and 105 C, where the tail cascode sat 113 mV below its saturation voltage at the fast corner. We dropped the tail cascode MTC, so the tail MT drives ts directly and the stack is four high. The tail's mirror keeps its accuracy over the supply in a different way. MPTDC, the cascode of the mirror diode MPTD, is now a quarter-width copy of M1 (48 um, 0.13 um, well on its source) with its gate on VB, so its source tcr sits at the level of ts and MPTD works at the tail's own VSD. The tail cascode bias (RPC, MPPC, MNPC, MCPC, MOFPC) and the VPTC line went with MTC, which removes VPTC from the pin lists of dincap_ref and dincap_gain.
 
-The freed headroom went to d1 and O1's ceiling. RC grew from 12.6 to 18.3 um, which lifts VB and VCAS by about 60 mV at the fast corner and 30 mV at the slow one, since I·R scales with the constant-gm current. R0 shrank from 58.4 to 52.7 um so that vnc, which the start-up senses, stays where it was. Without the cascode the tail's output conductance passes the common-mode ripple of ts into both sides again (see "VDD ripple on the tail lowered the gain"), and the stage lost about 5% of gain, so RL grew from 12.1 to 13.7 um. The typical die now reads 12.03 pF at code 3.
+The freed headroom went to d1 and O1's ceiling. RC grew from 12.6 to 18.3 um, which lifts VB and VCAS by about 60 mV at the fast corner and 30 mV at the slow one, since I·R scales with the constant-gm current. R0 shrank from 58.4 to 52.7 um so that vnc, which the start-up senses, stays where it was. Without the cascode the tail's output conductance passes the common-mode ripple of ts into both sides again (see "VDD ripple on the tail lowered the gain"). With the tail at 960 um and 0.5 um this cost about 5% of gain, and the model, whose blocks are fitted with a quiet supply, read up to 9.8% above the transistors (see "Other rows on the four-high stage"). The tail is therefore 1920 um at 1 um, with MPTD at 240 um and 1 um so the mirror keeps its 10 um fingers and its 1/8 ratio, and RL is 12.6 um (from 12.1 um), which puts the typical die near 12 pF at code 3. The longer tail's gate holds four times the charge, and with the 2 um switch MCHT that shorts its filter under CHG, enable took 539 ns at slow (final Ceff 9.98 pF against 13.47 pF settled, commit 117bf81). MCHT is now 16 um, which gives 179.5 ns there (8 um gave the same time with 12.52 pF at the end of the window, 16 um gives 12.97 pF).
 
-The margin bench lost its tail cascode probe and gained O1's floor (the O1 level itself, since the cascode current O1/RL runs out at VSS). Figures on the schematic, commit a85366c, `signoff sim -j 2 signoff/dincap_margins.toml margin --corner tt,slow,fast`, worst of codes 0, 4 and 7:
+The margin bench lost its tail cascode probe and gained O1's floor (the O1 level itself, since the cascode current O1/RL runs out at VSS). Figures on the schematic, commit 117bf81, `signoff sim -j 2 signoff/dincap_margins.toml margin --corner tt,slow,fast`, worst of codes 0, 4 and 7:
 
 | Margin | tt | slow | fast | worst range point |
 |---|---|---|---|---|
-| Tail | 222 mV | 143 mV | 276 mV | -0.03 mV (slow, 105 C, 1.08 V, code 7) |
-| Pair | 40 mV | 18 mV | 55 mV | 18 mV (slow, -20 C, 1.08 V) |
-| O1 ceiling | 139 mV | 183 mV | 77 mV | 55 mV (fast, 105 C, 1.08 V) |
-| O1 floor | 257 mV | 298 mV | 213 mV | 209 mV (fast, 105 C, 1.08 V) |
-| Bleed | 441 mV | 528 mV | 326 mV | 301 mV (fast, 105 C, 1.08 V) |
+| Tail | 226 mV | 146 mV | 280 mV | 3.6 mV (slow, 105 C, 1.08 V) |
+| Pair | 36 mV | 15 mV | 50 mV | 15 mV (slow, -20 C, 1.08 V) |
+| O1 ceiling | 143 mV | 186 mV | 82 mV | 60 mV (fast, 105 C, 1.08 V) |
+| O1 floor | 255 mV | 296 mV | 212 mV | 207 mV (fast, 105 C, 1.08 V) |
+| Bleed | 445 mV | 531 mV | 331 mV | 306 mV (fast, 105 C, 1.08 V) |
 | Isrc | 261 mV | 169 mV | 328 mV | 120 mV (slow, 105 C, 1.08 V) |
 
-The range points come from the same command with `--at vdd=1.08,1.32 --at temp=-20,105`. The old stack read -113 mV on the tail cascode at fast, 105 C and 1.08 V.
+The range points come from the same command with `--at vdd=1.08,1.32 --at temp=-20,105`, and every device is saturated at each of them. The old stack read -113 mV on the tail cascode at fast, 105 C and 1.08 V, and commit a85366c (tail 960 um at 0.5 um) read -0.03 mV on the tail at slow, 105 C, 1.08 V and code 7.
 
 ## Compression set by Isrc's headroom
 
-With the four-high stage in place, the compression bench still read 0.886 and 0.880 (20 and 50 MHz) at slow (schematic, the tree of commit a85366c with RFB at 38 um). Raising the pair's VSD (RB from 2.85 to 3.6 um) made it worse, 0.874 and 0.868. The cause was in the follower. A 30 mV droop moves OUT by about 0.2 V against VDD, and the VBF replica held VDD-OUT only 36 mV above Isrc's saturation voltage at slow, so Isrc spent part of each cycle in triode. RFB went from 38 to 72 um. The compression rows then hold at every corner and at every range point but one (`signoff sim -j 2 signoff/dincap.toml compression --corner tt,slow,fast --schematic`, commit a85366c):
+With the four-high stage in place, the compression bench still read 0.886 and 0.880 (20 and 50 MHz) at slow (schematic, the tree of commit a85366c with RFB at 38 um). Raising the pair's VSD (RB from 2.85 to 3.6 um) made it worse, 0.874 and 0.868. The cause was in the follower. A 30 mV droop moves OUT by about 0.2 V against VDD, and the VBF replica held VDD-OUT only 36 mV above Isrc's saturation voltage at slow, so Isrc spent part of each cycle in triode. RFB went from 38 to 72 um. The compression rows then held at every corner and at every range point but one (0.949 at slow, 105 C, 1.08 V, 50 MHz, commit a85366c), and with the longer tail of commit 117bf81 they hold at all of them (`signoff sim -j 2 signoff/dincap.toml compression --corner tt,slow,fast --schematic`, commit 117bf81):
 
 | Point | tt 20 MHz | tt 50 MHz | slow 20 MHz | slow 50 MHz | fast 20 MHz | fast 50 MHz |
 |---|---|---|---|---|---|---|
-| corner point | 0.966 | 0.965 | 0.967 | 0.965 | 0.960 | 0.958 |
-| -20 C, 1.08 V | 0.968 | 0.966 | 0.967 | 0.965 | 0.967 | 0.965 |
-| -20 C, 1.32 V | 0.969 | 0.967 | 0.970 | 0.969 | 0.967 | 0.965 |
-| 105 C, 1.08 V | 0.955 | 0.952 | 0.950 | 0.949 | 0.956 | 0.954 |
-| 105 C, 1.32 V | 0.961 | 0.960 | 0.963 | 0.962 | 0.960 | 0.958 |
+| corner point | 0.969 | 0.967 | 0.970 | 0.968 | 0.963 | 0.961 |
+| -20 C, 1.08 V | 0.970 | 0.969 | 0.970 | 0.968 | 0.969 | 0.968 |
+| -20 C, 1.32 V | 0.972 | 0.970 | 0.973 | 0.971 | 0.970 | 0.968 |
+| 105 C, 1.08 V | 0.958 | 0.955 | 0.953 | 0.951 | 0.959 | 0.956 |
+| 105 C, 1.32 V | 0.964 | 0.963 | 0.966 | 0.965 | 0.963 | 0.961 |
 
-The one point that misses was read on each attempt (`signoff sim -j 2 signoff/dincap.toml compression --corner slow --schematic`, which also runs the range points, on the tree of commit a85366c with the reference netlist edited by hand for every attempt but 4):
+The one point that misses was read on each attempt (`signoff sim -j 2 signoff/dincap.toml compression --corner slow --schematic`, which also runs the range points, on the tree of commit a85366c with the reference netlist edited by hand for every attempt but 4 and 6):
 
 | Attempt | Change | slow 50 MHz | slow, 105 C, 1.08 V, 50 MHz |
 |---|---|---|---|
@@ -478,16 +478,17 @@ The one point that misses was read on each attempt (`signoff sim -j 2 signoff/di
 | 3 | RFB 60 um | 0.957 | 0.943 |
 | 4 | RFB 72 um (commit a85366c) | 0.965 | 0.949 |
 | 5 | as 4, RC 17 um and R0 54 um | 0.965 | 0.948 |
+| 6 | tail 1920 um at 1 um, RL 12.6 um (commit 117bf81) | 0.968 | 0.951 |
 
-At 1.08 V the longer RFB takes VBF down to about 0.15 V, where its sink MNF leaves saturation, so a longer RFB buys nothing more at the low supply. The miss at slow, 105 C and 1.08 V (0.949 at 50 MHz) did not move when RC went back to 17 um (0.948), which gave the tail 12.5 mV there, so the tail is not what limits that point.
+At 1.08 V the longer RFB takes VBF down to about 0.15 V, where its sink MNF leaves saturation, so a longer RFB buys nothing more at the low supply. The miss of attempt 4 at slow, 105 C and 1.08 V (0.949 at 50 MHz) did not move when RC went back to 17 um (0.948), which gave the tail 12.5 mV there. The longer tail of attempt 6 brought that point to 0.951, with 3.6 mV of tail margin there, so it holds by a small amount.
 
 ## Gain drift over the supply
 
 The drift bench reads Ceff at 50 MHz, code 4, at the run's point over the same die at 27 C and 1.2 V, in one deck. The reference run sets the supply with `alterparam` and the temperature with `option temp` after `reset`, because `reset` restores the header's `.temp`. A 1 kohm resistor with a coefficient of 0.01/K reads the temperature of each run, and the rows drift_reference_temp and drift_reference_vdd fail a reference run at the wrong point. Setting the temperature before `reset` left it at the run's own, which those rows caught on the first try. A passive port reads a ratio near 1, so a dead amplifier passes the drift rows, and ceff_min is the row that catches it.
 
-At 1.32 V the gain holds within 3% at every process and temperature, and the misses are all at 1.08 V. At tt, -20 C, the stage gain rose 5.4% from 1.08 to 1.32 V (AC and operating-point probes of attempt 9 below): the tail current rose 4.6%, 2.8% of it from the reference and 1.8% from the mirror, whose replica diode cannot follow a tail VSD above about 0.41 V (with MPB at 1 um the reference rose 5.1% at fast and 105 C, attempt 1); the tail's common-mode error fell with its output conductance (0.35 to 0.20 mS); and k_f rose 0.8%. The cascodes carry only O1/RL, about 85 uA of some 600 uA a side, so gm_c (1.4 to 2 mS) is hardly above the pair's gds (0.7 to 1.1 mS at 0.13 um), and everything that moves either moves the gain.
+At 1.32 V the gain holds within 3% at every process and temperature but slow and 105 C (1.032), and the other misses are all at 1.08 V. At tt, -20 C, the stage gain rose 5.4% from 1.08 to 1.32 V (AC and operating-point probes of attempt 9 below): the tail current rose 4.6%, 2.8% of it from the reference and 1.8% from the mirror, whose replica diode cannot follow a tail VSD above about 0.41 V (with MPB at 1 um the reference rose 5.1% at fast and 105 C, attempt 1); the tail's common-mode error fell with its output conductance (0.35 to 0.20 mS); and k_f rose 0.8%. The cascodes carry only O1/RL, about 85 uA of some 600 uA a side, so gm_c (1.4 to 2 mS) is hardly above the pair's gds (0.7 to 1.1 mS at 0.13 um), and everything that moves either moves the gain.
 
-Attempts, all with `signoff sim -j 2 signoff/dincap.toml drift --corner fast,slow,tt --schematic --at vdd=1.08,1.32 --at temp=-20,105`, giving the least and largest drift ratio over the twelve range points. Attempts 1 to 7 ran on the netlists of commit 0e835c7, edited by hand in build/xschem. Attempts 8 to 11 edited the netlists of the working tree of commit a85366c with RFB still at 38 um.
+Attempts, all with `signoff sim -j 2 signoff/dincap.toml drift --corner fast,slow,tt --schematic --at vdd=1.08,1.32 --at temp=-20,105`, giving the least and largest drift ratio over the twelve range points. Attempts 1 to 7 ran on the netlists of commit 0e835c7, edited by hand in build/xschem. Attempts 8 to 12 edited the netlists of the working tree of commit a85366c with RFB still at 38 um, and attempts 13 to 15 are the committed schematics.
 
 | Attempt | Change | Least | Largest |
 |---|---|---|---|
@@ -505,46 +506,48 @@ Attempts, all with `signoff sim -j 2 signoff/dincap.toml drift --corner fast,slo
 | 11 | as 8, tail 1280 um and MPTD 160 um | 0.899 | 1.045 |
 | 12 | as 8, pair at 0.2 um | 0.881 (slow, -20 C, 1.08 V) | 1.083 |
 | 13 | commit a85366c (RFB 72 um) | 0.908 (fast, 105 C, 1.08 V) | 1.028 |
+| 14 | as 13, tail 1920 um and MPTD 240 um at 1 um (commit 9cc6883, RL 13 um) | 0.918 (fast, 105 C, 1.08 V) | 1.031 |
+| 15 | as 14, RL 12.6 um (commit 117bf81) | 0.919 (fast, 105 C, 1.08 V) | 1.032 (slow, 105 C, 1.32 V) |
 
-Attempt 4 holds the tail's VSD, but it puts the supply change across the cascode, whose output resistance is only about three times its ro with this weak gm_c, and the drift got worse. A longer MPB (attempts 9 and 10) takes about 2% off the cold end and nothing off the hot one. A pair at 0.2 um lowers its gds by only 30% and leaves it near triode at slow and -20 C. What is left to try is a stronger cascode (more of the side current through it, or a boosted gate) and a reference whose current does not rise with the supply. The drift rows stand in the pending list with the figures of attempt 13:
+Attempt 4 holds the tail's VSD, but it puts the supply change across the cascode, whose output resistance is only about three times its ro with this weak gm_c, and the drift got worse. A longer MPB (attempts 9 and 10) takes about 2% off the cold end and nothing off the hot one. A pair at 0.2 um lowers its gds by only 30% and leaves it near triode at slow and -20 C. What is left to try is a stronger cascode (more of the side current through it, or a boosted gate) and a reference whose current does not rise with the supply. The longer tail of attempts 14 and 15 takes 1% off the worst point and mainly helps the model (see "Other rows on the four-high stage"). The drift rows stand in the pending list with the figures of attempt 15:
 
 | Point | tt | slow | fast |
 |---|---|---|---|
-| corner point | 1.000 | 0.940 | 0.998 |
-| -20 C, 1.08 V | 0.954 | 0.940 | 0.965 |
-| -20 C, 1.32 V | 1.013 | 0.997 | 1.025 |
-| 105 C, 1.08 V | 0.922 | 0.921 | 0.908 |
-| 105 C, 1.32 V | 1.013 | 1.028 | 0.998 |
+| corner point | 1.000 | 0.938 | 1.002 |
+| -20 C, 1.08 V | 0.952 | 0.938 | 0.964 |
+| -20 C, 1.32 V | 1.006 | 0.992 | 1.018 |
+| 105 C, 1.08 V | 0.933 | 0.931 | 0.919 |
+| 105 C, 1.32 V | 1.016 | 1.032 | 1.002 |
 
 ## Slow transistors with fast passives, hot and at 1.08 V
 
-The bcs passives lower Rs, so the reference current rises as 1/Rs² while the VB string's I·R rises as 1/Rs. With slow transistors at 105 C and 1.08 V the tail then sits 7 mV below its saturation voltage (operating-point probe, schematic, working tree of commit a85366c before RFB changed), and the least Ceff from 5 to 100 MHz reads 7.21 pF there at code 4 (`signoff sim -j 2 signoff/dincap_crossings.toml ac drift --corner slow_passives_bcs,fast_passives_wcs --schematic`, commit a85366c), against 7.47 pF on the extracted core of commit 84477e1. The drift there is 0.799. A 33% wider tail lowered its saturation voltage by only 15 mV (attempt 11 above), and moving VB down gives the fast corner's O1 ceiling away.
+The bcs passives lower Rs, so the reference current rises as 1/Rs² while the VB string's I·R rises as 1/Rs. With slow transistors at 105 C and 1.08 V the 960 um tail sat 7 mV below its saturation voltage (operating-point probe, schematic, working tree of commit a85366c before RFB changed), and the least Ceff from 5 to 100 MHz read 7.21 pF there at code 4 (`signoff sim -j 2 signoff/dincap_crossings.toml ac drift --corner slow_passives_bcs,fast_passives_wcs --schematic`, commit a85366c), against 7.47 pF on the extracted core of commit 84477e1. A 33% wider tail lowered its saturation voltage by only 15 mV (attempt 11 above), and moving VB down gives the fast corner's O1 ceiling away. The 1920 um tail at 1 um of commit 117bf81 reads 8.31 pF there (same command), so ceff_min_ranges holds at both crossings (8.31 to 12.29 pF). The drift at that point is still 0.806.
 
 ## Other rows on the four-high stage
 
-The rest of the macro's rows were run once on the schematic of commit a85366c, each with `signoff sim -j 2 signoff/dincap.toml BENCH --corner tt,slow,fast --schematic` (the model bench at tt with `-j 1`). The layouts still hold the five-high stage, so none of this is extracted.
+The rest of the macro's rows were run once on the schematic of commit 117bf81, each with `signoff sim -j 2 signoff/dincap.toml BENCH --corner tt,slow,fast --schematic`. The enable, idd and lfsr rows were run on commit a3b430f, which differs only in MCHT. The layouts still hold the five-high stage, so none of this is extracted.
 
-| Row | tt | slow | fast | Before (extracted, CI run of commit 84477e1 unless noted) |
+| Row | tt | slow | fast | Before (extracted core, run as noted) |
 |---|---|---|---|---|
-| ceff_min, least Ceff 5 to 100 MHz | 11.56 pF | 11.95 pF | 10.17 pF | 8.85 pF least over the range points |
-| ceff_min_ranges, least over the range points | 10.65 pF | 11.91 pF | 9.19 pF (105 C, 1.08 V) | |
-| port_conductance, least Re(Y) | 1.61 mS | 1.52 mS | 1.75 mS | |
-| impedance_peak | 0.050 | 0.050 | 0.048 | |
-| input_corner | 0.51 MHz | 0.35 MHz | 0.85 MHz | |
-| idd_enabled, idd_disabled | 2.26 mA, 0.022 uA | 1.31 mA, 0.007 uA | 3.90 mA, 1.05 uA | |
+| ceff_min, least Ceff 5 to 100 MHz | 11.57 pF | 11.82 pF | 10.30 pF | |
+| ceff_min_ranges, least over the range points | 10.75 pF | 11.82 pF | 9.37 pF (105 C, 1.08 V) | 8.85 pF at fast, 105 C, 1.08 V (commit bd38a86) |
+| port_conductance, least Re(Y) | 1.26 mS | 1.23 mS | 1.31 mS | |
+| impedance_peak | 0.056 | 0.054 | 0.055 | |
+| input_corner | 0.51 MHz | 0.36 MHz | 0.85 MHz | |
+| idd_enabled, idd_disabled | 2.25 mA, 0.027 uA | 1.28 mA, 0.011 uA | 3.88 mA, 1.16 uA | |
 | reference_startup, reference_current | 0 us, 1.000 | 0 us, 1.000 | 0 us, 1.000 | |
 | enable_time | 179.6 ns | 179.5 ns | 179.7 ns | 179.5 ns at tt (commit cf7e324) |
-| supply_noise | 0.518 | 0.508 | 0.548 | 0.54 at fast |
-| model_agreement | 8.58% | 9.77% | 7.66% | 4.11%, 5.29%, 3.59% (commit 2d4b8ed) |
+| supply_noise | 0.517 | 0.506 | 0.549 | 0.54 at fast (CI run of commit 84477e1) |
+| model_agreement | 5.37% | 6.76% | 4.22% | 4.11%, 5.29%, 3.59% (commit 2d4b8ed) |
 
-The model now reads 7.7 to 9.8% above the transistors at 50 MHz, against 3.6 to 5.3% before, which leaves the slow corner 0.23% inside its 10% row. Without the tail cascode the tail's output conductance turns the supply's common-mode ripple at ts into a current on both sides, and the model's blocks are fitted with a quiet supply, so it misses this term (see "Model reads 3 to 5% high"). A common-mode fit of the gain stage in place is what would close it.
+With the 960 um tail at 0.5 um (commit a85366c) the model read 8.58%, 9.77% and 7.66% above the transistors at 50 MHz, which left the slow corner 0.23% inside its 10% row. Without the tail cascode the tail's output conductance turns the supply's common-mode ripple at ts into a current on both sides, and the model's blocks are fitted with a quiet supply, so it misses this term (see "Model reads 3 to 5% high"). The 1 um tail of commit 117bf81 halves that conductance, and the model is back within 6.8%. A common-mode fit of the gain stage in place is what would close the rest.
 
-Ceff at 50 MHz for each code (codes bench, the same command with `--at vdd=1.2 --at temp=27`, which is where the trim reads):
+Ceff at 50 MHz for each code (codes bench, commit 117bf81, the same command with `--at vdd=1.2 --at temp=27`, which is where the trim reads):
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 10.74 | 11.23 | 11.66 | 12.03 | 12.50 | 12.78 | 13.02 | 13.25 |
-| slow process | 12.11 | 12.72 | 13.25 | 13.71 | 14.30 | 14.64 | 14.95 | 15.23 |
-| fast process | 9.33 | 9.72 | 10.06 | 10.36 | 10.73 | 10.95 | 11.14 | 11.31 |
+| tt | 10.82 | 11.32 | 11.76 | 12.15 | 12.64 | 12.93 | 13.19 | 13.42 |
+| slow process | 12.12 | 12.74 | 13.28 | 13.75 | 14.35 | 14.71 | 15.03 | 15.32 |
+| fast process | 9.47 | 9.88 | 10.23 | 10.54 | 10.94 | 11.17 | 11.38 | 11.57 |
 
-Every code rises, and the typical die reads 12.03 pF at code 3. The steps still fall from 4.6% to 1.7% in Ceff at tt, as in "Trim steps uneven". At the fast process code 7 reads 5.4% more Ceff than code 4, about 7% more G with 2 pF of CL, so the trim still has less than 10% of gain above the fast die's code 4 reading.
+Every code rises, and the typical die reads 12.15 pF at code 3. The steps still fall from 4.7% to 1.8% in Ceff at tt, as in "Trim steps uneven". At the fast process code 7 reads 5.7% more Ceff than code 4, about 7% more G with 2 pF of CL, so the trim still has less than 10% of gain above the fast die's code 4 reading.
