@@ -550,4 +550,4 @@ Ceff at 50 MHz for each code (codes bench, commit 117bf81, the same command with
 | slow process | 12.12 | 12.74 | 13.28 | 13.75 | 14.35 | 14.71 | 15.03 | 15.32 |
 | fast process | 9.47 | 9.88 | 10.23 | 10.54 | 10.94 | 11.17 | 11.38 | 11.57 |
 
-Every code rises, and the typical die reads 12.15 pF at code 3. The steps still fall from 4.7% to 1.8% in Ceff at tt, as in "Trim steps uneven". At the fast process code 7 reads 5.7% more Ceff than code 4, about 7% more G with 2 pF of CL, so the trim still has less than 10% of gain above the fast die's code 4 reading.
+Every code rises, and the typical die reads 12.15 pF at code 3. The trim bench at fast (`signoff sim -j 2 signoff/dincap.toml trim --corner fast --schematic --samples 0`, commit a3b430f, with the trim target of the five-high stage) reads test gains of -4.215 at code 0 to -5.479 at code 7, picks code 4 (-5.093 against the target -5.057) and gives 10.96 pF trimmed, and 10.06 to 11.13 pF at the range points, against 9.56 pF at 105 C and 1.08 V before. The steps still fall from 4.7% to 1.8% in Ceff at tt, as in "Trim steps uneven". At the fast process code 7 reads 5.7% more Ceff than code 4, about 7% more G with 2 pF of CL, so the trim still has less than 10% of gain above the fast die's code 4 reading.
