@@ -1,4 +1,4 @@
-# dincap_gain: PMOS pair with cascodes and cascoded tail, rppd loads, NMOS bleeds and rhigh sense resistors
+# dincap_gain: PMOS tail, pair with cascodes, rppd loads, NMOS bleeds and rhigh sense resistors
 
 # Magic exits 0 when a script stops on an error. The old GDS is deleted
 # first to let make see the failure.
@@ -10,9 +10,6 @@ set mt_w 10.0
 set mt_l 0.5
 set mt_nf 96
 set mt_rows 2
-set mtc_w 10.0
-set mtc_l 0.13
-set mtc_nf 64
 set pair_w 6.0
 set pair_l 0.13
 set pair_nf 32
@@ -28,7 +25,7 @@ set mb_rows 2
 set mcs_w 2.0
 set mcs_l 0.13
 set rl_w 1.0
-set rl_l 12.1
+set rl_l 13.7
 set rl_segments 2
 set rs_w 0.5
 set rs_l 60.0
@@ -335,8 +332,8 @@ set mc_y [expr {$vss_tap + 22.4 + ($rl_l / $rl_segments - 5.5)}]
 set mc_well [expr {$mc_y + $mc_w + $well_margin + 0.1}]
 set pair_y [expr {$mc_well + $well_gap + $well_margin + 0.1}]
 set pair_well [expr {$pair_y + $pair_w + $well_margin + 0.1}]
-set mtc_y [expr {$pair_well + $well_gap + $well_margin + 0.15}]
-set vdd_tie [expr {$mtc_y + $mtc_w + 1.05}]
+set vdd_well [expr {$pair_well + $well_gap + 0.05}]
+set vdd_tie [expr {$vdd_well + $well_margin + 0.35}]
 set mt_low [expr {$vdd_tie + 0.9}]
 set mt_high [expr {$mt_low + $mt_w + $row_gap}]
 set vdd_bot [expr {$mt_high + $mt_w + 0.35}]
@@ -488,24 +485,19 @@ gate_track INN $y_inn $port_x $pair_east
 set pair_half [expr {$pair_east - 0.2 - $xc + $tap_offset + 0.15 + $well_margin}]
 rect nwell [expr {$xc - $pair_half}] [expr {$pair_y - $well_margin - 0.1}] [expr {$xc + $pair_half}] $pair_well
 
-# Tail cascode and tail in the VDD well
-row MTC sg13_lv_pmos $xc $mtc_y $mtc_w $mtc_l $mtc_nf
-straps MTC [alternate $mtc_nf tc ts] {ts tc}
-set y_vptc [gate_bar MTC 0 [expr {$mtc_nf - 1}] top 1]
-gate_track VPTC $y_vptc $port_x [expr {[stripe_x MTC $mtc_nf] + 0.2}]
-
+# Tail in the VDD well
 set mt_fingers [expr {$mt_nf / $mt_rows}]
 row MTB sg13_lv_pmos $xc $mt_low $mt_w $mt_l $mt_fingers
 row MTA sg13_lv_pmos $xc $mt_high $mt_w $mt_l $mt_fingers
-set mt_stripes [alternate $mt_fingers VDD tc]
-straps MTB $mt_stripes {VDD tc}
-straps MTA $mt_stripes {tc VDD}
+set mt_stripes [alternate $mt_fingers VDD ts]
+straps MTB $mt_stripes {VDD ts}
+straps MTA $mt_stripes {ts VDD}
 set y_vpt [gate_bar MTA 0 [expr {$mt_fingers - 1}] bottom 1]
 gate_track VPT $y_vpt $port_x [expr {[stripe_x MTA $mt_fingers] + 0.2}]
 end_taps MTA
 end_taps MTB
 
-# Well tie between the tail cascode and the tail
+# Well tie below the tail
 set mt_edge [expr {[stripe_x MTA $mt_fingers] + $tap_offset + 0.15}]
 ntap [expr {2 * $xc - $mt_edge}] [expr {$vdd_tie - 0.15}] $mt_edge [expr {$vdd_tie + 0.15}]
 m2 VDD [expr {2 * $xc - $mt_edge}] [expr {$vdd_tie - 0.2}] $mt_edge [expr {$vdd_tie + 0.2}]
@@ -517,7 +509,7 @@ set y [expr {($vdd_bot + $vdd_top) / 2.0}]
 ntap [expr {2 * $xc - $mt_edge}] [expr {$y - 0.15}] $mt_edge [expr {$y + 0.15}]
 m2 VDD 0 $vdd_bot $width $vdd_top
 rect via1 0.3 [expr {$vdd_bot + 0.2}] [expr {$width - 0.3}] [expr {$vdd_top - 0.2}]
-rect nwell [expr {2 * $xc - $mt_edge - $well_margin}] [expr {$mtc_y - $well_margin - 0.1}] \
+rect nwell [expr {2 * $xc - $mt_edge - $well_margin}] $vdd_well \
     [expr {$mt_edge + $well_margin}] [expr {$vdd_top + 0.3}]
 
 # Trunks on Metal3
@@ -526,11 +518,10 @@ for {set k -6} {$k <= 6} {incr k} {
     set half [expr {$trunk_width / 2.0}]
     if {$k % 2 == 0} {
         column VDD $x $half [expr {$vdd_tie - 0.2}] $vdd_top
-        if {abs($k) <= 4} {
-            column ts $x $half [expr {$pair_y + 1.0}] [expr {$mtc_y + 3.0}]
-        }
-    } elseif {abs($k) <= 5} {
-        column tc $x $half [expr {$mtc_y + 6.0}] [expr {$mt_high + 3.0}]
+    } elseif {abs($k) <= 3} {
+        column ts $x $half [expr {$pair_y + 1.0}] [expr {$mt_high + 3.0}]
+    } elseif {abs($k) == 5} {
+        column ts $x $half [expr {$vdd_well + 0.3}] [expr {$mt_high + 3.0}]
     }
 }
 foreach s {-1 1} net {d1 d2} {
@@ -567,10 +558,9 @@ pin 3 INP m2 $port_x [expr {$y_inp - 0.2}] [expr {$port_x + 0.6}] [expr {$y_inp 
 pin 4 INN m2 $port_x [expr {$y_inn - 0.2}] [expr {$port_x + 0.6}] [expr {$y_inn + 0.2}]
 pin 5 O1 m2 [expr {$rs_o1 - 0.2}] [expr {$rl_top + 0.4}] [expr {$rs_o1 + 0.2}] [expr {$rl_top + 0.9}]
 pin 6 VPT m2 $port_x [expr {$y_vpt - 0.2}] [expr {$port_x + 0.6}] [expr {$y_vpt + 0.2}]
-pin 7 VPTC m2 $port_x [expr {$y_vptc - 0.2}] [expr {$port_x + 0.6}] [expr {$y_vptc + 0.2}]
-pin 8 VCAS m2 $port_x [expr {$y_vcas - 0.2}] [expr {$port_x + 0.6}] [expr {$y_vcas + 0.2}]
-pin 9 ISH m2 $port_x [expr {$y_ish - 0.2}] [expr {$port_x + 0.6}] [expr {$y_ish + 0.2}]
-pin 10 CHGI m4 $port_x [expr {$y_gate - 0.2}] [expr {$port_x + 0.6}] [expr {$y_gate + 0.2}]
+pin 7 VCAS m2 $port_x [expr {$y_vcas - 0.2}] [expr {$port_x + 0.6}] [expr {$y_vcas + 0.2}]
+pin 8 ISH m2 $port_x [expr {$y_ish - 0.2}] [expr {$port_x + 0.6}] [expr {$y_ish + 0.2}]
+pin 9 CHGI m4 $port_x [expr {$y_gate - 0.2}] [expr {$port_x + 0.6}] [expr {$y_gate + 0.2}]
 
 puts "dincap_gain size: $width x [grid $height] um"
 

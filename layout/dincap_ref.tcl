@@ -21,7 +21,7 @@ array set size {
     MOFP  {1 0.13 1}
     MOFN  {1 0.13 1}
     MPTD  {120 0.5 12}
-    MPTDC {80 0.13 8}
+    MPTDC {48 0.13 8}
     MNTC  {20 0.5 2}
     MTB   {12 2 12}
     MT0   {2 2 2}
@@ -35,10 +35,6 @@ array set size {
     MOFT  {1 0.13 1}
     MOFTR {1 0.13 1}
     MENB  {4 0.13 1}
-    MPPC  {10 0.13 1}
-    MNPC  {4 2 4}
-    MCPC  {10 5 2}
-    MOFPC {1 0.13 1}
     MPSD  {6 0.5 1}
     MPSN  {4 2 4}
     MCF   {80 5 16}
@@ -60,12 +56,11 @@ array set size {
     RST {2 1.1}
     RX  {1 30}
     RTF {0.5 40}
-    RPC {1 23}
     RFF {0.5 10}
-    R0  {1 58.4}
+    R0  {1 52.7}
     RB  {1 2.85}
-    RC  {1 12.6}
-    RFB {1 38}
+    RC  {1 18.3}
+    RFB {1 72}
 }
 
 # Devices: generator and nets (MOS: drain gate source; resistors: west east)
@@ -84,7 +79,7 @@ array set device {
     MOFP  {pmos {vp ENI VDD}}
     MOFN  {nmos {vn ENB VSS}}
     MPTD  {pmos {tcr vptr VDD}}
-    MPTDC {pmos {vptr VPTC tcr}}
+    MPTDC {pmos {vptr VB tcr}}
     MNTC  {nmos {vptr vcg xs}}
     MTB   {nmos {xs vn VSS}}
     MT0   {nmos {xs vn t0}}
@@ -98,10 +93,6 @@ array set device {
     MOFT  {pmos {VPT ENI VDD}}
     MOFTR {pmos {vptr ENI VDD}}
     MENB  {pmos {vdds ENB VDD}}
-    MPPC  {pmos {VPTC VPTC spc}}
-    MNPC  {nmos {VPTC vn VSS}}
-    MCPC  {pmos {VDD VPTC VDD}}
-    MOFPC {pmos {VPTC ENI VDD}}
     MPSD  {pmos {vpfr vpfr VDD}}
     MPSN  {nmos {vpfr vn VSS}}
     MCF   {pmos {VDD VPF VDD}}
@@ -119,7 +110,6 @@ array set device {
     RST   {rhigh {sb sx}}
     RX    {rhigh {vcx VSS}}
     RTF   {rhigh {vptr VPT}}
-    RPC   {rppd {vdds spc}}
     RFF   {rhigh {vpfr VPF}}
     R0    {rppd {vnc VB}}
     RB    {rhigh {VB VCAS}}
@@ -130,21 +120,23 @@ array set device {
 # Rows, bottom up: name, channel side (1 above, -1 below), rail net, items.
 # An item {NAME N} places N fingers of NAME, so MPB is drawn in two halves
 # on either side of MPA and MNA on either side of MNB. MNB sits near the
-# middle of the mirror row to halve the gradient seen by the farthest sink.
+# middle of the mirror devices to halve the gradient seen by the farthest
+# sink. The two longest resistors fill the mirror row, which is otherwise
+# the shortest.
 # A tie is a substrate column from the channel edge to the rail, which keeps
 # the short NMOS of the sinks row within 10 um of a tie.
 set rows {
-    {mirror 1 VSS {MTB MT0 MT1 {MNA 2} MNB {MNA 2} MT2 MNPC MPSN MNF}}
+    {mirror 1 VSS {MTB MT0 MT1 {MNA 2} MNB {MNA 2} MT2 MPSN MNF RX RFB}}
     {sinks -1 VSS {tie MSIN MSU1 MSU2 MOFN MNTC MNAC MNCD tie MT0S MT1S MT2S MOFB MOFC MOFBF MOFG tie
-        R0 RB RC RX RFB MPF RPC RTF RFF}}
-    {pmos 1 VDD {RST RS {MPB 12} MPA {MPB 12} MPS MPX MSIP MOFP MPTD MPTDC MPPC MENB MOFPC
-        MCPC MPSD MCT MCHT MOFT MOFTR MCF MCHF MOFF MOFFR}}
+        R0 RB RC MPF RTF MPTDC RFF}}
+    {pmos 1 VDD {RST RS {MPB 12} MPA {MPB 12} MPS MPX MSIP MOFP MPTD MENB
+        MPSD MCT MCHT MOFT MOFTR MCF MCHF MOFF MOFFR}}
 }
 
-# MPF sits in its own well, tied to its source
-set own_well MPF
+# MPF and MPTDC sit in their own wells, each tied to its source
+set own_well {MPF MPTDC}
 
-set ports {VDD VSS ENI ENB CHGI CHGB TRIM0 TRIM1 TRIM2 VPT VPTC VPF VB VCAS VBF}
+set ports {VDD VSS ENI ENB CHGI CHGB TRIM0 TRIM1 TRIM2 VPT VPF VB VCAS VBF}
 
 # Generated device geometry
 set diff_pitch 0.38
@@ -371,6 +363,10 @@ foreach row $rows {
             identify ${name}_[incr instance]
 
             lassign $nets drain gate source
+            # An own-well device keeps its source on the east stripe, next to the tie
+            if {$name in $own_well && $fingers % 2 == 0} {
+                lassign [list $source $drain] drain source
+            }
             for {set j 0} {$j <= $fingers} {incr j} {
                 set xs [expr {$x + $j * $pitch}]
                 set net [expr {$j % 2 == 0 ? $drain : $source}]
@@ -396,10 +392,7 @@ foreach row $rows {
             reach $row_name $gate $x_gate
 
             if {$name in $own_well} {
-                if {$fingers != 1} {
-                    error "$name needs one finger to keep its source on the east side"
-                }
-                set own_well_box($name) [list $x $y_channel $finger_w [expr {$x + $pitch}] $dir]
+                set own_well_box($name) [list $x $y_channel $finger_w [expr {$x + $fingers * $pitch}] $dir]
             }
         } else {
             lassign $size($name) w l
