@@ -7,9 +7,9 @@ file delete -force $gds
 
 # Device sizes (um), w per finger
 set mt_w 10.0
-set mt_l 0.5
-set mt_nf 96
-set mt_rows 2
+set mt_l 1.0
+set mt_nf 192
+set mt_rows 6
 set pair_w 6.0
 set pair_l 0.13
 set pair_nf 32
@@ -25,7 +25,7 @@ set mb_rows 2
 set mcs_w 2.0
 set mcs_l 0.13
 set rl_w 1.0
-set rl_l 13.7
+set rl_l 13.0
 set rl_segments 2
 set rs_w 0.5
 set rs_l 60.0
@@ -335,8 +335,10 @@ set pair_well [expr {$pair_y + $pair_w + $well_margin + 0.1}]
 set vdd_well [expr {$pair_well + $well_gap + 0.05}]
 set vdd_tie [expr {$vdd_well + $well_margin + 0.35}]
 set mt_low [expr {$vdd_tie + 0.9}]
-set mt_high [expr {$mt_low + $mt_w + $row_gap}]
-set vdd_bot [expr {$mt_high + $mt_w + 0.35}]
+set mt_pair [expr {2 * $mt_w + $row_gap}]
+set mt_pairs [expr {$mt_rows / 2}]
+set mt_top [expr {$mt_low + $mt_pairs * ($mt_pair + 1.8) - 1.8}]
+set vdd_bot [expr {$mt_top + 0.35}]
 set vdd_top [expr {$vdd_bot + $rail}]
 set height [expr {$vdd_top + 0.3}]
 
@@ -485,23 +487,36 @@ gate_track INN $y_inn $port_x $pair_east
 set pair_half [expr {$pair_east - 0.2 - $xc + $tap_offset + 0.15 + $well_margin}]
 rect nwell [expr {$xc - $pair_half}] [expr {$pair_y - $well_margin - 0.1}] [expr {$xc + $pair_half}] $pair_well
 
-# Tail in the VDD well
+# Tail in the VDD well, rows in pairs that share a gate bar
 set mt_fingers [expr {$mt_nf / $mt_rows}]
-row MTB sg13_lv_pmos $xc $mt_low $mt_w $mt_l $mt_fingers
-row MTA sg13_lv_pmos $xc $mt_high $mt_w $mt_l $mt_fingers
 set mt_stripes [alternate $mt_fingers VDD ts]
-straps MTB $mt_stripes {VDD ts}
-straps MTA $mt_stripes {ts VDD}
-set y_vpt [gate_bar MTA 0 [expr {$mt_fingers - 1}] bottom 1]
-gate_track VPT $y_vpt $port_x [expr {[stripe_x MTA $mt_fingers] + 0.2}]
-end_taps MTA
-end_taps MTB
+set vdd_ties [list $vdd_tie]
+set vpt_ys {}
+for {set k 0} {$k < $mt_pairs} {incr k} {
+    set low [expr {$mt_low + $k * ($mt_pair + 1.8)}]
+    row MTB$k sg13_lv_pmos $xc $low $mt_w $mt_l $mt_fingers
+    row MTA$k sg13_lv_pmos $xc [expr {$low + $mt_w + $row_gap}] $mt_w $mt_l $mt_fingers
+    straps MTB$k $mt_stripes {VDD ts}
+    straps MTA$k $mt_stripes {ts VDD}
+    set y_vpt [gate_bar MTA$k 0 [expr {$mt_fingers - 1}] bottom 1]
+    gate_track VPT $y_vpt $port_x [expr {[stripe_x MTA$k $mt_fingers] + 0.2}]
+    lappend vpt_ys $y_vpt
+    end_taps MTA$k
+    end_taps MTB$k
+    if {$k > 0} {
+        lappend vdd_ties [expr {$low - 0.9}]
+    }
+}
+set y_vpt [lindex $vpt_ys 0]
+m2 VPT $port_x [expr {$y_vpt - 0.2}] [expr {$port_x + 0.4}] [expr {[lindex $vpt_ys end] + 0.2}]
 
-# Well tie below the tail
-set mt_edge [expr {[stripe_x MTA $mt_fingers] + $tap_offset + 0.15}]
-ntap [expr {2 * $xc - $mt_edge}] [expr {$vdd_tie - 0.15}] $mt_edge [expr {$vdd_tie + 0.15}]
-m2 VDD [expr {2 * $xc - $mt_edge}] [expr {$vdd_tie - 0.2}] $mt_edge [expr {$vdd_tie + 0.2}]
-rect via1 [expr {2 * $xc - $mt_edge + 0.1}] [expr {$vdd_tie - 0.1}] [expr {$mt_edge - 0.1}] [expr {$vdd_tie + 0.1}]
+# Well ties below the tail and between its row pairs
+set mt_edge [expr {[stripe_x MTA0 $mt_fingers] + $tap_offset + 0.15}]
+foreach y $vdd_ties {
+    ntap [expr {2 * $xc - $mt_edge}] [expr {$y - 0.15}] $mt_edge [expr {$y + 0.15}]
+    m2 VDD [expr {2 * $xc - $mt_edge}] [expr {$y - 0.2}] $mt_edge [expr {$y + 0.2}]
+    rect via1 [expr {2 * $xc - $mt_edge + 0.1}] [expr {$y - 0.1}] [expr {$mt_edge - 0.1}] [expr {$y + 0.1}]
+}
 
 # VDD rail with its well tie
 rect m1 0 $vdd_bot $width $vdd_top
@@ -519,9 +534,9 @@ for {set k -6} {$k <= 6} {incr k} {
     if {$k % 2 == 0} {
         column VDD $x $half [expr {$vdd_tie - 0.2}] $vdd_top
     } elseif {abs($k) <= 3} {
-        column ts $x $half [expr {$pair_y + 1.0}] [expr {$mt_high + 3.0}]
+        column ts $x $half [expr {$pair_y + 1.0}] [expr {$mt_top - $mt_w + 3.0}]
     } elseif {abs($k) == 5} {
-        column ts $x $half [expr {$vdd_well + 0.3}] [expr {$mt_high + 3.0}]
+        column ts $x $half [expr {$vdd_well + 0.3}] [expr {$mt_top - $mt_w + 3.0}]
     }
 }
 foreach s {-1 1} net {d1 d2} {

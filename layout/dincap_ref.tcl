@@ -20,7 +20,7 @@ array set size {
     MSU2  {1 0.13 1}
     MOFP  {1 0.13 1}
     MOFN  {1 0.13 1}
-    MPTD  {120 0.5 12}
+    MPTD  {240 1 24}
     MPTDC {48 0.13 8}
     MNTC  {20 0.5 2}
     MTB   {12 2 12}
