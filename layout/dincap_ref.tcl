@@ -31,7 +31,7 @@ array set size {
     MT2   {9 2 9}
     MT2S  {8 0.13 1}
     MCT   {20 5 4}
-    MCHT  {2 0.13 1}
+    MCHT  {16 0.13 2}
     MOFT  {1 0.13 1}
     MOFTR {1 0.13 1}
     MENB  {4 0.13 1}
