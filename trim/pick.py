@@ -7,10 +7,11 @@ from collections.abc import Mapping
 from .sequence import CODES
 
 # Test-mode gain at 10 MHz, 27 C and 1.2 V that gives Ceff = 12.0 pF at 50 MHz at the typical corner.
-# The output is inverted, so the gain is negative. Taken from the extracted core at tt: the trim
-# bench of the CI run of commit b1f6a28 read -4.847 at code 2 and -5.052 at code 3, the codes bench
-# (make plots at commit 28ba830) gave 11.601 and 11.99 pF for them, and 12.0 pF interpolates to -5.057.
-TARGET_GAIN = -5.057
+# The output is inverted, so the gain is negative. Taken from the extracted core of the four-high
+# gain stage at tt (`signoff sim -j 2 signoff/dincap.toml trim codes --corner tt --samples 0 --at
+# vdd=1.2 --at temp=27`): the trim bench read -5.049 at code 1 and -5.305 at code 2, the codes bench
+# 11.949 and 12.427 pF for them, and 12.0 pF interpolates to -5.076.
+TARGET_GAIN = -5.076
 TARGET_CEFF_PF = 12.0
 
 # A reading further than this factor from the target is a dead or saturated output, not a gain
@@ -34,14 +35,13 @@ MIM_READING_ERROR = 0.02
 # proportional to it. TARGET_GAIN gives TARGET_CEFF_PF at m = 1, so a die with ratio m needs
 #     1 + G(m) = (TARGET_CEFF_PF - CPAR_PF) / (m * CL_PF)
 # and its target gain is TARGET_GAIN * G(m) / G(1). CL_PF is the load's typical value. CPAR_PF
-# comes from the extracted core at tt, commit 0e835c7: a straight line through Ceff at 50 MHz
-# (codes bench) against the test-mode gain (trim bench) of the eight codes, `signoff sim
-# signoff/dincap.toml codes --corner tt` and `... trim --corner tt --samples 0`, is
-# Ceff = 2.4967 pF + 1.8777 pF * |g| within 0.013 pF, and its intercept is CPAR_PF + CL_PF.
+# comes from the same two runs: a straight line through Ceff at 50 MHz (codes bench) against the
+# test-mode gain (trim bench) of the eight codes is Ceff = 2.568 pF + 1.8577 pF * |g| within
+# 0.008 pF, and its intercept is CPAR_PF + CL_PF.
 # When the gain stage changes, TARGET_GAIN is the constant to take again. The target at m = 0.9
 # moves by only 0.05% for 0.1 pF of CPAR_PF.
 CL_PF = MIM_TYPICAL_PF
-CPAR_PF = 0.49
+CPAR_PF = 0.56
 
 
 def checked_mim(ratio):

@@ -27,7 +27,7 @@ The core (reference, gain stage, follower with Cc2, and switches) is drawn and e
 
 ![Core layout](img/core_layout.png)
 
-*The four drawn core cells side by side (reference, gain stage, follower, switches), drawn from build/layout/CELL.gds by `python3 doc/plots/core_layout.py` (part of `make plots`) at commit 28ba830.*
+*The four drawn core cells side by side (reference, gain stage, follower, switches), drawn from build/layout/CELL.gds by `python3 doc/plots/core_layout.py` (part of `make plots`) on the layout of the four-high gain stage.*
 
 ## Ports
 
@@ -117,25 +117,25 @@ The gain is trimmed once in production, at 27 C and 1.2 V. The test-mode gain fo
 6. Pick the code whose gain is nearest the target for the die's m (the output is inverted). The production trim script in `trim/` does this, and it fails on a missing or garbled gain reading and on a MIM ratio that is not a number or lies outside 0.7 to 1.3.
 7. Leave test mode with the picked code held. It stays in TRIM over supply and temperature.
 
-The target comes from Ceff = Cpar + m·CL·(1 + G). With Cpar = 0.49 pF and CL = 2.0042 pF on the typical MIM, 12.0 pF needs 1 + G = 5.743, so a die with ratio m needs 1 + G = 5.743/m, and the target gain is -5.057 · (5.743/m - 1)/4.743. A few values:
+The target comes from Ceff = Cpar + m·CL·(1 + G). With Cpar = 0.56 pF and CL = 2.0042 pF on the typical MIM, 12.0 pF needs 1 + G = 5.708, so a die with ratio m needs 1 + G = 5.708/m, and the target gain is -5.076 · (5.708/m - 1)/4.708. A few values:
 
 | MIM ratio m | Target gain |
 |---|---|
-| 0.90 | -5.737 |
-| 0.98 | -5.182 |
-| 1.00 | -5.057 |
-| 1.02 | -4.937 |
-| 1.10 | -4.500 |
+| 0.90 | -5.760 |
+| 0.98 | -5.202 |
+| 1.00 | -5.076 |
+| 1.02 | -4.955 |
+| 1.10 | -4.517 |
 
 The trim is budgeted for an error of 2% in the MIM reading. A reading 2% high lowers the target by about 2.4% and a reading 2% low raises it by about 2.5%, which moved the pick by at most one code in every run of the design notes' "MIM spread in the trim". The project's own rows hold the trimmed Ceff within 10.2 to 13.8 pF with the reading 2% high and with it 2% low.
 
 The trim testbench runs steps 2, 3 and 5 with dincap_ctrl's RTL in Icarus, through ngspice's d_cosim, in the macro's own transient at each corner. It runs step 1 in a deck of its own, with the MIM structure at the corner and mismatch sample of the run and at 27 C. The clock runs in bursts around each load and is held low while the gain is read, and the testbench checks CHG and the levels of EN, TEST, CHG and TRIM on the macro's pins at every code (design notes, "Logic through d_cosim in the trim bench"). The synthesised netlist of kit cells is simulated as transistors in the enable testbench. With the clock held, READY does not rise in the testbench; each gain window opens 300 ns after CHG falls, 140 ns after READY would have risen.
 
-The target -5.057 at m = 1 is the test-mode gain that gives 12.0 pF at 50 MHz on the extracted core at tt. As an example, the typical die in the CI run of commit 1dc3ca0 read -4.847 at code 2 and -5.052 at code 3. Code 3 is nearer the target and was picked, and Ceff at 50 MHz then moved from 12.49 pF (code 4) to 11.99 pF.
+The target -5.076 at m = 1 is the test-mode gain that gives 12.0 pF at 50 MHz on the extracted core at tt. As an example, the typical die of the four-high gain stage read -5.049 at code 1 and -5.305 at code 2 (trim bench at tt, 27 C and 1.2 V). Code 1 is nearer the target and was picked, and Ceff at 50 MHz then moved from 13.385 pF (code 4) to 11.949 pF.
 
 ![Ceff against trim code](img/trim.png)
 
-*Ceff at 50 MHz for each trim code, extracted core, from the codes testbench in `signoff sim doc/plots/plots.toml ac_curves codes --corner tt,slow,fast` (from `make plots`) at commit 28ba830.*
+*Ceff at 50 MHz for each trim code, extracted core, from the codes testbench in `signoff sim doc/plots/plots.toml ac_curves codes --corner tt,slow,fast` (from `make plots`) at commit 28ba830, on the five-high gain stage before the tail cascode was removed; the codes of the present stage are in the electrical characteristics.*
 
 ## Electrical characteristics
 
@@ -200,15 +200,15 @@ Below about 5 MHz Ceff rises, since part of the supply ripple reaches the pair a
 
 ## Area
 
-The drawn core is four cells, shown side by side in the layout picture above. Their areas are the bounding boxes of build/layout/CELL.gds at commit 1dc3ca0 (`make layout`, read with KLayout), which equal the area figures of signoff's LVS check.
+The drawn core is four cells, shown side by side in the layout picture above. Their areas are the bounding boxes of build/layout/CELL.gds as signoff's LVS check reports them (`signoff run signoff/dincap_core.toml --only drc,lvs,pex` on the layout of the four-high gain stage). The layout picture above is drawn from the same GDS by doc/plots/core_layout.py.
 
 | Cell | Width x height | Area |
 |---|---|---|
-| dincap_ref | 291.42 x 62.70 um | 18,272 um² |
-| dincap_gain | 52.60 x 101.69 um | 5,349 um² |
+| dincap_ref | 249.37 x 62.10 um | 15,486 um² |
+| dincap_gain | 52.60 x 136.24 um | 7,166 um² |
 | dincap_follower, with Cc2 | 68.40 x 27.00 um | 1,847 um² |
 | dincap_switches | 23.60 x 18.80 um | 444 um² |
-| Drawn core, sum of the cells | | 25,912 um² |
+| Drawn core, sum of the cells | | 24,943 um² |
 
 The MIM capacitors are square cap_cmim devices. Their sizes are those of the schematics (dincap_input and dincap_follower) and of the macro's netlist (CL), and the capacitance follows from the kit's area density of about 1.5 fF/um².
 

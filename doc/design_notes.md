@@ -590,3 +590,13 @@ Ceff at 50 MHz for each code (codes bench, commit 117bf81, the same command with
 | fast process | 9.47 | 9.88 | 10.23 | 10.54 | 10.94 | 11.17 | 11.38 | 11.57 |
 
 Every code rises, and the typical die reads 12.15 pF at code 3. The trim bench at fast (`signoff sim -j 2 signoff/dincap.toml trim --corner fast --schematic --samples 0`, commit a3b430f, with the trim target of the five-high stage) reads test gains of -4.215 at code 0 to -5.479 at code 7, picks code 4 (-5.093 against the target -5.057) and gives 10.96 pF trimmed, and 10.06 to 11.13 pF at the range points, against 9.56 pF at 105 C and 1.08 V before. The steps still fall from 4.7% to 1.8% in Ceff at tt, as in "Trim steps uneven". At the fast process code 7 reads 5.7% more Ceff than code 4, about 7% more G with 2 pF of CL, so the trim still has less than 10% of gain above the fast die's code 4 reading.
+
+## Standby transients stopped on the extracted four-high stage
+
+With the redrawn gain stage extracted, every transient that starts in standby stopped within the first 50 ns with "Timestep too small" (the trim bench's test-mode transient at tt on `vtin#branch`, the idd bench on `vdd#branch`), while the same decks ran on the schematic. Nothing moved in those runs: every node of the gain stage stayed within a few pV of its operating point. We swapped cells between the extracted and the schematic netlist in the trim deck (by hand, tt, 100 ns), and the extracted gain stage alone made the run stop. Taking its parasitic capacitors out, its floating-net resistors out, or the tail's junction areas out did not help, nor did a 1 ns step limit, the trapezoidal method or a larger gmin. The extracted stage holds the 1920 um tail as 192 separate devices on VDD, and in standby each leaks a little at VSG = 0 and about 1.2 V across it. The Newton iterations then failed to bring the supply's and TIN's branch currents within ngspice's default absolute current tolerance of 1 pA.
+
+The macro's configurations now set abstol = 1e-11 (10 pA). With it the trim deck (tt, 100 ns) and the idd deck ran through, and idd read 2.255 mA enabled and 0.032 uA in standby at tt. The smallest current that a row judges is the standby current, about 30 nA at tt and 1 uA at fast, so 10 pA stays well below its resolution. A 1e9 ohm shunt on every node also let the trim deck run, but it would add about 1 nA a node to the standby current, so it was not used.
+
+## Trim target on the four-high stage
+
+The extracted core of the four-high stage reads about 6% more Ceff than its schematic at every code at tt (codes bench, 11.40 to 14.25 pF against 10.82 to 13.42 pF), mostly from the larger tail's well and junction capacitance between the rails, which adds to Cpar. We took the target again from the extracted core at tt with `signoff sim -j 2 signoff/dincap.toml trim codes --corner tt --samples 0 --at vdd=1.2 --at temp=27` (working tree of the merge of the layout, with abstol = 1e-11). The trim bench read -5.049 at code 1 and -5.305 at code 2, the codes bench 11.949 and 12.427 pF, and 12.0 pF interpolates to -5.076. A straight line through Ceff against the test-mode gain of the eight codes is 2.568 pF + 1.8577 pF·|g| within 0.008 pF, so Cpar = 2.568 - 2.0042 = 0.56 pF. The typical die now trims to code 1, not code 3 as the budget asks. We left RL as it is, because the slow corner with slow passives already trims to code 0 and the fast corner with fast passives to the top codes, and moving the typical die to code 3 would take the slow dies further below their code range.
