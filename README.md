@@ -15,80 +15,98 @@ The leaf cells are xschem schematics in `xschem/`, one block a file. `spice/dinc
 
 ## Results
 
-The tables are the ones that `signoff run` wrote for each configuration when `.ci/run` ran on a clean clone of commit 06fc567 (8 cores, 2026-12-24). The later commit changes only the priority at which `make check` starts the side configurations, and documents. The verdicts were SIGNOFF OPEN for signoff/dincap.toml (every failure is in `signoff/pending`, and the four planted faults were caught), SIGNOFF PASS for signoff/dincap_core.toml (DRC clean and LVS matched on all four drawn cells, the extracted ac row met, the layout fault caught), SIGNOFF PASS for signoff/dincap_margins.toml and SIGNOFF OPEN for signoff/dincap_crossings.toml (every failure in `signoff/pending`), and the 241 tests of `tests/` passed. Rows are held at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 105 C, passives bcs), the trim rows over ten mismatch samples at each corner, and the project's own range rows at 1.08 and 1.32 V and -20 and 105 C at every corner. The crossings configuration holds ss transistors with bcs passives at 1.08 V and -20 C, and ff transistors with wcs passives at 1.32 V and 105 C, with the same range points.
+The tables are the ones that `signoff run` wrote for each configuration when `.ci/run` ran on a clean clone of commit 1656f81 (8 cores, 2026-12-25), the first run of the four-high gain stage, the MIM-scaled trim and the drift rows. The verdicts were SIGNOFF FAIL for signoff/dincap.toml, because the two compression rows at the range ends missed at one point each and were not yet in `signoff/pending` (they are now, with their figures), SIGNOFF PASS for signoff/dincap_core.toml (DRC clean and LVS matched on all four drawn cells, the extracted ac rows met, the layout fault caught), SIGNOFF PASS for signoff/dincap_margins.toml and SIGNOFF OPEN for signoff/dincap_crossings.toml. The four planted faults of the macro's configuration were caught and the 287 tests of `tests/` passed. Rows are held at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 105 C, passives bcs), the trim rows over ten mismatch samples at each corner, and the project's own range rows at 1.08 and 1.32 V and -20 and 105 C at every corner. The crossings configuration holds ss transistors with bcs passives at 1.08 V and -20 C, and ff transistors with wcs passives at 1.32 V and 105 C, with the same range points.
 
-In the macro's configuration the reference, gain stage, follower and switches are simulated from their extracted layouts, and the input network, the 2 pF load and the kit's logic cells stay schematic. signoff writes "on the schematic" for any row whose netlist holds a schematic cell, so the Netlist column says what was simulated. "model" rows are figures of the fitted Verilog-A model, whose parameters come from block simulations of the extracted core in the same run, and "logic" rows are the control logic's testbench, reset test and routed flow. The margin rows read device operating points, which only the schematic has.
+In the macro's configuration the reference, gain stage, follower and switches are simulated from their extracted layouts, and the input network, the 2 pF load and the kit's logic cells stay schematic, which is why signoff writes "on the schematic" in the status of every row. Model rows are figures of the fitted Verilog-A model, logic rows are the control logic's testbench, reset test and routed flow, and the margin rows read device operating points of the schematic.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
-|---|---|---|---|---|---|---|---|---|
-| Effective capacitance Im(Y)/omega, least from 5 to 100 MHz | at least 8 | 9.9884 | pF | fast | 9.9884 | 11.221 | extracted core | met |
-| Port conductance Re(Y), least from 1 MHz to 1 GHz | at least -0.2 | 1.0564 | mS | fast | 1.0564 | 1.4848 | extracted core | met |
-| Bench network impedance peak, enabled macro over no macro | at most 0.5 | 0.047595 |  | fast | 0.042894 | 0.047595 | extracted core | met |
-| Effective capacitance at 1 GHz | at least 4 | -0.67759 | pF | fast | -0.67759 | -0.2809 | extracted core | missed (stretch) |
-| High-pass corner of the input coupling network | at most 2 | 0.89692 | MHz | fast | 0.36734 | 0.89692 | extracted core | met |
-| Effective capacitance at 50 MHz after trim, 12 pF +-15% | at least 10.2, at most 13.8 | 10.998 | pF | fast | 10.998 | 12.094 | extracted core | met |
-| Effective capacitance at 50 MHz after trim, every mismatch sample | at least 10.2, at most 13.8 | 10.773 | pF | fast sample 8 | 10.773 | 12.199 | extracted core | met |
-| Effective capacitance at 50 MHz before trim, trim code 4 (reported) | no limit | 12.487 | pF | tt | 10.772 | 13.082 | extracted core | measured (stretch) |
-| Relative spread of the untrimmed effective capacitance over mismatch (reported) | no limit | 0.021284 |  | tt, sigma/mean of 10 samples | 0.021284 | 0.021284 | extracted core | measured (stretch) |
-| Peak-to-peak VDD-VSS noise under the LFSR load, macro over no macro | at most 0.65 | 0.53897 |  | fast | 0.49802 | 0.53897 | extracted core | met |
-| Peak-to-peak VDD-VSS noise ratio at the typical corner | at most 0.65 | 0.50732 |  | tt | 0.50732 | 0.50732 | extracted core | met |
-| Reference within 5% of final, after the supply reaches 1.08 V, for 1 us and 1 ms ramps | at most 2 | 0 | us | tt tramp=1e-06 | 0 | 0 | extracted core | met |
-| Effective capacitance at 80% of its final value after enable | at most 500 | 179.72 | ns | fast | 179.49 | 179.72 | extracted core | met |
-| Supply current, enabled | at most 4 | 2.2691 | mA | tt | 2.2691 | 2.2691 | extracted core | met |
-| Supply current, disabled | at most 2 | 1.0954 | uA | fast | 1.0954 | 1.0954 | extracted core | met |
-| Model against transistors, effective capacitance at 50 MHz | at most 10 | 5.294 | % | slow | 3.591 | 5.294 | model and extracted core | met |
-| Self-checking bench failures of the control logic | at most 0 | 0 |  | tt | 0 | 0 | logic | met |
-| Outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | logic | met |
-| Worst setup and hold slack at the slow corner, routed | at least 0 | 0.3901 | ns | tt | 0.3901 | 0.3901 | logic | met |
-| Worst setup and hold slack at the fast corner, routed | at least 0 | 0.1002 | ns | tt | 0.1002 | 0.1002 | logic | met |
-| Routing, DRC and antenna violations of the routed control logic | at most 0 | 0 |  | tt | 0 | 0 | logic | met |
-| Effective capacitance, least from 5 to 100 MHz, at the ends of the supply and temperature ranges | at least 8 | 8.8469 | pF | fast temp=105 vdd=1.08 | 8.8469 | 12.746 | extracted core | met |
-| Trimmed effective capacitance at 50 MHz, code picked at 27 C and 1.2 V, at the ends of the supply and temperature ranges | at least 10.2 | 9.5625 | pF | fast temp=105 vdd=1.08 | 9.5625 | 13.471 | extracted core | missed |
-| Trimmed effective capacitance at 50 MHz, code picked at 27 C and 1.2 V, at the ends of the supply and temperature ranges | at most 13.8 | 13.471 | pF | slow temp=105 vdd=1.32 | 9.5625 | 13.471 | extracted core | met |
-| Test mux on-resistance from VDD to the coupling capacitor | at most 100 | 55.548 | ohm | slow | 33.233 | 55.548 | extracted core | met |
-| Decode outputs at the wrong level, over every mode | at most 0 | 0 |  | tt | 0 | 0 | extracted core | met |
-| Lowest INP over test-mode entry and exit | at least 0 | 0.15854 | V | slow | 0.15854 | 0.28278 | extracted core | met |
-| Highest INP over test-mode entry and exit | at most 1.08 | 0.33031 | V | fast | 0.20623 | 0.33031 | extracted core | met |
-| VB away from its final value 320 ns after a TEST change | at most 1 | 0.035691 | mV | fast | 0.01522 | 0.035691 | extracted core | met |
-| Model in the bench network against the decoupling transfer with the model's own admittance, worst from 1 MHz to 1 GHz | at most 0.01 | 6.2e-09 | % | fast | 5.19e-09 | 6.2e-09 | model | met |
-| Transistor macro in the bench network against the decoupling transfer with its own admittance, worst from 1 MHz to 1 GHz | at most 0.01 | 3.92e-08 | % | fast | 3.57e-08 | 3.92e-08 | extracted core | met |
-| Trim steps over which the fitted model's Ceff at 50 MHz does not rise | at most 0 | 0 |  | tt | 0 | 0 | model | met |
-| Ceff at 20 MHz for a 30 mV droop amplitude over its small-signal value, trim code 4 | at least 0.95 | 0.90101 |  | slow | 0.90101 | 0.94625 | extracted core | missed |
-| Ceff at 50 MHz for a 30 mV droop amplitude over its small-signal value, trim code 4 | at least 0.95 | 0.88723 |  | slow | 0.88723 | 0.94017 | extracted core | missed |
-| Ceff at 20 MHz for a 30 mV droop amplitude over its small-signal value, at the ends of the supply and temperature ranges | at least 0.95 | 0.90101 |  | slow temp=-20 vdd=1.08 | 0.90101 | 0.95089 | extracted core | missed |
-| Ceff at 50 MHz for a 30 mV droop amplitude over its small-signal value, at the ends of the supply and temperature ranges | at least 0.95 | 0.88723 |  | slow temp=-20 vdd=1.08 | 0.88723 | 0.94116 | extracted core | missed |
-| Ceff at 20 MHz for a 1 mV droop amplitude over its small-signal value: the bench reads the small-signal value | at least 0.99, at most 1.01 | 1.0003 |  | fast | 1.0001 | 1.0003 | extracted core | met |
-| Ceff at 50 MHz for a 1 mV droop amplitude over its small-signal value: the bench reads the small-signal value | at least 0.99, at most 1.01 | 1.0003 |  | fast | 1.0001 | 1.0003 | extracted core | met |
-| Reference current after the supply ramp over its operating-point value at the full supply, for 1 us and 1 ms ramps | at least 0.9, at most 1.1 | 1 |  | fast tramp=1e-06 | 1 | 1 | extracted core | met |
-| Trimmed effective capacitance at 50 MHz of the nominal typical die, within 3% of 12.0 pF | at least 11.64, at most 12.36 | 11.991 | pF | tt | 11.991 | 11.991 | extracted core | met |
+Macro (signoff/dincap.toml):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Effective capacitance Im(Y)/omega, least from 5 to 100 MHz | at least 8 | 10.726 | pF | fast | 10.726 | 12.026 | met on the schematic |
+| Port conductance Re(Y), least from 1 MHz to 1 GHz | at least -0.2 | 1.3042 | mS | slow | 1.3042 | 1.3971 | met on the schematic |
+| Bench network impedance peak, enabled macro over no macro | at most 0.5 | 0.050363 |  | tt | 0.049861 | 0.050363 | met on the schematic |
+| Effective capacitance at 1 GHz | at least 4 | -0.52313 | pF | fast | -0.52313 | -0.088107 | missed on the schematic (stretch) |
+| High-pass corner of the input coupling network | at most 2 | 0.89406 | MHz | fast | 0.36653 | 0.89406 | met on the schematic |
+| Effective capacitance at 50 MHz after trim, 12 pF +-15% | at least 10.2, at most 13.8 | 12.196 | pF | fast | 11.826 | 12.196 | met on the schematic |
+| Effective capacitance at 50 MHz after trim, every mismatch sample | at least 10.2, at most 13.8 | 10.873 | pF | slow sample 10 | 10.873 | 12.383 | met on the schematic |
+| Effective capacitance at 50 MHz before trim, trim code 4 (reported) | no limit | 13.385 | pF | tt | 11.675 | 14.154 | measured on the schematic (stretch) |
+| Relative spread of the untrimmed effective capacitance over mismatch (reported) | no limit | 0.017041 |  | tt, sigma/mean of 10 samples | 0.017041 | 0.017041 | measured on the schematic (stretch) |
+| Peak-to-peak VDD-VSS noise under the LFSR load, macro over no macro | at most 0.65 | 0.53082 |  | fast | 0.49288 | 0.53082 | met on the schematic |
+| Peak-to-peak VDD-VSS noise ratio at the typical corner | at most 0.65 | 0.50198 |  | tt | 0.50198 | 0.50198 | met on the schematic |
+| Reference within 5% of final, after the supply reaches 1.08 V, for 1 us and 1 ms ramps | at most 2 | 0 | us | tt tramp=1e-06 | 0 | 0 | met on the schematic |
+| Effective capacitance at 80% of its final value after enable | at most 500 |  | ns |  |  |  | not measured |
+| Supply current, enabled | at most 4 | 2.2555 | mA | tt | 2.2555 | 2.2555 | met on the schematic |
+| Supply current, disabled | at most 2 | 1.1461 | uA | fast | 1.1461 | 1.1461 | met on the schematic |
+| Model against transistors, effective capacitance at 50 MHz | at most 10 | 6.46 | % | slow | 4.105 | 6.46 | met on the schematic |
+| Self-checking bench failures of the control logic | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Worst setup and hold slack at the slow corner, routed | at least 0 | 0.3901 | ns | tt | 0.3901 | 0.3901 | met |
+| Worst setup and hold slack at the fast corner, routed | at least 0 | 0.1002 | ns | tt | 0.1002 | 0.1002 | met |
+| Routing, DRC and antenna violations of the routed control logic | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Effective capacitance, least from 5 to 100 MHz, at the ends of the supply and temperature ranges | at least 8 | 9.7685 | pF | fast temp=105 vdd=1.08 | 9.7685 | 13.408 | met on the schematic |
+| Trimmed effective capacitance at 50 MHz, code picked at 27 C and 1.2 V, at the ends of the supply and temperature ranges | at least 10.2 | 11.115 | pF | fast temp=105 vdd=1.08 | 11.115 | 13.014 | met on the schematic |
+| Trimmed effective capacitance at 50 MHz, code picked at 27 C and 1.2 V, at the ends of the supply and temperature ranges | at most 13.8 | 13.014 | pF | slow temp=105 vdd=1.32 | 11.115 | 13.014 | met on the schematic |
+| Test mux on-resistance from VDD to the coupling capacitor | at most 100 | 55.548 | ohm | slow | 33.233 | 55.548 | met |
+| Decode outputs at the wrong level, over every mode | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Lowest INP over test-mode entry and exit | at least 0 | 0.19021 | V | slow | 0.19021 | 0.35476 | met on the schematic |
+| Highest INP over test-mode entry and exit | at most 1.08 | 0.39992 | V | fast | 0.23644 | 0.39992 | met on the schematic |
+| VB away from its final value 320 ns after a TEST change | at most 1 | 0.028901 | mV | fast | 0.0087733 | 0.028901 | met on the schematic |
+| Model in the bench network against the decoupling transfer with the model's own admittance, worst from 1 MHz to 1 GHz | at most 0.01 | 6.13e-09 | % | tt | 5.2e-09 | 6.13e-09 | met on the schematic |
+| Transistor macro in the bench network against the decoupling transfer with its own admittance, worst from 1 MHz to 1 GHz | at most 0.01 | 4.31e-08 | % | tt | 4.15e-08 | 4.31e-08 | met on the schematic |
+| Trim steps over which the fitted model's Ceff at 50 MHz does not rise | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Ceff at 50 MHz, trim code 4, over its value for the same die at 27 C and 1.2 V | at least 0.97, at most 1.03 | 0.94046 |  | slow | 0.94046 | 1 | missed on the schematic |
+| Ceff at 50 MHz, trim code 4, over its value for the same die at 27 C and 1.2 V, at the ends of the supply and temperature ranges | at least 0.97, at most 1.03 | 0.91421 |  | fast temp=105 vdd=1.08 | 0.91421 | 1.0279 | missed on the schematic |
+| Temperature of the drift bench's reference run, read from a resistor with a known coefficient | at least 26.9, at most 27.1 | 27 | C | tt | 27 | 27 | met on the schematic |
+| Supply of the drift bench's reference run | at least 1.199, at most 1.201 | 1.2 | V | tt | 1.2 | 1.2 | met on the schematic |
+| Ceff at 20 MHz for a 30 mV droop amplitude over its small-signal value, trim code 4 | at least 0.95 | 0.95826 |  | fast | 0.95826 | 0.96643 | met on the schematic |
+| Ceff at 50 MHz for a 30 mV droop amplitude over its small-signal value, trim code 4 | at least 0.95 | 0.95684 |  | fast | 0.95684 | 0.96392 | met on the schematic |
+| Ceff at 20 MHz for a 30 mV droop amplitude over its small-signal value, at the ends of the supply and temperature ranges | at least 0.95 | 0.948 |  | slow temp=105 vdd=1.08 | 0.948 | 0.97022 | missed on the schematic |
+| Ceff at 50 MHz for a 30 mV droop amplitude over its small-signal value, at the ends of the supply and temperature ranges | at least 0.95 | 0.94491 |  | slow temp=105 vdd=1.08 | 0.94491 | 0.96817 | missed on the schematic |
+| Ceff at 20 MHz for a 1 mV droop amplitude over its small-signal value: the bench reads the small-signal value | at least 0.99, at most 1.01 | 1.0004 |  | fast | 1.0002 | 1.0004 | met on the schematic |
+| Ceff at 50 MHz for a 1 mV droop amplitude over its small-signal value: the bench reads the small-signal value | at least 0.99, at most 1.01 | 1.0003 |  | fast | 1.0002 | 1.0003 | met on the schematic |
+| Reference current after the supply ramp over its operating-point value at the full supply, for 1 us and 1 ms ramps | at least 0.9, at most 1.1 | 1 |  | fast tramp=1e-06 | 1 | 1 | met on the schematic |
+| Trimmed effective capacitance at 50 MHz of the nominal typical die, within 3% of 12.0 pF | at least 11.64, at most 12.36 | 11.949 | pF | tt | 11.949 | 11.949 | met on the schematic |
+| Trimmed effective capacitance at 50 MHz with the MIM reading 2% high or low, the lower of the two | at least 10.2 | 11.826 | pF | slow | 11.826 | 11.95 | met on the schematic |
+| Trimmed effective capacitance at 50 MHz with the MIM reading 2% high or low, the higher of the two | at most 13.8 | 12.427 | pF | tt | 11.826 | 12.427 | met on the schematic |
+| Trimmed effective capacitance at 50 MHz with the MIM reading 2% high or low, the lower of the two, at the ends of the supply and temperature ranges | at least 10.2 | 10.928 | pF | fast temp=105 vdd=1.08 | 10.928 | 13.014 | met on the schematic |
+| Trimmed effective capacitance at 50 MHz with the MIM reading 2% high or low, the higher of the two, at the ends of the supply and temperature ranges | at most 13.8 | 13.014 | pF | slow temp=105 vdd=1.32 | 11.272 | 13.014 | met on the schematic |
 
 Crossings (signoff/dincap_crossings.toml):
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
-|---|---|---|---|---|---|---|---|---|
-| Effective capacitance at 50 MHz after trim, 12 pF +-15% | at least 10.2, at most 13.8 | 10.171 | pF | slow_passives_bcs | 10.171 | 12.628 | extracted core | missed |
-| Trimmed effective capacitance at 50 MHz, code picked at 27 C and 1.2 V, at the ends of the supply and temperature ranges | at least 10.2, at most 13.8 | 8.3909 | pF | slow_passives_bcs temp=105 vdd=1.08 | 8.3909 | 12.724 | extracted core | missed |
-| Effective capacitance Im(Y)/omega, least from 5 to 100 MHz, trim code 4 | at least 8 | 9.6566 | pF | slow_passives_bcs | 9.6566 | 11.564 | extracted core | met |
-| Effective capacitance, least from 5 to 100 MHz, at the ends of the supply and temperature ranges | at least 8 | 7.4691 | pF | slow_passives_bcs temp=105 vdd=1.08 | 7.4691 | 11.564 | extracted core | missed |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Effective capacitance at 50 MHz after trim, 12 pF +-15% | at least 10.2, at most 13.8 | 11.366 | pF | slow_passives_bcs | 11.366 | 11.801 | met on the schematic |
+| Trimmed effective capacitance at 50 MHz, code picked at 27 C and 1.2 V, at the ends of the supply and temperature ranges | at least 10.2, at most 13.8 | 9.7386 | pF | slow_passives_bcs temp=105 vdd=1.08 | 9.7386 | 12.253 | missed on the schematic |
+| Trimmed effective capacitance at 50 MHz with the MIM reading 2% high or low, the lower of the two | at least 10.2 | 11.366 | pF | slow_passives_bcs | 11.366 | 11.801 | met on the schematic |
+| Trimmed effective capacitance at 50 MHz with the MIM reading 2% high or low, the higher of the two | at most 13.8 | 11.801 | pF | fast_passives_wcs | 11.59 | 11.801 | met on the schematic |
+| Trimmed effective capacitance at 50 MHz with the MIM reading 2% high or low, the lower of the two, at the ends of the supply and temperature ranges | at least 10.2 | 9.6295 | pF | slow_passives_bcs temp=105 vdd=1.08 | 9.6295 | 12.253 | missed on the schematic |
+| Trimmed effective capacitance at 50 MHz with the MIM reading 2% high or low, the higher of the two, at the ends of the supply and temperature ranges | at most 13.8 | 12.5 | pF | slow_passives_bcs temp=105 vdd=1.32 | 9.7386 | 12.5 | met on the schematic |
+| Effective capacitance Im(Y)/omega, least from 5 to 100 MHz, trim code 4 | at least 8 | 10.352 | pF | slow_passives_bcs | 10.352 | 12.343 | met on the schematic |
+| Effective capacitance, least from 5 to 100 MHz, at the ends of the supply and temperature ranges | at least 8 | 9.0384 | pF | slow_passives_bcs temp=105 vdd=1.08 | 9.0384 | 12.473 | met on the schematic |
+| Ceff at 50 MHz, trim code 4, over its value for the same die at 27 C and 1.2 V | at least 0.97, at most 1.03 | 0.94376 |  | slow_passives_bcs | 0.94376 | 0.99126 | missed on the schematic |
+| Ceff at 50 MHz, trim code 4, over its value for the same die at 27 C and 1.2 V, at the ends of the supply and temperature ranges | at least 0.97, at most 1.03 | 0.80873 |  | slow_passives_bcs temp=105 vdd=1.08 | 0.80873 | 1.0174 | missed on the schematic |
+| Temperature of the drift bench's reference run, read from a resistor with a known coefficient | at least 26.9, at most 27.1 | 27 | C | slow_passives_bcs | 27 | 27 | met on the schematic |
+| Supply of the drift bench's reference run | at least 1.199, at most 1.201 | 1.2 | V | slow_passives_bcs | 1.2 | 1.2 | met on the schematic |
 
 Drawn core (signoff/dincap_core.toml):
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
-|---|---|---|---|---|---|---|---|---|
-| Effective capacitance Im(Y)/omega, least from 5 to 100 MHz, drawn core extracted | at least 8 | 9.9884 | pF | fast | 9.9884 | 11.221 | extracted core | met |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Effective capacitance Im(Y)/omega, least from 5 to 100 MHz, drawn core extracted | at least 8 | 10.726 | pF | fast | 10.726 | 12.026 | met |
 
 Saturation margins (signoff/dincap_margins.toml):
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
-|---|---|---|---|---|---|---|---|---|
-| Tail source above its saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 5.4746 | mV | slow | 5.4746 | 115.22 | schematic | met |
-| Tail cascode above its saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 30.89 | mV | fast | 30.89 | 63.368 | schematic | met |
-| Input pair above its saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 11.923 | mV | slow | 11.923 | 44.082 | schematic | met |
-| O1 below the cascode's saturation limit, worst of codes 0, 4 and 7 | at least 0 | 16.267 | mV | fast | 16.267 | 158.81 | schematic | met |
-| Cascode source above the bleed's saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 267.39 | mV | fast | 267.39 | 504.59 | schematic | met |
-| VDD-OUT above Isrc's saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 47.098 | mV | slow | 47.098 | 172.6 | schematic | met |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Tail source above its saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 146.28 | mV | slow | 146.28 | 280.51 | met on the schematic |
+| Input pair above its saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 14.927 | mV | slow | 14.927 | 50.346 | met on the schematic |
+| O1 below the cascode's saturation limit, worst of codes 0, 4 and 7 | at least 0 | 81.931 | mV | fast | 81.931 | 186.08 | met on the schematic |
+| O1 above VSS, where the cascode current O1/RL runs out, worst of codes 0, 4 and 7 | at least 0 | 211.5 | mV | fast | 211.5 | 296.1 | met on the schematic |
+| Cascode source above the bleed's saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 331.22 | mV | fast | 331.22 | 531.34 | met on the schematic |
+| VDD-OUT above Isrc's saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 168.97 | mV | slow | 168.97 | 328.29 | met on the schematic |
 
-Rows that are not met or not built stand in `signoff/pending` with their reasons. The trimmed Ceff at fast process, 105 C and 1.08 V reads 9.56 pF against 10.2, with five recorded attempts in the design notes. Slow transistors with fast passives trim to 10.17 pF at their corner point and 8.39 pF at 105 C and 1.08 V, where their least Ceff untrimmed is 7.47 pF, because the trim reads the voltage gain and the MIM's spread passes into Ceff. Under a 30 mV droop Ceff falls to 0.887 to 0.951 of its small-signal value, against the 0.95 of the linear-range rows. The whole macro is not yet drawn as one layout. The stretch row at 1 GHz is printed and gates nothing.
+Rows that are not met or not built stand in `signoff/pending` with their reasons. Ceff at a fixed code moves more than 3% from its 27 C, 1.2 V value at 1.08 V (0.914 at fast, 105 C), the two compression rows at the range ends miss at 105 C and 1.08 V by up to 0.5%, and slow transistors with fast passives trim to 9.74 pF at 105 C and 1.08 V. The trimmed rows of the three corners and their range ends are met, 11.12 to 13.01 pF. The whole macro is not yet drawn as one layout. The stretch row at 1 GHz is printed and gates nothing.
 
 ## Production trim
 
