@@ -149,36 +149,38 @@ The SPICE port order is `VDD VSS EN TEST CHG TRIM0 TRIM1 TRIM2 TIN ATEST`.
 
 ## Run time
 
-The CI run of commit 0e835c7 on a clean clone with an empty HOME took 24.0 minutes of wall time on 8 cores (`make check` 1437 s), with 169 minutes of user CPU time in its own processes. The CI runs of commits cf7e324 and 06fc567 took 31.2 and 31.9 minutes, before the enable bench's standby was cut from 5 us to 0.6 us (doc/design_notes.md, "Standby part of the enable bench"). Every ngspice run uses one thread.
+The CI run of commit 1656f81 on a clean clone with an empty HOME took 43.2 minutes of wall time on 8 cores (`make check` 2593 s), with 269 minutes of user CPU time in its own processes, so it misses the 30-minute aim. The CI run of commit 0e835c7, on the five-high gain stage, took 24.0 minutes and 169 CPU minutes. On the extracted four-high stage the trim runs take 156 s on average against 89 s, the largest 606 s, and the logic and model benches about three times as long as before, while the enable runs, which signoff queues behind the 33 trim runs, the LFSR runs and the start-up runs in the order of the specification's rows, start later and end last. Every ngspice run uses one thread.
 
-`make check` runs the configurations side by side, each into its own log under build/check. The macro's configuration runs one and a half times as many runs as there are cores, because signoff splits its cores among the four planted faults, and the others run two at a time at a lower priority. Signoff queues the enable runs behind the 33 trim runs, the LFSR runs and the start-up runs in the order of the specification's rows, so they start about 7 minutes in, and the one at the slow corner (about 14 minutes of CPU under load) still ends last among the macro's rows.
+`make check` runs the configurations side by side, each into its own log under build/check. The macro's configuration runs one and a half times as many runs as there are cores, because signoff splits its cores among the four planted faults, and the others run two at a time at a lower priority.
 
-`.ci/run` ends by printing the CPU time of the whole run (bash's `times`) and the table below, which `python3 -m spicerun.cpu build/signoff` sums from the run folders. The command benches log ngspice's CPU time after each deck, and most decks print ngspice's analysis time, which grows when the machine is loaded (the enable run at slow took 483 s alone and 835 s in this CI run). The ac, idd, startup and compression decks print neither, so their figure is the wall time of the run's log ("wall"). The table is from the CI run of commit 0e835c7.
+`.ci/run` ends by printing the CPU time of the whole run (bash's `times`) and the table below, which `python3 -m spicerun.cpu build/signoff` sums from the run folders. The command benches log ngspice's CPU time after each deck, and most decks print ngspice's analysis time, which grows when the machine is loaded. The ac, idd, startup and compression decks print neither, so their figure is the wall time of the run's log ("wall"). The table is from the CI run of commit 1656f81.
 
 | Bench (run folder) | Runs | Total minutes | Mean s | Largest s | Source |
 |---|---|---|---|---|---|
-| dincap/faults | 4 | 7.0 | 104 | 261 | mixed |
-| dincap/faults/injector_drain_on_vn/run/spec/startup | 6 | 1.9 | 19 | 51 | wall |
-| dincap/faults/late_charge_release/run/spec/logic | 1 | 1.4 | 82 | 82 | cpu |
+| dincap/faults | 4 | 11.9 | 178 | 341 | mixed |
+| dincap/faults/injector_drain_on_vn/run/spec/startup | 6 | 2.4 | 24 | 55 | wall |
+| dincap/faults/late_charge_release/run/spec/logic | 1 | 5.7 | 341 | 341 | cpu |
 | dincap/faults/swapped_pair_gates/run/spec/ac | 3 | 0.2 | 4 | 5 | wall |
-| dincap/faults/swapped_trim_weights/run/spec/model | 3 | 4.4 | 87 | 96 | cpu |
-| dincap/spec/ac | 15 | 1.6 | 6 | 9 | wall |
-| dincap/spec/compression | 15 | 22.4 | 89 | 104 | wall |
-| dincap/spec/enable | 3 | 36.3 | 725 | 835 | cpu |
-| dincap/spec/flow | 1 | 1.8 | 110 | 110 | wall |
-| dincap/spec/idd | 2 | 0.5 | 16 | 16 | wall |
-| dincap/spec/input | 3 | 0.1 | 2 | 2 | cpu |
-| dincap/spec/lfsr | 3 | 41.0 | 820 | 830 | cpu |
-| dincap/spec/logic | 1 | 1.7 | 101 | 101 | cpu |
-| dincap/spec/model | 3 | 5.0 | 101 | 114 | cpu |
-| dincap/spec/startup | 6 | 3.1 | 31 | 83 | wall |
-| dincap/spec/switches | 3 | 0.2 | 4 | 4 | cpu |
-| dincap/spec/testmode | 3 | 2.5 | 50 | 53 | cpu |
-| dincap/spec/trim | 45 | 67.1 | 89 | 107 | cpu |
-| dincap_core/faults | 1 | 1.7 | 101 | 101 | wall |
-| dincap_core/spec/ac | 3 | 1.9 | 39 | 42 | wall |
-| dincap_crossings/spec/ac | 10 | 0.4 | 3 | 3 | wall |
-| dincap_crossings/spec/trim | 10 | 13.4 | 81 | 104 | cpu |
+| dincap/faults/swapped_trim_weights/run/spec/model | 3 | 4.9 | 97 | 109 | cpu |
+| dincap/spec/ac | 15 | 1.2 | 5 | 8 | wall |
+| dincap/spec/compression | 15 | 22.5 | 90 | 102 | wall |
+| dincap/spec/drift | 15 | 0.5 | 2 | 3 | cpu |
+| dincap/spec/enable | 3 | 10.8 | 216 | 615 | mixed |
+| dincap/spec/flow | 1 | 1.7 | 105 | 105 | wall |
+| dincap/spec/idd | 2 | 0.7 | 21 | 31 | wall |
+| dincap/spec/input | 3 | 0.0 | 1 | 1 | cpu |
+| dincap/spec/lfsr | 3 | 45.8 | 915 | 941 | cpu |
+| dincap/spec/logic | 1 | 6.4 | 385 | 385 | cpu |
+| dincap/spec/model | 3 | 9.6 | 192 | 394 | cpu |
+| dincap/spec/startup | 6 | 3.6 | 36 | 94 | wall |
+| dincap/spec/switches | 3 | 0.3 | 5 | 6 | cpu |
+| dincap/spec/testmode | 3 | 3.1 | 63 | 68 | cpu |
+| dincap/spec/trim | 45 | 117.1 | 156 | 606 | cpu |
+| dincap_core/faults | 1 | 2.5 | 150 | 150 | wall |
+| dincap_core/spec/ac | 3 | 1.6 | 32 | 45 | wall |
+| dincap_crossings/spec/ac | 10 | 0.6 | 4 | 5 | wall |
+| dincap_crossings/spec/drift | 10 | 0.1 | 1 | 1 | cpu |
+| dincap_crossings/spec/trim | 10 | 16.4 | 98 | 131 | cpu |
 | dincap_margins/spec/margin | 3 | 0.0 | 0 | 0 | cpu |
 
 Before the trim bench took the logic through d_cosim, each trim run first simulated dincap_ctrl's transistor netlist, and the CI run of commit bcf91bc took 60.7 minutes and 445 CPU minutes.

@@ -600,3 +600,7 @@ The macro's configurations now set abstol = 1e-11 (10 pA). With it the trim deck
 ## Trim target on the four-high stage
 
 The extracted core of the four-high stage reads about 6% more Ceff than its schematic at every code at tt (codes bench, 11.40 to 14.25 pF against 10.82 to 13.42 pF), mostly from the larger tail's well and junction capacitance between the rails, which adds to Cpar. We took the target again from the extracted core at tt with `signoff sim -j 2 signoff/dincap.toml trim codes --corner tt --samples 0 --at vdd=1.2 --at temp=27` (working tree of the merge of the layout, with abstol = 1e-11). The trim bench read -5.049 at code 1 and -5.305 at code 2, the codes bench 11.949 and 12.427 pF, and 12.0 pF interpolates to -5.076. A straight line through Ceff against the test-mode gain of the eight codes is 2.568 pF + 1.8577 pF·|g| within 0.008 pF, so Cpar = 2.568 - 2.0042 = 0.56 pF. The typical die now trims to code 1, not code 3 as the budget asks. We left RL as it is, because the slow corner with slow passives already trims to code 0 and the fast corner with fast passives to the top codes, and moving the typical die to code 3 would take the slow dies further below their code range.
+
+## CI time on the four-high stage
+
+The first CI run with the four-high stage extracted (commit 1656f81) took 43.2 minutes of wall time and 269 CPU minutes, against 24.0 minutes and 169 CPU minutes on the five-high stage (commit 0e835c7). The trim runs took 117 CPU minutes in all instead of 67 (156 s a run on average, the largest 606 s), and the logic and model benches about three times as long. Which part of the extracted stage costs the time was not measured. Its tail is 192 separate devices against 96 before, and the standby transients needed the looser current tolerance of the entry above, so both are candidates. The aim of 30 minutes is missed until this is found.
