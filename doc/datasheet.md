@@ -139,7 +139,7 @@ The target -5.076 at m = 1 is the test-mode gain that gives 12.0 pF at 50 MHz on
 
 ## Electrical characteristics
 
-Every figure below is from the CI run of commit 1dc3ca0 (`make check`, which runs `signoff run` on signoff/dincap.toml, signoff/dincap_core.toml and signoff/dincap_margins.toml), at trim code 4 unless a row says trimmed. The Netlist column says what was simulated. In the extracted core the reference, gain stage, follower and switches come from their layouts, while the input network, CL and the testbenches' kit logic cells stay schematic. Ranges run over the three corners unless the condition says otherwise. signoff's own tables mark these rows "on the schematic" because their netlist holds schematic cells.
+The table below was written for the five-high gain stage and has not yet been redrawn for the four-high stage. The four-high stage's figures, from the CI run of commit 1656f81, are in the README's results. Every figure below is from the CI run of commit 1dc3ca0 (`make check`, which runs `signoff run` on signoff/dincap.toml, signoff/dincap_core.toml and signoff/dincap_margins.toml), at trim code 4 unless a row says trimmed. The Netlist column says what was simulated. In the extracted core the reference, gain stage, follower and switches come from their layouts, while the input network, CL and the testbenches' kit logic cells stay schematic. Ranges run over the three corners unless the condition says otherwise. signoff's own tables mark these rows "on the schematic" because their netlist holds schematic cells.
 
 | Parameter | Condition | Value | Limit | Netlist |
 |---|---|---|---|---|
