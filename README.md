@@ -15,7 +15,7 @@ The leaf cells are xschem schematics in `xschem/`, one block a file. `spice/dinc
 
 ## Results
 
-The tables are the ones that `signoff run` wrote for each configuration when `.ci/run` ran on a clean clone of commit 1656f81 (8 cores, 2026-12-25), the first run of the four-high gain stage, the MIM-scaled trim and the drift rows. The verdicts were SIGNOFF FAIL for signoff/dincap.toml, because the two compression rows at the range ends missed at one point each and the enable testbench ran into signoff's time-out at tt and slow, none of which was yet in `signoff/pending` (they are now, with their figures), SIGNOFF PASS for signoff/dincap_core.toml (DRC clean and LVS matched on all four drawn cells, the extracted ac rows met, the layout fault caught), SIGNOFF PASS for signoff/dincap_margins.toml and SIGNOFF OPEN for signoff/dincap_crossings.toml. The four planted faults of the macro's configuration were caught and the 287 tests of `tests/` passed. Rows are held at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 105 C, passives bcs), the trim rows over ten mismatch samples at each corner, and the project's own range rows at 1.08 and 1.32 V and -20 and 105 C at every corner. The crossings configuration holds ss transistors with bcs passives at 1.08 V and -20 C, and ff transistors with wcs passives at 1.32 V and 105 C, with the same range points.
+The tables are the ones that `signoff run` wrote for each configuration when `.ci/run` ran on a clean clone of commit 1656f81 (8 cores, 2026-12-25), the first run of the four-high gain stage, the MIM-scaled trim and the drift rows. The verdicts were SIGNOFF FAIL for signoff/dincap.toml, because the two compression rows at the range ends missed at one point each and the enable testbench ran into signoff's time-out at tt and slow (mended since, see below); the compression rows are now in `signoff/pending` with their figures, SIGNOFF PASS for signoff/dincap_core.toml (DRC clean and LVS matched on all four drawn cells, the extracted ac rows met, the layout fault caught), SIGNOFF PASS for signoff/dincap_margins.toml and SIGNOFF OPEN for signoff/dincap_crossings.toml. The four planted faults of the macro's configuration were caught and the 287 tests of `tests/` passed. Rows are held at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 105 C, passives bcs), the trim rows over ten mismatch samples at each corner, and the project's own range rows at 1.08 and 1.32 V and -20 and 105 C at every corner. The crossings configuration holds ss transistors with bcs passives at 1.08 V and -20 C, and ff transistors with wcs passives at 1.32 V and 105 C, with the same range points.
 
 In the macro's configuration the reference, gain stage, follower and switches are simulated from their extracted layouts, and the input network, the 2 pF load and the kit's logic cells stay schematic, which is why signoff writes "on the schematic" in the status of every row. Model rows are figures of the fitted Verilog-A model, logic rows are the control logic's testbench, reset test and routed flow, and the margin rows read device operating points of the schematic.
 
@@ -106,7 +106,7 @@ Saturation margins (signoff/dincap_margins.toml):
 | Cascode source above the bleed's saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 331.22 | mV | fast | 331.22 | 531.34 | met on the schematic |
 | VDD-OUT above Isrc's saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 168.97 | mV | slow | 168.97 | 328.29 | met on the schematic |
 
-Rows that are not met or not built stand in `signoff/pending` with their reasons. Ceff at a fixed code moves more than 3% from its 27 C, 1.2 V value at 1.08 V (0.914 at fast, 105 C), the two compression rows at the range ends miss at 105 C and 1.08 V by up to 0.5%, and slow transistors with fast passives trim to 9.74 pF at 105 C and 1.08 V. The trimmed rows of the three corners and their range ends are met, 11.12 to 13.01 pF. The enable testbench did not finish within signoff's 30-minute time-out at tt and slow on the extracted four-high stage, so enable_time has no value there (fast read 179.7 ns). The whole macro is not yet drawn as one layout. The stretch row at 1 GHz is printed and gates nothing.
+Rows that are not met or not built stand in `signoff/pending` with their reasons. Ceff at a fixed code moves more than 3% from its 27 C, 1.2 V value at 1.08 V (0.914 at fast, 105 C), the two compression rows at the range ends miss at 105 C and 1.08 V by up to 0.5%, and slow transistors with fast passives trim to 9.74 pF at 105 C and 1.08 V. The trimmed rows of the three corners and their range ends are met, 11.12 to 13.01 pF. In that run the enable testbench did not finish within signoff's 30-minute time-out at tt and slow, so enable_time had no value there (fast read 179.7 ns). With the current tolerance raised from 10 to 100 pA it finishes (design notes, "Standby transients stopped on the extracted four-high stage"). The whole macro is not yet drawn as one layout. The stretch row at 1 GHz is printed and gates nothing.
 
 ## Production trim
 

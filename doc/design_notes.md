@@ -595,7 +595,9 @@ Every code rises, and the typical die reads 12.15 pF at code 3. The trim bench a
 
 With the redrawn gain stage extracted, every transient that starts in standby stopped within the first 50 ns with "Timestep too small" (the trim bench's test-mode transient at tt on `vtin#branch`, the idd bench on `vdd#branch`), while the same decks ran on the schematic. Nothing moved in those runs: every node of the gain stage stayed within a few pV of its operating point. We swapped cells between the extracted and the schematic netlist in the trim deck (by hand, tt, 100 ns), and the extracted gain stage alone made the run stop. Taking its parasitic capacitors out, its floating-net resistors out, or the tail's junction areas out did not help, nor did a 1 ns step limit, the trapezoidal method or a larger gmin. The extracted stage holds the 1920 um tail as 192 separate devices on VDD, and in standby each leaks a little at VSG = 0 and about 1.2 V across it. The Newton iterations then failed to bring the supply's and TIN's branch currents within ngspice's default absolute current tolerance of 1 pA.
 
-The macro's configurations now set abstol = 1e-11 (10 pA). With it the trim deck (tt, 100 ns) and the idd deck ran through, and idd read 2.255 mA enabled and 0.032 uA in standby at tt. The smallest current that a row judges is the standby current, about 30 nA at tt and 1 uA at fast, so 10 pA stays well below its resolution. A 1e9 ohm shunt on every node also let the trim deck run, but it would add about 1 nA a node to the standby current, so it was not used.
+The macro's configurations first set abstol = 1e-11 (10 pA). With it the trim deck (tt, 100 ns) and the idd deck ran through, and idd read 2.255 mA enabled and 0.032 uA in standby at tt. The smallest current that a row judges is the standby current, about 30 nA at tt and 1 uA at fast, so 10 pA stays well below its resolution. A 1e9 ohm shunt on every node also let the trim deck run, but it would add about 1 nA a node to the standby current, so it was not used.
+
+With 10 pA the enable testbench still did not finish within signoff's 30-minute time-out at tt and slow in the CI run of commit 1656f81 (two extracted macros and the logic's transistors in one deck), while fast read 179.7 ns. Run by hand from that CI run's decks with abstol = 1e-10 (100 pA), the tt deck finished in 387 s of analysis time (179.64 ns) and the slow deck in 363 s (179.488 ns, as on the five-high stage), so the configurations now set 1e-10. That is still 0.3% of the least standby current that a row judges (about 30 nA at tt).
 
 ## Trim target on the four-high stage
 
