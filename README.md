@@ -15,7 +15,7 @@ The leaf cells are xschem schematics in `xschem/`, one block a file. `spice/dinc
 
 ## Results
 
-The tables are the ones that `signoff run` wrote for each configuration when `.ci/run` ran on a clean clone of commit 1656f81 (8 cores, 2026-12-25), the first run of the four-high gain stage, the MIM-scaled trim and the drift rows. The verdicts were SIGNOFF FAIL for signoff/dincap.toml, because the two compression rows at the range ends missed at one point each and the enable testbench ran into signoff's time-out at tt and slow (mended since, see below); the compression rows are now in `signoff/pending` with their figures, SIGNOFF PASS for signoff/dincap_core.toml (DRC clean and LVS matched on all four drawn cells, the extracted ac rows met, the layout fault caught), SIGNOFF PASS for signoff/dincap_margins.toml and SIGNOFF OPEN for signoff/dincap_crossings.toml. The four planted faults of the macro's configuration were caught and the 287 tests of `tests/` passed. Rows are held at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 105 C, passives bcs), the trim rows over ten mismatch samples at each corner, and the project's own range rows at 1.08 and 1.32 V and -20 and 105 C at every corner. The crossings configuration holds ss transistors with bcs passives at 1.08 V and -20 C, and ff transistors with wcs passives at 1.32 V and 105 C, with the same range points.
+The tables are the ones that `signoff run` wrote for each configuration when `.ci/run` ran on a clean clone of commit ee87867 (8 cores, 2026-12-25), on the four-high gain stage with the MIM-scaled trim and the drift rows. The verdicts were SIGNOFF OPEN for signoff/dincap.toml and signoff/dincap_crossings.toml (every failure is in `signoff/pending`), SIGNOFF PASS for signoff/dincap_core.toml (DRC clean and LVS matched on all four drawn cells, the extracted ac rows met, the layout fault caught) and for signoff/dincap_margins.toml. The four planted faults of the macro's configuration were caught and the 287 tests of `tests/` passed. The CI run of commit 1656f81 before it failed, because the enable testbench ran past signoff's time-out at tt and slow with a 10 pA current tolerance and the two compression range rows were not yet pending. Rows are held at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 105 C, passives bcs), the trim rows over ten mismatch samples at each corner, and the project's own range rows at 1.08 and 1.32 V and -20 and 105 C at every corner. The crossings configuration holds ss transistors with bcs passives at 1.08 V and -20 C, and ff transistors with wcs passives at 1.32 V and 105 C, with the same range points.
 
 In the macro's configuration the reference, gain stage, follower and switches are simulated from their extracted layouts, and the input network, the 2 pF load and the kit's logic cells stay schematic, which is why signoff writes "on the schematic" in the status of every row. Model rows are figures of the fitted Verilog-A model, logic rows are the control logic's testbench, reset test and routed flow, and the margin rows read device operating points of the schematic.
 
@@ -32,10 +32,10 @@ Macro (signoff/dincap.toml):
 | Effective capacitance at 50 MHz after trim, every mismatch sample | at least 10.2, at most 13.8 | 10.873 | pF | slow sample 10 | 10.873 | 12.383 | met on the schematic |
 | Effective capacitance at 50 MHz before trim, trim code 4 (reported) | no limit | 13.385 | pF | tt | 11.675 | 14.154 | measured on the schematic (stretch) |
 | Relative spread of the untrimmed effective capacitance over mismatch (reported) | no limit | 0.017041 |  | tt, sigma/mean of 10 samples | 0.017041 | 0.017041 | measured on the schematic (stretch) |
-| Peak-to-peak VDD-VSS noise under the LFSR load, macro over no macro | at most 0.65 | 0.53082 |  | fast | 0.49288 | 0.53082 | met on the schematic |
-| Peak-to-peak VDD-VSS noise ratio at the typical corner | at most 0.65 | 0.50198 |  | tt | 0.50198 | 0.50198 | met on the schematic |
+| Peak-to-peak VDD-VSS noise under the LFSR load, macro over no macro | at most 0.65 | 0.53064 |  | fast | 0.49287 | 0.53064 | met on the schematic |
+| Peak-to-peak VDD-VSS noise ratio at the typical corner | at most 0.65 | 0.50197 |  | tt | 0.50197 | 0.50197 | met on the schematic |
 | Reference within 5% of final, after the supply reaches 1.08 V, for 1 us and 1 ms ramps | at most 2 | 0 | us | tt tramp=1e-06 | 0 | 0 | met on the schematic |
-| Effective capacitance at 80% of its final value after enable | at most 500 |  | ns |  |  |  | not measured |
+| Effective capacitance at 80% of its final value after enable | at most 500 | 179.72 | ns | fast | 179.49 | 179.72 | met on the schematic |
 | Supply current, enabled | at most 4 | 2.2555 | mA | tt | 2.2555 | 2.2555 | met on the schematic |
 | Supply current, disabled | at most 2 | 1.1461 | uA | fast | 1.1461 | 1.1461 | met on the schematic |
 | Model against transistors, effective capacitance at 50 MHz | at most 10 | 6.46 | % | slow | 4.105 | 6.46 | met on the schematic |
@@ -49,20 +49,20 @@ Macro (signoff/dincap.toml):
 | Trimmed effective capacitance at 50 MHz, code picked at 27 C and 1.2 V, at the ends of the supply and temperature ranges | at most 13.8 | 13.014 | pF | slow temp=105 vdd=1.32 | 11.115 | 13.014 | met on the schematic |
 | Test mux on-resistance from VDD to the coupling capacitor | at most 100 | 55.548 | ohm | slow | 33.233 | 55.548 | met |
 | Decode outputs at the wrong level, over every mode | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Lowest INP over test-mode entry and exit | at least 0 | 0.19021 | V | slow | 0.19021 | 0.35476 | met on the schematic |
+| Lowest INP over test-mode entry and exit | at least 0 | 0.19021 | V | slow | 0.19021 | 0.35458 | met on the schematic |
 | Highest INP over test-mode entry and exit | at most 1.08 | 0.39992 | V | fast | 0.23644 | 0.39992 | met on the schematic |
-| VB away from its final value 320 ns after a TEST change | at most 1 | 0.028901 | mV | fast | 0.0087733 | 0.028901 | met on the schematic |
-| Model in the bench network against the decoupling transfer with the model's own admittance, worst from 1 MHz to 1 GHz | at most 0.01 | 6.13e-09 | % | tt | 5.2e-09 | 6.13e-09 | met on the schematic |
-| Transistor macro in the bench network against the decoupling transfer with its own admittance, worst from 1 MHz to 1 GHz | at most 0.01 | 4.31e-08 | % | tt | 4.15e-08 | 4.31e-08 | met on the schematic |
+| VB away from its final value 320 ns after a TEST change | at most 1 | 0.0289 | mV | fast | 0.0087719 | 0.0289 | met on the schematic |
+| Model in the bench network against the decoupling transfer with the model's own admittance, worst from 1 MHz to 1 GHz | at most 0.01 | 7.68e-09 | % | slow | 5.6e-09 | 7.68e-09 | met on the schematic |
+| Transistor macro in the bench network against the decoupling transfer with its own admittance, worst from 1 MHz to 1 GHz | at most 0.01 | 4.2e-08 | % | tt | 4.13e-08 | 4.2e-08 | met on the schematic |
 | Trim steps over which the fitted model's Ceff at 50 MHz does not rise | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Ceff at 50 MHz, trim code 4, over its value for the same die at 27 C and 1.2 V | at least 0.97, at most 1.03 | 0.94046 |  | slow | 0.94046 | 1 | missed on the schematic |
 | Ceff at 50 MHz, trim code 4, over its value for the same die at 27 C and 1.2 V, at the ends of the supply and temperature ranges | at least 0.97, at most 1.03 | 0.91421 |  | fast temp=105 vdd=1.08 | 0.91421 | 1.0279 | missed on the schematic |
 | Temperature of the drift bench's reference run, read from a resistor with a known coefficient | at least 26.9, at most 27.1 | 27 | C | tt | 27 | 27 | met on the schematic |
 | Supply of the drift bench's reference run | at least 1.199, at most 1.201 | 1.2 | V | tt | 1.2 | 1.2 | met on the schematic |
-| Ceff at 20 MHz for a 30 mV droop amplitude over its small-signal value, trim code 4 | at least 0.95 | 0.95826 |  | fast | 0.95826 | 0.96643 | met on the schematic |
-| Ceff at 50 MHz for a 30 mV droop amplitude over its small-signal value, trim code 4 | at least 0.95 | 0.95684 |  | fast | 0.95684 | 0.96392 | met on the schematic |
-| Ceff at 20 MHz for a 30 mV droop amplitude over its small-signal value, at the ends of the supply and temperature ranges | at least 0.95 | 0.948 |  | slow temp=105 vdd=1.08 | 0.948 | 0.97022 | missed on the schematic |
-| Ceff at 50 MHz for a 30 mV droop amplitude over its small-signal value, at the ends of the supply and temperature ranges | at least 0.95 | 0.94491 |  | slow temp=105 vdd=1.08 | 0.94491 | 0.96817 | missed on the schematic |
+| Ceff at 20 MHz for a 30 mV droop amplitude over its small-signal value, trim code 4 | at least 0.95 | 0.95831 |  | fast | 0.95831 | 0.96662 | met on the schematic |
+| Ceff at 50 MHz for a 30 mV droop amplitude over its small-signal value, trim code 4 | at least 0.95 | 0.95686 |  | fast | 0.95686 | 0.96398 | met on the schematic |
+| Ceff at 20 MHz for a 30 mV droop amplitude over its small-signal value, at the ends of the supply and temperature ranges | at least 0.95 | 0.9482 |  | slow temp=105 vdd=1.08 | 0.9482 | 0.9703 | missed on the schematic |
+| Ceff at 50 MHz for a 30 mV droop amplitude over its small-signal value, at the ends of the supply and temperature ranges | at least 0.95 | 0.94494 |  | slow temp=105 vdd=1.08 | 0.94494 | 0.9682 | missed on the schematic |
 | Ceff at 20 MHz for a 1 mV droop amplitude over its small-signal value: the bench reads the small-signal value | at least 0.99, at most 1.01 | 1.0004 |  | fast | 1.0002 | 1.0004 | met on the schematic |
 | Ceff at 50 MHz for a 1 mV droop amplitude over its small-signal value: the bench reads the small-signal value | at least 0.99, at most 1.01 | 1.0003 |  | fast | 1.0002 | 1.0003 | met on the schematic |
 | Reference current after the supply ramp over its operating-point value at the full supply, for 1 us and 1 ms ramps | at least 0.9, at most 1.1 | 1 |  | fast tramp=1e-06 | 1 | 1 | met on the schematic |
@@ -106,7 +106,7 @@ Saturation margins (signoff/dincap_margins.toml):
 | Cascode source above the bleed's saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 331.22 | mV | fast | 331.22 | 531.34 | met on the schematic |
 | VDD-OUT above Isrc's saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 168.97 | mV | slow | 168.97 | 328.29 | met on the schematic |
 
-Rows that are not met or not built stand in `signoff/pending` with their reasons. Ceff at a fixed code moves more than 3% from its 27 C, 1.2 V value at 1.08 V (0.914 at fast, 105 C), the two compression rows at the range ends miss at 105 C and 1.08 V by up to 0.5%, and slow transistors with fast passives trim to 9.74 pF at 105 C and 1.08 V. The trimmed rows of the three corners and their range ends are met, 11.12 to 13.01 pF. In that run the enable testbench did not finish within signoff's 30-minute time-out at tt and slow, so enable_time had no value there (fast read 179.7 ns). With the current tolerance raised from 10 to 100 pA it finishes (design notes, "Standby transients stopped on the extracted four-high stage"). The whole macro is not yet drawn as one layout. The stretch row at 1 GHz is printed and gates nothing.
+Rows that are not met or not built stand in `signoff/pending` with their reasons. Ceff at a fixed code moves more than 3% from its 27 C, 1.2 V value at 1.08 V (0.914 at fast, 105 C), the two compression rows at the range ends miss at 105 C and 1.08 V by up to 0.5%, and slow transistors with fast passives trim to 9.74 pF at 105 C and 1.08 V. The trimmed rows of the three corners and their range ends are met, 11.12 to 13.01 pF. The whole macro is not yet drawn as one layout. The stretch row at 1 GHz is printed and gates nothing.
 
 ## Production trim
 
@@ -149,38 +149,38 @@ The SPICE port order is `VDD VSS EN TEST CHG TRIM0 TRIM1 TRIM2 TIN ATEST`.
 
 ## Run time
 
-The CI run of commit 1656f81 on a clean clone with an empty HOME took 43.2 minutes of wall time on 8 cores (`make check` 2593 s), with 269 minutes of user CPU time in its own processes, so it misses the 30-minute aim. The CI run of commit 0e835c7, on the five-high gain stage, took 24.0 minutes and 169 CPU minutes. On the extracted four-high stage the trim runs take 156 s on average against 89 s, the largest 606 s, and the logic and model benches about three times as long as before, while the enable runs, which signoff queues behind the 33 trim runs, the LFSR runs and the start-up runs in the order of the specification's rows, start later and end last. Every ngspice run uses one thread.
+The CI run of commit ee87867 on a clean clone with an empty HOME took 22.5 minutes of wall time on 8 cores (`make check` 1350 s), with 156 minutes of user CPU time in its own processes. The CI run of commit 1656f81, with a 10 pA current tolerance, took 43.2 minutes and 269 CPU minutes, two of them the enable runs at tt and slow, which ran into signoff's 30-minute time-out, and the CI run of commit 0e835c7, on the five-high gain stage, 24.0 minutes. Signoff queues the enable runs behind the 33 trim runs, the LFSR runs and the start-up runs in the order of the specification's rows. Every ngspice run uses one thread.
 
 `make check` runs the configurations side by side, each into its own log under build/check. The macro's configuration runs one and a half times as many runs as there are cores, because signoff splits its cores among the four planted faults, and the others run two at a time at a lower priority.
 
-`.ci/run` ends by printing the CPU time of the whole run (bash's `times`) and the table below, which `python3 -m spicerun.cpu build/signoff` sums from the run folders. The command benches log ngspice's CPU time after each deck, and most decks print ngspice's analysis time, which grows when the machine is loaded. The ac, idd, startup and compression decks print neither, so their figure is the wall time of the run's log ("wall"). The table is from the CI run of commit 1656f81.
+`.ci/run` ends by printing the CPU time of the whole run (bash's `times`) and the table below, which `python3 -m spicerun.cpu build/signoff` sums from the run folders. The command benches log ngspice's CPU time after each deck, and most decks print ngspice's analysis time, which grows when the machine is loaded. The ac, idd, startup and compression decks print neither, so their figure is the wall time of the run's log ("wall"). The table is from the CI run of commit ee87867.
 
 | Bench (run folder) | Runs | Total minutes | Mean s | Largest s | Source |
 |---|---|---|---|---|---|
-| dincap/faults | 4 | 11.9 | 178 | 341 | mixed |
-| dincap/faults/injector_drain_on_vn/run/spec/startup | 6 | 2.4 | 24 | 55 | wall |
-| dincap/faults/late_charge_release/run/spec/logic | 1 | 5.7 | 341 | 341 | cpu |
-| dincap/faults/swapped_pair_gates/run/spec/ac | 3 | 0.2 | 4 | 5 | wall |
-| dincap/faults/swapped_trim_weights/run/spec/model | 3 | 4.9 | 97 | 109 | cpu |
-| dincap/spec/ac | 15 | 1.2 | 5 | 8 | wall |
-| dincap/spec/compression | 15 | 22.5 | 90 | 102 | wall |
-| dincap/spec/drift | 15 | 0.5 | 2 | 3 | cpu |
-| dincap/spec/enable | 3 | 10.8 | 216 | 615 | mixed |
-| dincap/spec/flow | 1 | 1.7 | 105 | 105 | wall |
-| dincap/spec/idd | 2 | 0.7 | 21 | 31 | wall |
-| dincap/spec/input | 3 | 0.0 | 1 | 1 | cpu |
-| dincap/spec/lfsr | 3 | 45.8 | 915 | 941 | cpu |
-| dincap/spec/logic | 1 | 6.4 | 385 | 385 | cpu |
-| dincap/spec/model | 3 | 9.6 | 192 | 394 | cpu |
-| dincap/spec/startup | 6 | 3.6 | 36 | 94 | wall |
-| dincap/spec/switches | 3 | 0.3 | 5 | 6 | cpu |
-| dincap/spec/testmode | 3 | 3.1 | 63 | 68 | cpu |
-| dincap/spec/trim | 45 | 117.1 | 156 | 606 | cpu |
-| dincap_core/faults | 1 | 2.5 | 150 | 150 | wall |
-| dincap_core/spec/ac | 3 | 1.6 | 32 | 45 | wall |
-| dincap_crossings/spec/ac | 10 | 0.6 | 4 | 5 | wall |
+| dincap/faults | 4 | 6.4 | 96 | 230 | mixed |
+| dincap/faults/injector_drain_on_vn/run/spec/startup | 6 | 1.9 | 19 | 55 | wall |
+| dincap/faults/late_charge_release/run/spec/logic | 1 | 1.3 | 77 | 77 | cpu |
+| dincap/faults/swapped_pair_gates/run/spec/ac | 3 | 0.2 | 4 | 4 | wall |
+| dincap/faults/swapped_trim_weights/run/spec/model | 3 | 3.8 | 77 | 78 | cpu |
+| dincap/spec/ac | 15 | 1.5 | 6 | 10 | wall |
+| dincap/spec/compression | 15 | 21.2 | 85 | 107 | wall |
+| dincap/spec/drift | 15 | 0.4 | 2 | 3 | cpu |
+| dincap/spec/enable | 3 | 30.6 | 612 | 617 | cpu |
+| dincap/spec/flow | 1 | 1.8 | 108 | 108 | wall |
+| dincap/spec/idd | 2 | 0.5 | 15 | 16 | wall |
+| dincap/spec/input | 3 | 0.1 | 1 | 2 | cpu |
+| dincap/spec/lfsr | 3 | 39.1 | 782 | 813 | cpu |
+| dincap/spec/logic | 1 | 1.5 | 88 | 88 | cpu |
+| dincap/spec/model | 3 | 4.4 | 88 | 93 | cpu |
+| dincap/spec/startup | 6 | 3.4 | 34 | 93 | wall |
+| dincap/spec/switches | 3 | 0.2 | 4 | 5 | cpu |
+| dincap/spec/testmode | 3 | 2.8 | 55 | 56 | cpu |
+| dincap/spec/trim | 45 | 61.9 | 83 | 92 | cpu |
+| dincap_core/faults | 1 | 2.3 | 137 | 137 | wall |
+| dincap_core/spec/ac | 3 | 1.3 | 27 | 30 | wall |
+| dincap_crossings/spec/ac | 10 | 0.5 | 3 | 4 | wall |
 | dincap_crossings/spec/drift | 10 | 0.1 | 1 | 1 | cpu |
-| dincap_crossings/spec/trim | 10 | 16.4 | 98 | 131 | cpu |
+| dincap_crossings/spec/trim | 10 | 12.4 | 75 | 92 | cpu |
 | dincap_margins/spec/margin | 3 | 0.0 | 0 | 0 | cpu |
 
 Before the trim bench took the logic through d_cosim, each trim run first simulated dincap_ctrl's transistor netlist, and the CI run of commit bcf91bc took 60.7 minutes and 445 CPU minutes.
