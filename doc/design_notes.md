@@ -605,4 +605,4 @@ The extracted core of the four-high stage reads about 6% more Ceff than its sche
 
 ## CI time on the four-high stage
 
-The first CI run with the four-high stage extracted (commit 1656f81) took 43.2 minutes of wall time and 269 CPU minutes, against 24.0 minutes and 169 CPU minutes on the five-high stage (commit 0e835c7). The trim runs took 117 CPU minutes in all instead of 67 (156 s a run on average, the largest 606 s), and the logic and model benches about three times as long. Which part of the extracted stage costs the time was not measured. Its tail is 192 separate devices against 96 before, and the standby transients needed the looser current tolerance of the entry above, so both are candidates. With abstol = 1e-10 (see "Standby transients stopped on the extracted four-high stage") the CI run of commit ee87867 took 22.5 minutes of wall time and 156 CPU minutes, and every value of the macro's rows but the enable times was unchanged in meaning. Part of the earlier time was the two enable runs held until signoff's time-out, and the looser tolerance also shortened the other transients.
+The first CI run with the four-high stage extracted (commit 1656f81) took 43.2 minutes of wall time and 269 CPU minutes, against 24.0 minutes and 169 CPU minutes on the five-high stage (commit 0e835c7). The trim runs took 117 CPU minutes in all instead of 67 (156 s a run on average, the largest 606 s), and the logic and model benches about three times as long. Which part of the extracted stage costs the time was not measured. Its tail is 192 separate devices against 96 before, and the standby transients needed the looser current tolerance of the entry above, so both are candidates. With abstol = 1e-10 (see "Standby transients stopped on the extracted four-high stage") the CI run of commit ee87867 took 22.5 minutes of wall time and 156 CPU minutes, and the figures compared with the run of commit 1656f81 (trimmed Ceff at the corners, the compression range rows, drift, idd and model agreement) moved by less than 0.1%. Part of the earlier time was the two enable runs held until signoff's time-out, and the looser tolerance also shortened the other transients.
