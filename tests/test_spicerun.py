@@ -1,7 +1,5 @@
 """The shared ngspice runner and value reader of the command benches."""
 
-import os
-import stat
 import sys
 from pathlib import Path
 
@@ -10,6 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import spicerun  # noqa: E402
+from fake_ngspice import fake_ngspice  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "ngspice"
 
@@ -35,15 +34,6 @@ FAILURE_LINES = [
 ]
 
 
-def fake_ngspice(folder, monkeypatch, log, errors="", status=0):
-    """An ngspice on PATH that prints a given log and exits with a given status."""
-    (folder / "out.txt").write_text(log)
-    (folder / "err.txt").write_text(errors)
-    script = folder / "bin" / "ngspice"
-    script.parent.mkdir()
-    script.write_text(f"#!/bin/sh\ncat {folder / 'out.txt'}\ncat {folder / 'err.txt'} >&2\nexit {status}\n")
-    script.chmod(script.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{script.parent}{os.pathsep}{os.environ['PATH']}")
 
 
 def test_clean_log_passes():

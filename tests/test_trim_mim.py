@@ -2,8 +2,6 @@
 
 import importlib.util
 import math
-import os
-import stat
 import sys
 from pathlib import Path
 
@@ -13,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 import trim  # noqa: E402
+from fake_ngspice import fake_ngspice  # noqa: E402
 from trim import pick  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
@@ -157,14 +156,6 @@ def test_mim_deck_reads_the_structure_at_27c():
 
 # Bench failure on the MIM reading
 
-def fake_ngspice(folder, monkeypatch, log, status=0):
-    """An ngspice on PATH that prints a given log and exits with a given status."""
-    (folder / "out.txt").write_text(log)
-    script = folder / "bin" / "ngspice"
-    script.parent.mkdir()
-    script.write_text(f"#!/bin/sh\ncat {folder / 'out.txt'}\nexit {status}\n")
-    script.chmod(script.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{script.parent}{os.pathsep}{os.environ['PATH']}")
 
 
 def test_mim_reading_of_a_good_run(tmp_path, monkeypatch):
@@ -178,6 +169,6 @@ def test_mim_reading_of_a_good_run(tmp_path, monkeypatch):
                                          ("mim_pf = -2.0\n", 0), ("mim_pf = 0\n", 0), ("mim_pf = 2.004e-12\n", 0),
                                          ("mim_pf = 2.0042\n", 1), ("Error: unknown subckt: xmim\n", 0)])
 def test_mim_reading_fails_the_run(tmp_path, monkeypatch, log, status):
-    fake_ngspice(tmp_path, monkeypatch, log, status)
+    fake_ngspice(tmp_path, monkeypatch, log, status=status)
     with pytest.raises(SystemExit, match="MIM reading"):
         bench.mim_reading(tmp_path, "/run/header.spice")
