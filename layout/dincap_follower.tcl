@@ -9,9 +9,9 @@ set rg_segments 12
 set mf_w 120
 set mf_l 0.13
 set mf_nf 24
-set ms_w 120
+set ms_w 360
 set ms_l 0.5
-set ms_nf 24
+set ms_nf 72
 set sw_w 1
 set sw_l 0.13
 

@@ -35,7 +35,7 @@ array set size {
     MOFT  {1 0.13 1}
     MOFTR {1 0.13 1}
     MENB  {4 0.13 1}
-    MPSD  {6 0.5 1}
+    MPSD  {18 0.5 3}
     MPSN  {4 2 4}
     MCF   {80 5 16}
     MCHF  {2 0.13 1}
@@ -57,9 +57,9 @@ array set size {
     RX  {1 30}
     RTF {0.5 40}
     RFF {0.5 10}
-    R0  {1 52.7}
+    R0  {1 54.8}
     RB  {1 2.85}
-    RC  {1 18.3}
+    RC  {1 16.2}
     RFB {1 72}
 }
 

@@ -39,9 +39,9 @@ C {lab_pin.sym} 380 -300 0 0 {name=l16 sig_type=std_logic lab=g}
 C {lab_pin.sym} 420 -270 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 -300 0 1 {name=l18 sig_type=std_logic lab=OUT}
 T {well on OUT, drain on VSS, gm near 10 mS} 520 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -180 0 0 {name=MS l=0.5u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -180 0 0 {name=MS l=0.5u w=360u ng=72 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -210 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 380 -180 0 0 {name=l20 sig_type=std_logic lab=VPF}
 C {lab_pin.sym} 420 -150 0 1 {name=l21 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 420 -180 0 1 {name=l22 sig_type=std_logic lab=VDD}
-T {Isrc, 0.7 mA at tt, L for low gds} 520 -200 0 0 0.25 0.25 {}
+T {Isrc, 0.7 mA at tt, L for low gds; wide for a low saturation voltage, since OUT swings 0.2 V toward VDD at a 30 mV droop} 520 -200 0 0 0.25 0.25 {}

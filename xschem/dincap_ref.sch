@@ -209,7 +209,7 @@ C {lab_pin.sym} 1620 -270 0 1 {name=l123 sig_type=std_logic lab=vdds}
 C {lab_pin.sym} 1620 -300 0 1 {name=l124 sig_type=std_logic lab=VDD}
 T {opens the chains from VDD in standby} 1720 -320 0 0 0.25 0.25 {}
 T {Follower source line} 2200 -440 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -300 0 0 {name=MPSD l=0.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -300 0 0 {name=MPSD l=0.5u w=18u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -330 0 1 {name=l143 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2180 -300 0 0 {name=l144 sig_type=std_logic lab=vpfr}
 C {lab_pin.sym} 2220 -270 0 1 {name=l145 sig_type=std_logic lab=vpfr}
@@ -255,18 +255,18 @@ C {lab_pin.sym} 2780 -300 0 0 {name=l170 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 2820 -270 0 1 {name=l171 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 2820 -300 0 1 {name=l172 sig_type=std_logic lab=VDD}
 T {Iref copy, a twin of MPA so vp stays lightly loaded} 2920 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2800 -180 0 0 {name=R0 w=1e-6 l=52.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 -180 0 0 {name=R0 w=1e-6 l=54.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 -210 0 1 {name=l173 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 2800 -150 0 1 {name=l174 sig_type=std_logic lab=VB}
-T {top of the string, which the start-up senses; shortened by what RC gained} 2920 -200 0 0 0.25 0.25 {}
+T {top of the string, which the start-up senses; takes up what RC gives away} 2920 -200 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 2800 -60 0 0 {name=RB w=1e-6 l=2.85e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 -90 0 1 {name=l175 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 2800 -30 0 1 {name=l176 sig_type=std_logic lab=VCAS}
 T {pair VSD, rhigh so the drop holds over temperature} 2920 -80 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2800 60 0 0 {name=RC w=1e-6 l=18.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 60 0 0 {name=RC w=1e-6 l=16.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 30 0 1 {name=l177 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 2800 90 0 1 {name=l178 sig_type=std_logic lab=VSS}
-T {cascode gate, about 0.15 V at tt; longer than before, since the free tail headroom goes to d1 and the O1 ceiling} 2920 40 0 0 0.25 0.25 {}
+T {cascode gate, about 0.14 V at tt; short enough to leave the tail 25 mV at slow, fast passives, 105 C and 1.08 V} 2920 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 180 0 0 {name=MOFB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 150 0 1 {name=l179 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 2780 180 0 0 {name=l180 sig_type=std_logic lab=ENB}
