@@ -19,7 +19,7 @@ bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
 # Gains of the eight codes at tt, extracted core of the four-high gain stage (trim bench at 27 C, 1.2 V)
-TT_GAINS = [-4.7573, -5.049, -5.305, -5.5299, -5.8214, -5.9932, -6.1498, -6.2923]
+TT_GAINS = [-4.6418, -4.9237, -5.1705, -5.387, -5.6674, -5.8322, -5.982, -6.118]
 
 
 def ceff_pf(mim, gain):
@@ -32,18 +32,18 @@ def ceff_pf(mim, gain):
 # Target equation
 
 def test_typical_mim_gives_the_old_target():
-    assert trim.target_gain(1.0) == pytest.approx(-5.076, rel=1e-12)
+    assert trim.target_gain(1.0) == pytest.approx(-4.985, rel=1e-12)
 
 
 def test_small_mim_by_hand():
-    # (12.0 - 0.56) / 2.0042 = 5.708013 is 1 + G at m = 1. At m = 0.9 it is 6.342237, so G rises by
-    # 5.342237 / 4.708013 = 1.134712 and the target is -5.076 * 1.134712 = -5.75980.
-    assert trim.target_gain(0.9) == pytest.approx(-5.75980, rel=2e-5)
+    # (12.0 - 0.27) / 2.0042 = 5.852709 is 1 + G at m = 1. At m = 0.9 it is 6.503010, so G rises by
+    # 5.503010 / 4.852709 = 1.134008 and the target is -4.985 * 1.134008 = -5.65303.
+    assert trim.target_gain(0.9) == pytest.approx(-5.65303, rel=2e-5)
 
 
 def test_large_mim_lowers_the_target():
-    # At m = 1.1, 1 + G = 5.189103, so the target is -5.076 * 4.189103 / 4.708013 = -4.51653
-    assert trim.target_gain(1.1) == pytest.approx(-4.51653, rel=2e-5)
+    # At m = 1.1, 1 + G = 5.320645, so the target is -4.985 * 4.320645 / 4.852709 = -4.43843
+    assert trim.target_gain(1.1) == pytest.approx(-4.43843, rel=2e-5)
 
 
 @pytest.mark.parametrize("mim", [0.72, 0.9, 0.98, 1.0, 1.02, 1.1, 1.28])
@@ -98,18 +98,18 @@ def test_mim_ratio_from_the_structure():
 
 # Pick with a scaled target
 
-@pytest.mark.parametrize("mim, code", [(1.0, 1), (0.9, 4), (0.95, 2), (1.1, 0)])
+@pytest.mark.parametrize("mim, code", [(1.0, 1), (0.9, 4), (0.95, 3), (1.1, 0)])
 def test_pick_with_mim_in_both_orders(mim, code):
-    # targets -5.076, -5.760, -5.400 and -4.517
+    # targets -4.985, -5.653, -5.301 and -4.438
     assert trim.pick_code(TT_GAINS, trim.target_gain(mim)) == code
     assert trim.pick_code(TT_GAINS[::-1], trim.target_gain(mim)) == 7 - code
 
 
 def test_reading_codes_move_against_the_reading():
-    # At m = 0.97 the target is -5.266, nearest code 2. Read 2% high it is -5.142, nearest code 1,
-    # and read 2% low -5.396, still nearest code 2.
-    assert trim.reading_codes(TT_GAINS, 0.97) == {"as_read": 2, "high": 1, "low": 2}
-    assert trim.reading_codes(TT_GAINS[::-1], 0.97) == {"as_read": 5, "high": 6, "low": 5}
+    # At m = 0.98 the target is -5.108, nearest code 2. Read 2% high it is -4.987, nearest code 1,
+    # and read 2% low -5.233, still nearest code 2.
+    assert trim.reading_codes(TT_GAINS, 0.98) == {"as_read": 2, "high": 1, "low": 2}
+    assert trim.reading_codes(TT_GAINS[::-1], 0.98) == {"as_read": 5, "high": 6, "low": 5}
 
 
 def test_reading_codes_reject_a_bad_reading():

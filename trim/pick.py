@@ -8,10 +8,10 @@ from .sequence import CODES
 
 # Test-mode gain at 10 MHz, 27 C and 1.2 V that gives Ceff = 12.0 pF at 50 MHz at the typical corner.
 # The output is inverted, so the gain is negative. Taken from the extracted core of the four-high
-# gain stage at tt (`signoff sim -j 2 signoff/dincap.toml trim codes --corner tt --samples 0 --at
-# vdd=1.2 --at temp=27`): the trim bench read -5.049 at code 1 and -5.305 at code 2, the codes bench
-# 11.949 and 12.427 pF for them, and 12.0 pF interpolates to -5.076.
-TARGET_GAIN = -5.076
+# gain stage at tt, commit 503ec6b (`signoff sim -j 4 signoff/dincap.toml trim codes --corner tt
+# --samples 0 --at vdd=1.2 --at temp=27`): the trim bench read -4.924 at code 1 and -5.171 at code 2,
+# the codes bench 11.879 and 12.363 pF for them, and 12.0 pF interpolates to -4.985.
+TARGET_GAIN = -4.985
 TARGET_CEFF_PF = 12.0
 
 # A reading further than this factor from the target is a dead or saturated output, not a gain
@@ -36,12 +36,12 @@ MIM_READING_ERROR = 0.02
 #     1 + G(m) = (TARGET_CEFF_PF - CPAR_PF) / (m * CL_PF)
 # and its target gain is TARGET_GAIN * G(m) / G(1). CL_PF is the load's typical value. CPAR_PF
 # comes from the same two runs: a straight line through Ceff at 50 MHz (codes bench) against the
-# test-mode gain (trim bench) of the eight codes is Ceff = 2.568 pF + 1.8577 pF * |g| within
-# 0.008 pF, and its intercept is CPAR_PF + CL_PF.
+# test-mode gain (trim bench) of the eight codes is Ceff = 2.278 pF + 1.9498 pF * |g| within
+# 0.006 pF, and its intercept is CPAR_PF + CL_PF.
 # When the gain stage changes, TARGET_GAIN is the constant to take again. The target at m = 0.9
 # moves by only 0.05% for 0.1 pF of CPAR_PF.
 CL_PF = MIM_TYPICAL_PF
-CPAR_PF = 0.56
+CPAR_PF = 0.27
 
 
 def checked_mim(ratio):
