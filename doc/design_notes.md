@@ -562,6 +562,44 @@ Attempt 4 holds the tail's VSD, but it puts the supply change across the cascode
 
 The bcs passives lower Rs, so the reference current rises as 1/Rs² while the VB string's I·R rises as 1/Rs. With slow transistors at 105 C and 1.08 V the 960 um tail sat 7 mV below its saturation voltage (operating-point probe, schematic, working tree of commit a85366c before RFB changed), and the least Ceff from 5 to 100 MHz read 7.21 pF there at code 4 (`signoff sim -j 2 signoff/dincap_crossings.toml ac drift --corner slow_passives_bcs,fast_passives_wcs --schematic`, commit a85366c), against 7.47 pF on the extracted core of commit 84477e1. A 33% wider tail lowered its saturation voltage by only 15 mV (attempt 11 above), and moving VB down gives the fast corner's O1 ceiling away. The 1920 um tail at 1 um of commit 117bf81 reads 8.31 pF there (same command), so ceff_min_ranges holds at both crossings (8.31 to 12.29 pF). The drift at that point is still 0.806.
 
+## Where the drift and the hot crossing come from
+
+To find what moves the gain, we took the schematic drift decks of commit b50728b at the twelve range points of the macro's corners and the eight of the two crossings (`signoff sim -j 8 signoff/dincap.toml drift --corner tt,slow,fast --schematic --samples 0 --at vdd=1.08,1.32 --at temp=-20,105`, and the same on signoff/dincap_crossings.toml with `--corner slow_passives_bcs,fast_passives_wcs`), and ran them again by hand with the cells edited, together with operating-point and saturation probes. Two of the edits are diagnostic only and use ideal elements that no product netlist holds:
+
+- ideal reference: the beta multiplier, its start-up and the VB string's source MPS fed from a separate, fixed 1.2 V source, so Iref and VB no longer see the supply;
+- quiet tail: the tail's source and gate fed from copies of VDD and VPT through a 1 s low-pass, so its DC point is unchanged but no ripple reaches it.
+
+| Edit | Least drift ratio (point) | fast, 105 C, 1.08 V | slow transistors, bcs passives, 105 C, 1.08 V |
+|---|---|---|---|
+| none | 0.806 | 0.919 | 0.806 |
+| ideal reference | 0.715 | 0.934 | 0.715 |
+| quiet tail | 0.936 | 0.936 | 0.946 |
+| ideal reference and quiet tail | 0.959 | 0.962 | 1.062 |
+
+Across the supply the reference current rose 3 to 4% and the VB string's current 5 to 16%, because MPS runs near triode when hot at 1.08 V. With the supply taken off the reference, VB no longer drops at 1.08 V, and the tail at slow transistors with bcs passives goes deeper into triode. With the ripple taken off the tail, Ceff rose 6% at fast (10.94 to 11.61 pF at 27 C, 1.2 V), and the hot low-supply crossing came from 0.806 to 0.946. The tail's output conductance turns the half of the droop that the pair's sources follow into a common-mode current on both sides, and O1 is taken from one side only while the common-mode servo is far too slow to act at 50 MHz. That current takes 7 to 10% off G at the corners and 27% at the crossing, where the tail sits 3 mV below its saturation voltage (1.92 mA, VSD 0.20 V) and its conductance is large. So the crossing's miss is the tail's headroom, and most of the drift at the other points is the reference and the tail's conductance moving with the supply.
+
+The attempts on the product circuit, on the same decks (attempt numbers go on from "Gain drift over the supply"; compression from `signoff sim -j 8 signoff/dincap.toml compression --corner tt,slow,fast --schematic --samples 0 --at vdd=1.08 --at temp=105` on the same commit, read by hand likewise, tt, slow and fast at 50 MHz):
+
+| Attempt | Change | Least drift (crossing, 105 C, 1.08 V) | fast, 105 C, 1.08 V | Compression at 105 C, 1.08 V |
+|---|---|---|---|---|
+| 16 | none (commit b50728b) | 0.806 | 0.919 | 0.955, 0.951, 0.956 |
+| 17 | tail 3840 um at 2 um, MPTD 480 um at 2 um | 0.822 | 0.926 | |
+| 18 | 50, 100 or 200 fF from VDD to ISH, so the bleeds sink a copy of the common-mode current | 0.807, 0.808, 0.809 | 0.918 to 0.915 | |
+| 19 | RC and RB 10% shorter | 0.841 | 0.922 | |
+| 20 | RC 15% and 25% shorter | 0.840, 0.854 | 0.920, 0.918 | |
+| 21 | O1 lowered 61 mV by 0.75 uA into ISH, RC 20% and 30% shorter | 0.847, 0.858 | 0.921 | |
+| 22 | Isrc (MS) and its diode MPSD twice as wide | 0.829 | 0.927 | 0.961, 0.961, 0.960 |
+| 23 | as 22, three times as wide | 0.835 | 0.928 | 0.963, 0.964, 0.961 |
+| 24 | as 22, RC 15.6 um | 0.866 | 0.925 | 0.959, 0.959, 0.957 |
+| 25 | as 23, RC 16.2 um and R0 54.8 um (commit 503ec6b) | 0.866 | 0.928 | 0.961, 0.963, 0.959 |
+| 26 | as 25, cascodes MC 120 and 160 um | 0.867, 0.870 | | 0.952, 0.948, 0.947 and 0.946, 0.948, 0.940 |
+
+The longer tail halves its conductance deep in saturation but not near the edge, where the crossing sits. The capacitor into ISH cancels a fixed part of the common-mode current, so it raised Ceff by up to 14% at every point alike and left every ratio where it was, because the tail's conductance is what varies. A shorter RC lowers VB and VCAS together, which gives the tail headroom at every corner and takes it from the O1 ceiling, which is tightest at fast (78 mV before, 49 mV at RC 15.6 um). Lowering O1 as well costs gain through the cascode's smaller current. The follower's Isrc turned out to matter for both rows. A 30 mV droop moves OUT by about 0.2 V toward VDD, and Isrc sat 66 mV above its saturation voltage at the crossing and 120 mV at slow, 105 C and 1.08 V, so it spent part of each cycle in triode and its conductance loaded OUT. Three times the width lowers its saturation voltage and lifts those margins to 152 and 195 mV. Wider cascodes raise the gain, so O1 swings further for the same droop and compression gets worse.
+
+We took attempt 25. MS is 360 um at 0.5 um (72 fingers of 5 um) and MPSD 18 um (three fingers of 6 um) to keep the ratio of 20, RC is 16.2 um and R0 54.8 um, so the string's total, and vnc, stay as before. The follower cell grew from 1,847 to 2,987 um² (core signoff, `signoff run signoff/dincap_core.toml`, commit 503ec6b, DRC, LVS and the project's rules clean). The schematic at the range points (commit 503ec6b, `signoff sim -j 6 signoff/dincap.toml compression drift --corner tt,slow,fast --schematic --samples 0 --at vdd=1.08,1.32 --at temp=-20,105`, and `signoff sim -j 6 signoff/dincap_crossings.toml drift ac` with the crossings' corners) reads compression 0.9582 and 0.9588 at worst (fast, 105 C, 1.08 V), drift 0.928 to 1.034 at the macro's corners and 0.866 to 1.027 at the crossings, and a least Ceff from 5 to 100 MHz of 9.14 pF at the hot low-supply crossing. The saturation margins at the range points (`signoff sim -j 4 signoff/dincap_margins.toml margin --corner tt,slow,fast --schematic --samples 0 --at vdd=1.08,1.32 --at temp=-20,105`) are at least 23.7 mV on the tail (slow, 105 C, 1.08 V), 14.4 mV on the pair (slow, -20 C, 1.08 V), 38.1 mV on the O1 ceiling (fast, 105 C, 1.08 V) and 195 mV on Isrc. On the schematic's ac bench at the three corners (`signoff sim -j 3 signoff/dincap.toml ac --corner tt,slow,fast --schematic --samples 0`, commits b50728b and 503ec6b) the least Ceff from 5 to 100 MHz went from 10.30 to 10.14 pF and from 9.37 to 9.33 pF over the range points, the least Re(Y) from 1.23 to 1.28 mS and the impedance peak from 0.056 to 0.041. The stretch row ceff_1ghz went from -1.05 to -1.09 pF at fast, since the wider Isrc adds drain capacitance at OUT.
+
+Extracted, with the trim target taken again (see "Trim target on the four-high stage"), the compression bench at 105 C and 1.08 V reads 0.9577 and 0.9571 at tt, 0.9606 and 0.9589 at slow and 0.9532 and 0.9541 at fast, at 20 and 50 MHz (`signoff sim -j 3 signoff/dincap.toml compression --corner tt,slow,fast --samples 0 --at vdd=1.08 --at temp=105`, commit 503ec6b). The crossings' trim bench (`signoff sim -j 8 signoff/dincap_crossings.toml trim --corner slow_passives_bcs,fast_passives_wcs --samples 0`, commit ecf1d17) trims the slow die with fast passives to code 4 and reads 11.464 pF at its corner point and 10.526 pF at 105 C and 1.08 V, with either MIM reading error, against 9.74 pF before. The fast die with slow passives trims to code 0 and reads 11.109 to 11.900 pF. The drift rows stay unmet at 1.08 V, as the table above shows, since a reference that holds over the supply costs the crossing its headroom.
+
 ## Other rows on the four-high stage
 
 The rest of the macro's rows were run once on the schematic of commit 117bf81, each with `signoff sim -j 2 signoff/dincap.toml BENCH --corner tt,slow,fast --schematic`. The enable, idd and lfsr rows were run on commit a3b430f, which differs only in MCHT. The layouts still hold the five-high stage, so none of this is extracted.
@@ -602,6 +640,8 @@ With 10 pA the enable testbench still did not finish within signoff's 30-minute 
 ## Trim target on the four-high stage
 
 The extracted core of the four-high stage reads about 6% more Ceff than its schematic at every code at tt (codes bench, 11.40 to 14.25 pF against 10.82 to 13.42 pF), mostly from the larger tail's well and junction capacitance between the rails, which adds to Cpar. We took the target again from the extracted core at tt with `signoff sim -j 2 signoff/dincap.toml trim codes --corner tt --samples 0 --at vdd=1.2 --at temp=27` (working tree of the merge of the layout, with abstol = 1e-11). The trim bench read -5.049 at code 1 and -5.305 at code 2, the codes bench 11.949 and 12.427 pF, and 12.0 pF interpolates to -5.076. A straight line through Ceff against the test-mode gain of the eight codes is 2.568 pF + 1.8577 pF·|g| within 0.008 pF, so Cpar = 2.568 - 2.0042 = 0.56 pF. The typical die now trims to code 1, not code 3 as the budget asks. We left RL as it is, because the slow corner with slow passives already trims to code 0 and the fast corner with fast passives to the top codes, and moving the typical die to code 3 would take the slow dies further below their code range.
+
+After the follower and cascode line change of "Where the drift and the hot crossing come from" we took it again with the same command (`signoff sim -j 4`, commit 503ec6b). The trim bench read -4.924 at code 1 and -5.171 at code 2, the codes bench 11.879 and 12.363 pF, and 12.0 pF interpolates to -4.985. The straight line through the eight codes is 2.278 pF + 1.9498 pF·|g| within 0.006 pF, so Cpar = 0.27 pF. The line's intercept moved by 0.29 pF while every code's Ceff moved by less than 0.08 pF, so the intercept is a fit constant more than a measured capacitance, and the target at m = 0.9 or 1.1 moves by only 0.06% between the two values. The typical die still trims to code 1.
 
 ## CI time on the four-high stage
 
