@@ -576,7 +576,7 @@ To find what moves the gain, we took the schematic drift decks of commit b50728b
 | quiet tail | 0.936 | 0.936 | 0.946 |
 | ideal reference and quiet tail | 0.959 | 0.962 | 1.062 |
 
-Across the supply the reference current rose 3 to 4% and the VB string's current 5 to 16%, because MPS runs near triode when hot at 1.08 V. With the supply taken off the reference, VB no longer drops at 1.08 V, and the tail at slow transistors with bcs passives goes deeper into triode. With the ripple taken off the tail, Ceff rose 6% at fast (10.94 to 11.61 pF at 27 C, 1.2 V), and the hot low-supply crossing came from 0.806 to 0.946. The tail's output conductance turns the half of the droop that the pair's sources follow into a common-mode current on both sides, and O1 is taken from one side only while the common-mode servo is far too slow to act at 50 MHz. That current takes 7 to 10% off G at the corners and 27% at the crossing, where the tail sits 3 mV below its saturation voltage (1.92 mA, VSD 0.20 V) and its conductance is large. So the crossing's miss is the tail's headroom, and most of the drift at the other points is the reference and the tail's conductance moving with the supply.
+From 1.08 to 1.32 V the reference current rose 3 to 8% and the VB string's current 5 to 16%, because MPS runs near triode when hot at 1.08 V. With the supply taken off the reference, VB no longer drops at 1.08 V, and the tail at slow transistors with bcs passives goes deeper into triode. With the ripple taken off the tail, Ceff rose 6% at fast (10.94 to 11.61 pF at 27 C, 1.2 V), and the hot low-supply crossing came from 0.806 to 0.946. The tail's output conductance turns the half of the droop that the pair's sources follow into a common-mode current on both sides, and O1 is taken from one side only while the common-mode servo is far too slow to act at 50 MHz. With Cpar taken as 0.5 pF, that current takes 7 to 10% off G at the corners and 27% at the crossing, where the tail sits 3 mV below its saturation voltage (1.92 mA, VSD 0.20 V) and its conductance is large. So the crossing's miss is the tail's headroom, and most of the drift at the other points is the reference and the tail's conductance moving with the supply.
 
 The attempts on the product circuit, on the same decks (attempt numbers go on from "Gain drift over the supply"; compression from `signoff sim -j 8 signoff/dincap.toml compression --corner tt,slow,fast --schematic --samples 0 --at vdd=1.08 --at temp=105` on the same commit, read by hand likewise, tt, slow and fast at 50 MHz):
 
@@ -589,12 +589,12 @@ The attempts on the product circuit, on the same decks (attempt numbers go on fr
 | 20 | RC 15% and 25% shorter | 0.840, 0.854 | 0.920, 0.918 | |
 | 21 | O1 lowered 61 mV by 0.75 uA into ISH, RC 20% and 30% shorter | 0.847, 0.858 | 0.921 | |
 | 22 | Isrc (MS) and its diode MPSD twice as wide | 0.829 | 0.927 | 0.961, 0.961, 0.960 |
-| 23 | as 22, three times as wide | 0.835 | 0.928 | 0.963, 0.964, 0.961 |
+| 23 | as 22, three times as wide | 0.835 | 0.930 | 0.963, 0.964, 0.961 |
 | 24 | as 22, RC 15.6 um | 0.866 | 0.925 | 0.959, 0.959, 0.957 |
 | 25 | as 23, RC 16.2 um and R0 54.8 um (commit 503ec6b) | 0.866 | 0.928 | 0.961, 0.963, 0.959 |
-| 26 | as 25, cascodes MC 120 and 160 um | 0.867, 0.870 | | 0.952, 0.948, 0.947 and 0.946, 0.948, 0.940 |
+| 26 | as 25, cascodes MC 120 and 160 um | 0.867, 0.870 | | 0.952, 0.953, 0.948 and 0.946, 0.948, 0.940 |
 
-The longer tail halves its conductance deep in saturation but not near the edge, where the crossing sits. The capacitor into ISH cancels a fixed part of the common-mode current, so it raised Ceff by up to 14% at every point alike and left every ratio where it was, because the tail's conductance is what varies. A shorter RC lowers VB and VCAS together, which gives the tail headroom at every corner and takes it from the O1 ceiling, which is tightest at fast (78 mV before, 49 mV at RC 15.6 um). Lowering O1 as well costs gain through the cascode's smaller current. The follower's Isrc turned out to matter for both rows. A 30 mV droop moves OUT by about 0.2 V toward VDD, and Isrc sat 66 mV above its saturation voltage at the crossing and 120 mV at slow, 105 C and 1.08 V, so it spent part of each cycle in triode and its conductance loaded OUT. Three times the width lowers its saturation voltage and lifts those margins to 152 and 195 mV. Wider cascodes raise the gain, so O1 swings further for the same droop and compression gets worse.
+The longer tail halves its conductance deep in saturation but not near the edge, where the crossing sits. The capacitor into ISH cancels a fixed part of the common-mode current, so it raised Ceff by up to 14% at every point alike and left every ratio where it was, because the tail's conductance is what varies. A shorter RC lowers VB and VCAS together, which gives the tail headroom at every corner and takes it from the O1 ceiling, which is tightest at fast (78 mV before and 53 mV at RC 15.6 um, fast, 105 C, 1.08 V). Lowering O1 as well costs gain through the cascode's smaller current. The follower's Isrc turned out to matter for both rows. A 30 mV droop moves OUT by about 0.2 V toward VDD, and Isrc sat 66 mV above its saturation voltage at the crossing and 120 mV at slow, 105 C and 1.08 V, so it spent part of each cycle in triode and its conductance loaded OUT. Three times the width lowers its saturation voltage and lifts the margin at the crossing to 152 mV (attempt 23) and at slow, 105 C and 1.08 V to 195 mV (attempt 25, worst of codes 0, 4 and 7 in the margin bench). Wider cascodes raise the gain, so O1 swings further for the same droop and compression gets worse.
 
 We took attempt 25. MS is 360 um at 0.5 um (72 fingers of 5 um) and MPSD 18 um (three fingers of 6 um) to keep the ratio of 20, RC is 16.2 um and R0 54.8 um, so the string's total, and vnc, stay as before. The follower cell grew from 1,847 to 2,987 um² (core signoff, `signoff run signoff/dincap_core.toml`, commit 503ec6b, DRC, LVS and the project's rules clean). The schematic at the range points (commit 503ec6b, `signoff sim -j 6 signoff/dincap.toml compression drift --corner tt,slow,fast --schematic --samples 0 --at vdd=1.08,1.32 --at temp=-20,105`, and `signoff sim -j 6 signoff/dincap_crossings.toml drift ac` with the crossings' corners) reads compression 0.9582 and 0.9588 at worst (fast, 105 C, 1.08 V), drift 0.928 to 1.034 at the macro's corners and 0.866 to 1.027 at the crossings, and a least Ceff from 5 to 100 MHz of 9.14 pF at the hot low-supply crossing. The saturation margins at the range points (`signoff sim -j 4 signoff/dincap_margins.toml margin --corner tt,slow,fast --schematic --samples 0 --at vdd=1.08,1.32 --at temp=-20,105`) are at least 23.7 mV on the tail (slow, 105 C, 1.08 V), 14.4 mV on the pair (slow, -20 C, 1.08 V), 38.1 mV on the O1 ceiling (fast, 105 C, 1.08 V) and 195 mV on Isrc. On the schematic's ac bench at the three corners (`signoff sim -j 3 signoff/dincap.toml ac --corner tt,slow,fast --schematic --samples 0`, commits b50728b and 503ec6b) the least Ceff from 5 to 100 MHz went from 10.30 to 10.14 pF and from 9.37 to 9.33 pF over the range points, the least Re(Y) from 1.23 to 1.28 mS and the impedance peak from 0.056 to 0.041. The stretch row ceff_1ghz went from -1.05 to -1.09 pF at fast, since the wider Isrc adds drain capacitance at OUT.
 
