@@ -15,7 +15,7 @@ The leaf cells are xschem schematics in `xschem/`, one block a file. `spice/dinc
 
 ## Results
 
-The tables are the ones that `signoff run` wrote for each configuration when `.ci/run` ran on a clean clone of commit ee87867 (8 cores, 2026-12-25), on the four-high gain stage with the MIM-scaled trim and the drift rows. The verdicts were SIGNOFF OPEN for signoff/dincap.toml and signoff/dincap_crossings.toml (every failure is in `signoff/pending`), SIGNOFF PASS for signoff/dincap_core.toml (DRC clean and LVS matched on all four drawn cells, the extracted ac rows met, the layout fault caught) and for signoff/dincap_margins.toml. The four planted faults of the macro's configuration were caught and the 287 tests of `tests/` passed. The CI run of commit 1656f81 before it failed, because the enable testbench ran past signoff's time-out at tt and slow with a 10 pA current tolerance and the two compression range rows were not yet pending. Rows are held at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 105 C, passives bcs), the trim rows over ten mismatch samples at each corner, and the project's own range rows at 1.08 and 1.32 V and -20 and 105 C at every corner. The crossings configuration holds ss transistors with bcs passives at 1.08 V and -20 C, and ff transistors with wcs passives at 1.32 V and 105 C, with the same range points.
+The tables are the ones that `signoff run` wrote for each configuration when `.ci/run` ran on a clean clone of commit 0f8437c (8 cores, 2026-12-25), on the four-high gain stage with the wider follower source. The verdicts were SIGNOFF OPEN for signoff/dincap.toml and signoff/dincap_crossings.toml (every failure is in `signoff/pending`), SIGNOFF PASS for signoff/dincap_core.toml (DRC clean and LVS matched on all four drawn cells, the extracted ac rows met, the layout fault caught) and for signoff/dincap_margins.toml. The four planted faults of the macro's configuration were caught and the 287 tests of `tests/` passed. Rows are held at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 105 C, passives bcs), the trim rows over ten mismatch samples at each corner, and the project's own range rows at 1.08 and 1.32 V and -20 and 105 C at every corner. The crossings configuration holds ss transistors with bcs passives at 1.08 V and -20 C, and ff transistors with wcs passives at 1.32 V and 105 C, with the same range points.
 
 In the macro's configuration the reference, gain stage, follower and switches are simulated from their extracted layouts, and the input network, the 2 pF load and the kit's logic cells stay schematic, which is why signoff writes "on the schematic" in the status of every row. Model rows are figures of the fitted Verilog-A model, logic rows are the control logic's testbench, reset test and routed flow, and the margin rows read device operating points of the schematic.
 
@@ -23,69 +23,69 @@ Macro (signoff/dincap.toml):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Effective capacitance Im(Y)/omega, least from 5 to 100 MHz | at least 8 | 10.726 | pF | fast | 10.726 | 12.026 | met on the schematic |
-| Port conductance Re(Y), least from 1 MHz to 1 GHz | at least -0.2 | 1.3042 | mS | slow | 1.3042 | 1.3971 | met on the schematic |
-| Bench network impedance peak, enabled macro over no macro | at most 0.5 | 0.050363 |  | tt | 0.049861 | 0.050363 | met on the schematic |
-| Effective capacitance at 1 GHz | at least 4 | -0.52313 | pF | fast | -0.52313 | -0.088107 | missed on the schematic (stretch) |
-| High-pass corner of the input coupling network | at most 2 | 0.89406 | MHz | fast | 0.36653 | 0.89406 | met on the schematic |
-| Effective capacitance at 50 MHz after trim, 12 pF +-15% | at least 10.2, at most 13.8 | 12.196 | pF | fast | 11.826 | 12.196 | met on the schematic |
-| Effective capacitance at 50 MHz after trim, every mismatch sample | at least 10.2, at most 13.8 | 10.873 | pF | slow sample 10 | 10.873 | 12.383 | met on the schematic |
-| Effective capacitance at 50 MHz before trim, trim code 4 (reported) | no limit | 13.385 | pF | tt | 11.675 | 14.154 | measured on the schematic (stretch) |
-| Relative spread of the untrimmed effective capacitance over mismatch (reported) | no limit | 0.017041 |  | tt, sigma/mean of 10 samples | 0.017041 | 0.017041 | measured on the schematic (stretch) |
-| Peak-to-peak VDD-VSS noise under the LFSR load, macro over no macro | at most 0.65 | 0.53064 |  | fast | 0.49287 | 0.53064 | met on the schematic |
-| Peak-to-peak VDD-VSS noise ratio at the typical corner | at most 0.65 | 0.50197 |  | tt | 0.50197 | 0.50197 | met on the schematic |
+| Effective capacitance Im(Y)/omega, least from 5 to 100 MHz | at least 8 | 10.614 | pF | fast | 10.614 | 11.778 | met on the schematic |
+| Port conductance Re(Y), least from 1 MHz to 1 GHz | at least -0.2 | 1.3657 | mS | fast | 1.3657 | 1.701 | met on the schematic |
+| Bench network impedance peak, enabled macro over no macro | at most 0.5 | 0.038216 |  | slow | 0.035585 | 0.038216 | met on the schematic |
+| Effective capacitance at 1 GHz | at least 4 | -0.52251 | pF | fast | -0.52251 | -0.062476 | missed on the schematic (stretch) |
+| High-pass corner of the input coupling network | at most 2 | 0.89421 | MHz | fast | 0.36651 | 0.89421 | met on the schematic |
+| Effective capacitance at 50 MHz after trim, 12 pF +-15% | at least 10.2, at most 13.8 | 12.428 | pF | fast | 11.728 | 12.428 | met on the schematic |
+| Effective capacitance at 50 MHz after trim, every mismatch sample | at least 10.2, at most 13.8 | 11.029 | pF | slow sample 6 | 11.029 | 12.571 | met on the schematic |
+| Effective capacitance at 50 MHz before trim, trim code 4 (reported) | no limit | 13.329 | pF | tt | 11.693 | 14.073 | measured on the schematic (stretch) |
+| Relative spread of the untrimmed effective capacitance over mismatch (reported) | no limit | 0.02063 |  | tt, sigma/mean of 10 samples | 0.02063 | 0.02063 | measured on the schematic (stretch) |
+| Peak-to-peak VDD-VSS noise under the LFSR load, macro over no macro | at most 0.65 | 0.51618 |  | fast | 0.48808 | 0.51618 | met on the schematic |
+| Peak-to-peak VDD-VSS noise ratio at the typical corner | at most 0.65 | 0.49434 |  | tt | 0.49434 | 0.49434 | met on the schematic |
 | Reference within 5% of final, after the supply reaches 1.08 V, for 1 us and 1 ms ramps | at most 2 | 0 | us | tt tramp=1e-06 | 0 | 0 | met on the schematic |
 | Effective capacitance at 80% of its final value after enable | at most 500 | 179.72 | ns | fast | 179.49 | 179.72 | met on the schematic |
-| Supply current, enabled | at most 4 | 2.2555 | mA | tt | 2.2555 | 2.2555 | met on the schematic |
-| Supply current, disabled | at most 2 | 1.1461 | uA | fast | 1.1461 | 1.1461 | met on the schematic |
-| Model against transistors, effective capacitance at 50 MHz | at most 10 | 6.46 | % | slow | 4.105 | 6.46 | met on the schematic |
+| Supply current, enabled | at most 4 | 2.279 | mA | tt | 2.279 | 2.279 | met on the schematic |
+| Supply current, disabled | at most 2 | 1.2855 | uA | fast | 1.2855 | 1.2855 | met on the schematic |
+| Model against transistors, effective capacitance at 50 MHz | at most 10 | 7.724 | % | slow | 5.403 | 7.724 | met on the schematic |
 | Self-checking bench failures of the control logic | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Worst setup and hold slack at the slow corner, routed | at least 0 | 0.3901 | ns | tt | 0.3901 | 0.3901 | met |
 | Worst setup and hold slack at the fast corner, routed | at least 0 | 0.1002 | ns | tt | 0.1002 | 0.1002 | met |
 | Routing, DRC and antenna violations of the routed control logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Effective capacitance, least from 5 to 100 MHz, at the ends of the supply and temperature ranges | at least 8 | 9.7685 | pF | fast temp=105 vdd=1.08 | 9.7685 | 13.408 | met on the schematic |
-| Trimmed effective capacitance at 50 MHz, code picked at 27 C and 1.2 V, at the ends of the supply and temperature ranges | at least 10.2 | 11.115 | pF | fast temp=105 vdd=1.08 | 11.115 | 13.014 | met on the schematic |
-| Trimmed effective capacitance at 50 MHz, code picked at 27 C and 1.2 V, at the ends of the supply and temperature ranges | at most 13.8 | 13.014 | pF | slow temp=105 vdd=1.32 | 11.115 | 13.014 | met on the schematic |
+| Effective capacitance, least from 5 to 100 MHz, at the ends of the supply and temperature ranges | at least 8 | 9.7792 | pF | fast temp=105 vdd=1.08 | 9.7792 | 13.149 | met on the schematic |
+| Trimmed effective capacitance at 50 MHz, code picked at 27 C and 1.2 V, at the ends of the supply and temperature ranges | at least 10.2 | 11.219 | pF | tt temp=105 vdd=1.08 | 11.219 | 12.9 | met on the schematic |
+| Trimmed effective capacitance at 50 MHz, code picked at 27 C and 1.2 V, at the ends of the supply and temperature ranges | at most 13.8 | 12.9 | pF | slow temp=105 vdd=1.32 | 11.219 | 12.9 | met on the schematic |
 | Test mux on-resistance from VDD to the coupling capacitor | at most 100 | 55.548 | ohm | slow | 33.233 | 55.548 | met |
 | Decode outputs at the wrong level, over every mode | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Lowest INP over test-mode entry and exit | at least 0 | 0.19021 | V | slow | 0.19021 | 0.35458 | met on the schematic |
-| Highest INP over test-mode entry and exit | at most 1.08 | 0.39992 | V | fast | 0.23644 | 0.39992 | met on the schematic |
-| VB away from its final value 320 ns after a TEST change | at most 1 | 0.0289 | mV | fast | 0.0087719 | 0.0289 | met on the schematic |
-| Model in the bench network against the decoupling transfer with the model's own admittance, worst from 1 MHz to 1 GHz | at most 0.01 | 7.68e-09 | % | slow | 5.6e-09 | 7.68e-09 | met on the schematic |
-| Transistor macro in the bench network against the decoupling transfer with its own admittance, worst from 1 MHz to 1 GHz | at most 0.01 | 4.2e-08 | % | tt | 4.13e-08 | 4.2e-08 | met on the schematic |
+| Lowest INP over test-mode entry and exit | at least 0 | 0.1793 | V | slow | 0.1793 | 0.32899 | met on the schematic |
+| Highest INP over test-mode entry and exit | at most 1.08 | 0.37383 | V | fast | 0.22513 | 0.37383 | met on the schematic |
+| VB away from its final value 320 ns after a TEST change | at most 1 | 0.029366 | mV | fast | 0.0098451 | 0.029366 | met on the schematic |
+| Model in the bench network against the decoupling transfer with the model's own admittance, worst from 1 MHz to 1 GHz | at most 0.01 | 6.78e-09 | % | fast | 5.42e-09 | 6.78e-09 | met on the schematic |
+| Transistor macro in the bench network against the decoupling transfer with its own admittance, worst from 1 MHz to 1 GHz | at most 0.01 | 3.3e-08 | % | slow | 2.83e-08 | 3.3e-08 | met on the schematic |
 | Trim steps over which the fitted model's Ceff at 50 MHz does not rise | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Ceff at 50 MHz, trim code 4, over its value for the same die at 27 C and 1.2 V | at least 0.97, at most 1.03 | 0.94046 |  | slow | 0.94046 | 1 | missed on the schematic |
-| Ceff at 50 MHz, trim code 4, over its value for the same die at 27 C and 1.2 V, at the ends of the supply and temperature ranges | at least 0.97, at most 1.03 | 0.91421 |  | fast temp=105 vdd=1.08 | 0.91421 | 1.0279 | missed on the schematic |
+| Ceff at 50 MHz, trim code 4, over its value for the same die at 27 C and 1.2 V | at least 0.97, at most 1.03 | 0.94176 |  | slow | 0.94176 | 1 | missed on the schematic |
+| Ceff at 50 MHz, trim code 4, over its value for the same die at 27 C and 1.2 V, at the ends of the supply and temperature ranges | at least 0.97, at most 1.03 | 0.92418 |  | fast temp=105 vdd=1.08 | 0.92418 | 1.0286 | missed on the schematic |
 | Temperature of the drift bench's reference run, read from a resistor with a known coefficient | at least 26.9, at most 27.1 | 27 | C | tt | 27 | 27 | met on the schematic |
 | Supply of the drift bench's reference run | at least 1.199, at most 1.201 | 1.2 | V | tt | 1.2 | 1.2 | met on the schematic |
-| Ceff at 20 MHz for a 30 mV droop amplitude over its small-signal value, trim code 4 | at least 0.95 | 0.95831 |  | fast | 0.95831 | 0.96662 | met on the schematic |
-| Ceff at 50 MHz for a 30 mV droop amplitude over its small-signal value, trim code 4 | at least 0.95 | 0.95686 |  | fast | 0.95686 | 0.96398 | met on the schematic |
-| Ceff at 20 MHz for a 30 mV droop amplitude over its small-signal value, at the ends of the supply and temperature ranges | at least 0.95 | 0.9482 |  | slow temp=105 vdd=1.08 | 0.9482 | 0.9703 | missed on the schematic |
-| Ceff at 50 MHz for a 30 mV droop amplitude over its small-signal value, at the ends of the supply and temperature ranges | at least 0.95 | 0.94494 |  | slow temp=105 vdd=1.08 | 0.94494 | 0.9682 | missed on the schematic |
-| Ceff at 20 MHz for a 1 mV droop amplitude over its small-signal value: the bench reads the small-signal value | at least 0.99, at most 1.01 | 1.0004 |  | fast | 1.0002 | 1.0004 | met on the schematic |
-| Ceff at 50 MHz for a 1 mV droop amplitude over its small-signal value: the bench reads the small-signal value | at least 0.99, at most 1.01 | 1.0003 |  | fast | 1.0002 | 1.0003 | met on the schematic |
+| Ceff at 20 MHz for a 30 mV droop amplitude over its small-signal value, trim code 4 | at least 0.95 | 0.95545 |  | fast | 0.95545 | 0.97026 | met on the schematic |
+| Ceff at 50 MHz for a 30 mV droop amplitude over its small-signal value, trim code 4 | at least 0.95 | 0.95556 |  | fast | 0.95556 | 0.96788 | met on the schematic |
+| Ceff at 20 MHz for a 30 mV droop amplitude over its small-signal value, at the ends of the supply and temperature ranges | at least 0.95 | 0.95321 |  | fast temp=105 vdd=1.08 | 0.95321 | 0.97118 | met on the schematic |
+| Ceff at 50 MHz for a 30 mV droop amplitude over its small-signal value, at the ends of the supply and temperature ranges | at least 0.95 | 0.95409 |  | fast temp=105 vdd=1.08 | 0.95409 | 0.96914 | met on the schematic |
+| Ceff at 20 MHz for a 1 mV droop amplitude over its small-signal value: the bench reads the small-signal value | at least 0.99, at most 1.01 | 1.0002 |  | tt | 1.0002 | 1.0002 | met on the schematic |
+| Ceff at 50 MHz for a 1 mV droop amplitude over its small-signal value: the bench reads the small-signal value | at least 0.99, at most 1.01 | 1.0002 |  | tt | 1.0002 | 1.0002 | met on the schematic |
 | Reference current after the supply ramp over its operating-point value at the full supply, for 1 us and 1 ms ramps | at least 0.9, at most 1.1 | 1 |  | fast tramp=1e-06 | 1 | 1 | met on the schematic |
-| Trimmed effective capacitance at 50 MHz of the nominal typical die, within 3% of 12.0 pF | at least 11.64, at most 12.36 | 11.949 | pF | tt | 11.949 | 11.949 | met on the schematic |
-| Trimmed effective capacitance at 50 MHz with the MIM reading 2% high or low, the lower of the two | at least 10.2 | 11.826 | pF | slow | 11.826 | 11.95 | met on the schematic |
-| Trimmed effective capacitance at 50 MHz with the MIM reading 2% high or low, the higher of the two | at most 13.8 | 12.427 | pF | tt | 11.826 | 12.427 | met on the schematic |
-| Trimmed effective capacitance at 50 MHz with the MIM reading 2% high or low, the lower of the two, at the ends of the supply and temperature ranges | at least 10.2 | 10.928 | pF | fast temp=105 vdd=1.08 | 10.928 | 13.014 | met on the schematic |
-| Trimmed effective capacitance at 50 MHz with the MIM reading 2% high or low, the higher of the two, at the ends of the supply and temperature ranges | at most 13.8 | 13.014 | pF | slow temp=105 vdd=1.32 | 11.272 | 13.014 | met on the schematic |
+| Trimmed effective capacitance at 50 MHz of the nominal typical die, within 3% of 12.0 pF | at least 11.64, at most 12.36 | 11.879 | pF | tt | 11.879 | 11.879 | met on the schematic |
+| Trimmed effective capacitance at 50 MHz with the MIM reading 2% high or low, the lower of the two | at least 10.2 | 11.728 | pF | slow | 11.728 | 12.211 | met on the schematic |
+| Trimmed effective capacitance at 50 MHz with the MIM reading 2% high or low, the higher of the two | at most 13.8 | 12.428 | pF | fast | 11.728 | 12.428 | met on the schematic |
+| Trimmed effective capacitance at 50 MHz with the MIM reading 2% high or low, the lower of the two, at the ends of the supply and temperature ranges | at least 10.2 | 11.219 | pF | tt temp=105 vdd=1.08 | 11.219 | 12.9 | met on the schematic |
+| Trimmed effective capacitance at 50 MHz with the MIM reading 2% high or low, the higher of the two, at the ends of the supply and temperature ranges | at most 13.8 | 12.9 | pF | slow temp=105 vdd=1.32 | 11.409 | 12.9 | met on the schematic |
 
 Crossings (signoff/dincap_crossings.toml):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Effective capacitance at 50 MHz after trim, 12 pF +-15% | at least 10.2, at most 13.8 | 11.366 | pF | slow_passives_bcs | 11.366 | 11.801 | met on the schematic |
-| Trimmed effective capacitance at 50 MHz, code picked at 27 C and 1.2 V, at the ends of the supply and temperature ranges | at least 10.2, at most 13.8 | 9.7386 | pF | slow_passives_bcs temp=105 vdd=1.08 | 9.7386 | 12.253 | missed on the schematic |
-| Trimmed effective capacitance at 50 MHz with the MIM reading 2% high or low, the lower of the two | at least 10.2 | 11.366 | pF | slow_passives_bcs | 11.366 | 11.801 | met on the schematic |
-| Trimmed effective capacitance at 50 MHz with the MIM reading 2% high or low, the higher of the two | at most 13.8 | 11.801 | pF | fast_passives_wcs | 11.59 | 11.801 | met on the schematic |
-| Trimmed effective capacitance at 50 MHz with the MIM reading 2% high or low, the lower of the two, at the ends of the supply and temperature ranges | at least 10.2 | 9.6295 | pF | slow_passives_bcs temp=105 vdd=1.08 | 9.6295 | 12.253 | missed on the schematic |
-| Trimmed effective capacitance at 50 MHz with the MIM reading 2% high or low, the higher of the two, at the ends of the supply and temperature ranges | at most 13.8 | 12.5 | pF | slow_passives_bcs temp=105 vdd=1.32 | 9.7386 | 12.5 | met on the schematic |
-| Effective capacitance Im(Y)/omega, least from 5 to 100 MHz, trim code 4 | at least 8 | 10.352 | pF | slow_passives_bcs | 10.352 | 12.343 | met on the schematic |
-| Effective capacitance, least from 5 to 100 MHz, at the ends of the supply and temperature ranges | at least 8 | 9.0384 | pF | slow_passives_bcs temp=105 vdd=1.08 | 9.0384 | 12.473 | met on the schematic |
-| Ceff at 50 MHz, trim code 4, over its value for the same die at 27 C and 1.2 V | at least 0.97, at most 1.03 | 0.94376 |  | slow_passives_bcs | 0.94376 | 0.99126 | missed on the schematic |
-| Ceff at 50 MHz, trim code 4, over its value for the same die at 27 C and 1.2 V, at the ends of the supply and temperature ranges | at least 0.97, at most 1.03 | 0.80873 |  | slow_passives_bcs temp=105 vdd=1.08 | 0.80873 | 1.0174 | missed on the schematic |
+| Effective capacitance at 50 MHz after trim, 12 pF +-15% | at least 10.2, at most 13.8 | 11.464 | pF | slow_passives_bcs | 11.464 | 11.628 | met on the schematic |
+| Trimmed effective capacitance at 50 MHz, code picked at 27 C and 1.2 V, at the ends of the supply and temperature ranges | at least 10.2, at most 13.8 | 10.526 | pF | slow_passives_bcs temp=105 vdd=1.08 | 10.526 | 12.396 | met on the schematic |
+| Trimmed effective capacitance at 50 MHz with the MIM reading 2% high or low, the lower of the two | at least 10.2 | 11.464 | pF | slow_passives_bcs | 11.464 | 11.628 | met on the schematic |
+| Trimmed effective capacitance at 50 MHz with the MIM reading 2% high or low, the higher of the two | at most 13.8 | 11.698 | pF | slow_passives_bcs | 11.628 | 11.698 | met on the schematic |
+| Trimmed effective capacitance at 50 MHz with the MIM reading 2% high or low, the lower of the two, at the ends of the supply and temperature ranges | at least 10.2 | 10.526 | pF | slow_passives_bcs temp=105 vdd=1.08 | 10.526 | 12.396 | met on the schematic |
+| Trimmed effective capacitance at 50 MHz with the MIM reading 2% high or low, the higher of the two, at the ends of the supply and temperature ranges | at most 13.8 | 12.652 | pF | slow_passives_bcs temp=105 vdd=1.32 | 10.527 | 12.652 | met on the schematic |
+| Effective capacitance Im(Y)/omega, least from 5 to 100 MHz, trim code 4 | at least 8 | 10.32 | pF | slow_passives_bcs | 10.32 | 12.034 | met on the schematic |
+| Effective capacitance, least from 5 to 100 MHz, at the ends of the supply and temperature ranges | at least 8 | 9.5881 | pF | slow_passives_bcs temp=105 vdd=1.08 | 9.5881 | 12.163 | met on the schematic |
+| Ceff at 50 MHz, trim code 4, over its value for the same die at 27 C and 1.2 V | at least 0.97, at most 1.03 | 0.94453 |  | slow_passives_bcs | 0.94453 | 0.99012 | missed on the schematic |
+| Ceff at 50 MHz, trim code 4, over its value for the same die at 27 C and 1.2 V, at the ends of the supply and temperature ranges | at least 0.97, at most 1.03 | 0.86734 |  | slow_passives_bcs temp=105 vdd=1.08 | 0.86734 | 1.0214 | missed on the schematic |
 | Temperature of the drift bench's reference run, read from a resistor with a known coefficient | at least 26.9, at most 27.1 | 27 | C | slow_passives_bcs | 27 | 27 | met on the schematic |
 | Supply of the drift bench's reference run | at least 1.199, at most 1.201 | 1.2 | V | slow_passives_bcs | 1.2 | 1.2 | met on the schematic |
 
@@ -93,20 +93,20 @@ Drawn core (signoff/dincap_core.toml):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Effective capacitance Im(Y)/omega, least from 5 to 100 MHz, drawn core extracted | at least 8 | 10.726 | pF | fast | 10.726 | 12.026 | met |
+| Effective capacitance Im(Y)/omega, least from 5 to 100 MHz, drawn core extracted | at least 8 | 10.614 | pF | fast | 10.614 | 11.778 | met |
 
 Saturation margins (signoff/dincap_margins.toml):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Tail source above its saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 146.28 | mV | slow | 146.28 | 280.51 | met on the schematic |
-| Input pair above its saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 14.927 | mV | slow | 14.927 | 50.346 | met on the schematic |
-| O1 below the cascode's saturation limit, worst of codes 0, 4 and 7 | at least 0 | 81.931 | mV | fast | 81.931 | 186.08 | met on the schematic |
-| O1 above VSS, where the cascode current O1/RL runs out, worst of codes 0, 4 and 7 | at least 0 | 211.5 | mV | fast | 211.5 | 296.1 | met on the schematic |
-| Cascode source above the bleed's saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 331.22 | mV | fast | 331.22 | 531.34 | met on the schematic |
-| VDD-OUT above Isrc's saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 168.97 | mV | slow | 168.97 | 328.29 | met on the schematic |
+| Tail source above its saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 157.39 | mV | slow | 157.39 | 306.18 | met on the schematic |
+| Input pair above its saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 14.351 | mV | slow | 14.351 | 48.899 | met on the schematic |
+| O1 below the cascode's saturation limit, worst of codes 0, 4 and 7 | at least 0 | 56.652 | mV | fast | 56.652 | 175.25 | met on the schematic |
+| O1 above VSS, where the cascode current O1/RL runs out, worst of codes 0, 4 and 7 | at least 0 | 212.45 | mV | fast | 212.45 | 296.35 | met on the schematic |
+| Cascode source above the bleed's saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 306.62 | mV | fast | 306.62 | 520.79 | met on the schematic |
+| VDD-OUT above Isrc's saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 216.45 | mV | slow | 216.45 | 424.51 | met on the schematic |
 
-Rows that are not met or not built stand in `signoff/pending` with their reasons. Ceff at a fixed code moves more than 3% from its 27 C, 1.2 V value at 1.08 V (0.914 at fast, 105 C), the two compression rows at the range ends miss at 105 C and 1.08 V by up to 0.5%, and slow transistors with fast passives trim to 9.74 pF at 105 C and 1.08 V. The trimmed rows of the three corners and their range ends are met, 11.12 to 13.01 pF. The whole macro is not yet drawn as one layout. The stretch row at 1 GHz is printed and gates nothing.
+Rows that are not met or not built stand in `signoff/pending` with their reasons. Ceff at a fixed code moves more than 3% from its 27 C, 1.2 V value at 1.08 V (0.924 at fast, 105 C, and 0.867 for slow transistors with fast passives at 105 C). The whole macro is not yet drawn as one layout. Every other row is met, among them the trimmed rows at every range end (10.53 pF at worst, slow transistors with fast passives at 105 C and 1.08 V) and the compression rows. The stretch row at 1 GHz is printed and gates nothing.
 
 ## Production trim
 

@@ -8,7 +8,7 @@ The load CL sits between VDD and the node OUT. An amplifier senses VDD-VSS throu
 
     Ceff = Cpar + CL·(1 + G)
 
-where Cpar is the passive part (coupling networks, junctions and the load's lower plate). With CL = 2 pF, a loop gain G near 4.7 gives 12 pF.
+where Cpar is the passive part (coupling networks, junctions and the load's lower plate). With CL = 2 pF, a loop gain G near 4.85 gives 12 pF.
 
 ```
           test mux      input network        gain stage                 follower                  load
@@ -117,21 +117,21 @@ The gain is trimmed once in production, at 27 C and 1.2 V. The test-mode gain fo
 6. Pick the code whose gain is nearest the target for the die's m (the output is inverted). The production trim script in `trim/` does this, and it fails on a missing or garbled gain reading and on a MIM ratio that is not a number or lies outside 0.7 to 1.3.
 7. Leave test mode with the picked code held. It stays in TRIM over supply and temperature.
 
-The target comes from Ceff = Cpar + m·CL·(1 + G). With Cpar = 0.56 pF and CL = 2.0042 pF on the typical MIM, 12.0 pF needs 1 + G = 5.708, so a die with ratio m needs 1 + G = 5.708/m, and the target gain is -5.076 · (5.708/m - 1)/4.708. A few values:
+The target comes from Ceff = Cpar + m·CL·(1 + G). With Cpar = 0.27 pF and CL = 2.0042 pF on the typical MIM, 12.0 pF needs 1 + G = 5.853, so a die with ratio m needs 1 + G = 5.853/m, and the target gain is -4.985 · (5.853/m - 1)/4.853. A few values:
 
 | MIM ratio m | Target gain |
 |---|---|
-| 0.90 | -5.760 |
-| 0.98 | -5.202 |
-| 1.00 | -5.076 |
-| 1.02 | -4.955 |
-| 1.10 | -4.517 |
+| 0.90 | -5.653 |
+| 0.98 | -5.108 |
+| 1.00 | -4.985 |
+| 1.02 | -4.867 |
+| 1.10 | -4.438 |
 
 The trim is budgeted for an error of 2% in the MIM reading. A reading 2% high lowers the target by about 2.4% and a reading 2% low raises it by about 2.5%, which moved the pick by at most one code in every run of the design notes' "MIM spread in the trim". The project's own rows hold the trimmed Ceff within 10.2 to 13.8 pF with the reading 2% high and with it 2% low.
 
 The trim testbench runs steps 2, 3 and 5 with dincap_ctrl's RTL in Icarus, through ngspice's d_cosim, in the macro's own transient at each corner. It runs step 1 in a deck of its own, with the MIM structure at the corner and mismatch sample of the run and at 27 C. The clock runs in bursts around each load and is held low while the gain is read, and the testbench checks CHG and the levels of EN, TEST, CHG and TRIM on the macro's pins at every code (design notes, "Logic through d_cosim in the trim bench"). The synthesised netlist of kit cells is simulated as transistors in the enable testbench. With the clock held, READY does not rise in the testbench; each gain window opens 300 ns after CHG falls, 140 ns after READY would have risen.
 
-The target -5.076 at m = 1 is the test-mode gain that gives 12.0 pF at 50 MHz on the extracted core at tt. As an example, the typical die of the four-high gain stage read -5.049 at code 1 and -5.305 at code 2 (trim bench at tt, 27 C and 1.2 V). Code 1 is nearer the target and was picked, and Ceff at 50 MHz then moved from 13.385 pF (code 4) to 11.949 pF.
+The target -4.985 at m = 1 is the test-mode gain that gives 12.0 pF at 50 MHz on the extracted core at tt. As an example, the typical die read -4.924 at code 1 and -5.171 at code 2 (trim testbench at tt, 27 C and 1.2 V, commit 503ec6b). Code 1 is nearer the target and is picked, and Ceff at 50 MHz then moves from 13.329 pF (code 4) to 11.879 pF (codes testbench, same run).
 
 ![Ceff against trim code](img/trim.png)
 
