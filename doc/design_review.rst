@@ -145,7 +145,7 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
    * - X1
      - Trimmed Ceff holds only where process, supply and temperature are correlated as in the three corners. The gain stage is five high between the rails, so at 1.08 V and 105 C the tail and its cascode leave saturation, and the trim reads the voltage gain, so the MIM's 10% spread passes into Ceff.
      - blocker
-     - Partly mended. On the extracted core with the trim target scaled by the die's MIM reading (CI run of commit ee87867), the trimmed Ceff holds 11.12 to 13.01 pF at every corner and range end, the crossings trim to 11.37 and 11.80 pF at their corner points, and slow transistors with bcs passives read 9.74 pF at 105 C and 1.08 V, in signoff/pending with the drift rows (0.914 and 0.809 at worst). On the schematic (commit 117bf81): The gain stage is four high: the tail cascode is gone, its mirror diode works at the tail's own VSD through a pair replica on VB, and the freed headroom lifts d1 and O1's ceiling. Every stack device is saturated at every corner and range end (least 3.6 mV, the tail at slow, 105 C, 1.08 V), and the least Ceff from 5 to 100 MHz holds 8 pF at both crossings and their range ends (8.31 pF least). The drift bench reads Ceff at 50 MHz, code 4, over the same die at 27 C and 1.2 V: 0.919 to 1.032 over the range points, every 1.08 V point below 0.97, so the drift rows stand in signoff/pending with fifteen attempts in the design notes. Before this change the rows stood in CI with these misses: 9.56 pF at fast, 105 C and 1.08 V; 10.17 pF for ss transistors with bcs passives at their corner point and 8.39 pF at 105 C and 1.08 V, where their least Ceff untrimmed is 7.47 pF. Fast transistors with wcs passives read 11.99 to 12.72 pF. A gain stage with more headroom and a trim target scaled by a reading of the MIM are the planned fix.
+     - Mended for the trimmed window, not for the drift target. On the extracted core with the trim target scaled by the die's MIM reading and the wider follower source (CI run of commit 0f8437c), the trimmed Ceff holds 11.22 to 12.90 pF at every corner and range end and 10.53 to 12.40 pF at both crossings and their range ends, also with the MIM reading 2% off. The drift rows stay in signoff/pending (0.924 at the macro's range ends and 0.867 at the crossings, at worst), with the measurements of the design notes' "Where the drift and the hot crossing come from": the reference current and the tail's output conductance follow the supply. The CI run of commit ee87867 before the follower change read 9.74 pF for slow transistors with bcs passives at 105 C and 1.08 V. On the schematic (commit 117bf81): The gain stage is four high: the tail cascode is gone, its mirror diode works at the tail's own VSD through a pair replica on VB, and the freed headroom lifts d1 and O1's ceiling. Every stack device is saturated at every corner and range end (least 3.6 mV, the tail at slow, 105 C, 1.08 V), and the least Ceff from 5 to 100 MHz holds 8 pF at both crossings and their range ends (8.31 pF least). The drift bench reads Ceff at 50 MHz, code 4, over the same die at 27 C and 1.2 V: 0.919 to 1.032 over the range points, every 1.08 V point below 0.97, so the drift rows stand in signoff/pending with fifteen attempts in the design notes. Before this change the rows stood in CI with these misses: 9.56 pF at fast, 105 C and 1.08 V; 10.17 pF for ss transistors with bcs passives at their corner point and 8.39 pF at 105 C and 1.08 V, where their least Ceff untrimmed is 7.47 pF. Fast transistors with wcs passives read 11.99 to 12.72 pF. A gain stage with more headroom and a trim target scaled by a reading of the MIM are the planned fix.
      - ceff_trimmed_ranges_low and _high at every corner; signoff/dincap_crossings.toml with ceff_trimmed, ceff_trimmed_ranges, ceff_min and ceff_min_ranges at both crossings, extracted core; drift and drift_ranges (0.97 to 1.03) in both configurations; the margin bench at the range ends.
    * - X2
      - The start-up row cannot fail on a reference that never starts, because settle_us compares the current across Rs with the run's own final value.
@@ -155,7 +155,7 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
    * - X3
      - The linear range was neither measured nor met.
      - serious
-     - Mended on the schematic at every corner and range end (commit 117bf81). On the extracted core (CI run of commit ee87867) the corners read 0.957 to 0.966, and two range points miss, 0.948 at 20 MHz and 0.945 at 50 MHz at slow, 105 C, 1.08 V, and 0.949 at tt there; both range rows stand in signoff/pending. Most of the compression came from the follower's current source, which spent part of each cycle in triode, and RFB from 38 to 72 um gives VDD-OUT the 0.2 V that OUT swings. With the longer tail of commit 117bf81 the 30 mV ratios read 0.951 to 0.973 at every corner and range end. The compression bench drives the port through 1 ohm with a 30 mV and a 1 mV tone at 20 and 50 MHz and takes Ceff from the fundamentals of the port's own voltage and current against an AC run at the same operating point. Before the change it read 0.887 to 0.951 on the extracted core (worst at slow, -20 C, 1.08 V, 50 MHz). The 1 mV reading is 1.0002 to 1.0003.
+     - Mended. On the extracted core (CI run of commit 0f8437c) the 30 mV ratios read 0.955 to 0.970 at the corners and 0.953 to 0.971 at the range ends, worst at fast, 105 C, 1.08 V. Before Isrc was made three times wider (CI run of commit ee87867), two range points missed, 0.948 at 20 MHz and 0.945 at 50 MHz at slow, 105 C, 1.08 V. Most of the compression came from the follower's current source, which spent part of each cycle in triode, and RFB from 38 to 72 um gives VDD-OUT the 0.2 V that OUT swings. With the longer tail of commit 117bf81 the 30 mV ratios read 0.951 to 0.973 at every corner and range end. The compression bench drives the port through 1 ohm with a 30 mV and a 1 mV tone at 20 and 50 MHz and takes Ceff from the fundamentals of the port's own voltage and current against an AC run at the same operating point. Before the change it read 0.887 to 0.951 on the extracted core (worst at slow, -20 C, 1.08 V, 50 MHz). The 1 mV reading is 1.0002 to 1.0003.
      - compression_20mhz and _50mhz with their _ranges rows (at least 0.95) at every corner and range end; compression_reading_20mhz and _50mhz (0.99 to 1.01) at every corner. A dead amplifier reads about 1 on these rows, and ceff_min catches it.
    * - X4
      - Standby current was judged at code 4 only, though the fast dies trim to codes 5 and 6.

@@ -27,7 +27,7 @@ The core (reference, gain stage, follower with Cc2, and switches) is drawn and e
 
 ![Core layout](img/core_layout.png)
 
-*The four drawn core cells side by side (reference, gain stage, follower, switches), drawn from build/layout/CELL.gds by `python3 doc/plots/core_layout.py` (part of `make plots`) on the layout of the four-high gain stage.*
+*The four drawn core cells side by side (reference, gain stage, follower, switches), drawn from build/layout/CELL.gds by `python3 doc/plots/core_layout.py` (part of `make plots`) at commit 4b1db45.*
 
 ## Ports
 
@@ -135,50 +135,58 @@ The target -4.985 at m = 1 is the test-mode gain that gives 12.0 pF at 50 MHz on
 
 ![Ceff against trim code](img/trim.png)
 
-*Ceff at 50 MHz for each trim code, extracted core, from the codes testbench in `signoff sim doc/plots/plots.toml ac_curves codes --corner tt,slow,fast` (from `make plots`) at commit 28ba830, on the five-high gain stage before the tail cascode was removed; the codes of the present stage are in the electrical characteristics.*
+*Ceff at 50 MHz for each trim code, extracted core, from the codes testbench in `signoff sim doc/plots/plots.toml ac_curves codes --corner tt,slow,fast` (from `make plots`) at commit 4b1db45.*
 
 ## Electrical characteristics
 
-The table below was written for the five-high gain stage and has not yet been redrawn for the four-high stage. The four-high stage's figures, from the CI run of commit 1656f81, are in the README's results. Every figure below is from the CI run of commit 1dc3ca0 (`make check`, which runs `signoff run` on signoff/dincap.toml, signoff/dincap_core.toml and signoff/dincap_margins.toml), at trim code 4 unless a row says trimmed. The Netlist column says what was simulated. In the extracted core the reference, gain stage, follower and switches come from their layouts, while the input network, CL and the testbenches' kit logic cells stay schematic. Ranges run over the three corners unless the condition says otherwise. signoff's own tables mark these rows "on the schematic" because their netlist holds schematic cells.
+Every figure below is from the CI run of commit 0f8437c (`make check`, which runs `signoff run` on each configuration in signoff/), at trim code 4 unless a row says trimmed. The Netlist column says what was simulated. In the extracted core the reference, gain stage, follower and switches come from their layouts, while the input network, CL and the testbenches' kit logic cells stay schematic. Ranges run over the three corners unless the condition says otherwise, and the crossings are slow transistors with fast (bcs) passives and fast transistors with slow (wcs) passives. signoff's own tables mark these rows "on the schematic" because their netlist holds schematic cells.
 
 | Parameter | Condition | Value | Limit | Netlist |
 |---|---|---|---|---|
-| Ceff, least from 5 to 100 MHz | every corner | 9.99 pF (fast) to 11.22 pF (slow) | at least 8 pF | extracted core |
-| Ceff, least from 5 to 100 MHz | every corner at 1.08 and 1.32 V, -20 and 105 C | 8.85 pF (fast, 105 C, 1.08 V) to 12.75 pF | at least 8 pF | extracted core |
-| Ceff at 50 MHz, untrimmed | tt | 12.49 pF | reported | extracted core |
-| Ceff at 50 MHz, untrimmed | slow, fast | 13.08 pF, 10.77 pF | reported | extracted core |
+| Ceff, least from 5 to 100 MHz | every corner | 10.61 pF (fast) to 11.78 pF (slow) | at least 8 pF | extracted core |
+| Ceff, least from 5 to 100 MHz | every corner at 1.08 and 1.32 V, -20 and 105 C | 9.78 pF (fast, 105 C, 1.08 V) to 13.15 pF | at least 8 pF | extracted core |
+| Ceff, least from 5 to 100 MHz | both crossings and their range points | 9.59 pF (slow transistors, fast passives, 105 C, 1.08 V) to 12.16 pF | at least 8 pF | extracted core |
+| Ceff at 50 MHz, untrimmed | tt | 13.33 pF | reported | extracted core |
+| Ceff at 50 MHz, untrimmed | slow, fast | 14.07 pF, 11.69 pF | reported | extracted core |
 | Ceff at 50 MHz, untrimmed, spread | tt, ten mismatch samples | 2.1% (sigma/mean) | reported | extracted core |
-| Ceff at 50 MHz, trimmed | every corner | 11.00 pF (fast) to 12.09 pF | 10.2 to 13.8 pF | extracted core |
-| Ceff at 50 MHz, trimmed | every corner, ten mismatch samples each | 10.77 to 12.20 pF | 10.2 to 13.8 pF | extracted core |
-| Ceff at 50 MHz, trimmed | every corner at 1.08 and 1.32 V, -20 and 105 C | 9.56 pF (fast, 105 C, 1.08 V) to 13.47 pF | 10.2 to 13.8 pF | extracted core |
-| Ceff at 1 GHz | every corner | -0.68 to -0.28 pF | stretch goal, at least 4 pF | extracted core |
-| Re(Y), least from 1 MHz to 1 GHz | every corner | 1.06 mS (fast) to 1.48 mS | at least -0.2 mS | extracted core |
-| Bench network impedance peak, with over without the macro | every corner | 0.043 to 0.048 | at most 0.5 | extracted core |
-| Supply noise under the LFSR load, with over without the macro | every corner | 0.498 to 0.539 (fast) | at most 0.65 | extracted core |
-| Input high-pass corner | every corner | 0.37 MHz (slow) to 0.90 MHz (fast) | at most 2 MHz | extracted core |
-| Reference settling after the supply reaches 1.08 V | 1 us and 1 ms ramps, every corner | 0 us | at most 2 us | extracted core |
+| Ceff at 50 MHz, trimmed | every corner | 11.73 pF (slow) to 12.43 pF (fast) | 10.2 to 13.8 pF | extracted core |
+| Ceff at 50 MHz, trimmed | nominal typical die | 11.88 pF | 11.64 to 12.36 pF | extracted core |
+| Ceff at 50 MHz, trimmed | every corner, ten mismatch samples each | 11.03 to 12.57 pF | 10.2 to 13.8 pF | extracted core |
+| Ceff at 50 MHz, trimmed | every corner at 1.08 and 1.32 V, -20 and 105 C | 11.22 pF (tt, 105 C, 1.08 V) to 12.90 pF | 10.2 to 13.8 pF | extracted core |
+| Ceff at 50 MHz, trimmed | both crossings and their range points | 10.53 pF (slow transistors, fast passives, 105 C, 1.08 V) to 12.40 pF | 10.2 to 13.8 pF | extracted core |
+| Ceff at 50 MHz, trimmed with the MIM reading 2% high or low | every corner and range point, and both crossings | 10.53 to 12.90 pF | 10.2 to 13.8 pF | extracted core |
+| Ceff at 50 MHz, code 4, over the same die at 27 C and 1.2 V | every corner at 1.08 and 1.32 V, -20 and 105 C | 0.924 (fast, 105 C, 1.08 V) to 1.029 | 0.97 to 1.03 (design target, not met) | extracted core |
+| Ceff at 50 MHz, code 4, over the same die at 27 C and 1.2 V | both crossings and their range points | 0.867 (slow transistors, fast passives, 105 C, 1.08 V) to 1.021 | 0.97 to 1.03 (design target, not met) | extracted core |
+| Ceff at a 30 mV droop amplitude over its small-signal value, 20 and 50 MHz | every corner | 0.955 (fast) to 0.970 | at least 0.95 | extracted core |
+| Ceff at a 30 mV droop amplitude over its small-signal value, 20 and 50 MHz | every corner at 1.08 and 1.32 V, -20 and 105 C | 0.953 (fast, 105 C, 1.08 V, 20 MHz) to 0.971 | at least 0.95 | extracted core |
+| Ceff at 1 GHz | every corner | -0.52 to -0.06 pF | stretch goal, at least 4 pF | extracted core |
+| Re(Y), least from 1 MHz to 1 GHz | every corner | 1.37 mS (fast) to 1.70 mS | at least -0.2 mS | extracted core |
+| Bench network impedance peak, with over without the macro | every corner | 0.036 to 0.038 | at most 0.5 | extracted core |
+| Supply noise under the LFSR load, with over without the macro | every corner | 0.488 to 0.516 (fast) | at most 0.65 | extracted core |
+| Input high-pass corner | every corner | 0.37 MHz (slow) to 0.89 MHz (fast) | at most 2 MHz | extracted core |
+| Reference settling after the supply reaches 1.08 V | 1 us and 1 ms ramps, every corner | 0 us, with the final current at 1.000 of its operating point | at most 2 us | extracted core |
 | Ceff at 80% of final after enable, EN and CHG from dincap_ctrl | every corner | 179.5 to 179.7 ns | at most 500 ns | extracted core, logic as transistors |
-| Supply current, enabled | tt | 2.27 mA | at most 4 mA | extracted core |
-| Supply current, standby, code 4 | fast | 1.07 uA | at most 2 uA | extracted core |
+| Supply current, enabled | tt | 2.28 mA | at most 4 mA | extracted core |
+| Supply current, standby, worse of codes 4 and 7 | fast | 1.29 uA | at most 2 uA | extracted core |
 | Test mux on-resistance | every corner | 33.2 to 55.5 ohm (slow) | at most 100 ohm | extracted switches |
 | Decode outputs at the wrong level | every mode, every corner | 0 | 0 | extracted switches |
-| INP during test-mode entry and exit | every corner | 0.159 to 0.330 V | 0 to 1.08 V | extracted core |
-| VB error 320 ns after a TEST change | every corner | 0.036 mV at most | at most 1 mV | extracted core |
-| Saturation margin, worst device | every corner, codes 0, 4 and 7 | 5.5 mV (tail source, slow) | at least 0 mV | schematic |
-| Model against transistors, Ceff at 50 MHz | every corner | 3.59% (fast) to 5.29% (slow) | at most 10% | model and extracted core |
-| Model's own Ceff at 5, 50 and 100 MHz | tt | 18.68, 13.00 and 11.65 pF | reported | model |
-| Model's own Ceff at 50 MHz | slow, fast | 13.77 pF, 11.16 pF | reported | model |
-| Port impedance against the decoupling transfer, worst from 1 MHz to 1 GHz | model's own Y, macro's own Y, every corner | 6.2e-9 %, 3.9e-8 % | at most 0.01% | model, extracted core |
+| INP during test-mode entry and exit | every corner | 0.179 to 0.374 V | 0 to 1.08 V | extracted core |
+| VB error 320 ns after a TEST change | every corner | 0.029 mV at most | at most 1 mV | extracted core |
+| Saturation margin, worst device | every corner, codes 0, 4 and 7 | 14.4 mV (input pair, slow) | at least 0 mV | schematic |
+| Model against transistors, Ceff at 50 MHz | every corner | 5.40% (fast) to 7.72% (slow) | at most 10% | model and extracted core |
+| Model's own Ceff at 5, 50 and 100 MHz | tt | 21.46, 14.17 and 12.63 pF | reported | model |
+| Model's own Ceff at 50 MHz | slow, fast | 15.16 pF, 12.33 pF | reported | model |
+| Port impedance against the decoupling transfer, worst from 1 MHz to 1 GHz | model's own Y, macro's own Y, every corner | 6.8e-9 %, 3.3e-8 % | at most 0.01% | model, extracted core |
 
-The standby row judges the worse of codes 4 and 7, because the fast dies trim to codes 5 and 6. The idd testbench reads both, each 3 us after the last change of EN or TRIM, and the run above read code 4 only. At commit d509ccf the fast corner read 1.07 uA at code 4 and 1.10 uA at code 7 (`signoff sim -j 1 signoff/dincap.toml idd --corner fast`).
+The standby row judges the worse of codes 4 and 7, because the fast dies trim to the upper codes. The idd testbench reads both, each 3 us after the last change of EN or TRIM.
 
-The margin row is the least of six margins (tail source, pair, O1 ceiling, O1 floor, bleed and Isrc), which read device operating points that only the schematic has. The model's figures are those of the fitted Verilog-A model (`model/dincap.va`), whose parameters come from block simulations of the extracted core in the same run. It reads 3.6 to 5.3% above the transistors at 50 MHz, because its blocks are fitted with a quiet supply, and it reads low below 10 MHz.
+The margin row is the least of six margins (tail source, pair, O1 ceiling, O1 floor, bleed and Isrc), which read device operating points that only the schematic has. Over the range points the least margins are 23.7 mV on the tail (slow, 105 C, 1.08 V) and 38.1 mV on the O1 ceiling (fast, 105 C, 1.08 V), on the schematic (design notes, "Where the drift and the hot crossing come from"). The model's figures are those of the fitted Verilog-A model (`model/dincap.va`), whose parameters come from block simulations of the extracted core in the same run. It reads 5.4 to 7.7% above the transistors at 50 MHz, because its blocks are fitted with a quiet supply and miss the common-mode current that the tail's output conductance passes to both sides, and it reads low below 10 MHz.
 
 ## Curves
 
 ![Effective capacitance](img/ceff.png)
 
-*Ceff = Im(Y)/omega at the port against frequency, trim code 4, extracted core at the three corners, from `signoff sim doc/plots/plots.toml ac_curves codes --corner tt,slow,fast` (from `make plots`) at commit 28ba830.*
+*Ceff = Im(Y)/omega at the port against frequency, trim code 4, extracted core at the three corners, from `signoff sim doc/plots/plots.toml ac_curves codes --corner tt,slow,fast` (from `make plots`) at commit 4b1db45.*
 
 Below about 5 MHz Ceff rises, since part of the supply ripple reaches the pair and the tail through their bias lines below the filter corners. That is real charge returned to the supply, but nothing is claimed for it. Above about 400 MHz the amplifier's phase lag turns Ceff negative, while Re(Y) stays positive and damps the supply network.
 
@@ -192,23 +200,23 @@ Below about 5 MHz Ceff rises, since part of the supply ripple reaches the pair a
 
 ![LFSR noise](img/lfsr.png)
 
-*VDD-VSS of the bench network under inverter chains driven from a 16-bit LFSR at 100 MHz, with and without the macro, tt, a 400 ns part of the 2 us window, from `signoff sim doc/plots/plots.toml lfsr_wave enable_wave --corner tt` (from `make plots`) at commit 28ba830.*
+*VDD-VSS of the bench network under inverter chains driven from a 16-bit LFSR at 100 MHz, with and without the macro, tt, a 400 ns part of the 2 us window, from `signoff sim doc/plots/plots.toml lfsr_wave enable_wave --corner tt` (from `make plots`) at commit 4b1db45.*
 
 ![Enable transient](img/enable.png)
 
-*Ceff at 50 MHz after EN rises from 5 us of standby, read over each 20 ns tone cycle, tt, from `signoff sim doc/plots/plots.toml lfsr_wave enable_wave --corner tt` (from `make plots`) at commit 28ba830.*
+*Ceff at 50 MHz after EN rises from 5 us of standby, read over each 20 ns tone cycle, tt, from `signoff sim doc/plots/plots.toml lfsr_wave enable_wave --corner tt` (from `make plots`) at commit 4b1db45.*
 
 ## Area
 
-The drawn core is four cells, shown side by side in the layout picture above. Their areas are the bounding boxes of build/layout/CELL.gds as signoff's LVS check reports them (`signoff run signoff/dincap_core.toml --only drc,lvs,pex` on the layout of the four-high gain stage). The layout picture above is drawn from the same GDS by doc/plots/core_layout.py.
+The drawn core is four cells, shown side by side in the layout picture above. Their areas are the bounding boxes of build/layout/CELL.gds as signoff's LVS check reports them (`signoff run signoff/dincap_core.toml`, commit 503ec6b). The layout picture above is drawn from the same GDS by doc/plots/core_layout.py.
 
 | Cell | Width x height | Area |
 |---|---|---|
-| dincap_ref | 249.37 x 62.10 um | 15,486 um² |
+| dincap_ref | 251.13 x 62.10 um | 15,595 um² |
 | dincap_gain | 52.60 x 136.24 um | 7,166 um² |
-| dincap_follower, with Cc2 | 68.40 x 27.00 um | 1,847 um² |
+| dincap_follower, with Cc2 | 110.64 x 27.00 um | 2,987 um² |
 | dincap_switches | 23.60 x 18.80 um | 444 um² |
-| Drawn core, sum of the cells | | 24,943 um² |
+| Drawn core, sum of the cells | | 26,192 um² |
 
 The MIM capacitors are square cap_cmim devices. Their sizes are those of the schematics (dincap_input and dincap_follower) and of the macro's netlist (CL), and the capacitance follows from the kit's area density of about 1.5 fF/um².
 
@@ -222,10 +230,10 @@ The MIM capacitors take 3,995 um² in all, of which 3,329 um² (CL and the two C
 
 ## Limits of this version
 
-The trimmed Ceff at fast process, 105 C and 1.08 V reads 9.56 pF, below the 10.2 pF window. That point is not one of the signed-off corners, but it lies inside the operating range. The trim is set at 27 C and 1.2 V, and at the hot, low-supply end the tail and its cascode run short of headroom, so the gain falls below what the trim expected. The untrimmed least Ceff from 5 to 100 MHz at the same point is 8.85 pF, just above its 8 pF limit. The design notes hold the recorded attempts. Slow transistors with fast passives read 7.47 pF there (`make crossings` on commit bd38a86).
+At a fixed code, Ceff at 50 MHz moves by more than the ±3% that the design aims at over the supply range. At 1.08 V it reads 0.924 of its 27 C, 1.2 V value at fast and 105 C, and 0.867 for slow transistors with fast passives at 105 C, where the tail is close to the edge of saturation. The reference current and the tail's output conductance both follow the supply, and the design notes ("Where the drift and the hot crossing come from") give the measurements and the attempts. The trimmed Ceff still stays inside 10.2 to 13.8 pF at every corner, range end and crossing.
+
+The trim is not centred. The typical die trims to code 1, the slow corner and the fast transistors with slow passives to code 0, and the fast corner to code 7 (code 6 at three of its ten mismatch samples), so the trim span has no margin left at either end.
 
 Ceff at 1 GHz is slightly negative at every corner, against a stretch goal of 4 pF. Re(Y) stays positive up to 1 GHz, so the macro damps the supply network there rather than adding capacitance.
 
-The enabled supply current reaches 3.91 mA at the fast corner, close to the 4 mA that the specification sets at tt.
-
-The curves above were drawn at commit 28ba830, whose circuit differs from the signed-off one in the standby clamp of the reference's cascode bias and the trim target, neither of which moves the curves of code 4 in normal operation.
+The drawn core takes 26,192 um², and the whole macro is not yet assembled into one layout with the MIMs over the core.
