@@ -2,6 +2,11 @@ Dincap effective capacitance after enable
 
 .include spice/dincap.spice
 
+* KLU in place of the default sparse solver. With two macros and the logic in one matrix, a small
+* change of the bias network once made each Newton iteration 2.2 times as costly at slow, with the
+* same time points and the same readings.
+.options klu
+
 * Two copies of the macro, one with a 10 mV, 50 MHz tone on its supply and one
 * without. We take the tone response as their difference, since the bias and
 * CHG currents at enable are far larger than the 40 uA tone current.

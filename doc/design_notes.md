@@ -646,3 +646,9 @@ After the follower and cascode line change of "Where the drift and the hot cross
 ## CI time on the four-high stage
 
 The first CI run with the four-high stage extracted (commit 1656f81) took 43.2 minutes of wall time and 269 CPU minutes, against 24.0 minutes and 169 CPU minutes on the five-high stage (commit 0e835c7). The trim runs took 117 CPU minutes in all instead of 67 (156 s a run on average, the largest 606 s), and the logic and model benches about three times as long. Which part of the extracted stage costs the time was not measured. Its tail is 192 separate devices against 96 before, and the standby transients needed the looser current tolerance of the entry above, so both are candidates. With abstol = 1e-10 (see "Standby transients stopped on the extracted four-high stage") the CI run of commit ee87867 took 22.5 minutes of wall time and 156 CPU minutes, and the figures compared with the run of commit 1656f81 (trimmed Ceff at the corners, the compression range rows, drift, idd and model agreement) moved by less than 0.1%. Part of the earlier time was the two enable runs held until signoff's time-out, and the looser tolerance also shortened the other transients.
+
+## Enable testbench slowed by the sparse solver
+
+The CI run of commit 0f8437c took 32.3 minutes of wall time against 22.5 minutes at commit ee87867, and the enable run at slow, which ends last, took 1347 s of analysis time against 612 s. Alone on the machine, the slow enable deck of the CI run of commit ee87867 ran in 368 s and that of commit 0f8437c in 818 s, with the same readings. Both took the same steps (24,630 and 24,680 Newton iterations, 7,067 and 7,082 time points, printed by `rusage all`), so each iteration cost 2.2 times as much. We swapped cells between the two decks and ran them by hand. The ee87867 reference in the new deck ran in 343 s, the new reference in the old deck in 858 s, the old reference with only RC and R0 at their new lengths in 768 s, and the old reference with MPSD three times as wide in 353 s. The old reference's netlist with the new resistor values is just as slow as the new extraction, so the cost is not in any one device. The default sparse solver picks its pivots from the matrix values, and with two macros and the logic in one matrix its fill-in changes a lot for small changes of the circuit.
+
+With `.options klu` the new slow deck ran in 304 s and the old one in 289 s, with the same iterations and time points, and t_on read 179.488 ns in all four runs, and the final Ceff 13.725564 pF against 13.725566 pF. The enable testbench now selects KLU (`signoff sim -j 1 signoff/dincap.toml enable --corner slow --samples 0`, 316 s, 179.488 ns, 13.726 pF). On the compression deck at slow, 105 C and 1.08 V KLU took 49.6 s, as the default solver did, and on the LFSR deck at slow 480 s against 505 s with the same peak-to-peak readings, so the other testbenches keep the default solver.
