@@ -170,5 +170,5 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
    * - X6
      - A CI run took 60.7 minutes of wall time and 445 CPU minutes on 8 cores (CI run of commit bcf91bc), twice the 30-minute aim, because each of the 45 trim runs first simulated dincap_ctrl's transistor netlist (341 s a run at tt with the macro).
      - minor
-     - The trim bench takes the logic from the same RTL through ngspice's d_cosim in its test-mode transient, at a 4 ns step limit, and checks the logic's outputs on the pins at every code; the AC runs are a second deck without the logic. The codes and Ceff are the same as before. The enable bench keeps the transistor netlist at every corner. The configurations of ``make check`` run side by side. The enable bench starts from its standby operating point with 0.6 us of standby instead of 5 us, which took the enable run at slow from 810 s to 483 s alone with the same readings. CI took 31.2 minutes at commit cf7e324 and 24.0 minutes at commit 0e835c7 (169 CPU minutes). With the four-high gain stage extracted, CI took 43.2 minutes at commit 1656f81 (269 CPU minutes), and 22.5 minutes at commit ee87867 (156 CPU minutes) once the current tolerance let the enable runs finish; see the design notes, "CI time on the four-high stage".
+     - The trim bench takes the logic from the same RTL through ngspice's d_cosim in its test-mode transient, at a 4 ns step limit, and checks the logic's outputs on the pins at every code; the AC runs are a second deck without the logic. The codes and Ceff are the same as before. The enable bench keeps the transistor netlist at every corner. The configurations of ``make check`` run side by side. The enable bench starts from its standby operating point with 0.6 us of standby instead of 5 us, which took the enable run at slow from 810 s to 483 s alone with the same readings. CI took 31.2 minutes at commit cf7e324 and 24.0 minutes at commit 0e835c7 (169 CPU minutes). With the four-high gain stage extracted, CI took 43.2 minutes at commit 1656f81 (269 CPU minutes), and 22.5 minutes at commit ee87867 (156 CPU minutes) once the current tolerance let the enable runs finish; see the design notes, "CI time on the four-high stage". After the follower change the enable run at slow cost 2.2 times as much per iteration with the default sparse solver and CI took 32.3 minutes (commit 0f8437c, 201 CPU minutes). The enable testbench now selects KLU, and CI took 24.4 minutes (commit 6160772, 168 CPU minutes) with every value the same.
      - Wall time of ``.ci/run`` on a clean clone, with each bench's CPU time from ``python3 -m spicerun.cpu`` (README, "Run time"); the trim figures before and after in the design notes.

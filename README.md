@@ -15,7 +15,7 @@ The leaf cells are xschem schematics in `xschem/`, one block a file. `spice/dinc
 
 ## Results
 
-The tables are the ones that `signoff run` wrote for each configuration when `.ci/run` ran on a clean clone of commit 0f8437c (8 cores, 2026-12-25), on the four-high gain stage with the wider follower source. The verdicts were SIGNOFF OPEN for signoff/dincap.toml and signoff/dincap_crossings.toml (every failure is in `signoff/pending`), SIGNOFF PASS for signoff/dincap_core.toml (DRC clean and LVS matched on all four drawn cells, the extracted ac rows met, the layout fault caught) and for signoff/dincap_margins.toml. The four planted faults of the macro's configuration were caught and the 287 tests of `tests/` passed. Rows are held at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 105 C, passives bcs), the trim rows over ten mismatch samples at each corner, and the project's own range rows at 1.08 and 1.32 V and -20 and 105 C at every corner. The crossings configuration holds ss transistors with bcs passives at 1.08 V and -20 C, and ff transistors with wcs passives at 1.32 V and 105 C, with the same range points.
+The tables are the ones that `signoff run` wrote for each configuration when `.ci/run` ran on a clean clone of commit 6160772 (8 cores, 2026-12-25), on the four-high gain stage with the wider follower source. Every value in them is the same as in the CI run of commit 0f8437c before the enable testbench took the KLU solver. The verdicts were SIGNOFF OPEN for signoff/dincap.toml and signoff/dincap_crossings.toml (every failure is in `signoff/pending`), SIGNOFF PASS for signoff/dincap_core.toml (DRC clean and LVS matched on all four drawn cells, the extracted ac rows met, the layout fault caught) and for signoff/dincap_margins.toml. The four planted faults of the macro's configuration were caught and the 287 tests of `tests/` passed. Rows are held at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 105 C, passives bcs), the trim rows over ten mismatch samples at each corner, and the project's own range rows at 1.08 and 1.32 V and -20 and 105 C at every corner. The crossings configuration holds ss transistors with bcs passives at 1.08 V and -20 C, and ff transistors with wcs passives at 1.32 V and 105 C, with the same range points.
 
 In the macro's configuration the reference, gain stage, follower and switches are simulated from their extracted layouts, and the input network, the 2 pF load and the kit's logic cells stay schematic, which is why signoff writes "on the schematic" in the status of every row. Model rows are figures of the fitted Verilog-A model, logic rows are the control logic's testbench, reset test and routed flow, and the margin rows read device operating points of the schematic.
 
@@ -149,38 +149,38 @@ The SPICE port order is `VDD VSS EN TEST CHG TRIM0 TRIM1 TRIM2 TIN ATEST`.
 
 ## Run time
 
-The CI run of commit ee87867 on a clean clone with an empty HOME took 22.5 minutes of wall time on 8 cores (`make check` 1350 s), with 156 minutes of user CPU time in its own processes. The CI run of commit 1656f81, with a 10 pA current tolerance, took 43.2 minutes and 269 CPU minutes, two of them the enable runs at tt and slow, which ran into signoff's 30-minute time-out, and the CI run of commit 0e835c7, on the five-high gain stage, 24.0 minutes. Signoff queues the enable runs behind the 33 trim runs, the LFSR runs and the start-up runs in the order of the specification's rows. Every ngspice run uses one thread.
+The CI run of commit 6160772 on a clean clone with an empty HOME took 24.4 minutes of wall time on 8 cores (`make check` 1460 s), with 168 minutes of user CPU time in its own processes. The CI run of commit 0f8437c before it took 32.3 minutes and 201 CPU minutes, because the enable run at slow took 1347 s with the default sparse solver (design notes, "Enable testbench slowed by the sparse solver"), and the CI run of commit ee87867, before the follower change, 22.5 minutes. Signoff queues the enable runs behind the 33 trim runs, the LFSR runs and the start-up runs in the order of the specification's rows. Every ngspice run uses one thread.
 
 `make check` runs the configurations side by side, each into its own log under build/check. The macro's configuration runs one and a half times as many runs as there are cores, because signoff splits its cores among the four planted faults, and the others run two at a time at a lower priority.
 
-`.ci/run` ends by printing the CPU time of the whole run (bash's `times`) and the table below, which `python3 -m spicerun.cpu build/signoff` sums from the run folders. The command benches log ngspice's CPU time after each deck, and most decks print ngspice's analysis time, which grows when the machine is loaded. The ac, idd, startup and compression decks print neither, so their figure is the wall time of the run's log ("wall"). The table is from the CI run of commit ee87867.
+`.ci/run` ends by printing the CPU time of the whole run (bash's `times`) and the table below, which `python3 -m spicerun.cpu build/signoff` sums from the run folders. The command benches log ngspice's CPU time after each deck, and most decks print ngspice's analysis time, which grows when the machine is loaded. The ac, idd, startup and compression decks print neither, so their figure is the wall time of the run's log ("wall"). The table is from the CI run of commit 6160772.
 
 | Bench (run folder) | Runs | Total minutes | Mean s | Largest s | Source |
 |---|---|---|---|---|---|
-| dincap/faults | 4 | 6.4 | 96 | 230 | mixed |
+| dincap/faults | 4 | 6.5 | 97 | 236 | mixed |
 | dincap/faults/injector_drain_on_vn/run/spec/startup | 6 | 1.9 | 19 | 55 | wall |
-| dincap/faults/late_charge_release/run/spec/logic | 1 | 1.3 | 77 | 77 | cpu |
-| dincap/faults/swapped_pair_gates/run/spec/ac | 3 | 0.2 | 4 | 4 | wall |
-| dincap/faults/swapped_trim_weights/run/spec/model | 3 | 3.8 | 77 | 78 | cpu |
-| dincap/spec/ac | 15 | 1.5 | 6 | 10 | wall |
-| dincap/spec/compression | 15 | 21.2 | 85 | 107 | wall |
-| dincap/spec/drift | 15 | 0.4 | 2 | 3 | cpu |
-| dincap/spec/enable | 3 | 30.6 | 612 | 617 | cpu |
+| dincap/faults/late_charge_release/run/spec/logic | 1 | 1.3 | 76 | 76 | cpu |
+| dincap/faults/swapped_pair_gates/run/spec/ac | 3 | 0.2 | 4 | 5 | wall |
+| dincap/faults/swapped_trim_weights/run/spec/model | 3 | 3.9 | 79 | 80 | cpu |
+| dincap/spec/ac | 15 | 1.5 | 6 | 9 | wall |
+| dincap/spec/compression | 15 | 25.0 | 100 | 113 | wall |
+| dincap/spec/drift | 15 | 0.6 | 2 | 4 | cpu |
+| dincap/spec/enable | 3 | 28.0 | 561 | 597 | cpu |
 | dincap/spec/flow | 1 | 1.8 | 108 | 108 | wall |
-| dincap/spec/idd | 2 | 0.5 | 15 | 16 | wall |
-| dincap/spec/input | 3 | 0.1 | 1 | 2 | cpu |
-| dincap/spec/lfsr | 3 | 39.1 | 782 | 813 | cpu |
-| dincap/spec/logic | 1 | 1.5 | 88 | 88 | cpu |
-| dincap/spec/model | 3 | 4.4 | 88 | 93 | cpu |
-| dincap/spec/startup | 6 | 3.4 | 34 | 93 | wall |
-| dincap/spec/switches | 3 | 0.2 | 4 | 5 | cpu |
-| dincap/spec/testmode | 3 | 2.8 | 55 | 56 | cpu |
-| dincap/spec/trim | 45 | 61.9 | 83 | 92 | cpu |
-| dincap_core/faults | 1 | 2.3 | 137 | 137 | wall |
-| dincap_core/spec/ac | 3 | 1.3 | 27 | 30 | wall |
-| dincap_crossings/spec/ac | 10 | 0.5 | 3 | 4 | wall |
-| dincap_crossings/spec/drift | 10 | 0.1 | 1 | 1 | cpu |
-| dincap_crossings/spec/trim | 10 | 12.4 | 75 | 92 | cpu |
+| dincap/spec/idd | 2 | 0.4 | 12 | 15 | wall |
+| dincap/spec/input | 3 | 0.1 | 1 | 1 | cpu |
+| dincap/spec/lfsr | 3 | 43.7 | 874 | 886 | cpu |
+| dincap/spec/logic | 1 | 1.6 | 97 | 97 | cpu |
+| dincap/spec/model | 3 | 4.7 | 95 | 95 | cpu |
+| dincap/spec/startup | 6 | 3.6 | 36 | 107 | wall |
+| dincap/spec/switches | 3 | 0.3 | 6 | 6 | cpu |
+| dincap/spec/testmode | 3 | 3.5 | 69 | 74 | cpu |
+| dincap/spec/trim | 45 | 66.3 | 88 | 99 | cpu |
+| dincap_core/faults | 1 | 2.0 | 118 | 118 | wall |
+| dincap_core/spec/ac | 3 | 2.0 | 40 | 47 | wall |
+| dincap_crossings/spec/ac | 10 | 0.7 | 4 | 5 | wall |
+| dincap_crossings/spec/drift | 10 | 0.2 | 1 | 2 | cpu |
+| dincap_crossings/spec/trim | 10 | 13.4 | 81 | 99 | cpu |
 | dincap_margins/spec/margin | 3 | 0.0 | 0 | 0 | cpu |
 
 Before the trim bench took the logic through d_cosim, each trim run first simulated dincap_ctrl's transistor netlist, and the CI run of commit bcf91bc took 60.7 minutes and 445 CPU minutes.
