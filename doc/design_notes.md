@@ -598,7 +598,7 @@ The longer tail halves its conductance deep in saturation but not near the edge,
 
 We took attempt 25. MS is 360 um at 0.5 um (72 fingers of 5 um) and MPSD 18 um (three fingers of 6 um) to keep the ratio of 20, RC is 16.2 um and R0 54.8 um, so the string's total, and vnc, stay as before. The follower cell grew from 1,847 to 2,987 um² (core signoff, `signoff run signoff/dincap_core.toml`, commit 503ec6b, DRC, LVS and the project's rules clean). The schematic at the range points (commit 503ec6b, `signoff sim -j 6 signoff/dincap.toml compression drift --corner tt,slow,fast --schematic --samples 0 --at vdd=1.08,1.32 --at temp=-20,105`, and `signoff sim -j 6 signoff/dincap_crossings.toml drift ac` with the crossings' corners) reads compression 0.9582 and 0.9588 at worst (fast, 105 C, 1.08 V), drift 0.928 to 1.034 at the macro's corners and 0.866 to 1.027 at the crossings, and a least Ceff from 5 to 100 MHz of 9.14 pF at the hot low-supply crossing. The saturation margins at the range points (`signoff sim -j 4 signoff/dincap_margins.toml margin --corner tt,slow,fast --schematic --samples 0 --at vdd=1.08,1.32 --at temp=-20,105`) are at least 23.7 mV on the tail (slow, 105 C, 1.08 V), 14.4 mV on the pair (slow, -20 C, 1.08 V), 38.1 mV on the O1 ceiling (fast, 105 C, 1.08 V) and 195 mV on Isrc. On the schematic's ac bench at the three corners (`signoff sim -j 3 signoff/dincap.toml ac --corner tt,slow,fast --schematic --samples 0`, commits b50728b and 503ec6b) the least Ceff from 5 to 100 MHz went from 10.30 to 10.14 pF and from 9.37 to 9.33 pF over the range points, the least Re(Y) from 1.23 to 1.28 mS and the impedance peak from 0.056 to 0.041. The stretch row ceff_1ghz went from -1.05 to -1.09 pF at fast, since the wider Isrc adds drain capacitance at OUT.
 
-Extracted, with the trim target taken again (see "Trim target on the four-high stage"), the compression bench at 105 C and 1.08 V reads 0.9577 and 0.9571 at tt, 0.9606 and 0.9589 at slow and 0.9532 and 0.9541 at fast, at 20 and 50 MHz (`signoff sim -j 3 signoff/dincap.toml compression --corner tt,slow,fast --samples 0 --at vdd=1.08 --at temp=105`, commit 503ec6b). The crossings' trim bench (`signoff sim -j 8 signoff/dincap_crossings.toml trim --corner slow_passives_bcs,fast_passives_wcs --samples 0`, commit ecf1d17) trims the slow die with fast passives to code 4 and reads 11.464 pF at its corner point and 10.526 pF at 105 C and 1.08 V, with either MIM reading error, against 9.74 pF before. The fast die with slow passives trims to code 0 and reads 11.109 to 11.900 pF. The drift rows stay unmet at 1.08 V, as the table above shows, since a reference that holds over the supply costs the crossing its headroom.
+Extracted, with the trim target taken again (see "Trim target on the four-high stage"), the compression bench at 105 C and 1.08 V reads 0.9577 and 0.9571 at tt, 0.9606 and 0.9589 at slow and 0.9532 and 0.9541 at fast, at 20 and 50 MHz (`signoff sim -j 3 signoff/dincap.toml compression --corner tt,slow,fast --samples 0 --at vdd=1.08 --at temp=105`, commit 503ec6b). The crossings' trim bench (`signoff sim -j 8 signoff/dincap_crossings.toml trim --corner slow_passives_bcs,fast_passives_wcs --samples 0`, commit ecf1d17) trims the slow die with fast passives to code 4 and reads 11.464 pF at its corner point and 10.526 pF at 105 C and 1.08 V, with either MIM reading error, against 9.74 pF before. The fast die with slow passives trims to code 0 and reads 11.109 to 11.900 pF. The drift rows stay unmet at 1.08 V, as the table above shows. The CI run of commit 6160772 reads 0.942 to 1.000 at the corners, 0.924 (fast, 105 C, 1.08 V) to 1.029 at the range points and 0.867 at the hot low-supply crossing, extracted. A reference that holds over the supply does not close the gap either. With the diagnostic ideal reference on the schematic of commit 4b1db45 (the same hand-run decks, taken again at that commit) the macro's range points read 0.948 to 1.026, but the crossing falls to 0.826, because VB no longer drops at 1.08 V and the tail there goes 21 mV into triode.
 
 ## Other rows on the four-high stage
 
