@@ -223,53 +223,53 @@ The first model held its enable state at zero while CHG was high, and the supply
 
 ## Model records
 
-`make model-sweep` fits the model at each corner's process and passives, at every combination of 1.08, 1.2 and 1.32 V with -20, 27 and 105 C, and prints the model's Ceff at 50 MHz for each trim code. The tables give these model figures, with the transistor macro's Ceff at code 4 and the agreement at 50 MHz beside them (extracted core, ac bench network). The tt part was run on commit 676dcae (`signoff sim -j 1 signoff/dincap.toml model --corner tt --at vdd=1.08,1.2,1.32 --at temp=-20,27,105`), and the enable change after it does not touch these AC figures. The slow and fast parts were run the same way on the tree of commit a0838c9.
+`make model-sweep` fits the model at each corner's process and passives, at every combination of 1.08, 1.2 and 1.32 V with -20, 27 and 105 C, and prints the model's Ceff at 50 MHz for each trim code. The tables give these model figures, with the transistor macro's Ceff at code 4 and the agreement at 50 MHz beside them (extracted core, ac bench network). They were run on commit 4324408, the four-high gain stage with the wider follower source, with `signoff sim -j 8 signoff/dincap.toml model --corner tt,slow,fast --at vdd=1.08,1.2,1.32 --at temp=-20,27,105`, which runs the same decks as the make target at once (6 minutes of wall time on 8 cores).
 
 At typical process, model figures in pF:
 
 | Point | code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | transistors, code 4 | agreement |
 |---|---|---|---|---|---|---|---|---|---|---|
-| -20 C, 1.08 V | 10.58 | 11.08 | 11.52 | 11.91 | 12.41 | 12.71 | 12.97 | 13.22 | 11.84 | 4.81% |
-| -20 C, 1.2 V | 10.80 | 11.32 | 11.77 | 12.17 | 12.69 | 12.99 | 13.27 | 13.52 | 12.16 | 4.36% |
-| -20 C, 1.32 V | 10.99 | 11.52 | 11.99 | 12.39 | 12.92 | 13.23 | 13.51 | 13.77 | 12.41 | 4.09% |
-| 27 C, 1.08 V | 10.86 | 11.37 | 11.81 | 12.20 | 12.71 | 13.00 | 13.27 | 13.52 | 12.09 | 5.13% |
-| 27 C, 1.2 V | 11.09 | 11.61 | 12.07 | 12.47 | 13.00 | 13.31 | 13.59 | 13.84 | 12.48 | 4.11% |
-| 27 C, 1.32 V | 11.26 | 11.80 | 12.27 | 12.68 | 13.22 | 13.53 | 13.82 | 14.08 | 12.73 | 3.80% |
-| 105 C, 1.08 V | 10.35 | 10.82 | 11.23 | 11.59 | 12.05 | 12.32 | 12.55 | 12.76 | 11.17 | 7.95% |
-| 105 C, 1.2 V | 10.91 | 11.42 | 11.87 | 12.26 | 12.76 | 13.05 | 13.32 | 13.55 | 12.17 | 4.87% |
-| 105 C, 1.32 V | 11.20 | 11.73 | 12.20 | 12.61 | 13.13 | 13.44 | 13.71 | 13.96 | 12.66 | 3.77% |
+| -20 C, 1.08 V | 11.69 | 12.23 | 12.70 | 13.11 | 13.65 | 13.96 | 14.25 | 14.51 | 12.73 | 7.21% |
+| -20 C, 1.2 V | 11.95 | 12.50 | 12.98 | 13.40 | 13.94 | 14.26 | 14.56 | 14.82 | 13.11 | 6.33% |
+| -20 C, 1.32 V | 12.16 | 12.72 | 13.21 | 13.63 | 14.19 | 14.51 | 14.81 | 15.08 | 13.41 | 5.76% |
+| 27 C, 1.08 V | 11.90 | 12.44 | 12.91 | 13.33 | 13.87 | 14.19 | 14.47 | 14.74 | 12.93 | 7.28% |
+| 27 C, 1.2 V | 12.16 | 12.71 | 13.19 | 13.62 | 14.17 | 14.50 | 14.80 | 15.07 | 13.33 | 6.33% |
+| 27 C, 1.32 V | 12.38 | 12.94 | 13.43 | 13.86 | 14.42 | 14.75 | 15.06 | 15.33 | 13.65 | 5.63% |
+| 105 C, 1.08 V | 11.62 | 12.14 | 12.59 | 12.99 | 13.51 | 13.82 | 14.09 | 14.34 | 12.55 | 7.68% |
+| 105 C, 1.2 V | 12.00 | 12.54 | 13.02 | 13.44 | 13.98 | 14.30 | 14.60 | 14.86 | 13.12 | 6.57% |
+| 105 C, 1.32 V | 12.24 | 12.80 | 13.29 | 13.72 | 14.28 | 14.61 | 14.91 | 15.19 | 13.50 | 5.82% |
 
 At slow process with wcs passives, model figures in pF:
 
 | Point | code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | transistors, code 4 | agreement |
 |---|---|---|---|---|---|---|---|---|---|---|
-| -20 C, 1.08 V | 11.61 | 12.20 | 12.72 | 13.18 | 13.77 | 14.12 | 14.44 | 14.73 | 13.08 | 5.29% |
-| -20 C, 1.2 V | 11.88 | 12.49 | 13.03 | 13.51 | 14.12 | 14.48 | 14.81 | 15.11 | 13.48 | 4.73% |
-| -20 C, 1.32 V | 12.12 | 12.75 | 13.30 | 13.78 | 14.41 | 14.78 | 15.12 | 15.43 | 13.81 | 4.39% |
-| 27 C, 1.08 V | 12.13 | 12.73 | 13.26 | 13.73 | 14.34 | 14.70 | 15.02 | 15.31 | 13.56 | 5.75% |
-| 27 C, 1.2 V | 12.40 | 13.02 | 13.57 | 14.06 | 14.69 | 15.06 | 15.39 | 15.70 | 14.07 | 4.40% |
-| 27 C, 1.32 V | 12.61 | 13.25 | 13.81 | 14.31 | 14.96 | 15.34 | 15.68 | 15.99 | 14.38 | 4.04% |
-| 105 C, 1.08 V | 11.85 | 12.42 | 12.92 | 13.36 | 13.92 | 14.25 | 14.55 | 14.81 | 12.63 | 10.22% |
-| 105 C, 1.2 V | 12.49 | 13.11 | 13.65 | 14.13 | 14.75 | 15.12 | 15.45 | 15.74 | 13.98 | 5.51% |
-| 105 C, 1.32 V | 12.80 | 13.44 | 14.01 | 14.51 | 15.15 | 15.53 | 15.88 | 16.19 | 14.57 | 3.96% |
+| -20 C, 1.08 V | 12.83 | 13.47 | 14.03 | 14.52 | 15.16 | 15.54 | 15.88 | 16.19 | 14.07 | 7.72% |
+| -20 C, 1.2 V | 13.11 | 13.76 | 14.33 | 14.84 | 15.49 | 15.88 | 16.23 | 16.55 | 14.48 | 6.99% |
+| -20 C, 1.32 V | 13.36 | 14.02 | 14.60 | 15.11 | 15.77 | 16.16 | 16.52 | 16.84 | 14.84 | 6.31% |
+| 27 C, 1.08 V | 13.26 | 13.91 | 14.47 | 14.97 | 15.62 | 16.00 | 16.35 | 16.66 | 14.48 | 7.81% |
+| 27 C, 1.2 V | 13.55 | 14.21 | 14.79 | 15.30 | 15.97 | 16.36 | 16.72 | 17.05 | 14.94 | 6.87% |
+| 27 C, 1.32 V | 13.80 | 14.47 | 15.06 | 15.58 | 16.25 | 16.65 | 17.02 | 17.35 | 15.32 | 6.10% |
+| 105 C, 1.08 V | 13.21 | 13.83 | 14.38 | 14.87 | 15.51 | 15.88 | 16.22 | 16.52 | 14.19 | 9.28% |
+| 105 C, 1.2 V | 13.61 | 14.27 | 14.84 | 15.35 | 16.02 | 16.41 | 16.76 | 17.09 | 14.94 | 7.19% |
+| 105 C, 1.32 V | 13.88 | 14.54 | 15.13 | 15.65 | 16.34 | 16.74 | 17.10 | 17.44 | 15.37 | 6.27% |
 
 At fast process with bcs passives, model figures in pF:
 
 | Point | code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | transistors, code 4 | agreement |
 |---|---|---|---|---|---|---|---|---|---|---|
-| -20 C, 1.08 V | 9.45 | 9.87 | 10.23 | 10.55 | 10.96 | 11.20 | 11.41 | 11.61 | 10.48 | 4.50% |
-| -20 C, 1.2 V | 9.64 | 10.06 | 10.43 | 10.76 | 11.18 | 11.43 | 11.65 | 11.86 | 10.74 | 4.10% |
-| -20 C, 1.32 V | 9.79 | 10.23 | 10.61 | 10.94 | 11.37 | 11.62 | 11.85 | 12.06 | 10.95 | 3.85% |
-| 27 C, 1.08 V | 9.52 | 9.94 | 10.30 | 10.62 | 11.03 | 11.26 | 11.48 | 11.67 | 10.51 | 4.86% |
-| 27 C, 1.2 V | 9.74 | 10.17 | 10.54 | 10.87 | 11.30 | 11.54 | 11.77 | 11.97 | 10.87 | 3.92% |
-| 27 C, 1.32 V | 9.90 | 10.33 | 10.72 | 11.05 | 11.49 | 11.74 | 11.97 | 12.18 | 11.08 | 3.63% |
-| 105 C, 1.08 V | 8.72 | 9.09 | 9.41 | 9.69 | 10.03 | 10.22 | 10.38 | 10.52 | 9.42 | 6.48% |
-| 105 C, 1.2 V | 9.30 | 9.70 | 10.06 | 10.36 | 10.74 | 10.96 | 11.15 | 11.31 | 10.30 | 4.33% |
-| 105 C, 1.32 V | 9.63 | 10.05 | 10.43 | 10.75 | 11.16 | 11.39 | 11.59 | 11.77 | 10.77 | 3.59% |
+| -20 C, 1.08 V | 10.49 | 10.93 | 11.31 | 11.64 | 12.08 | 12.34 | 12.57 | 12.79 | 11.33 | 6.65% |
+| -20 C, 1.2 V | 10.72 | 11.17 | 11.56 | 11.90 | 12.35 | 12.61 | 12.85 | 13.06 | 11.67 | 5.77% |
+| -20 C, 1.32 V | 10.90 | 11.36 | 11.76 | 12.11 | 12.56 | 12.82 | 13.06 | 13.29 | 11.93 | 5.28% |
+| 27 C, 1.08 V | 10.53 | 10.96 | 11.35 | 11.69 | 12.12 | 12.38 | 12.62 | 12.83 | 11.36 | 6.77% |
+| 27 C, 1.2 V | 10.77 | 11.21 | 11.61 | 11.95 | 12.40 | 12.67 | 12.91 | 13.13 | 11.72 | 5.81% |
+| 27 C, 1.32 V | 10.95 | 11.41 | 11.81 | 12.16 | 12.62 | 12.89 | 13.14 | 13.36 | 11.99 | 5.24% |
+| 105 C, 1.08 V | 10.04 | 10.46 | 10.82 | 11.14 | 11.54 | 11.78 | 11.98 | 12.17 | 10.83 | 6.53% |
+| 105 C, 1.2 V | 10.42 | 10.86 | 11.25 | 11.59 | 12.02 | 12.28 | 12.51 | 12.71 | 11.36 | 5.82% |
+| 105 C, 1.32 V | 10.65 | 11.11 | 11.51 | 11.87 | 12.32 | 12.59 | 12.83 | 13.05 | 11.69 | 5.40% |
 
-The steps rise with the code at every point. The agreement is worst at 105 C and 1.08 V, where it misses 10% at slow process (10.22%). That point is not one of the three corners, so no row holds it, but it is where the tail stack runs out of headroom (see "Headroom at 105 C and 1.08 V") and the supply's path into O1, which the model leaves out (see "Model reads 3 to 5% high"), grows. At typical process and 1.08 V the model's code 4 falls by 2.9% from -20 to 105 C, while the transistors fall by 5.7%, so the model understates the drift at the low supply.
+The steps rise with the code at every point. The agreement is worst at 105 C and 1.08 V at slow process (9.28%), which no row holds since it is not one of the three corners, and it is 5.2 to 7.8% everywhere else. On the five-high stage (commits 676dcae and a0838c9) the same point read 10.22% and the rest 3.6 to 8.0%. The model misses the common-mode current that the tail's output conductance passes to both sides (see "Where the drift and the hot crossing come from"), so it reads high, and more so at the low supply, where that conductance is larger. It also understates the supply drift: at typical process and 27 C its code 4 rises 4.0% from 1.08 to 1.32 V, while the transistors rise 5.6%.
 
-The whole 65535-cycle LFSR pattern was run with the model at the three corners on commit 3e98a9d (`signoff sim -j 1 benches/records.toml model_lfsr --corner C`, the three corners side by side, each fitted from the extracted core at its corner; 2.8 to 3.0 hours of wall time each, sharing the machine with other runs). The window runs from 1 us to 656.35 us.
+The whole 65535-cycle LFSR pattern was run with the model at the three corners on commit 3e98a9d, on the five-high gain stage (`signoff sim -j 1 benches/records.toml model_lfsr --corner C`, the three corners side by side, each fitted from the extracted core at its corner; 2.8 to 3.0 hours of wall time each, sharing the machine with other runs). The window runs from 1 us to 656.35 us. This record has not been run again on the present circuit, so the table below belongs to the five-high stage.
 
 | Corner | without the macro | with the model | noise ratio (model) |
 |---|---|---|---|
