@@ -18,7 +18,8 @@ spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
-# Gains of the eight codes at tt, extracted core of the four-high gain stage (trim bench at 27 C, 1.2 V)
+# Gains of the eight codes at tt, extracted core of the four-high gain stage (trim bench at 27 C, 1.2 V,
+# commit 503ec6b)
 TT_GAINS = [-4.6418, -4.9237, -5.1705, -5.387, -5.6674, -5.8322, -5.982, -6.118]
 
 
