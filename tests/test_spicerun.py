@@ -34,8 +34,6 @@ FAILURE_LINES = [
 ]
 
 
-
-
 def test_clean_log_passes():
     assert spicerun.failures((CASES / "clean.log").read_text()) == []
 
