@@ -149,7 +149,7 @@ The SPICE port order is `VDD VSS EN TEST CHG TRIM0 TRIM1 TRIM2 TIN ATEST`.
 
 ## Run time
 
-The CI run of commit 6160772 on a clean clone with an empty HOME took 24.4 minutes of wall time on 8 cores (`make check` 1460 s), with 168 minutes of user CPU time in its own processes. The CI run of commit 0f8437c before it took 32.3 minutes and 201 CPU minutes, because the enable run at slow took 1347 s with the default sparse solver (design notes, "Enable testbench slowed by the sparse solver"), and the CI run of commit ee87867, before the follower change, 22.5 minutes. Signoff queues the enable runs behind the 33 trim runs, the LFSR runs and the start-up runs in the order of the specification's rows. Every ngspice run uses one thread.
+The CI run of commit 6160772 on a clean clone with an empty HOME took 24.4 minutes of wall time on 8 cores (`make check` 1460 s), with 168 minutes of user CPU time in its own processes. The CI run of commit 3f857c8, which changes only a test file's blank lines and a schematic label after it, took 25.6 minutes (`make check` 1532 s) and 176 CPU minutes, with every value the same. The CI run of commit 0f8437c before it took 32.3 minutes and 201 CPU minutes, because the enable run at slow took 1347 s with the default sparse solver (design notes, "Enable testbench slowed by the sparse solver"), and the CI run of commit ee87867, before the follower change, 22.5 minutes. Signoff queues the enable runs behind the 33 trim runs, the LFSR runs and the start-up runs in the order of the specification's rows. Every ngspice run uses one thread.
 
 `make check` runs the configurations side by side, each into its own log under build/check. The macro's configuration runs one and a half times as many runs as there are cores, because signoff splits its cores among the four planted faults, and the others run two at a time at a lower priority.
 
