@@ -14,7 +14,8 @@ export PDK := ihp-sg13g2
 
 .PHONY: all views ctrl flow layout rules check signoff test plots crossings model-lfsr model-sweep clean
 
-all: views
+# The benches simulate the drawn core, so its layouts come first
+all: views layout
 	signoff sim $(CONFIG) ac --corner tt
 	signoff sim $(CONFIG) lfsr --corner tt
 

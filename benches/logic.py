@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import spicerun  # noqa: E402
 import trim  # noqa: E402
-from ctrl import model, waves  # noqa: E402
+from ctrl import cycle_reference, waves  # noqa: E402
 
 PERIOD_S = 10e-9
 FIRST_EDGE_S = 5e-9
@@ -183,7 +183,7 @@ wrdata {WAVEFORM} {saved}
 
 def check_logic(columns, events, vdd):
     """Failed checks of every output's edges and levels, against the cycle model."""
-    changes = model.transitions(events, clock_edges())
+    changes = cycle_reference.transitions(events, clock_edges())
     samples = [edge + PERIOD_S / 2 for edge in clock_edges() if edge + PERIOD_S / 2 < STOP_S]
     failures = []
     for name, node in NODES.items():
@@ -198,7 +198,7 @@ def steady_windows(changes, test):
     times = sorted({time for entries in changes.values() for time, _ in entries} | {STOP_S})
     windows = []
     for start, stop in zip(times, times[1:]):
-        levels = {name: model.level_between(changes[name], start) for name in ("EN", "TEST", "READY")}
+        levels = {name: cycle_reference.level_between(changes[name], start) for name in ("EN", "TEST", "READY")}
         if levels == {"EN": 1, "TEST": int(test), "READY": 1}:
             windows.append((start, stop))
     return windows

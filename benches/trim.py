@@ -11,8 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import spicerun  # noqa: E402
 import trim  # noqa: E402
-from trim import logic, sequence  # noqa: E402
-from trim.logic import bits  # noqa: E402
+import trim_logic as logic  # noqa: E402
+from trim import sequence  # noqa: E402
+from trim_logic import bits  # noqa: E402
 
 TRIM_VDD = 1.2
 TRIM_TEMP = 27

@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from ctrl import model, netlist, waves  # noqa: E402
+from ctrl import cycle_reference, netlist, waves  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 
@@ -33,7 +33,7 @@ def times_ns(changes):
 
 def test_enable_timing():
     # Reset released at 21 ns: the reset synchroniser takes the edges at 25 and 35 ns
-    changes = model.transitions(events((21, "rst_n", 1), (101, "en_req", 1)), EDGES)
+    changes = cycle_reference.transitions(events((21, "rst_n", 1), (101, "en_req", 1)), EDGES)
     assert times_ns(changes["EN"]) == [(0, 0), (125, 1)]
     assert times_ns(changes["CHG"]) == [(0, 0), (125, 1), (285, 0)]
     assert times_ns(changes["READY"]) == [(0, 0), (445, 1)]
@@ -41,13 +41,13 @@ def test_enable_timing():
 
 
 def test_disable_within_three_edges():
-    changes = model.transitions(events((21, "rst_n", 1), (101, "en_req", 1), (601, "en_req", 0)), EDGES)
+    changes = cycle_reference.transitions(events((21, "rst_n", 1), (101, "en_req", 1), (601, "en_req", 0)), EDGES)
     assert times_ns(changes["EN"])[-1] == (625, 0)
     assert times_ns(changes["READY"])[-1] == (625, 0)
 
 
 def test_test_entry_charges_a_cycle_ahead():
-    changes = model.transitions(events((21, "rst_n", 1), (101, "en_req", 1), (601, "test_req", 1)), EDGES)
+    changes = cycle_reference.transitions(events((21, "rst_n", 1), (101, "en_req", 1), (601, "test_req", 1)), EDGES)
     assert times_ns(changes["CHG"])[-2:] == [(625, 1), (795, 0)]
     assert times_ns(changes["TEST"]) == [(0, 0), (635, 1)]
     assert times_ns(changes["READY"])[-2:] == [(625, 0), (955, 1)]
@@ -56,7 +56,7 @@ def test_test_entry_charges_a_cycle_ahead():
 def test_trim_loads_only_when_disabled_or_in_test_mode():
     stimulus = events((21, "rst_n", 1), (61, "trim_in", 6), (101, "en_req", 1), (501, "trim_in", 1),
                       (601, "test_req", 1), (1001, "trim_in", 3))
-    changes = model.transitions(stimulus, EDGES)
+    changes = cycle_reference.transitions(stimulus, EDGES)
     # 6 loads while disabled, 1 waits for test mode, 3 loads in test mode with a new CHG
     assert times_ns(changes["TRIM1"]) == [(0, 0), (85, 1), (645, 0), (1025, 1)]
     assert times_ns(changes["CHG"])[-4:] == [(625, 1), (805, 0), (1025, 1), (1185, 0)]
@@ -64,19 +64,19 @@ def test_trim_loads_only_when_disabled_or_in_test_mode():
 
 def test_reset_in_a_sequence():
     stimulus = events((21, "rst_n", 1), (101, "en_req", 1), (197, "rst_n", 0), (253, "rst_n", 1))
-    changes = model.transitions(stimulus, EDGES)
+    changes = cycle_reference.transitions(stimulus, EDGES)
     assert times_ns(changes["CHG"]) == [(0, 0), (125, 1), (197, 0), (295, 1), (455, 0)]
     assert times_ns(changes["EN"]) == [(0, 0), (125, 1), (197, 0), (295, 1)]
 
 
 def test_stimulus_must_start_in_reset():
     with pytest.raises(ValueError):
-        model.transitions([(0.0, "rst_n", 1), (0.0, "en_req", 0), (0.0, "test_req", 0), (0.0, "trim_in", 4)], EDGES)
+        cycle_reference.transitions([(0.0, "rst_n", 1), (0.0, "en_req", 0), (0.0, "test_req", 0), (0.0, "trim_in", 4)], EDGES)
 
 
 def test_missing_input_fails():
     with pytest.raises(ValueError):
-        model.transitions([(0.0, "rst_n", 0), (30 * NS, "rst_n", 1)], EDGES)
+        cycle_reference.transitions([(0.0, "rst_n", 0), (30 * NS, "rst_n", 1)], EDGES)
 
 
 # Waveform checks

@@ -7,8 +7,10 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from trim import logic, sequence  # noqa: E402
+import trim_logic as logic  # noqa: E402
+from trim import sequence  # noqa: E402
 
 VDD = 1.2
 

@@ -3,7 +3,7 @@ macro's own transient, and the check of what it drove onto the macro's pins."""
 
 import numpy as np
 
-from . import sequence
+from trim import sequence
 
 CLOCK_S = 10e-9
 CLOCK_EDGE_S = 200e-12

@@ -116,7 +116,7 @@ The trim is set once per die at 27 C and 1.2 V. The trim script in `trim/` reads
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the schematics, then runs the ac and lfsr benches at tt and prints their figures |
+| `make` | netlists the schematics, draws the core, then runs the ac and lfsr benches at tt and prints their figures |
 | `make check` | the test command: netlists, draws the core (`make layout`), `make rules`, `signoff run` on each configuration in `signoff/`, then the Python tests |
 | `make layout` | runs the Magic script of each core cell and writes `build/layout/CELL.gds`, with the resistor markers that Magic leaves off added by `layout/gds_fixup.py` |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the drawn GDS of the core cells with `layout/rules.py`, apart from the kit's DRC deck |

@@ -311,7 +311,7 @@ Over the 45 trim runs of a CI run the logic would cost about 22 CPU hours, far p
 
 ## Logic replayed in the trim bench
 
-Simulated together, the logic's clock edges set the time step of the whole macro and the macro's steps set those of the logic, so each paid for the other. ngspice spent 21 of its 24 s in device evaluation for 20 cycles of the logic alone (`rusage all`), about 5 ms an iteration for its 900 PSP transistors, so the logic's own cost is about a second a cycle whatever the step. The trim bench now runs in two steps (trim/logic.py). First dincap_ctrl's netlist of kit cells runs alone at the run's corner, at 1.2 V and 27 C like the test-mode transient, each output loaded with 20 fF: reset, en_req and test_req together, then trim_in moved 25 ns before each slot's loading edge. The clock runs in bursts, 22 edges over the opening slot and 19 edges a code slot (two synchroniser edges, the load, 16 cycles of CHG), 174 in all, and is held low in between. The bench checks that CHG rose within 2 ns of each load and stayed high for 160 ns, and that EN and TEST were high, CHG low and TRIM on the slot's code at both ends of each gain window; any miss fails the run. Each output is then cut to the points that keep it within 2 mV (about 900 points for the six) and replayed as a pwl source through 1 kohm on the macro's pin. The macro's transient starts from the logic's reset state, with a 600 ns opening slot in which EN, TEST and CHG come up, and the AC runs set the normal-mode levels on the same sources by their DC values. The logic's run draws its own mismatch; the macro's circuit is the same as before, so its draw is unchanged.
+Simulated together, the logic's clock edges set the time step of the whole macro and the macro's steps set those of the logic, so each paid for the other. ngspice spent 21 of its 24 s in device evaluation for 20 cycles of the logic alone (`rusage all`), about 5 ms an iteration for its 900 PSP transistors, so the logic's own cost is about a second a cycle whatever the step. The trim bench now runs in two steps (benches/trim_logic.py). First dincap_ctrl's netlist of kit cells runs alone at the run's corner, at 1.2 V and 27 C like the test-mode transient, each output loaded with 20 fF: reset, en_req and test_req together, then trim_in moved 25 ns before each slot's loading edge. The clock runs in bursts, 22 edges over the opening slot and 19 edges a code slot (two synchroniser edges, the load, 16 cycles of CHG), 174 in all, and is held low in between. The bench checks that CHG rose within 2 ns of each load and stayed high for 160 ns, and that EN and TEST were high, CHG low and TRIM on the slot's code at both ends of each gain window; any miss fails the run. Each output is then cut to the points that keep it within 2 mV (about 900 points for the six) and replayed as a pwl source through 1 kohm on the macro's pin. The macro's transient starts from the logic's reset state, with a 600 ns opening slot in which EN, TEST and CHG come up, and the AC runs set the normal-mode levels on the same sources by their DC values. The logic's run draws its own mismatch; the macro's circuit is the same as before, so its draw is unchanged.
 
 At the header's relative tolerance of 1e-4 the logic alone took 405 s at tt (three other runs beside it). At 1e-3 its edges landed within 7 ps of those at 1e-4, in 201 s, but with 100 ps clock edges the run at tt stopped once on a time step too small at the clock node, on code 7's loading edge. With 200 ps clock edges all 33 distinct logic runs of a CI run (three corners, ten samples each, and the nominal die, whose range points share it) passed the check at 1e-3, in 170 to 330 s of CPU each with four to seven runs on the machine (the logic decks of commit 02deee2, run by hand with the headers of the CI run of commit 3e98a9d). Where the run at 1e-3 still stops on a time step too small, the bench runs it again at the header's tolerance and says so on stderr.
 
@@ -377,7 +377,7 @@ The 1 ms ramp ran at a maximum step of 20 ns throughout, about 50,000 time point
 
 The two-step trim bench above still cost 5.7 CPU minutes a run at tt (341 s on average over the five tt runs, 1702 s of user time for `signoff sim -j 1 signoff/dincap.toml trim --corner tt --samples 0` on commit bcf91bc), and most of it went into dincap_ctrl's 900 transistors. A CI run makes 45 trim runs. The enable bench keeps the transistor netlist at every corner, so the trim bench now takes EN, TEST, CHG and TRIM from the same RTL (rtl/dincap_ctrl.sv) in Icarus, through ngspice's d_cosim, in the macro's own transient. This is the logic bench's arrangement: one input vector and one output vector through benches/ctrl_cosim.sv, adc bridges at one threshold (VDD/2), dac bridges with 200 ps edges, and each output through 1 kohm, about a drive-1 kit cell, onto the macro's pin. The clock keeps its bursts (22 edges over the opening slot and 19 a code slot), so the logic's events do not set the time step through the gain windows.
 
-The bench reads the logic from the same transient. It writes the six pins beside TIN and ATEST and fails the run unless CHG rose within 2 ns of each load and stayed high for 160 ns, and EN and TEST were high, CHG low and TRIM on the slot's code at both ends of each gain window (trim/logic.py). At tt CHG crosses VDD/2 0.26 ns after each loading edge. With CHARGE_CYCLES set to 15 in a copy of the RTL (tree of commit 5626133, tt nominal run by hand with signoff's header and netlist), the bench stopped with "code 0: CHG was high for 150.0 ns, not 160 ns" and exit 1.
+The bench reads the logic from the same transient. It writes the six pins beside TIN and ATEST and fails the run unless CHG rose within 2 ns of each load and stayed high for 160 ns, and EN and TEST were high, CHG low and TRIM on the slot's code at both ends of each gain window (benches/trim_logic.py). At tt CHG crosses VDD/2 0.26 ns after each loading edge. With CHARGE_CYCLES set to 15 in a copy of the RTL (tree of commit 5626133, tt nominal run by hand with signoff's header and netlist), the bench stopped with "code 0: CHG was high for 150.0 ns, not 160 ns" and exit 1.
 
 The AC runs at the corner need normal mode on the pins. They run in a second ngspice deck (trim_ac.sp) with the same elements in the same order, the pins held by DC sources through the same 1 kohm and no logic, and the bench picks the code in Python between the two decks. The header's seed then gives the macro the same mismatch draw in both decks (see "Trim run hung in d_cosim" below for why the logic cannot share a deck with the AC runs). Both AC runs print the DC levels of the pins and the supply, and the bench checks them against normal mode and the code.
 
