@@ -1,6 +1,6 @@
 # Dincap views, benches and checks
 
-CELLS := dincap_input dincap_ref dincap_gain dincap_follower dincap_switches
+CELLS := dincap_input dincap_ref dincap_gain dincap_follower dincap_switches dincap_decap
 CONFIG := signoff/dincap.toml
 CONFIGS := signoff/dincap.toml signoff/dincap_core.toml signoff/dincap_margins.toml signoff/dincap_crossings.toml
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
