@@ -54,6 +54,8 @@ run
 let half = 0.5*v(clean)[0]
 meas tran t_enable when v(en)=$&half rise=1
 set enable_time = "$&t_enable"
+meas tran t_charge_end when v(chg)=$&half fall=1
+set charge_end = "$&t_charge_end"
 
 * Ceff of each 20 ns tone cycle (200 steps), quadrature part of I/V
 linearize v(port_tone) v(port_quiet) i(vsense_tone) i(vsense_quiet)
@@ -99,7 +101,35 @@ while k < windows
 end
 let t_on_ns = 1e9*(centre[start] + (settled - start)*(centre[1] - centre[0]) - edge)
 let ceff_final_pf = 1e12*ceff_final
-print t_on_ns ceff_final_pf
+
+* active part alone: Ceff under CHG, from the windows that lie wholly between 40 ns after EN
+* and the fall of CHG, is the passive part, and the active part is what it adds after CHG
+let charge_end = $charge_end
+let window_s = centre[1] - centre[0]
+let charged = 0
+let ceff_charge = 0
+let k = start
+while k < windows
+  if (centre[k] - window_s/2 ge edge + 40e-9) & (centre[k] + window_s/2 le charge_end)
+    let ceff_charge = ceff_charge + ceff[k]
+    let charged = charged + 1
+  end
+  let k = k + 1
+end
+let ceff_charge = ceff_charge/charged
+let active_final = ceff_final - ceff_charge
+let settled_active = start
+let k = start
+while k < windows
+  if ceff[k] - ceff_charge < 0.8*active_final
+    let settled_active = k + 1
+  end
+  let k = k + 1
+end
+let t_on_active_ns = 1e9*(centre[start] + (settled_active - start)*window_s - edge)
+let ceff_charge_pf = 1e12*ceff_charge
+let charge_windows = charged
+print t_on_ns ceff_final_pf t_on_active_ns ceff_charge_pf charge_windows
 rusage time
 .endc
 
