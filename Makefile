@@ -4,7 +4,7 @@ CELLS := dincap_input dincap_ref dincap_gain dincap_follower dincap_switches din
 CONFIG := signoff/dincap.toml
 CONFIGS := signoff/dincap.toml signoff/dincap_core.toml signoff/dincap_margins.toml signoff/dincap_crossings.toml
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-DRAWN := dincap_ref dincap_gain dincap_follower dincap_switches
+DRAWN := dincap_ref dincap_gain dincap_follower dincap_switches dincap_decap
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CTRL := build/ctrl/dincap_ctrl.spice
@@ -12,7 +12,7 @@ CELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcel
 PYTHON_EXE ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all views ctrl flow layout rules check signoff test plots crossings model-lfsr model-sweep clean
+.PHONY: all views ctrl flow layout rules check signoff test plots compare crossings model-lfsr model-sweep clean
 
 # The benches simulate the drawn core, so its layouts come first
 all: views layout
@@ -79,6 +79,10 @@ test:
 plots: views layout
 	python3 doc/plots/make_plots.py
 	python3 doc/plots/core_layout.py
+
+# Impedance peaks at tt: the bench network with the macro, with 338 kit decap cells, and bare
+compare: views layout
+	python3 doc/plots/compare.py
 
 # Crossings of the ranges outside CI, for the benches without range rows: slow and cold at the
 # high supply, fast and hot at the low supply, and passives against transistors (benches/crossings.toml

@@ -9,7 +9,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[2]
-CELLS = ["dincap_ref", "dincap_gain", "dincap_follower", "dincap_switches"]
+CELLS = ["dincap_ref", "dincap_gain", "dincap_follower", "dincap_switches", "dincap_decap"]
 GAP_UM = 5.0
 
 
@@ -18,7 +18,7 @@ def main():
     if not layers.is_file():
         sys.exit(f"core_layout: no layer properties at {layers}")
 
-    # one top cell holding the four leaves in a row
+    # one top cell holding the leaves in a row
     core = db.Layout()
     core.dbu = 0.001
     top = core.create_cell("dincap_core")
