@@ -35,7 +35,7 @@ def test_peak_at_the_sweep_end_fails(tmp_path):
 
 def test_coarse_sweep_fails(tmp_path):
     path = write_fine(tmp_path / "bare.dat", "bare", step=50e3)
-    with pytest.raises(compare.plots.RunError, match="5 kHz"):
+    with pytest.raises(compare.plots.RunError, match="5 kHz or less"):
         compare.read_peak(path, "bare")
 
 

@@ -52,14 +52,15 @@ def run_folder():
 
 
 def read_peak(path, network):
-    """Peak of one network's fine sweep, which must be on the 5 kHz grid and lie inside the sweep."""
+    """Peak of one network's fine sweep, which must step by 5 kHz or less and lie inside the sweep."""
     name = f"z_{network}"
     if not Path(path).is_file():
         raise plots.RunError(f"{path} is missing")
     columns = plots.table(path, ["frequency", name])
     frequency, magnitude = columns["frequency"], columns[name]
-    if len(frequency) < 3 or not np.allclose(np.diff(frequency), STEP_HZ, rtol=1e-3):
-        raise plots.RunError(f"{path} is not a sweep in {STEP_HZ / 1e3:g} kHz steps")
+    steps = np.diff(frequency)
+    if len(frequency) < 3 or np.any(steps <= 0) or np.any(steps > STEP_HZ * (1 + 1e-6)):
+        raise plots.RunError(f"{path} is not a rising sweep in steps of {STEP_HZ / 1e3:g} kHz or less")
     index = int(np.argmax(magnitude))
     if index in (0, len(magnitude) - 1):
         raise plots.RunError(f"{path} peaks at the end of its sweep, {frequency[index] / 1e6:.3f} MHz")

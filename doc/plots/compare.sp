@@ -115,19 +115,19 @@ let f_bare = vecmax(f * (z_bare ge vecmax(z_bare)))
 let span = 10^(2/200)
 let start = f_macro / span
 let stop = f_macro * span
-let points = floor((stop - start) / 5e3) + 1
+let points = ceil((stop - start) / 5e3) + 1
 set macro_sweep = "$&points $&start $&stop"
 let start = f_passive / span
 let stop = f_passive * span
-let points = floor((stop - start) / 5e3) + 1
+let points = ceil((stop - start) / 5e3) + 1
 set passive_sweep = "$&points $&start $&stop"
 let start = f_kit / span
 let stop = f_kit * span
-let points = floor((stop - start) / 5e3) + 1
+let points = ceil((stop - start) / 5e3) + 1
 set kit_sweep = "$&points $&start $&stop"
 let start = f_bare / span
 let stop = f_bare * span
-let points = floor((stop - start) / 5e3) + 1
+let points = ceil((stop - start) / 5e3) + 1
 set bare_sweep = "$&points $&start $&stop"
 
 ac lin $macro_sweep
