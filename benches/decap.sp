@@ -3,6 +3,11 @@
 VP port 0 dc {vdd} ac 1 pwl(0 0 100n {vdd})
 xdut port 0 dincap_decap
 
+* Magic's extraction for this kit draws no well junction, so the junction of the drawn well
+* (24.02 x 23.23 um) is added here. The kit's nearest model is the isolation well's diode to the
+* substrate. It must follow the well when the layout changes.
+xwell port 0 ddnwpsub w=24.02u l=23.23u
+
 .options method=gear reltol=1e-4
 .save i(VP)
 .control

@@ -1,7 +1,7 @@
 # dincap_decap: one PMOS in inversion under a VDD and VSS comb on Metal1 to Metal4
 
 # Device size (um), as in the schematic
-set w 21.4
+set w 21.13
 set l 1.0
 set nf 16
 
