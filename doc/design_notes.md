@@ -652,3 +652,29 @@ The first CI run with the four-high stage extracted (commit 1656f81) took 43.2 m
 The CI run of commit 0f8437c took 32.3 minutes of wall time against 22.5 minutes at commit ee87867, and the enable run at slow, which ends last, took 1347 s of analysis time against 612 s. Alone on the machine, the slow enable deck of the CI run of commit ee87867 ran in 368 s and that of commit 0f8437c in 818 s, with the same readings. Both took the same steps (24,630 and 24,680 Newton iterations, 7,067 and 7,082 time points, printed by `rusage all`), so each iteration cost 2.2 times as much. We swapped cells between the two decks and ran them by hand. The ee87867 reference in the new deck ran in 343 s, the new reference in the old deck in 858 s, the old reference with only RC and R0 at their new lengths in 768 s, and the old reference with MPSD three times as wide in 353 s. The old reference's netlist with the new resistor values is just as slow as the new extraction, so the cost is not in any one device. The default sparse solver picks its pivots from the matrix values, and with two macros and the logic in one matrix its fill-in changes a lot for small changes of the circuit.
 
 With `.options klu` the new slow deck ran in 304 s and the old one in 289 s, with the same iterations and time points, and t_on read 179.488 ns in all four runs, and the final Ceff 13.725564 pF against 13.725566 pF. The enable testbench now selects KLU (`signoff sim -j 1 signoff/dincap.toml enable --corner slow --samples 0`, 316 s, 179.488 ns, 13.726 pF). On the compression deck at slow, 105 C and 1.08 V KLU took 49.6 s, as the default solver did, and on the LFSR deck at slow 480 s against 505 s with the same peak-to-peak readings, so the other testbenches keep the default solver.
+
+## Port decap: the gate capacitance alone fills its window
+
+The port decap must read 4.8 to 5.2 pF at every corner and range end, which is 5.0 pF within 4%. The PMOS gate alone moves almost that much. With the gate and the well junction but without any wiring (`signoff sim signoff/dincap.toml decap --corner tt,slow,fast --schematic -j 2`, commit 31164e5), the cell read 4.221 pF at tt, 4.051 pF at slow, 105 C and 1.08 V (-4.0%) and 4.374 pF at fast, -20 C and 1.08 V (+3.6%). The slow and fast corners scale the oxide thickness by 1.04 and 0.96, and the inversion capacitance falls by about 2% from -20 to 105 C. Centred at 5.0 pF, the gate alone would have met both ends with no margin at all.
+
+The well junction was suspected first, because it also sits across the port and is voltage dependent. It is not what moves. The kit's isolation-well diode, sized to the drawn well, gives 54 to 58 fF, which moves by 3 fF over the supply range, or 0.06% of the cell.
+
+The fix is a capacitance that follows neither process nor temperature. Metal1 lines over every gate carry VSS between the VDD diffusion stripes, and Metal2 to Metal4 form an alternating VDD and VSS comb of 0.21 um lines at 0.21 um spacing over the whole device. Metal5 is left free for the MIM plates above. The extraction gives this comb 0.95 pF, a fifth of the cell, and the extracted cell now reads 5.007 pF at tt, 4.847 pF at slow, 105 C and 1.08 V (-3.2%) and 5.151 pF at fast, -20 C and 1.08 V (+2.9%) (`signoff sim signoff/dincap.toml decap --corner tt,slow,fast -j 2`, commit 31164e5). Note that the comb's value rests on Magic's sidewall coefficients, and the kit's extraction does not move them with the metal stack's process spread.
+
+## Port decap: no well junction in the extracted netlist
+
+Magic's extraction for this kit writes no capacitance or diode for the well (its extraction rules leave the well capacitances to be done), so the extracted port decap holds only its 16 fingers and one 0.95 pF wiring capacitor. With 21.4 um fingers the extracted cell was centred at 5.002 pF and read 5.149 pF at fast, -20 C and 1.08 V (`signoff sim signoff/dincap.toml decap --corner tt,slow,fast --at vdd=1.08,1.32 --at temp=-20,105 -j 2`, commit 1724177). The junction's 57 fF at that point would have taken the real cell to about 5.21 pF, over the 5.2 pF limit.
+
+The decap testbench now adds the kit's isolation-well diode (ddnwpsub) with the size of the drawn well, 24.02 x 23.23 um, beside the extracted cell, and the fingers were shortened to 21.13 um to centre the sum at 5.0 pF. The other testbenches still see the extracted cell without the junction, which is 0.5% of 12 pF. The testbench's well size must be changed with the layout.
+
+## Port decap: a floating well reads as a good cell
+
+With the bulk moved to a net of its own in the schematic, the decap testbench read 4.204 pF at tt and 4.257 pF at fast against about 4.21 pF with the well tied (working tree before commit 1724177, 342.4 um of gate, no comb). The inverted channel is fed from the source and drain, so the capacitance does not depend on the well. A gate on VDD read 0 pF and a source and drain left open 0.65 pF, which both fail cmos_min with the comb's 0.95 pF added. The floating well is therefore caught by LVS instead. The core configuration plants it as the layout fault floating_decap_well (the guard ring left off), and `signoff run -j 2 signoff/dincap_core.toml` at commit 31164e5 passes both of its faults.
+
+## Port decap: first drawing
+
+Magic's own DRC on the first drawing found the Metal2 pads of the tie vias below the minimum area (M2.d, 0.3 x 0.3 um) and the Metal1 lines over the gates running 0.07 um past the gate straps, 0.18 um from each other (M1.b). The pads are now 0.3 x 0.5 um and the lines end at the straps' outer edge. The cell then passed the kit's DRC, LVS, LU.b and the wide-metal rules (`signoff run -j 2 signoff/dincap_core.toml` and `make rules`, commit 31164e5, 615.63 um²).
+
+## Comparison sweeps
+
+The first fine sweeps of the comparison deck took floor((stop - start) / 5 kHz) + 1 points, which made steps of 5.013 kHz, and doc/plots/compare.py refused them. The deck now rounds the count up, so each step is 5 kHz or less.
