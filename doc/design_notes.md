@@ -669,11 +669,11 @@ The decap testbench now adds the kit's isolation-well diode (ddnwpsub) with the 
 
 ## Port decap: a floating well reads as a good cell
 
-With the bulk moved to a net of its own in the schematic, the decap testbench read 4.204 pF at tt and 4.257 pF at fast against about 4.21 pF with the well tied (working tree before commit 1724177, 342.4 um of gate, no comb). The inverted channel is fed from the source and drain, so the capacitance does not depend on the well. A gate on VDD read 0 pF and a source and drain left open 0.65 pF, which both fail cmos_min with the comb's 0.95 pF added. The floating well is therefore caught by LVS instead. The core configuration plants it as the layout fault floating_decap_well (the guard ring left off), and `signoff run -j 2 signoff/dincap_core.toml` at commit 31164e5 passes both of its faults.
+With the bulk moved to a net of its own in the schematic, the decap testbench read 4.204 pF at tt and 4.257 pF at fast against about 4.21 pF with the well tied (working tree before commit 1724177, 342.4 um of gate, no comb). The inverted channel is fed from the source and drain, so the capacitance does not depend on the well. A gate on VDD read 0 pF and a source and drain left open 0.65 pF, which both fail cmos_min with the comb's 0.95 pF added. The floating well is therefore caught by LVS instead. The core configuration plants it as the layout fault floating_decap_well (the guard ring left off), and `signoff run -j 2 signoff/dincap_core.toml` at commit e391621 passes both of its faults.
 
 ## Port decap: first drawing
 
-Magic's own DRC on the first drawing found the Metal2 pads of the tie vias below the minimum area (M2.d, 0.3 x 0.3 um) and the Metal1 lines over the gates running 0.07 um past the gate straps, 0.18 um from each other (M1.b). The pads are now 0.3 x 0.5 um and the lines end at the straps' outer edge. The cell then passed the kit's DRC, LVS, LU.b and the wide-metal rules (`signoff run -j 2 signoff/dincap_core.toml` and `make rules`, commit 31164e5, 615.63 um²).
+Magic's own DRC on the first drawing found the Metal2 pads of the tie vias below the minimum area (M2.d, 0.3 x 0.3 um) and the Metal1 lines over the gates running 0.07 um past the gate straps, 0.18 um from each other (M1.b). The pads are now 0.3 x 0.5 um and the lines end at the straps' outer edge. The cell then passed the kit's DRC, LVS, LU.b and the wide-metal rules (`signoff run -j 2 signoff/dincap_core.toml` and `make rules`, commit e391621, 615.63 um²).
 
 ## Comparison sweeps
 
