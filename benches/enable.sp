@@ -126,6 +126,10 @@ while k < windows
   end
   let k = k + 1
 end
+* an active part under 1 pF never started, so it counts as never settled
+if active_final < 1e-12
+  let settled_active = windows
+end
 let t_on_active_ns = 1e9*(centre[start] + (settled_active - start)*window_s - edge)
 let ceff_charge_pf = 1e12*ceff_charge
 let charge_windows = charged
