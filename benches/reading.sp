@@ -18,7 +18,7 @@ VT1 trim1x 0 {vdd*(floor(code/2)-2*floor(code/4))}
 RT1 trim1x trim1 1k
 VT2 trim2x 0 {vdd*floor(code/4)}
 RT2 trim2x trim2 1k
-VTIN tinx 0 dc {vdd} ac {testmode}
+VTIN tinx 0 dc 0 ac {testmode}
 RTIN tinx tin 50
 RPAD atest 0 1meg
 CPAD atest 0 2p

@@ -53,22 +53,22 @@ cenb_standby enb_standby 0 20f
 cchgi_standby chgi_standby 0 20f
 cchgb_standby chgb_standby 0 20f
 
-* Test tone input, idling at the VDD level
-vtin tin_source 0 {vdd}
+* Test tone input, idling at the VSS level
+vtin tin_source 0 0
 rtin_normal tin_source tin_normal 50
 rtin_test tin_source tin_sense 50
 vsense_tin tin_sense tin_test 0
 rtin_standby tin_source tin_standby 50
 
-* TOP with the coupling capacitor and a load that draws the measuring current
+* TOP with the coupling capacitor and a load from the supply that drives the measuring current
 * (about 0.6 mA through the mux, 55 uA through the TIN gate)
 ctop_normal top_normal 0 1.5p
-rload_normal top_normal top_sense 2k
-vsense_top top_sense 0 0
+rload_normal supply top_sense 2k
+vsense_top top_sense top_normal 0
 ctop_test top_test 0 1.5p
-rload_test top_test 0 20k
+rload_test supply top_test 20k
 ctop_standby top_standby 0 1.5p
-rload_standby top_standby 0 2k
+rload_standby supply top_standby 2k
 
 * Amplifier output near 0.8 V through its output resistance
 vout out_source 0 {out_level}
@@ -94,8 +94,8 @@ tran 0.1n 400n
 let last = length(time) - 1
 
 * On-resistances at the end of the run
-let mux = (v(vdd_normal) - v(top_normal)) / i(vsense_top)
-let tin = (v(tin_test) - v(top_test)) / i(vsense_tin)
+let mux = (v(top_normal) - v(vss_normal)) / i(vsense_top)
+let tin = (v(top_test) - v(tin_test)) / -i(vsense_tin)
 let atest = (v(out_test) - v(atest_test)) / i(vsense_out)
 let mux_ron_ohm = mux[last]
 let tin_ron_ohm = tin[last]
@@ -105,7 +105,7 @@ print mux_ron_ohm tin_ron_ohm atest_ron_ohm
 * ATEST gate leakage in normal mode, read from the pad resistor
 let leak = 1e3 * v(atest_normal)
 let atest_leak_na = leak[last]
-let standby = 1e3 * (v(vdd_standby) - v(top_standby))
+let standby = 1e3 * (v(top_standby) - v(vss_standby))
 let standby_top_drop_mv = standby[last]
 print atest_leak_na standby_top_drop_mv
 

@@ -28,19 +28,21 @@ vtrim2 trim2_feed 0 dc {vdd}
 rtrim2 trim2_feed trim2 1k
 
 * Idle test input and pad
-vtin tin_feed 0 dc {vdd}
+vtin tin_feed 0 dc 0
 rtin tin_feed tin 50
 cpad atest vss 2p
 rpad atest vss 1meg
 
 xdut vdd vss en test chg trim0 trim1 trim2 tin atest dincap
 
-.save v(xdut.inp) v(xdut.vb)
+.save v(xdut.inp) v(xdut.inn) v(xdut.vb)
 .tran 0.1n {tstop} 0 1n
 
-* INP over the whole run
+* INP and INN over the whole run
 .meas tran inp_min_v min v(xdut.inp)
 .meas tran inp_max_v max v(xdut.inp)
+.meas tran inn_min_v min v(xdut.inn)
+.meas tran inn_max_v max v(xdut.inn)
 
 * VB 320 ns after each TEST change, against the settled value of the new mode
 .meas tran vb_entry find v(xdut.vb) at={tentry+tcycle+320n}

@@ -16,15 +16,17 @@ T {Coupling capacitors} -240 -650 0 0 0.5 0.5 {}
 C {sg13g2_pr/cap_cmim.sym} -240 -540 0 0 {name=C1 model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
 N -240 -570 -240 -600 {lab=INP}
 C {lab_pin.sym} -240 -600 0 1 {name=l1 sig_type=std_logic lab=INP}
-N -240 -510 -240 -480 {lab=TOP}
-C {lab_pin.sym} -240 -480 0 1 {name=l2 sig_type=std_logic lab=TOP}
+N -240 -510 -240 -480 {lab=VDD}
+C {lab_pin.sym} -240 -480 0 1 {name=l2 sig_type=std_logic lab=VDD}
 T {1.5 pF, 1000 um2 at 1.5 fF/um2.
-PLUS (top plate) on the high-impedance input.} -100 -570 0 0 0.25 0.25 {}
+PLUS (top plate) on the high-impedance input.
+C2's lower plate is TOP, on VSS through the test mux except in test mode,
+so the test tone moves the inputs' common mode against the tail as the droop does.} -100 -570 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -240 -360 0 0 {name=C2 model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
 N -240 -390 -240 -420 {lab=INN}
 C {lab_pin.sym} -240 -420 0 1 {name=l3 sig_type=std_logic lab=INN}
-N -240 -330 -240 -300 {lab=VSS}
-C {lab_pin.sym} -240 -300 0 1 {name=l4 sig_type=std_logic lab=VSS}
+N -240 -330 -240 -300 {lab=TOP}
+C {lab_pin.sym} -240 -300 0 1 {name=l4 sig_type=std_logic lab=TOP}
 T {Input bias} 520 -650 0 0 0.5 0.5 {}
 C {sg13g2_pr/rhigh.sym} 520 -540 0 0 {name=R1 w=0.5e-6 l=47e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 520 -570 520 -600 {lab=INP}

@@ -117,7 +117,7 @@ C {lab_pin.sym} 420 330 0 1 {name=l61 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 300 0 1 {name=l62 sig_type=std_logic lab=VSS}
 T {clamp vn to VSS in standby} 520 280 0 0 0.25 0.25 {}
 T {Tail line with trim} 1000 -440 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MPTD l=1u w=240u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MPTD l=1u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 1 {name=l63 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 -300 0 0 {name=l64 sig_type=std_logic lab=vptr}
 C {lab_pin.sym} 1020 -270 0 1 {name=l65 sig_type=std_logic lab=tcr}
@@ -135,40 +135,40 @@ C {lab_pin.sym} 980 -60 0 0 {name=l72 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} 1020 -30 0 1 {name=l73 sig_type=std_logic lab=xs}
 C {lab_pin.sym} 1020 -60 0 1 {name=l74 sig_type=std_logic lab=VSS}
 T {holds the sink VDS off VDD; on vcg, since vnc leaves the sinks in triode when cold} 1120 -80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 60 0 0 {name=MTB l=2u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 60 0 0 {name=MTB l=2u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 30 0 1 {name=l75 sig_type=std_logic lab=xs}
 C {lab_pin.sym} 980 60 0 0 {name=l76 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 1020 90 0 1 {name=l77 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 60 0 1 {name=l78 sig_type=std_logic lab=VSS}
-T {base, 12 units of 1u/2u} 1120 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 180 0 0 {name=MT0 l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {base, 3 units of 1u/2u, so codes 1 to 6 span 2.25 in current} 1120 40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 180 0 0 {name=MT0 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 150 0 1 {name=l79 sig_type=std_logic lab=xs}
 C {lab_pin.sym} 980 180 0 0 {name=l80 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 1020 210 0 1 {name=l81 sig_type=std_logic lab=t0}
 C {lab_pin.sym} 1020 180 0 1 {name=l82 sig_type=std_logic lab=VSS}
-T {bit 0, 2 units} 1120 160 0 0 0.25 0.25 {}
+T {bit 0, 1 unit} 1120 160 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MT0S l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 1 {name=l83 sig_type=std_logic lab=t0}
 C {lab_pin.sym} 980 300 0 0 {name=l84 sig_type=std_logic lab=TRIM0}
 C {lab_pin.sym} 1020 330 0 1 {name=l85 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 300 0 1 {name=l86 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 420 0 0 {name=MT1 l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 420 0 0 {name=MT1 l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 390 0 1 {name=l87 sig_type=std_logic lab=xs}
 C {lab_pin.sym} 980 420 0 0 {name=l88 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 1020 450 0 1 {name=l89 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 1020 420 0 1 {name=l90 sig_type=std_logic lab=VSS}
-T {bit 1, 4 units} 1120 400 0 0 0.25 0.25 {}
+T {bit 1, 2 units} 1120 400 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 540 0 0 {name=MT1S l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 510 0 1 {name=l91 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 980 540 0 0 {name=l92 sig_type=std_logic lab=TRIM1}
 C {lab_pin.sym} 1020 570 0 1 {name=l93 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 540 0 1 {name=l94 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 660 0 0 {name=MT2 l=2u w=9u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 660 0 0 {name=MT2 l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 630 0 1 {name=l95 sig_type=std_logic lab=xs}
 C {lab_pin.sym} 980 660 0 0 {name=l96 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 1020 690 0 1 {name=l97 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 1020 660 0 1 {name=l98 sig_type=std_logic lab=VSS}
-T {bit 2, 9 units, since the gain rises more slowly than the current} 1120 640 0 0 0.25 0.25 {}
+T {bit 2, 4 units} 1120 640 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 780 0 0 {name=MT2S l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 750 0 1 {name=l99 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 980 780 0 0 {name=l100 sig_type=std_logic lab=TRIM2}
@@ -259,14 +259,14 @@ C {sg13g2_pr/rppd.sym} 2800 -180 0 0 {name=R0 w=1e-6 l=54.8e-6 model=rppd body=V
 C {lab_pin.sym} 2800 -210 0 1 {name=l173 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 2800 -150 0 1 {name=l174 sig_type=std_logic lab=VB}
 T {top of the string, which the start-up senses; takes up what RC gives away} 2920 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 2800 -60 0 0 {name=RB w=1e-6 l=2.85e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2800 -60 0 0 {name=RB w=1e-6 l=3.75e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 -90 0 1 {name=l175 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 2800 -30 0 1 {name=l176 sig_type=std_logic lab=VCAS}
 T {pair VSD, rhigh so the drop holds over temperature} 2920 -80 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2800 60 0 0 {name=RC w=1e-6 l=16.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 60 0 0 {name=RC w=1e-6 l=11.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 30 0 1 {name=l177 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 2800 90 0 1 {name=l178 sig_type=std_logic lab=VSS}
-T {cascode gate, about 0.14 V at tt; short enough to leave the tail 25 mV at slow, fast passives, 105 C and 1.08 V} 2920 40 0 0 0.25 0.25 {}
+T {cascode gate, about 0.09 V at tt, low enough to leave the pair 20 mV at slow, fast passives, 105 C and 1.08 V} 2920 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 180 0 0 {name=MOFB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 150 0 1 {name=l179 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 2780 180 0 0 {name=l180 sig_type=std_logic lab=ENB}

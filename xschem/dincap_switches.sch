@@ -147,19 +147,18 @@ C {lab_pin.sym} 1600 -250 0 1 {name=l63 sig_type=std_logic lab=VSS}
 N 1600 -320 1690 -320 {lab=VSS}
 C {lab_pin.sym} 1690 -320 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {Static CMOS, so no current flows while the inputs sit at the rails.
-MN4 and MP4 are wider because testi drives the 48 um gate of MPTOP.} -240 -40 0 0 0.25 0.25 {}
+MN4 and MP4 drive the gates of MNTIN and MNATEST.} -240 -40 0 0 0.25 0.25 {}
 T {Test mux} -240 20 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -240 180 0 0 {name=MPTOP l=0.13u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -220 150 -220 110 {lab=VDD}
-C {lab_pin.sym} -220 110 0 1 {name=l65 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -260 180 0 0 {name=l66 sig_type=std_logic lab=testi}
+C {sg13g2_pr/sg13_lv_nmos.sym} -240 180 0 0 {name=MNTOP l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -220 150 -220 110 {lab=VSS}
+C {lab_pin.sym} -220 110 0 1 {name=l65 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -260 180 0 0 {name=l66 sig_type=std_logic lab=testb}
 N -220 210 -220 250 {lab=TOP}
 C {lab_pin.sym} -220 250 0 1 {name=l67 sig_type=std_logic lab=TOP}
-N -220 180 -130 180 {lab=VDD}
-C {lab_pin.sym} -130 180 0 1 {name=l68 sig_type=std_logic lab=VDD}
-T {TOP to VDD except in test mode. 56 ohm at ss, 1.08 V, -20 C (limit 100 ohm).
-TOP sees Cc in series with the amplifier input, so the pole is near 11 GHz at ss.
-Against the whole 1.5 pF it would be 1.9 GHz.} -40 150 0 0 0.25 0.25 {}
+N -220 180 -130 180 {lab=VSS}
+C {lab_pin.sym} -130 180 0 1 {name=l68 sig_type=std_logic lab=VSS}
+T {TOP to VSS except in test mode, and in standby. NMOS, since TOP sits at VSS;
+16 um keeps it well inside 100 ohm at ss, 1.08 V, -20 C.} -40 150 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -240 400 0 0 {name=MPTIN l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -220 370 -220 330 {lab=TIN}
 C {lab_pin.sym} -220 330 0 1 {name=l69 sig_type=std_logic lab=TIN}
@@ -168,9 +167,8 @@ N -220 430 -220 470 {lab=TOP}
 C {lab_pin.sym} -220 470 0 1 {name=l71 sig_type=std_logic lab=TOP}
 N -220 400 -130 400 {lab=VDD}
 C {lab_pin.sym} -130 400 0 1 {name=l72 sig_type=std_logic lab=VDD}
-T {TIN to TOP in test mode. TIN idles at VDD, so the PMOS carries the tone.
-670 ohm at ss, pole with 1.5 pF at 160 MHz.} -40 370 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -240 600 0 0 {name=MNTIN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {TIN to TOP in test mode. TIN idles at VSS, so the NMOS carries the tone.} -40 370 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -240 600 0 0 {name=MNTIN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -220 570 -220 530 {lab=TOP}
 C {lab_pin.sym} -220 530 0 1 {name=l73 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} -260 600 0 0 {name=l74 sig_type=std_logic lab=testi}
