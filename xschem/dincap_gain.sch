@@ -14,12 +14,12 @@ C {ipin.sym} -400 -160 0 0 {name=p8 lab=VCAS}
 C {iopin.sym} -400 -130 0 0 {name=p9 lab=ISH}
 C {ipin.sym} -400 -100 0 0 {name=p10 lab=CHGI}
 T {Tail and pair} -200 -440 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -300 0 0 {name=MT l=1u w=960u ng=96 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -300 0 0 {name=MT l=2u w=960u ng=96 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -330 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -220 -300 0 0 {name=l2 sig_type=std_logic lab=VPT}
 C {lab_pin.sym} -180 -270 0 1 {name=l3 sig_type=std_logic lab=ts}
 C {lab_pin.sym} -180 -300 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {10 um fingers like MPTD, 0.44 mA at code 4; no cascode, so the stack is four high; width halved with the current, so its saturation voltage leaves 85 mV at code 7 at 105 C and 1.08 V} -80 -320 0 0 0.25 0.25 {}
+T {10 um fingers like MPTD, 0.44 mA at code 4; no cascode, so the stack is four high; 2 um long to halve the common-mode current of its gds, which leaves 50 mV at code 7 at 105 C and 1.08 V} -80 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -60 0 0 {name=M1 l=0.13u w=192u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -90 0 1 {name=l9 sig_type=std_logic lab=ts}
 C {lab_pin.sym} -220 -60 0 0 {name=l10 sig_type=std_logic lab=INP}
@@ -45,11 +45,11 @@ C {lab_pin.sym} -180 330 0 1 {name=l23 sig_type=std_logic lab=o2}
 C {lab_pin.sym} -180 300 0 1 {name=l24 sig_type=std_logic lab=d2}
 T {matches MC1} -80 280 0 0 0.25 0.25 {}
 T {Loads, bleed and common-mode servo} 400 -440 0 0 0.5 0.5 {}
-C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=RL1 w=1e-6 l=8.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=RL1 w=1e-6 l=8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -330 0 1 {name=l25 sig_type=std_logic lab=O1}
 C {lab_pin.sym} 400 -270 0 1 {name=l26 sig_type=std_logic lab=VSS}
-T {rppd like Rs, so gm RL holds over process; 8.2 um puts the typical die at 12.0 pF between codes 3 and 4} 520 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 400 -180 0 0 {name=RL2 w=1e-6 l=8.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {rppd like Rs, so gm RL holds over process; 8 um puts the typical die at 12.0 pF between codes 3 and 4} 520 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 400 -180 0 0 {name=RL2 w=1e-6 l=8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -210 0 1 {name=l27 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 400 -150 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {matches RL1} 520 -200 0 0 0.25 0.25 {}

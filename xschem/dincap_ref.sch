@@ -117,7 +117,7 @@ C {lab_pin.sym} 420 330 0 1 {name=l61 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 300 0 1 {name=l62 sig_type=std_logic lab=VSS}
 T {clamp vn to VSS in standby} 520 280 0 0 0.25 0.25 {}
 T {Tail line with trim} 1000 -440 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MPTD l=1u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MPTD l=2u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 1 {name=l63 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 -300 0 0 {name=l64 sig_type=std_logic lab=vptr}
 C {lab_pin.sym} 1020 -270 0 1 {name=l65 sig_type=std_logic lab=tcr}
@@ -259,14 +259,14 @@ C {sg13g2_pr/rppd.sym} 2800 -180 0 0 {name=R0 w=1e-6 l=54.8e-6 model=rppd body=V
 C {lab_pin.sym} 2800 -210 0 1 {name=l173 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 2800 -150 0 1 {name=l174 sig_type=std_logic lab=VB}
 T {top of the string, which the start-up senses; takes up what RC gives away} 2920 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 2800 -60 0 0 {name=RB w=1e-6 l=3.75e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2800 -60 0 0 {name=RB w=1e-6 l=4.15e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 -90 0 1 {name=l175 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 2800 -30 0 1 {name=l176 sig_type=std_logic lab=VCAS}
 T {pair VSD, rhigh so the drop holds over temperature} 2920 -80 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2800 60 0 0 {name=RC w=1e-6 l=11.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 60 0 0 {name=RC w=1e-6 l=9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 30 0 1 {name=l177 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 2800 90 0 1 {name=l178 sig_type=std_logic lab=VSS}
-T {cascode gate, about 0.09 V at tt, low enough to leave the pair 20 mV at slow, fast passives, 105 C and 1.08 V} 2920 40 0 0 0.25 0.25 {}
+T {cascode gate, about 0.07 V at tt, low enough to leave the pair 18 mV at code 0 at slow, fast passives, 105 C and 1.08 V} 2920 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 180 0 0 {name=MOFB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 150 0 1 {name=l179 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 2780 180 0 0 {name=l180 sig_type=std_logic lab=ENB}
