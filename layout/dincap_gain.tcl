@@ -7,8 +7,8 @@ file delete -force $gds
 
 # Device sizes (um), w per finger
 set mt_w 10.0
-set mt_l 1.0
-set mt_nf 192
+set mt_l 2.0
+set mt_nf 96
 set mt_rows 6
 set pair_w 6.0
 set pair_l 0.13
@@ -25,7 +25,7 @@ set mb_rows 2
 set mcs_w 2.0
 set mcs_l 0.13
 set rl_w 1.0
-set rl_l 12.6
+set rl_l 8.0
 set rl_segments 2
 set rs_w 0.5
 set rs_l 60.0

@@ -17,7 +17,7 @@ set logic {
     {MP5B 2 MN5B 2 EN    CHGB}
     {MP6  2 MN6  1 CHGB  CHGI}
 }
-set w_top 6.0
+set w_top 2.0
 set nf_top 8
 set w_ptin 4.0
 set w_ntin 2.0
@@ -161,36 +161,33 @@ foreach {upper lower output} {MP3A MP3B testb MP5A MP5B CHGB} {
     line $xd [expr {[track_y $output] - 0.2}] [expr {$pbot + 0.1}]
 }
 
-# MPTOP
-device MPTOP sg13_lv_pmos $x_top [expr {$pbot + $w_top / 2}] $w_top $nf_top
+# MNTOP
+device MNTOP sg13_lv_nmos $x_top [expr {$ntop - $w_top / 2}] $w_top $nf_top
 set x_west [expr {$x_top - $nf_top / 2 * $finger}]
 set x_east [expr {$x_top + $nf_top / 2 * $finger}]
+set top_bot [expr {$ntop - $w_top + 0.2}]
+set top_strap [expr {$ntop - 0.2}]
 
-# Drains on the TOP strap, sources up to VDD
+# Drains on a TOP strap over the device, sources down to VSS
 for {set j 0} {$j <= $nf_top} {incr j} {
     set x [expr {$x_west + $j * $finger}]
     if {$j % 2 == 0} {
-        via_column $x $strap_bot $strap_top
+        via_column $x $top_bot $top_strap
     } else {
-        line $x [expr {$pbot + $w_top - 0.1}] [expr {$vdd_bot + 0.1}]
-        via_column $x $vdd_strap [expr {$pbot + $w_top - 0.07}]
+        line $x [expr {$vss_top - 0.1}] [expr {$ntop - $w_top + 0.1}]
     }
 }
 
-# Wide TOP strap out to MPTIN
-rect m2 [expr {$x_west - 0.15}] $strap_bot [expr {$x_tin - $stripe + 0.15}] $strap_top
-
-# Wide VDD strap into the rail
-rect m2 [expr {$x_west - 0.15}] $vdd_strap [expr {$x_east + 0.15}] $vdd_top
-rect via1 $x_west [expr {$vdd_bot + 0.1}] $x_east [expr {$vdd_top - 0.1}]
+# TOP strap out to the TIN T-gate
+rect m2 [expr {$x_west - 0.15}] $top_bot [expr {$x_tin - $stripe + 0.15}] $top_strap
 
 # Gate bar
 set x_gate [expr {($nf_top - 1) / 2.0 * $finger + $half_poly}]
-rect poly [expr {$x_top - $x_gate}] [expr {$pbot - 0.6}] [expr {$x_top + $x_gate}] [expr {$pbot - 0.15}]
-rect pc [expr {$x_top - 0.08}] [expr {$pbot - 0.5}] [expr {$x_top + 0.08}] [expr {$pbot - 0.34}]
-line $x_top [expr {[track_y testi] - 0.15}] [expr {$pbot - 0.29}]
-via1 $x_top [track_y testi]
-reach testi $x_top
+rect poly [expr {$x_top - $x_gate}] [expr {$ntop + 0.15}] [expr {$x_top + $x_gate}] [expr {$ntop + 0.6}]
+rect pc [expr {$x_top - 0.08}] [expr {$ntop + 0.34}] [expr {$x_top + 0.08}] [expr {$ntop + 0.5}]
+line $x_top [expr {$ntop + 0.29}] [expr {[track_y testb] + 0.15}]
+via1 $x_top [track_y testb]
+reach testb $x_top
 
 # TIN T-gate
 # Both stripes of a T-gate cross the channel. Its gates are contacted east
@@ -200,7 +197,7 @@ device MPTIN sg13_lv_pmos $x_tin [expr {$pbot + $w_ptin / 2}] $w_ptin
 device MNTIN sg13_lv_nmos $x_tin [expr {$ntop - $w_ntin / 2}] $w_ntin
 line [expr {$x_tin - $stripe}] [expr {$ntop - 0.1}] [expr {$pbot + 0.1}]
 line [expr {$x_tin + $stripe}] [expr {$ntop - 0.1}] [expr {$pbot + 0.1}]
-via_column [expr {$x_tin - $stripe}] $strap_bot $strap_top
+via_column [expr {$x_tin - $stripe}] $top_bot $top_strap
 
 set x_pad [expr {$x_tin + $tgate_pad}]
 rect poly [expr {$x_tin - $half_poly}] [expr {[track_y testb] - 0.15}] [expr {$x_tin + $half_poly}] [expr {$pbot - 0.1}]
@@ -260,7 +257,7 @@ foreach net {EN TEST CHG} {
 }
 set x [expr {$x_tin + $stripe}]
 pin 6 TIN m1 [expr {$x - $half_m1}] [expr {$y_mid - 0.2}] [expr {$x + $half_m1}] [expr {$y_mid + 0.2}]
-pin 7 TOP m2 [expr {$x_top - 0.5}] $strap_bot [expr {$x_top + 0.5}] $strap_top
+pin 7 TOP m2 [expr {$x_top - 0.5}] $top_bot [expr {$x_top + 0.5}] $top_strap
 pin 8 OUT m1 [expr {$x_atest - $half_m1}] [expr {$y_mid - 0.2}] [expr {$x_atest + $half_m1}] [expr {$y_mid + 0.2}]
 pin 9 ATEST m2 [expr {$x_atest - 0.3}] $strap_bot [expr {$x_atest + 0.3}] $strap_top
 set index 10

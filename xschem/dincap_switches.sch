@@ -168,7 +168,7 @@ C {lab_pin.sym} -220 470 0 1 {name=l71 sig_type=std_logic lab=TOP}
 N -220 400 -130 400 {lab=VDD}
 C {lab_pin.sym} -130 400 0 1 {name=l72 sig_type=std_logic lab=VDD}
 T {TIN to TOP in test mode. TIN idles at VSS, so the NMOS carries the tone.} -40 370 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -240 600 0 0 {name=MNTIN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -240 600 0 0 {name=MNTIN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -220 570 -220 530 {lab=TOP}
 C {lab_pin.sym} -220 530 0 1 {name=l73 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} -260 600 0 0 {name=l74 sig_type=std_logic lab=testi}
