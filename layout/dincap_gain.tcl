@@ -25,7 +25,7 @@ set mb_rows 2
 set mcs_w 2.0
 set mcs_l 0.13
 set rl_w 1.0
-set rl_l 8.0
+set rl_l 6.8
 set rl_segments 2
 set rs_w 0.5
 set rs_l 60.0

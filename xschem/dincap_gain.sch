@@ -45,11 +45,11 @@ C {lab_pin.sym} -180 330 0 1 {name=l23 sig_type=std_logic lab=o2}
 C {lab_pin.sym} -180 300 0 1 {name=l24 sig_type=std_logic lab=d2}
 T {matches MC1} -80 280 0 0 0.25 0.25 {}
 T {Loads, bleed and common-mode servo} 400 -440 0 0 0.5 0.5 {}
-C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=RL1 w=1e-6 l=8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=RL1 w=1e-6 l=6.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -330 0 1 {name=l25 sig_type=std_logic lab=O1}
 C {lab_pin.sym} 400 -270 0 1 {name=l26 sig_type=std_logic lab=VSS}
-T {rppd like Rs, so gm RL holds over process; 8 um puts the typical die at 12.0 pF between codes 3 and 4} 520 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 400 -180 0 0 {name=RL2 w=1e-6 l=8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {rppd like Rs, so gm RL holds over process; 6.8 um puts the extracted typical die at 12.0 pF between codes 3 and 4} 520 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 400 -180 0 0 {name=RL2 w=1e-6 l=6.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -210 0 1 {name=l27 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 400 -150 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {matches RL1} 520 -200 0 0 0.25 0.25 {}
