@@ -652,3 +652,58 @@ The first CI run with the four-high stage extracted (commit 1656f81) took 43.2 m
 The CI run of commit 0f8437c took 32.3 minutes of wall time against 22.5 minutes at commit ee87867, and the enable run at slow, which ends last, took 1347 s of analysis time against 612 s. Alone on the machine, the slow enable deck of the CI run of commit ee87867 ran in 368 s and that of commit 0f8437c in 818 s, with the same readings. Both took the same steps (24,630 and 24,680 Newton iterations, 7,067 and 7,082 time points, printed by `rusage all`), so each iteration cost 2.2 times as much. We swapped cells between the two decks and ran them by hand. The ee87867 reference in the new deck ran in 343 s, the new reference in the old deck in 858 s, the old reference with only RC and R0 at their new lengths in 768 s, and the old reference with MPSD three times as wide in 353 s. The old reference's netlist with the new resistor values is just as slow as the new extraction, so the cost is not in any one device. The default sparse solver picks its pivots from the matrix values, and with two macros and the logic in one matrix its fill-in changes a lot for small changes of the circuit.
 
 With `.options klu` the new slow deck ran in 304 s and the old one in 289 s, with the same iterations and time points, and t_on read 179.488 ns in all four runs, and the final Ceff 13.725564 pF against 13.725566 pF. The enable testbench now selects KLU (`signoff sim -j 1 signoff/dincap.toml enable --corner slow --samples 0`, 316 s, 179.488 ns, 13.726 pF). On the compression deck at slow, 105 C and 1.08 V KLU took 49.6 s, as the default solver did, and on the LFSR deck at slow 480 s against 505 s with the same peak-to-peak readings, so the other testbenches keep the default solver.
+
+## Gain stage for the hybrid port
+
+With Cmos of about 5 pF at the port, G must come down to about 2.35, so that 12.0 pF = Cpar + Cmos + CL·(1 + G). We took it down with the tail current, which also lowers the enabled current, and left the input coupling alone. The tail is 960 um at 2 um (96 fingers of 10 um) and carries 0.44 mA at code 4 and tt, against 1.29 mA before. The trim mirror is 3 units of 1 um by 2 um with legs of 1, 2 and 4 units, so the tail current runs from 3 to 10 units and codes 1 to 6 span 2.25 in current. MPTD stays at 1/8 of the tail (120 um at 2 um). RL is 6.8 um, which puts the extracted typical die at 12.0 pF between codes 3 and 4.
+
+The pair stays at 192 um. At the lower current it sits near weak inversion already (gm/Id about 19 at tt), and in hand-run decks on signoff's tt header with the netlists of commit f1ec39e edited by hand, a 288 um pair raised gm by 9% and lowered h_in by the same 9% (0.795 to 0.722), so G and the trim span did not move (1.574 and 1.585). G now follows the tail current as about the 0.6th power, and codes 1 to 6 span 1.58 to 1.68 in the test-mode gain at 27 C and 1.2 V (reading bench, below).
+
+The lower current left the pair with less VSD, because its VSG fell by about 40 mV. RC went from 16.2 to 9.0 um and RB from 2.85 to 4.15 um, which lowers VCAS by about 60 mV and keeps VB where it was. The tail's halved current density left it far more room at the hot low-supply crossing (85 mV at code 7 with the 1 um tail, against -13.6 mV on the old stage in the same decks), and the 2 um tail of the next section takes some of it back.
+
+Figures on the schematic and the extracted core, commit a35c041:
+
+| Figure | Command | Result |
+|---|---|---|
+| Ceff at 50 MHz, codes 0 to 7, tt, extracted | `signoff sim -j 2 signoff/dincap.toml codes reading --corner tt,slow,fast --samples 0` | 10.30, 10.94, 11.48, 11.96, 12.38, 12.76, 13.11, 13.42 pF |
+| the same, schematic | `signoff sim signoff/dincap.toml codes --corner tt --schematic --samples 0` | 9.93, 10.52, 11.02, 11.46, 11.85, 12.19, 12.51, 12.80 pF |
+| test-mode gain, codes 1 and 6, extracted (tt, slow, fast) | as the first line | 1.551 and 2.542, 1.544 and 2.595, 1.543 and 2.463 |
+| h_in at 50 MHz, extracted (tt, slow, fast) | `signoff sim -j 2 signoff/dincap.toml reading codes input --corner tt,slow,fast --samples 0`, commit 08c589c | 0.817, 0.848, 0.772 |
+| enabled current (tt, slow, fast), extracted | `signoff sim -j 2 signoff/dincap.toml ac drift compression idd testmode switches startup --corner tt,slow,fast --samples 0` | 1.32, 0.73, 2.28 mA |
+| standby at fast, worse of codes 4 and 7, extracted | as above | 0.93 uA |
+
+The extracted core reads about 0.4 pF more than the schematic at every code, and G about 4% higher at code 4 (h_in 0.817 against 0.793), so the schematic's typical die reaches 12.0 pF between codes 4 and 5. We set RL from the extracted core, as the trim target is.
+
+## Test tone on C2's lower plate
+
+The reading bench (benches/reading.sp) reads, at 27 C and 1.2 V and each code, the in-use G = -v(OUT)/v(VDD) at 10 MHz and the test-mode gain v(ATEST)/v(TIN) at 10 MHz. On the stage of commit f1ec39e (schematic, `signoff sim -j 2 signoff/dincap.toml reading --corner tt,slow,fast --schematic --samples 0`) their ratio was 0.903 to 0.913 at every corner. A hand-run deck at tt, code 4, showed why. The difference O1 - O2 was the same in use and in test mode (12.02 and 12.00 per volt), while the mean of O1 and O2 was +0.28 per volt in use and -0.30 in test mode. In use, the droop moves the tail's source against ts, and in test mode TIN moved INP and so ts, while VDD stayed quiet. The two common-mode terms had opposite signs and added up to the 9% error.
+
+C1 now sits directly on VDD, and C2's lower plate (TOP) goes to VSS through MNTOP (16 um NMOS, gate on testb) except in test mode, when the TIN T-gate connects it to TIN. TIN idles at VSS. The tone then moves INN, and the inputs' common mode moves against the tail as the droop does, so the common-mode term has the same sign in both modes. With the resized stage of the previous section the ratio became 0.979 to 0.998 at tt and 0.978 to 1.002 at slow and fast (reading bench, schematic, commit 3b7a339), and 0.972 to 1.000 at both crossings (hand-run decks at 27 C and 1.2 V on the same netlists). The test-mode gain is now positive, since OUT follows TIN. Test-mode entry and exit no longer step the plate at all, because TIN and VSS sit at the same level.
+
+| Figure | Command | Result |
+|---|---|---|
+| mux resistance, slow, extracted | `signoff sim -j 2 signoff/dincap.toml ac drift compression idd testmode switches startup --corner tt,slow,fast --samples 0`, commit a35c041 | 51.5 ohm (42.1 at tt) |
+| INP and INN over test entry and exit, extracted | as above | 0.201 to 0.338 V |
+| VB error 320 ns after a TEST change, extracted | as above | 0.030 mV at worst |
+| reading ratio, codes 0 to 7, extracted (tt, slow, fast) | `signoff sim -j 2 signoff/dincap.toml codes reading --corner tt,slow,fast --samples 0`, commit a35c041 | 0.980 to 1.003, 0.977 to 1.006, 0.981 to 0.998 |
+| reading ratio over ten mismatch samples a corner, schematic | `signoff sim -j 2 signoff/dincap.toml reading --corner tt,slow,fast --schematic`, commit a89ac1e | 0.977 to 1.006, span at least 1.560 |
+
+We also made the tail 2 um long (MPTD with it). That halves its gds, and with it both the common-mode term and the test-mode reading's error at the slow die with fast passives, which read 0.969 at code 0 with the 1 um tail and 0.977 with the 2 um tail (schematic, `signoff sim -j 2 signoff/dincap_crossings.toml reading --corner slow_passives_bcs,fast_passives_wcs --schematic --samples 0`, commits b0cd8b6 and 6f21a31).
+
+## No common-mode loop at O1
+
+We did not build a fast common-mode loop onto the bleeds. A loop that senses the mean of O1 and O2 and corrects it with sinks at O1 and O2 has a loop gain of about α·gm_x·RL, where α is the sense divider (about 0.6 with sense capacitors small enough for the O1 pole). With the sinks near weak inversion, gm_x·RL is about I_x·RL/(n·UT), so a loop gain of 4 needs I_x·RL near 0.2 V on each side, beside the 0.2 V that O1's own level takes from I·RL. The pair's gain is gm·RL/2 at about the same inversion level, so G = 2.35 allows I·RL of only about 0.5 V on each side at code 4 and 0.22 V at code 0. So there is not enough current for the sinks at the low codes. Putting the correction sinks at d1 instead adds the cascode's pole at its source (gm_c over about 0.6 pF, near 450 MHz) to the loop, and a loop gain of 4 at 50 MHz would then cross unity near 1 GHz with two poles below it.
+
+With the tone on C2 the common-mode term matters far less to the drift. At code 4, in hand-run decks at the drift bench's points (schematic of commit 6f21a31), the in-use G over the test-mode gain changes by -0.5% of G at slow, -20 C, 1.08 V, +0.8% at fast, 105 C, 1.08 V, and +0.65% at slow transistors with fast passives, 105 C, 1.08 V, each against its own corner at 27 C and 1.2 V. That is at most 0.3% of Ceff. The drift that remains comes from the test-mode gain itself (next section).
+
+## Drift on the hybrid port
+
+Attempt numbers go on from "Where the drift and the hot crossing come from". Each attempt was read with `signoff sim -j 2 signoff/dincap.toml drift --corner tt,slow,fast --samples 0 --at vdd=1.08,1.32 --at temp=-20,105` and the same on signoff/dincap_crossings.toml with its two corners, on the schematic (with --schematic) unless said otherwise.
+
+| Attempt | Change | Least drift, macro corners | Least drift, crossings |
+|---|---|---|---|
+| 27 | G near 2.35 from half the tail current (1 um tail), trim of 3 to 10 units, tone on C2 (commit 3b7a339) | 0.957 (slow, -20 C, 1.08 V) | 0.957 (slow transistors, fast passives, 105 C, 1.08 V) |
+| 28 | as 27, tail and MPTD at 2 um, RL 8.0 um (commit 6f21a31) | 0.960 (slow, -20 C, 1.08 V) | |
+| 29 | as 28, RL 6.8 um, extracted (commit a35c041) | 0.960 (slow, -20 C, 1.08 V), 0.969 (fast, 105 C, 1.08 V) | 0.961 (slow transistors, fast passives, 105 C, 1.08 V), 0.970 (same, -20 C, 1.08 V) |
+
+The hot crossing went from 0.867 to 0.961, because the tail's common-mode current no longer differs between the reading and use, and the tail has 50 mV of margin there at code 7. Every 1.32 V point and every 1.08 V point but these three now holds. Since the port is hybrid, an error of G reaches Ceff scaled by about 0.4, and the misses are 9% to 10% drops of G at 1.08 V. Hand-run decks on the schematic of commit 3b7a339 show where they come from. At tt, -20 C, the test-mode gain rises 5.9% from 1.08 to 1.32 V while the tail current rises 4.9%: 3.0% from the beta multiplier (MPB's VSD follows the supply), 1.0% from the NMOS trim mirror and 0.8% from MPTD against the tail. MPTDC cannot hold tcr at ts above about 1.1 V, because the tail's VSD then exceeds its VSG and MPTDC goes into triode (tcr 0.85 V against ts 0.71 V at 1.32 V). The other part is temperature. The pair's gm/Id rises as 1/T near weak inversion while the reference current falls as about T^1.3, so G at 1.2 V is about 4% lower at -20 C than at 27 C at tt. In the same decks a 96 um pair left the drop at tt, -20 C, 1.08 V at 0.924 (0.930 with 192 um), MPA and MPB at 2 um cut the supply slope from 5.5% to 5.0% but moved 1.3% of the drop from the hot end to the cold one, and the 2 um tail cut the slope to 4.8%. The drift rows stay in the pending list with the figures of attempt 29.
