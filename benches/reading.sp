@@ -27,7 +27,8 @@ CPAD atest 0 2p
 set num_threads=1
 let use_gain = vector(8)
 let test_gain = vector(8)
-let ratio = vector(8)
+let ratio_low = vector(8)
+let ratio_high = vector(8)
 foreach c 0 1 2 3 4 5 6 7
 
   * in use, the tone on the port
@@ -37,13 +38,16 @@ foreach c 0 1 2 3 4 5 6 7
   ac lin 1 10meg 10meg
   let use_gain[$c] = -real(v(xdut.out) / v(vdd))
 
-  * test mode, the tone on TIN and a quiet port. A ratio over a test gain below 0.5 reads 0, so
-  * a dead amplifier fails the ratio rows rather than reading two small gains alike.
+  * test mode, the tone on TIN and a quiet port. Over a test gain below 0.5 the ratio reads 0
+  * for the lower row and 1000 for the upper one, so a dead amplifier fails both rather than
+  * reading two small gains alike.
   alterparam testmode=1
   reset
   ac lin 1 10meg 10meg
   let test_gain[$c] = real(v(atest) / v(tin))
-  let ratio[$c] = use_gain[$c] / abs(test_gain[$c]) * (abs(test_gain[$c]) gt 0.5)
+  let live = abs(test_gain[$c]) gt 0.5
+  let ratio_low[$c] = use_gain[$c] / abs(test_gain[$c]) * live
+  let ratio_high[$c] = ratio_low[$c] + 1000 * (1 - live)
 end
 
 let use_gain_0 = use_gain[0]
@@ -55,10 +59,10 @@ let test_gain_3 = test_gain[3]
 let test_gain_4 = test_gain[4]
 let test_gain_6 = test_gain[6]
 let test_gain_7 = test_gain[7]
-let reading_ratio_min = vecmin(ratio)
-let reading_ratio_max = vecmax(ratio)
+let reading_ratio_min = vecmin(ratio_low)
+let reading_ratio_max = vecmax(ratio_high)
 let trim_span = abs(test_gain[6]) / abs(test_gain[1])
-print use_gain test_gain ratio
+print use_gain test_gain ratio_low
 print use_gain_0 use_gain_4 use_gain_7 test_gain_0 test_gain_1 test_gain_3 test_gain_4 test_gain_6 test_gain_7
 print reading_ratio_min reading_ratio_max trim_span
 rusage time
