@@ -668,11 +668,11 @@ Figures on the schematic and the extracted core, commit a35c041:
 | Ceff at 50 MHz, codes 0 to 7, tt, extracted | `signoff sim -j 2 signoff/dincap.toml codes reading --corner tt,slow,fast --samples 0` | 10.30, 10.94, 11.48, 11.96, 12.38, 12.76, 13.11, 13.42 pF |
 | the same, schematic | `signoff sim signoff/dincap.toml codes --corner tt --schematic --samples 0` | 9.93, 10.52, 11.02, 11.46, 11.85, 12.19, 12.51, 12.80 pF |
 | test-mode gain, codes 1 and 6, extracted (tt, slow, fast) | as the first line | 1.551 and 2.542, 1.544 and 2.595, 1.543 and 2.463 |
-| h_in at 50 MHz, extracted (tt, slow, fast) | `signoff sim -j 2 signoff/dincap.toml reading codes input --corner tt,slow,fast --samples 0`, commit 08c589c | 0.817, 0.848, 0.772 |
+| h_in at 50 MHz, extracted (tt, slow, fast) | `signoff sim -j 2 signoff/dincap.toml input --corner tt,slow,fast --samples 0`, commit 0dbaa9a (the circuit of a35c041) | 0.822, 0.851, 0.779 |
 | enabled current (tt, slow, fast), extracted | `signoff sim -j 2 signoff/dincap.toml ac drift compression idd testmode switches startup --corner tt,slow,fast --samples 0` | 1.32, 0.73, 2.28 mA |
 | standby at fast, worse of codes 4 and 7, extracted | as above | 0.93 uA |
 
-The extracted core reads about 0.4 pF more than the schematic at every code, and G about 4% higher at code 4 (h_in 0.817 against 0.793), so the schematic's typical die reaches 12.0 pF between codes 4 and 5. We set RL from the extracted core, as the trim target is.
+The extracted core reads about 0.4 pF more than the schematic at every code, and G about 4% higher at code 4 (h_in 0.817 against 0.793 at tt with 8 um loads, commit 08c589c), so the schematic's typical die reaches 12.0 pF between codes 4 and 5. We set RL from the extracted core, as the trim target is.
 
 ## Test tone on C2's lower plate
 
@@ -707,3 +707,20 @@ Attempt numbers go on from "Where the drift and the hot crossing come from". Eac
 | 29 | as 28, RL 6.8 um, extracted (commit a35c041) | 0.960 (slow, -20 C, 1.08 V), 0.969 (fast, 105 C, 1.08 V) | 0.961 (slow transistors, fast passives, 105 C, 1.08 V), 0.970 (same, -20 C, 1.08 V) |
 
 The hot crossing went from 0.867 to 0.961, because the tail's common-mode current no longer differs between the reading and use, and the tail has 50 mV of margin there at code 7. Every 1.32 V point and every 1.08 V point but these three now holds. Since the port is hybrid, an error of G reaches Ceff scaled by about 0.4, and the misses are 9% to 10% drops of G at 1.08 V. Hand-run decks on the schematic of commit 3b7a339 show where they come from. At tt, -20 C, the test-mode gain rises 5.9% from 1.08 to 1.32 V while the tail current rises 4.9%: 3.0% from the beta multiplier (MPB's VSD follows the supply), 1.0% from the NMOS trim mirror and 0.8% from MPTD against the tail. MPTDC cannot hold tcr at ts above about 1.1 V, because the tail's VSD then exceeds its VSG and MPTDC goes into triode (tcr 0.85 V against ts 0.71 V at 1.32 V). The other part is temperature. The pair's gm/Id rises as 1/T near weak inversion while the reference current falls as about T^1.3, so G at 1.2 V is about 4% lower at -20 C than at 27 C at tt. In the same decks a 96 um pair left the drop at tt, -20 C, 1.08 V at 0.924 (0.930 with 192 um), MPA and MPB at 2 um cut the supply slope from 5.5% to 5.0% but moved 1.3% of the drop from the hot end to the cold one, and the 2 um tail cut the slope to 4.8%. The drift rows stay in the pending list with the figures of attempt 29.
+
+## Other rows on the hybrid-port stage
+
+Extracted core, commit a35c041, each row at the three corners with `signoff sim -j 2 signoff/dincap.toml BENCH --corner tt,slow,fast --samples 0`, and at the twelve range points with `--at vdd=1.08,1.32 --at temp=-20,105` added. The impedance peak on a 5 kHz linear sweep from 20 to 100 MHz comes from hand-run decks on the schematic of commit 6f21a31, since the ac bench's grid reads the bare network's peak 1.67 times low.
+
+| Row | Result |
+|---|---|
+| ceff_min, least Ceff 5 to 100 MHz | 11.34 pF (fast), 11.04 pF over the range points (fast, 105 C, 1.08 V), 10.93 pF at the crossings' range points |
+| port_conductance | 0.590 mS at least (fast, 105 C, 1.32 V) |
+| ceff_1ghz | 5.12 pF at least at the corners, 4.98 pF over the range points |
+| impedance_peak, ac bench grid and fine sweep | 0.066 to 0.078, and 0.043 to 0.048 on the fine sweep |
+| compression at 20 and 50 MHz | 0.9936 at least over corners and range points |
+| input_corner | 0.96 MHz (fast) |
+| enable_time, supply_noise (tt only, enable and lfsr benches) | 159.6 ns, 0.390 |
+| margins, schematic, worst of codes 0, 4 and 7 over the corners, crossings and their range points (`signoff sim -j 2 signoff/dincap_margins.toml margin --corner tt,slow,fast,slow_passives_bcs,fast_passives_wcs --schematic --samples 0 --at vdd=1.08,1.32 --at temp=-20,105`) | tail 50.0 mV and pair 12.8 mV (slow transistors, fast passives, 105 C, 1.08 V), O1 ceiling 59.6 mV and O1 floor 86.1 mV (fast transistors, slow passives, 105 C, 1.08 V), bleed 210 mV, Isrc 152 mV |
+
+The planted faults were applied to copies of the tree of commit b0b00d8 and rebuilt with `make views layout`. With swapped_pair_gates the ac bench reads ceff_min -0.37 pF at tt and -3.45 pF at fast. With injector_drain_on_vn the startup bench misses reference_current (7.9e-5 of the expected current on the 1 ms ramp). swapped_trim_weights was remade for the new weights (4 units on TRIM1, 2 on TRIM2), and the codes bench then reads 12.74 pF at code 3 and 11.49 pF at code 4 at tt. Its row, model_trim_monotonic, could not be read, because the model bench's block fit drives the TOP node as the input network's input and now fits a negative h_in (-0.82 at tt on the unpatched tree as well).
