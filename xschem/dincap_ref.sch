@@ -266,7 +266,7 @@ T {pair VSD, rhigh so the drop holds over temperature} 2920 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 2800 60 0 0 {name=RC w=1e-6 l=9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 30 0 1 {name=l177 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 2800 90 0 1 {name=l178 sig_type=std_logic lab=VSS}
-T {cascode gate, about 0.07 V at tt, low enough to leave the pair 18 mV at code 0 at slow, fast passives, 105 C and 1.08 V} 2920 40 0 0 0.25 0.25 {}
+T {cascode gate, about 0.07 V at tt, low enough to leave the pair 13 mV at code 0 at slow, fast passives, 105 C and 1.08 V} 2920 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 180 0 0 {name=MOFB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 150 0 1 {name=l179 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 2780 180 0 0 {name=l180 sig_type=std_logic lab=ENB}
