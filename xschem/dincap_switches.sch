@@ -147,7 +147,7 @@ C {lab_pin.sym} 1600 -250 0 1 {name=l63 sig_type=std_logic lab=VSS}
 N 1600 -320 1690 -320 {lab=VSS}
 C {lab_pin.sym} 1690 -320 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {Static CMOS, so no current flows while the inputs sit at the rails.
-MN4 and MP4 keep their width from when testi drove a 48 um mux; it now drives MNTIN and MNATEST.} -240 -40 0 0 0.25 0.25 {}
+testi drives MNTIN and MNATEST, and testb the 16 um MNTOP.} -240 -40 0 0 0.25 0.25 {}
 T {Test mux} -240 20 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -240 180 0 0 {name=MNTOP l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -220 150 -220 110 {lab=VSS}
