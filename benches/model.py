@@ -171,7 +171,8 @@ def main():
     print(f"code_steps_falling = {falling}")
     print(f"test_gain10 = {test_gain:.4g}")
     print(f"transistor_test_gain10 = {transistor_test_gain:.4g}")
-    for name in ("h_in", "f_in", "f_o1", "kf_hf", "f_f", "f_out", "cl", "cpar", "g_src", "c_src", "g_bias", "t_en"):
+    for name in ("h_in", "h_cm", "h_test", "h_test_cm", "f_in", "f_o1", "r_common", "f_common", "r_supply", "f_supply",
+                 "kf_hf", "f_f", "f_out", "cl", "cpar", "c_mos", "g_mos", "i_mos", "g_src", "c_src", "g_bias", "t_en"):
         print(f"fit_{name} = {params[name]:.5g}")
     for code in range(fit.CODES):
         print(f"fit_gain{code} = {params[f'gain{code}']:.5g}")

@@ -1,4 +1,4 @@
-// Dincap behavioural model: port admittance Ceff = Cpar + CL (1 + G(s)) with G from the fitted blocks
+// Dincap behavioural model: port admittance Ceff = Cpar + Cmos + CL (1 + G(s)) with G from the fitted blocks
 `include "disciplines.vams"
 `include "constants.vams"
 
@@ -6,7 +6,7 @@ module dincap_va(vdd, vss, en, test, chg, trim0, trim1, trim2, tin, atest);
     inout vdd, vss, atest;
     input en, test, chg, trim0, trim1, trim2, tin;
     electrical vdd, vss, en, test, chg, trim0, trim1, trim2, tin, atest;
-    electrical on, couple, stage, gate, out;
+    electrical on, couple, common, quiet, stage, gate, out;
 
     // Port
     parameter real cpar = 0.5e-12 from [0:inf);
@@ -17,8 +17,16 @@ module dincap_va(vdd, vss, en, test, chg, trim0, trim1, trim2, tin, atest);
     parameter real idd = 0.0 from [0:inf);
     parameter real vdd_ref = 1.2 from (0:inf);
 
-    // Input coupling
+    // Decap cell
+    parameter real c_mos = 5.0e-12 from [0:inf);
+    parameter real g_mos = 0.0 from [0:inf);
+    parameter real i_mos = 0.0 from [0:inf);
+
+    // Input coupling: difference and common mode at the gates, in use and in test mode
     parameter real h_in = 0.8 from (0:inf);
+    parameter real h_cm = 0.4;
+    parameter real h_test = 0.8;
+    parameter real h_test_cm = 0.4;
     parameter real f_in = 0.6e6 from (0:inf);
 
     // Gain stage, magnitude of A at each trim code
@@ -31,6 +39,12 @@ module dincap_va(vdd, vss, en, test, chg, trim0, trim1, trim2, tin, atest);
     parameter real gain6 = 6.0 from [0:inf);
     parameter real gain7 = 6.0 from [0:inf);
     parameter real f_o1 = 400e6 from (0:inf);
+
+    // Gain stage's response to its gates' common mode and to the supply, over its differential gain
+    parameter real r_common = 0.0;
+    parameter real f_common = 5e6 from (0:inf);
+    parameter real r_supply = 0.0;
+    parameter real f_supply = 5e6 from (0:inf);
 
     // Follower and its coupling
     parameter real kf_hf = 0.85 from (0:inf);
@@ -45,7 +59,7 @@ module dincap_va(vdd, vss, en, test, chg, trim0, trim1, trim2, tin, atest);
     parameter real g_off = 1e-12 from (0:inf);
     parameter real v_swing = 0.02 from (0:inf);
 
-    real supply, half, en_on, test_on, chg_on, b0, b1, b2, gain, drive, coupled, follow;
+    real supply, half, en_on, test_on, chg_on, b0, b1, b2, gain, drive, difference, gates_common, coupled, follow;
 
     analog begin
         supply = V(vdd, vss);
@@ -71,7 +85,15 @@ module dincap_va(vdd, vss, en, test, chg, trim0, trim1, trim2, tin, atest);
         drive = (1 - test_on) * supply + test_on * V(tin, vss);
         I(couple) <+ (V(couple) - drive) * (1 + charge_ratio * chg_on);
         I(couple) <+ ddt(V(couple)) / (`M_TWO_PI * f_in);
-        coupled = h_in * (drive - V(couple));
+        difference = ((1 - test_on) * h_in + test_on * h_test) * (drive - V(couple));
+        gates_common = ((1 - test_on) * h_cm + test_on * h_test_cm) * (drive - V(couple));
+
+        // Common mode of the gates and the supply, each high-passed
+        I(common) <+ V(common) - gates_common;
+        I(common) <+ ddt(V(common)) / (`M_TWO_PI * f_common);
+        I(quiet) <+ V(quiet) - supply;
+        I(quiet) <+ ddt(V(quiet)) / (`M_TWO_PI * f_supply);
+        coupled = difference - r_common * (gates_common - V(common)) - r_supply * (supply - V(quiet));
 
         // Gain stage with the O1 pole
         I(stage) <+ V(stage) - gain * V(on) * coupled;
@@ -86,8 +108,9 @@ module dincap_va(vdd, vss, en, test, chg, trim0, trim1, trim2, tin, atest);
         I(out) <+ V(out) - follow;
         I(out) <+ ddt(V(out)) / (`M_TWO_PI * f_out);
 
-        // Port current: passive part, CL across VDD-OUT, Isrc and bias current
+        // Port current: passive part, decap, CL across VDD-OUT, Isrc and bias current
         I(vdd, vss) <+ ddt(cpar * supply);
+        I(vdd, vss) <+ ddt(c_mos * supply) + i_mos + g_mos * (supply - vdd_ref);
         I(vdd, vss) <+ ddt(cl * (supply + V(out)));
         I(vdd, vss) <+ ddt(c_src * (supply + V(out)));
         I(vdd, vss) <+ V(on) * (idd + g_src * (supply - vdd_ref + V(out)) + g_bias * (supply - vdd_ref));

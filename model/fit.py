@@ -28,6 +28,10 @@ INPUT_BAND = (100e3, 300e6)
 GAIN_BAND = (1e6, 300e6)
 FOLLOWER_BAND = (10e3, 1e9)
 PORT_BAND = (5e6, 100e6)
+LEAK_BAND = (10e3, 100e3)
+
+# Bench capacitors that hold the gain stage's gates in the held copy: 16 milliohm at 10 kHz
+HOLD_F = 1e-6
 
 # Enable transient: tone on the supply, EN and CHG edges, Ceff read over each tone cycle
 TONE_HZ = 50e6
@@ -129,23 +133,39 @@ def band(freq, low_high):
 
 # The model's own equations
 
-def loop_gain(params, freq, code=PORT_CODE):
-    """G(s) of dincap.va with the amplifier on."""
+def highpass(freq, corner):
     s = 2j * np.pi * np.asarray(freq, dtype=float)
-    w_in, w_o1 = 2 * np.pi * params["f_in"], 2 * np.pi * params["f_o1"]
+    return s / (s + 2 * np.pi * corner)
+
+
+def stage_input(params, freq, test=False):
+    """What the gain stage amplifies per volt of supply (or of TIN in test mode): the difference at
+    its gates, less its response to their common mode and to the supply, each over its differential
+    gain."""
+    coupling = highpass(freq, params["f_in"])
+    difference, common = (params["h_test"], params["h_test_cm"]) if test else (params["h_in"], params["h_cm"])
+    drive = coupling * (difference - params["r_common"] * common * highpass(freq, params["f_common"]))
+    if not test:
+        drive = drive - params["r_supply"] * highpass(freq, params["f_supply"])
+    return drive
+
+
+def loop_gain(params, freq, code=PORT_CODE, test=False):
+    """G(s) of dincap.va with the amplifier on: OUT against the supply, or against TIN in test mode."""
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    w_o1 = 2 * np.pi * params["f_o1"]
     w_f, w_out = 2 * np.pi * params["f_f"], 2 * np.pi * params["f_out"]
-    coupling = params["h_in"] * s / (s + w_in)
     stage = params[f"gain{code}"] / (1 + s / w_o1)
     follower = params["kf_hf"] * s / (s + w_f) / (1 + s / w_out)
-    return coupling * stage * follower
+    return stage_input(params, freq, test) * stage * follower
 
 
 def admittance(params, freq, code=PORT_CODE):
     """Port admittance of dincap.va with the amplifier on."""
     s = 2j * np.pi * np.asarray(freq, dtype=float)
     gain = loop_gain(params, freq, code)
-    return (s * params["cpar"] + (s * (params["cl"] + params["c_src"]) + params["g_src"]) * (1 + gain)
-            + params["g_bias"])
+    return (s * (params["cpar"] + params["c_mos"]) + params["g_mos"]
+            + (s * (params["cl"] + params["c_src"]) + params["g_src"]) * (1 + gain) + params["g_bias"])
 
 
 def enable_constant(t_on, ceff_on, ceff_off):
@@ -221,15 +241,21 @@ def pins(name, code, test=False, tin_drive=""):
 
 
 def leaf_copy(name, code, geometry, supply="", cut="", test=False, tin_drive=""):
-    """The macro wired from its leaf cells, with zero-volt links where a block may be driven or sensed."""
+    """The macro wired from its leaf cells, with zero-volt links where a block may be driven or sensed.
+
+    The cut "held" ties the gain stage's gates to the copy's VSS through HOLD_F, so that a driven
+    supply reaches O1 only through the stage's own source and bias lines."""
     links = {"top": "", "inp": "", "inn": "", "o1": ""}
     if cut == "top":
         links["top"] = "ac 1"
     elif cut == "inp":
         links["inp"], links["inn"] = "ac 0.5", "ac 0.5"
+    elif cut == "common":
+        links["inp"], links["inn"] = "ac 1", "ac 1 180"
     elif cut == "o1":
         links["o1"] = "ac 1"
     n = name
+    held = [f"chold_inp_{n} inpg_{n} 0 {HOLD_F:g}", f"chold_inn_{n} inng_{n} 0 {HOLD_F:g}"] if cut == "held" else []
     return "\n".join([
         f"* copy {n}",
         f"vsup_{n} vdd_{n} 0 dc {{vdd}} {supply}",
@@ -240,6 +266,7 @@ def leaf_copy(name, code, geometry, supply="", cut="", test=False, tin_drive="")
         f"xinput_{n} vdd_{n} 0 topi_{n} inpn_{n} innn_{n} vb_{n} chgi_{n} chgb_{n} dincap_input",
         f"vinp_{n} inpg_{n} inpn_{n} dc 0 {links['inp']}",
         f"vinn_{n} innn_{n} inng_{n} dc 0 {links['inn']}",
+        *held,
         f"xgain_{n} vdd_{n} 0 inpg_{n} inng_{n} o1_{n} vpt_{n} vcas_{n} ish_{n} chgi_{n} dincap_gain",
         f"vo1_{n} o1f_{n} o1_{n} dc 0 {links['o1']}",
         f"vsrc_{n} vdd_{n} vddf_{n} dc 0",
@@ -250,22 +277,33 @@ def leaf_copy(name, code, geometry, supply="", cut="", test=False, tin_drive="")
 
 
 def blocks_deck(header, netlist, root=ROOT):
-    """Every block at once: the supply is quiet except in the port copy, and each block is driven at its own input."""
+    """Every block at once: the supply is quiet except in the port, held and decap copies, and each
+    block is driven at its own input."""
     geometry = macro_geometry(root)
     copies = [leaf_copy("input", PORT_CODE, geometry, cut="top"),
               leaf_copy("follower", PORT_CODE, geometry, cut="o1"),
               leaf_copy("port", PORT_CODE, geometry, supply="ac 1"),
-              leaf_copy("test", PORT_CODE, geometry, test=True, tin_drive="ac 1")]
+              leaf_copy("test", PORT_CODE, geometry, test=True, tin_drive="ac 1"),
+              leaf_copy("common", PORT_CODE, geometry, cut="common"),
+              leaf_copy("held", PORT_CODE, geometry, supply="ac 1", cut="held")]
     copies += [leaf_copy(f"gain{code}", code, geometry, cut="inp") for code in range(CODES)]
+    copies += ["* copy decap", "vsup_decap vdd_decap 0 dc {vdd} ac 1", "xdecap_decap vdd_decap 0 dincap_decap", ""]
 
     def parts(name, expression):
         return [f"let {name}_re = real({expression})", f"let {name}_im = imag({expression})"]
 
-    lets = parts("input", "v(inpn_input) - v(innn_input)")
+    def gates(name):
+        return (parts(f"{name}_diff", f"v(inpg_{name}) - v(inng_{name})")
+                + parts(f"{name}_cm", f"(v(inpg_{name}) + v(inng_{name})) / 2"))
+
+    lets = parts("input", "v(inpn_input) - v(innn_input)") + parts("input_cm", "(v(inpn_input) + v(innn_input)) / 2")
     lets += parts("follower_in", "v(o1f_follower)") + parts("follower_out", "v(out_follower)")
     lets += parts("port_v", "v(vdd_port)") + parts("port_out", "v(out_port)")
     lets += parts("port_i", "-i(vsup_port)") + parts("cl_i", "i(vcl_port)") + parts("src_i", "i(vsrc_port)")
     lets += parts("test_out", "v(out_test)") + parts("test_atest", "v(atest_test)") + parts("test_tin", "v(tin_test)")
+    lets += gates("test") + gates("common") + gates("held")
+    lets += parts("common_out", "v(o1_common)") + parts("held_out", "v(o1_held)") + parts("held_v", "v(vdd_held)")
+    lets += parts("decap_i", "-i(vsup_decap)") + parts("decap_v", "v(vdd_decap)")
     for code in range(CODES):
         lets += parts(f"gain{code}_in", f"v(inpg_gain{code}) - v(inng_gain{code})") + parts(f"gain{code}_out", f"v(o1_gain{code})")
     vectors = " ".join(line.split()[1] for line in lets)
@@ -277,7 +315,8 @@ def blocks_deck(header, netlist, root=ROOT):
         "op",
         "let idd_a = -i(vsup_port)",
         "let out_dc_v = v(out_port)",
-        "print idd_a out_dc_v",
+        "let decap_a = -i(vsup_decap)",
+        "print idd_a out_dc_v decap_a",
         "ac dec 20 10k 1g",
         *lets,
         f"wrdata blocks.txt {vectors}",
@@ -349,16 +388,22 @@ def read_table(path):
 
 # Fit
 
-def fit_blocks(columns, idd, out_dc, vdd):
+def fit_blocks(columns, idd, out_dc, vdd, decap_dc):
     """Model parameters from the block table."""
     freq = columns.get("frequency")
     if freq is None:
         raise FitError("the block table has no frequency column")
-    params = {"vdd_ref": vdd, "idd": idd, "v_out": out_dc}
+    params = {"vdd_ref": vdd, "idd": idd, "v_out": out_dc, "i_mos": decap_dc}
 
-    # input network, onto the biased gain stage
+    # input network, onto the biased gain stage: difference and common mode at the gates
     part = band(freq, INPUT_BAND)
     params["h_in"], params["f_in"] = fit_highpass(freq[part], complex_column(columns, "input")[part])
+    params["h_cm"], _ = fit_highpass(freq[part], complex_column(columns, "input_cm")[part])
+
+    # the same in test mode, per volt of TIN, since TIN may drive either coupling
+    tin = complex_column(columns, "test_tin")
+    params["h_test"], _ = fit_highpass(freq[part], (complex_column(columns, "test_diff") / tin)[part])
+    params["h_test_cm"], _ = fit_highpass(freq[part], (complex_column(columns, "test_cm") / tin)[part])
 
     # gain stage at every code, loaded by the follower (O1 falls as INP rises)
     part = band(freq, GAIN_BAND)
@@ -367,6 +412,17 @@ def fit_blocks(columns, idd, out_dc, vdd):
         params[f"gain{code}"], pole = fit_lowpass(freq[part], response[part])
         if code == PORT_CODE:
             params["f_o1"] = pole
+            differential = response
+
+    # the stage's common mode: O1 per volt of common mode at the gates, and per volt of supply with the
+    # gates held, each less the differential part and over the differential gain. Both fall away
+    # below a few MHz, so each is fitted as a high-pass.
+    common = (complex_column(columns, "common_out") + differential * complex_column(columns, "common_diff"))
+    common = common / complex_column(columns, "common_cm")
+    params["r_common"], params["f_common"] = fit_highpass(freq[part], (common / differential)[part])
+    supply_response = (complex_column(columns, "held_out") + differential * complex_column(columns, "held_diff")
+                       - common * complex_column(columns, "held_cm")) / complex_column(columns, "held_v")
+    params["r_supply"], params["f_supply"] = fit_highpass(freq[part], (supply_response / differential)[part])
 
     # follower and its coupling, loaded by CL and the T-gate
     part = band(freq, FOLLOWER_BAND)
@@ -383,6 +439,11 @@ def fit_blocks(columns, idd, out_dc, vdd):
     rest = (complex_column(columns, "port_i") - load - source) / supply
     params["g_bias"], params["cpar"] = fit_admittance(freq[part], rest[part])
 
+    # decap cell alone: its capacitance over the port band, and its gate leakage well below it
+    decap = complex_column(columns, "decap_i") / complex_column(columns, "decap_v")
+    _, params["c_mos"] = fit_admittance(freq[part], decap[part])
+    params["g_mos"], _ = fit_admittance(freq[band(freq, LEAK_BAND)], decap[band(freq, LEAK_BAND)])
+
     # T-gate, from the pad's divider in test mode at 10 MHz
     index = int(np.argmin(np.abs(freq - 10e6)))
     pad = 1 / (1 / 1e6 + 2j * np.pi * freq[index] * 2e-12)
@@ -392,9 +453,11 @@ def fit_blocks(columns, idd, out_dc, vdd):
     for name, value in params.items():
         if not math.isfinite(value):
             raise FitError(f"fitted {name} = {value}")
-    for name in ("cl", "h_in", "f_in", "f_o1", "kf_hf", "f_f", "f_out", "r_test"):
+    for name in ("cl", "c_mos", "h_in", "f_in", "f_o1", "kf_hf", "f_f", "f_out", "r_test"):
         if params[name] <= 0:
             raise FitError(f"fitted {name} = {params[name]:g} is not positive")
+    if params["g_mos"] < 0 or params["i_mos"] < 0:
+        raise FitError(f"the decap cell draws {params['i_mos']:g} A with a conductance of {params['g_mos']:g} S")
     return params
 
 
@@ -407,16 +470,17 @@ def fit_enable(columns, params):
     centre, ceff = window_ceff(columns["time"], columns["v_tone"], columns["i_tone"], TONE_HZ, per_window)
     t_on, final = settle_time(centre, ceff, ENABLE_S)
     ceff_on = float(admittance(params, [TONE_HZ]).imag[0] / (2 * np.pi * TONE_HZ))
-    ceff_off = params["cpar"] + params["cl"] + params["c_src"]
+    ceff_off = params["cpar"] + params["c_mos"] + params["cl"] + params["c_src"]
     params["t_en"] = enable_constant(t_on, ceff_on, ceff_off)
     params["t_on_transistor"] = t_on
     return params
 
 
 def model_card(params):
-    names = ["cpar", "cl", "g_bias", "g_src", "c_src", "idd", "vdd_ref", "h_in", "f_in"]
+    names = ["cpar", "cl", "g_bias", "g_src", "c_src", "idd", "vdd_ref", "c_mos", "g_mos", "i_mos"]
+    names += ["h_in", "h_cm", "h_test", "h_test_cm", "f_in"]
     names += [f"gain{code}" for code in range(CODES)]
-    names += ["f_o1", "kf_hf", "f_f", "f_out", "v_out", "t_en", "r_test"]
+    names += ["f_o1", "r_common", "f_common", "r_supply", "f_supply", "kf_hf", "f_f", "f_out", "v_out", "t_en", "r_test"]
     lines = [f"* Dincap model card, written by model/fit.py from block simulations at {params['vdd_ref']:g} V",
              f".model {MODEL_NAME} dincap_va"]
     lines += [f"+ {name}={params[name]:.9g}" for name in names]
@@ -442,7 +506,7 @@ def main(argv):
     try:
         log = spicerun.run(folder, "blocks.sp", "blocks.log", blocks_deck(header, netlist))
         idd, out_dc = spicerun.value(log, "idd_a"), spicerun.value(log, "out_dc_v")
-        params = fit_blocks(read_table(folder / "blocks.txt"), idd, out_dc, vdd)
+        params = fit_blocks(read_table(folder / "blocks.txt"), idd, out_dc, vdd, spicerun.value(log, "decap_a"))
         spicerun.run(folder, "enable.sp", "enable.log", enable_deck(header, netlist))
         params = fit_enable(read_table(folder / "enable.txt"), params)
     except (FitError, spicerun.SpiceError) as problem:

@@ -19,7 +19,9 @@ FREQ = np.logspace(4, 9, 101)
 # Parameters near the typical corner's fit
 KNOWN = {"vdd_ref": 1.2, "idd": 2.3e-3, "v_out": 0.86, "h_in": 0.77, "f_in": 0.54e6, "f_o1": 294e6,
          "kf_hf": 0.87, "f_f": 0.15e6, "f_out": 630e6, "cl": 2.0e-12, "g_src": 0.23e-3, "c_src": 50e-15,
-         "g_bias": 0.61e-3, "cpar": 1.24e-12, "r_test": 330.0}
+         "g_bias": 0.61e-3, "cpar": 1.24e-12, "r_test": 330.0, "h_cm": 0.46, "h_test": 0.765, "h_test_cm": 0.457,
+         "r_common": -0.10, "f_common": 6.0e6, "r_supply": 0.089, "f_supply": 4.8e6, "c_mos": 4.92e-12,
+         "g_mos": 1.08e-7, "i_mos": 3.3e-8}
 KNOWN |= {f"gain{code}": 6.5 + 0.3 * code for code in range(fit.CODES)}
 
 
@@ -90,10 +92,25 @@ def block_table(params):
     def put(name, value):
         table[f"{name}_re"], table[f"{name}_im"] = np.real(value) * np.ones_like(FREQ), np.imag(value) * np.ones_like(FREQ)
 
-    put("input", params["h_in"] * s / (s + 2 * np.pi * params["f_in"]))
+    coupling = s / (s + 2 * np.pi * params["f_in"])
+    put("input", params["h_in"] * coupling)
+    put("input_cm", params["h_cm"] * coupling)
     for code in range(fit.CODES):
         put(f"gain{code}_in", 0.98 + 0.01j)
         put(f"gain{code}_out", -(0.98 + 0.01j) * params[f"gain{code}"] / (1 + s / (2 * np.pi * params["f_o1"])))
+
+    # common mode with a little difference left at the gates, and the supply with the gates nearly held
+    differential = params["gain4"] / (1 + s / (2 * np.pi * params["f_o1"]))
+    common = params["r_common"] * differential * s / (s + 2 * np.pi * params["f_common"])
+    supply = params["r_supply"] * differential * s / (s + 2 * np.pi * params["f_supply"])
+    put("common_diff", 0.02)
+    put("common_cm", 0.9)
+    put("common_out", -differential * 0.02 + common * 0.9)
+    put("held_v", 1.0)
+    put("held_diff", 1e-3)
+    put("held_cm", 2e-3 + 1e-3j)
+    put("held_out", -differential * 1e-3 + common * (2e-3 + 1e-3j) + supply)
+
     follower = params["kf_hf"] * s / (s + 2 * np.pi * params["f_f"]) / (1 + s / (2 * np.pi * params["f_out"]))
     put("follower_in", 1.0)
     put("follower_out", follower)
@@ -102,47 +119,96 @@ def block_table(params):
     put("port_out", -gain)
     put("cl_i", s * params["cl"] * (1 + gain))
     put("src_i", (params["g_src"] + s * params["c_src"]) * (1 + gain))
-    put("port_i", fit.admittance(params, FREQ))
+    put("port_i", fit.admittance(params, FREQ) - params["g_mos"] - s * params["c_mos"])
+    put("decap_v", 1.0)
+    put("decap_i", params["g_mos"] + s * params["c_mos"])
     pad = 1 / (1e-6 + s * 2e-12)
     put("test_out", -5.0)
     put("test_atest", -5.0 * pad / (pad + params["r_test"]))
-    put("test_tin", 1.0)
+    put("test_tin", 0.5)
+    put("test_diff", 0.5 * params["h_test"] * coupling)
+    put("test_cm", 0.5 * params["h_test_cm"] * coupling)
     return table
 
 
+def fitted(table):
+    return fit.fit_blocks(table, KNOWN["idd"], KNOWN["v_out"], KNOWN["vdd_ref"], KNOWN["i_mos"])
+
+
 def test_blocks_round_trip():
-    fitted = fit.fit_blocks(block_table(KNOWN), KNOWN["idd"], KNOWN["v_out"], KNOWN["vdd_ref"])
+    params = fitted(block_table(KNOWN))
     for name, value in KNOWN.items():
-        assert fitted[name] == pytest.approx(value, rel=1e-4), name
+        assert params[name] == pytest.approx(value, rel=1e-4), name
 
 
 def test_blocks_see_a_doubled_gain():
     table = block_table(KNOWN | {"gain4": 2 * KNOWN["gain4"]})
-    fitted = fit.fit_blocks(table, KNOWN["idd"], KNOWN["v_out"], KNOWN["vdd_ref"])
-    assert fitted["gain4"] == pytest.approx(2 * KNOWN["gain4"], rel=1e-4)
+    assert fitted(table)["gain4"] == pytest.approx(2 * KNOWN["gain4"], rel=1e-4)
 
 
 def test_blocks_gain_sign_error_fails():
     # O1 in phase with INP is a stage that does not invert
     table = block_table(KNOWN)
     table["gain4_out_re"], table["gain4_out_im"] = -table["gain4_out_re"], -table["gain4_out_im"]
-    fitted = fit.fit_blocks(table, KNOWN["idd"], KNOWN["v_out"], KNOWN["vdd_ref"])
-    assert fitted["gain4"] < 0
+    assert fitted(table)["gain4"] < 0
 
 
-@pytest.mark.parametrize("missing", ["frequency", "input_re", "gain7_out_im", "follower_in_re", "src_i_im"])
+@pytest.mark.parametrize("name, value", [("r_common", 0.10), ("r_supply", -0.089), ("r_supply", 0.178),
+                                         ("c_mos", 9.84e-12), ("h_test", -0.765), ("h_cm", 0.92)])
+def test_blocks_see_a_changed_term(name, value):
+    # a swapped sign or a factor of 2 in one term reaches its parameter alone
+    params = fitted(block_table(KNOWN | {name: value}))
+    assert params[name] == pytest.approx(value, rel=1e-4)
+    for other in ("r_common", "r_supply", "c_mos", "h_test", "h_cm", "gain4"):
+        if other != name:
+            assert params[other] == pytest.approx(KNOWN[other], rel=1e-4), other
+
+
+def test_blocks_decap_that_makes_current_fails():
+    table = block_table(KNOWN)
+    with pytest.raises(fit.FitError, match="decap"):
+        fit.fit_blocks(table, KNOWN["idd"], KNOWN["v_out"], KNOWN["vdd_ref"], -3.3e-8)
+    table["decap_i_re"] = -table["decap_i_re"]
+    with pytest.raises(fit.FitError, match="decap"):
+        fitted(table)
+
+
+# Common-mode terms and the decap in the model's equations
+
+FLAT = KNOWN | {"f_in": 1.0, "f_f": 1.0, "f_common": 1.0, "f_supply": 1.0, "f_o1": 1e15, "f_out": 1e15, "gain4": 8.0,
+                "kf_hf": 0.86}
+
+
+def test_loop_gain_by_hand():
+    # With every corner far from 10 MHz, G = 8 * 0.86 * (0.77 - (-0.10) * 0.46 - 0.089) = 6.88 * 0.727 = 5.00176
+    # in use, and 6.88 * (0.765 + 0.10 * 0.457) = 5.577616 in test mode, where the supply is quiet
+    assert fit.loop_gain(FLAT, [10e6])[0] == pytest.approx(5.00176, rel=1e-6)
+    assert fit.loop_gain(FLAT, [10e6], test=True)[0] == pytest.approx(5.577616, rel=1e-6)
+
+
+def test_admittance_holds_the_decap():
+    # With the amplifier's gain at zero, Ceff is Cpar + Cmos + CL + Csrc = 8.29 pF, and Re(Y) holds g_mos
+    params = FLAT | {"gain4": 0.0}
+    y = fit.admittance(params, [50e6])[0]
+    assert y.imag / (2 * np.pi * 50e6) == pytest.approx(1.24e-12 + 4.92e-12 + 2.0e-12 + 50e-15, rel=1e-9)
+    assert y.real == pytest.approx(0.61e-3 + 0.23e-3 + 1.08e-7, rel=1e-9)
+
+
+@pytest.mark.parametrize("missing", ["frequency", "input_re", "gain7_out_im", "follower_in_re", "src_i_im", "input_cm_re",
+                                     "common_out_im", "held_cm_re", "test_diff_im", "decap_i_re"])
 def test_blocks_missing_column_fails(missing):
     table = block_table(KNOWN)
     del table[missing]
     with pytest.raises(fit.FitError):
-        fit.fit_blocks(table, KNOWN["idd"], KNOWN["v_out"], KNOWN["vdd_ref"])
+        fitted(table)
 
 
-def test_blocks_not_finite_fails():
+@pytest.mark.parametrize("column", ["follower_out_re", "held_out_im", "decap_i_im"])
+def test_blocks_not_finite_fails(column):
     table = block_table(KNOWN)
-    table["follower_out_re"][50] = np.nan
+    table[column][70] = np.nan
     with pytest.raises(fit.FitError):
-        fit.fit_blocks(table, KNOWN["idd"], KNOWN["v_out"], KNOWN["vdd_ref"])
+        fitted(table)
 
 
 def test_read_table_garbled_fails():
