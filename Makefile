@@ -98,8 +98,11 @@ crossings: views layout
 	done 2>&1 | tee -a build/crossings/summary.txt
 
 # Records with the fitted model, too long for CI: the LFSR noise over the whole pattern at each
-# corner (about 3.5 hours each), and Ceff at every trim code over the supply and temperature ranges
+# corner (about 3.5 hours each), and Ceff at every trim code over the supply and temperature ranges.
+# A shorter record can be asked for, e.g. make model-sweep RECORD_CORNERS=tt SWEEP_VDD=1.08 SWEEP_TEMP=105.
 RECORD_CORNERS := tt slow fast
+SWEEP_VDD := 1.08,1.2,1.32
+SWEEP_TEMP := -20,27,105
 model-lfsr: views layout
 	mkdir -p build/records
 	for corner in $(RECORD_CORNERS); do \
@@ -109,7 +112,7 @@ model-lfsr: views layout
 model-sweep: views layout
 	mkdir -p build/records
 	for corner in $(RECORD_CORNERS); do \
-		signoff sim -j 2 signoff/dincap.toml model --corner $$corner --at vdd=1.08,1.2,1.32 --at temp=-20,27,105 \
+		signoff sim -j 2 signoff/dincap.toml model --corner $$corner --at vdd=$(SWEEP_VDD) --at temp=$(SWEEP_TEMP) \
 			--out build/records/sweep_$$corner; \
 	done 2>&1 | tee build/records/sweep.txt
 

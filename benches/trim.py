@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
 """Production trim bench, run by signoff once for each corner and mismatch sample."""
 
+import cmath
+import math
+import numbers
 import os
 import re
 import subprocess
@@ -28,6 +31,7 @@ WAVEFORM = "sequence.txt"
 RESULT = "pick.txt"
 TRAN_DECK, TRAN_LOG = "trim.sp", "trim.log"
 AC_DECK, AC_LOG = "trim_ac.sp", "trim_ac.log"
+USE_DECK, USE_LOG = "trim_use.sp", "trim_use.log"
 MIM_DECK, MIM_LOG = "mim.sp", "mim.log"
 MIM_HZ = 1e6
 
@@ -107,11 +111,11 @@ print mim_pf
 """
 
 
-def ac_deck(root, header, netlist, vdd, temp, codes):
-    """Normal mode at the corner: Ceff at 50 MHz at each code in turn, the first being the untrimmed
-    code 4. The pins are held by DC sources through the same resistance as the logic's, because
-    d_cosim cannot run more than one analysis in a process (ngspice restarts the co-simulation,
-    and the run can hang)."""
+def ac_deck(root, header, netlist, vdd, temp, codes, use_gain=False):
+    """Normal mode: Ceff at 50 MHz at each code in turn, and with use_gain the in-use gain
+    G = -OUT/(VDD-VSS) at the tone frequency too. The pins are held by DC sources through the same
+    resistance as the logic's, because d_cosim cannot run more than one analysis in a process
+    (ngspice restarts the co-simulation, and the run can hang)."""
     levels = dict(zip(logic.OUTPUTS, [vdd, 0, 0] + [level * vdd for level in bits(UNTRIMMED_CODE)]))
     pins = "\n".join(f"v{name} {name}_feed 0 dc {levels[name]:g}\nr{name} {name}_feed {name} {logic.PIN_R_OHM:g}"
                      for name in logic.OUTPUTS)
@@ -121,6 +125,9 @@ def ac_deck(root, header, netlist, vdd, temp, codes):
     for code in codes:
         runs += [f"alter vtrim{bit} dc = {level * vdd:g}" for bit, level in enumerate(bits(code))]
         runs += [f"ac lin 1 {CEFF_HZ:g} {CEFF_HZ:g}", f"let ceff50_pf = {ceff}", f"print ceff50_pf {held}"]
+        if use_gain:
+            runs += [f"ac lin 1 {trim.TONE_HZ:g} {trim.TONE_HZ:g}", "let use_gain = -v(xdut.out)/(v(vdd)-v(vss))",
+                     "let use_gain_re = real(use_gain)", "let use_gain_im = imag(use_gain)", "print use_gain_re use_gain_im"]
     analyses = "\n".join(runs)
     return f"""{circuit(root, header, netlist, vdd, pins, vdd)}
 .control
@@ -161,7 +168,35 @@ def pick(folder, columns, mim):
     lines += [f"target_gain = {trim.target_gain(mim):.6g}", f"trim_code = {picked['as_read']}",
               f"trim_code_mim_high = {picked['high']}", f"trim_code_mim_low = {picked['low']}"]
     (folder / RESULT).write_text("\n".join(lines) + "\n")
-    return picked
+    return gains, picked
+
+
+def reading_ratio(use_gain, reading):
+    """The in-use gain's size over the test-mode reading's, at one code.
+
+    In use OUT must move against the supply, so G must lie within 60 degrees of in phase; the
+    reading may have either sign."""
+    if isinstance(use_gain, bool) or not isinstance(use_gain, numbers.Complex) or not cmath.isfinite(use_gain):
+        raise ValueError(f"the in-use gain is not a finite number: {use_gain!r}")
+    if isinstance(reading, bool) or not isinstance(reading, numbers.Real) or not math.isfinite(reading) or not reading:
+        raise ValueError(f"the test-mode reading is not a finite number other than zero: {reading!r}")
+    if not use_gain or use_gain.real < sequence.MIN_SIGN_COSINE * abs(use_gain):
+        raise ValueError(f"the in-use gain is {use_gain:.4g}: OUT does not move against the supply")
+    return abs(use_gain) / abs(reading)
+
+
+def use_gain(folder, root, header, netlist, code):
+    """The in-use gain of this die at a code, at the trim supply and temperature."""
+    try:
+        log = spicerun.run(folder, USE_DECK, USE_LOG, ac_deck(root, header, netlist, TRIM_VDD, TRIM_TEMP, [code],
+                                                              use_gain=True))
+        held = [spicerun.value(log, f"@vtrim{bit}[dc]") for bit in range(3)]
+        gain = complex(spicerun.value(log, "use_gain_re"), spicerun.value(log, "use_gain_im"))
+    except spicerun.SpiceError as problem:
+        raise SystemExit(f"trim bench: in-use gain: {problem}") from None
+    if any(abs(level - bit * TRIM_VDD) > 1e-6 for level, bit in zip(held, bits(code))):
+        raise SystemExit(f"trim bench: the in-use run held TRIM at {held} V, not code {code}")
+    return gain
 
 
 def mim_reading(folder, header):
@@ -203,7 +238,7 @@ def main():
         vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     except KeyError as missing:
         raise SystemExit(f"trim bench: {missing} is not set")
-    for stale in (VVP, WAVEFORM, RESULT, TRAN_LOG, AC_LOG, MIM_LOG):
+    for stale in (VVP, WAVEFORM, RESULT, TRAN_LOG, AC_LOG, MIM_LOG, USE_LOG):
         (folder / stale).unlink(missing_ok=True)
     root, header, netlist = no_blank(Path.cwd()), no_blank(header), no_blank(netlist)
 
@@ -219,7 +254,15 @@ def main():
     columns = transient_columns(folder)
     checked_logic(columns)
     try:
-        picked = pick(folder, columns, mim)
+        gains, picked = pick(folder, columns, mim)
+    except ValueError as problem:
+        raise SystemExit(f"trim bench: {problem}") from None
+
+    # Normal mode at the trim conditions, at the picked code
+    code = picked["as_read"]
+    gain = use_gain(folder, root, header, netlist, code)
+    try:
+        ratio = reading_ratio(gain, gains[code])
     except ValueError as problem:
         raise SystemExit(f"trim bench: {problem}") from None
 
@@ -243,6 +286,8 @@ def main():
         print(f"{name} = {value:.5g}")
     print(f"mim_structure_pf = {capacitance:.6g}")
     print(f"mim_ratio = {mim:.6g}")
+    print(f"use_gain = {abs(gain):.6g}")
+    print(f"reading_ratio = {ratio:.5g}")
     print((folder / RESULT).read_text(), end="")
 
 

@@ -12,9 +12,9 @@ from trim import sequence  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 
-# Gain curve rising in magnitude with code, about 3.5 % of G per code, target between codes 4 and 5
+# Gain curve rising in size with code, about 3.5 % of G per code, target between codes 4 and 5
 RISING = [-4.02, -4.16, -4.31, -4.46, -4.62, -4.78, -4.95, -5.12]
-TARGET = -4.72
+TARGET = 4.72
 
 
 # Code pick
@@ -37,8 +37,15 @@ def test_pick_nearest_not_first_past_target():
 
 
 def test_pick_other_target():
-    assert trim.pick_code(RISING, target=-4.05) == 0
-    assert trim.pick_code(RISING, target=-5.00) == 6
+    assert trim.pick_code(RISING, target=4.05) == 0
+    assert trim.pick_code(RISING, target=5.00) == 6
+
+
+def test_pick_readings_in_phase():
+    # A test tone on INN's coupling gives readings in phase with it, and the same pick
+    in_phase = [-gain for gain in RISING]
+    assert trim.pick_code(in_phase, target=TARGET) == 5
+    assert trim.pick_code(in_phase[::-1], target=TARGET) == 2
 
 
 def test_pick_from_mapping_in_any_order():
@@ -49,8 +56,8 @@ def test_pick_from_mapping_in_any_order():
 def test_pick_exact_tie_takes_lower_code():
     # Halves and quarters are exact in binary, so the two distances are equal
     gains = [-3.50, -3.75, -4.00, -4.25, -4.75, -5.00, -5.25, -5.50]
-    assert trim.pick_code(gains, target=-4.5) == 3
-    assert trim.pick_code(gains[::-1], target=-4.5) == 3
+    assert trim.pick_code(gains, target=4.5) == 3
+    assert trim.pick_code(gains[::-1], target=4.5) == 3
 
 
 @pytest.mark.parametrize("count", [0, 7, 9])
@@ -81,14 +88,22 @@ def test_pick_rejects_non_finite(bad):
         trim.pick_code(gains, target=TARGET)
 
 
-def test_pick_rejects_non_inverted_gain():
-    gains = list(RISING)
-    gains[4] = 4.62
-    with pytest.raises(ValueError, match="wrong sign"):
-        trim.pick_code(gains, target=TARGET)
+@pytest.mark.parametrize("flipped", [0, 4, 7])
+def test_pick_rejects_a_reading_of_the_other_sign(flipped):
+    for curve in (RISING, [-gain for gain in RISING]):
+        gains = list(curve)
+        gains[flipped] = -gains[flipped]
+        with pytest.raises(ValueError, match="change sign"):
+            trim.pick_code(gains, target=TARGET)
 
 
-@pytest.mark.parametrize("bad", [-0.3, -60.0])
+@pytest.mark.parametrize("bad", [-4.72, 0.0, math.nan, math.inf, None, "4.72", True])
+def test_pick_rejects_a_target_that_is_no_size(bad):
+    with pytest.raises(ValueError, match="positive size"):
+        trim.pick_code(RISING, target=bad)
+
+
+@pytest.mark.parametrize("bad", [-0.3, -60.0, -1e-9])
 def test_pick_rejects_dead_or_saturated_output(bad):
     gains = list(RISING)
     gains[0] = bad
@@ -96,8 +111,8 @@ def test_pick_rejects_dead_or_saturated_output(bad):
         trim.pick_code(gains, target=TARGET)
 
 
-def test_target_is_an_inverted_gain():
-    assert trim.TARGET_GAIN < 0
+def test_target_is_a_size():
+    assert trim.TARGET_GAIN > 0
 
 
 # Tone reader

@@ -9,6 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.append(str(ROOT / "benches"))
 
 import trim  # noqa: E402
 from fake_ngspice import fake_ngspice  # noqa: E402
@@ -18,49 +19,82 @@ spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
-# Gains of the eight codes at tt, extracted core of the four-high gain stage (trim bench at 27 C, 1.2 V,
-# commit 503ec6b)
-TT_GAINS = [-4.6418, -4.9237, -5.1705, -5.387, -5.6674, -5.8322, -5.982, -6.118]
+# Constants of a hybrid port for the hand-worked cases, so that they hold when the measured
+# constants are taken again: 12.0 = 0.3 + 5.0 + 2.0 * (1 + 2.35), with a reading of 2.5 at G = 2.35
+HYBRID = {"TARGET_GAIN": 2.5, "CPAR_PF": 0.3, "CMOS_PF": 5.0, "CL_PF": 2.0}
+
+# Test-mode readings of the eight codes, about 7.5% of G a step
+HYBRID_GAINS = [-1.95, -2.10, -2.26, -2.43, -2.61, -2.81, -3.02, -3.25]
 
 
-def ceff_pf(mim, gain):
-    """Ceff of a die with MIM ratio mim and test-mode gain gain, by the model that the target assumes."""
-    load_gain = (pick.TARGET_CEFF_PF - pick.CPAR_PF) / pick.CL_PF
-    amplifier_gain = (load_gain - 1) * gain / pick.TARGET_GAIN
-    return pick.CPAR_PF + mim * pick.CL_PF * (1 + amplifier_gain)
+@pytest.fixture
+def hybrid(monkeypatch):
+    for name, value in HYBRID.items():
+        monkeypatch.setattr(pick, name, value)
+
+
+def ceff_pf(mim, reading):
+    """Ceff of a die with MIM ratio mim and a test-mode reading of this size, by the equation that the
+    target assumes: Cpar and Cmos fixed, CL scaled by m, G proportional to the reading."""
+    typical_gain = (pick.TARGET_CEFF_PF - pick.CPAR_PF - pick.CMOS_PF) / pick.CL_PF - 1
+    amplifier_gain = typical_gain * reading / pick.TARGET_GAIN
+    return pick.CPAR_PF + pick.CMOS_PF + mim * pick.CL_PF * (1 + amplifier_gain)
 
 
 # Target equation
 
-def test_typical_mim_gives_the_old_target():
-    assert trim.target_gain(1.0) == pytest.approx(-4.985, rel=1e-12)
+def test_typical_mim_gives_the_typical_target():
+    assert trim.target_gain(1.0) == pytest.approx(pick.TARGET_GAIN, rel=1e-12)
 
 
-def test_small_mim_by_hand():
-    # (12.0 - 0.27) / 2.0042 = 5.852709 is 1 + G at m = 1. At m = 0.9 it is 6.503010, so G rises by
-    # 5.503010 / 4.852709 = 1.134008 and the target is -4.985 * 1.134008 = -5.65303.
-    assert trim.target_gain(0.9) == pytest.approx(-5.65303, rel=2e-5)
+def test_small_mim_by_hand(hybrid):
+    # 12.0 - 0.3 - 5.0 = 6.7 pF rides on CL. At m = 1, 1 + G = 6.7 / 2.0 = 3.35, so G = 2.35. At m = 0.9,
+    # 1 + G = 6.7 / 1.8 = 3.722222, so G = 2.722222 and the target is 2.5 * 2.722222 / 2.35 = 2.895981.
+    # Cmos scaled with m would give 3.191, Cmos left out 2.835, and a doubled reading 5.79.
+    assert trim.target_gain(0.9) == pytest.approx(2.895981, rel=2e-6)
 
 
-def test_large_mim_lowers_the_target():
-    # At m = 1.1, 1 + G = 5.320645, so the target is -4.985 * 4.320645 / 4.852709 = -4.43843
-    assert trim.target_gain(1.1) == pytest.approx(-4.43843, rel=2e-5)
+def test_large_mim_by_hand(hybrid):
+    # At m = 1.1, 1 + G = 6.7 / 2.2 = 3.045455, so the target is 2.5 * 2.045455 / 2.35 = 2.176015
+    assert trim.target_gain(1.1) == pytest.approx(2.176015, rel=2e-6)
 
 
 @pytest.mark.parametrize("mim", [0.72, 0.9, 0.98, 1.0, 1.02, 1.1, 1.28])
-def test_target_gives_the_target_ceff(mim):
+def test_target_gives_the_target_ceff(hybrid, mim):
     assert ceff_pf(mim, trim.target_gain(mim)) == pytest.approx(12.0, rel=1e-9)
 
 
-def test_target_is_not_scaled_by_m_alone():
-    # Scaling the gain by 1/m would also leave the old target at m = 1, and misses by 2% at m = 0.9
+@pytest.mark.parametrize("mim", [0.72, 0.9, 0.98, 1.0, 1.02, 1.1, 1.28])
+def test_measured_constants_give_the_target_ceff(mim):
+    assert ceff_pf(mim, trim.target_gain(mim)) == pytest.approx(12.0, rel=1e-9)
+
+
+def test_target_is_not_scaled_by_m_alone(hybrid):
+    # Scaling the reading by 1/m would also leave the typical target at m = 1, and misses by 6% at m = 0.9
     assert trim.target_gain(0.9) != pytest.approx(trim.TARGET_GAIN / 0.9, rel=0.01)
+
+
+def test_cmos_does_not_follow_the_mim(hybrid, monkeypatch):
+    # With all of Cpar in Cmos the target is the same; Cmos is fixed like Cpar
+    same = trim.target_gain(0.9)
+    monkeypatch.setattr(pick, "CPAR_PF", 0.0)
+    monkeypatch.setattr(pick, "CMOS_PF", 5.3)
+    assert trim.target_gain(0.9) == pytest.approx(same, rel=1e-12)
+
+
+def test_passive_part_above_the_target_fails(hybrid, monkeypatch):
+    # Cpar + Cmos + CL above 12 pF leaves the amplifier nothing to do at m = 1
+    monkeypatch.setattr(pick, "CMOS_PF", 9.8)
+    with pytest.raises(ValueError, match="no gain"):
+        trim.target_gain(1.0)
 
 
 def test_constants_are_the_typical_load():
     assert pick.CL_PF == pytest.approx(2.0042, rel=1e-4)
     assert pick.MIM_SIDE_UM == 36.5
     assert 0 < pick.CPAR_PF < 2
+    assert 0 <= pick.CMOS_PF < 6.0
+    assert pick.TARGET_GAIN > 0
     assert pick.MIM_READING_ERROR == 0.02
 
 
@@ -99,23 +133,24 @@ def test_mim_ratio_from_the_structure():
 
 # Pick with a scaled target
 
-@pytest.mark.parametrize("mim, code", [(1.0, 1), (0.9, 4), (0.95, 3), (1.1, 0)])
-def test_pick_with_mim_in_both_orders(mim, code):
-    # targets -4.985, -5.653, -5.301 and -4.438
-    assert trim.pick_code(TT_GAINS, trim.target_gain(mim)) == code
-    assert trim.pick_code(TT_GAINS[::-1], trim.target_gain(mim)) == 7 - code
+@pytest.mark.parametrize("mim, code", [(1.0, 3), (0.9, 5), (0.95, 4), (1.1, 1)])
+def test_pick_with_mim_in_both_orders(hybrid, mim, code):
+    # targets 2.500, 2.896, 2.688 and 2.176
+    for gains in (HYBRID_GAINS, [-gain for gain in HYBRID_GAINS]):
+        assert trim.pick_code(gains, trim.target_gain(mim)) == code
+        assert trim.pick_code(gains[::-1], trim.target_gain(mim)) == 7 - code
 
 
-def test_reading_codes_move_against_the_reading():
-    # At m = 0.98 the target is -5.108, nearest code 2. Read 2% high it is -4.987, nearest code 1,
-    # and read 2% low -5.233, still nearest code 2.
-    assert trim.reading_codes(TT_GAINS, 0.98) == {"as_read": 2, "high": 1, "low": 2}
-    assert trim.reading_codes(TT_GAINS[::-1], 0.98) == {"as_read": 5, "high": 6, "low": 5}
+def test_reading_codes_move_against_the_reading(hybrid):
+    # At m = 0.98 the target is 2.573, nearest code 4. Read 2% high it is 2.501, nearest code 3,
+    # and read 2% low 2.647, still nearest code 4.
+    assert trim.reading_codes(HYBRID_GAINS, 0.98) == {"as_read": 4, "high": 3, "low": 4}
+    assert trim.reading_codes(HYBRID_GAINS[::-1], 0.98) == {"as_read": 3, "high": 4, "low": 3}
 
 
 def test_reading_codes_reject_a_bad_reading():
     with pytest.raises(ValueError):
-        trim.reading_codes(TT_GAINS, math.nan)
+        trim.reading_codes(HYBRID_GAINS, math.nan)
 
 
 # Bench figures

@@ -6,13 +6,31 @@ from collections.abc import Mapping
 
 from .sequence import CODES
 
-# Test-mode gain at 10 MHz, 27 C and 1.2 V that gives Ceff = 12.0 pF at 50 MHz at the typical corner.
-# The output is inverted, so the gain is negative. Taken from the extracted core of the four-high
-# gain stage at tt, commit 503ec6b (`signoff sim -j 4 signoff/dincap.toml trim codes --corner tt
-# --samples 0 --at vdd=1.2 --at temp=27`): the trim bench read -4.924 at code 1 and -5.171 at code 2,
-# the codes bench 11.879 and 12.363 pF for them, and 12.0 pF interpolates to -4.985.
-TARGET_GAIN = -4.985
+# Target
+#
+# Ceff = CPAR_PF + CMOS_PF + m * CL_PF * (1 + G), where G is the amplifier's in-use gain, m the die's
+# MIM ratio and the test-mode reading is proportional to G. Only CL follows the MIM reading: Cmos is
+# a MOS gate capacitance and Cpar is mostly junctions. TARGET_GAIN is the size of the test-mode
+# reading at 10 MHz, 27 C and 1.2 V that gives TARGET_CEFF_PF at 50 MHz on the typical die (m = 1),
+# so a die with ratio m needs
+#     1 + G(m) = (TARGET_CEFF_PF - CPAR_PF - CMOS_PF) / (m * CL_PF)
+# and its target is TARGET_GAIN * G(m) / G(1). The readings may be inverted or not, so the target
+# is a magnitude.
+#
+# These three are the constants to take again from the extracted core at tt whenever the circuit
+# changes. Run `signoff sim -j 2 signoff/dincap.toml trim codes --corner tt --samples 0 --at vdd=1.2
+# --at temp=27` and fit a straight line through the codes bench's Ceff at 50 MHz against the trim
+# bench's |gain_codeN| over the eight codes. TARGET_GAIN is the line's |g| at TARGET_CEFF_PF. Its
+# intercept is CPAR_PF + CMOS_PF + CL_PF, and CMOS_PF is the model bench's fit_c_mos_pf at tt
+# (`signoff sim -j 2 signoff/dincap.toml model --corner tt`), so CPAR_PF is what is left.
+#
+# Taken at commit 503ec6b, before the decap cell, with the same line through the codes (2.278 pF +
+# 1.9498 pF * |g| within 0.006 pF), where 12.0 pF lies at |g| = 4.985. The decap cell was not in
+# that circuit, so CMOS_PF is zero here.
+TARGET_GAIN = 4.985
 TARGET_CEFF_PF = 12.0
+CPAR_PF = 0.27
+CMOS_PF = 0.0
 
 # A reading further than this factor from the target is a dead or saturated output, not a gain
 PLAUSIBLE_FACTOR = 10
@@ -23,25 +41,12 @@ PLAUSIBLE_FACTOR = 10
 # MIM_TYPICAL_PF, its value at tt (2.004215 pF in the trim bench's MIM deck, `signoff sim
 # signoff/dincap.toml trim --corner tt --samples 0` at commit d7e4fdc), is the die's MIM ratio m.
 # The kit's MIM corners are +-10%, so a ratio outside MIM_RANGE is a broken structure or a wrong
-# value. The trim is budgeted for a 2% reading error.
+# value. The trim is budgeted for a 2% reading error. CL_PF is the load's typical value.
 MIM_SIDE_UM = 36.5
 MIM_TYPICAL_PF = 2.0042
 MIM_RANGE = (0.7, 1.3)
 MIM_READING_ERROR = 0.02
-
-# Target against the MIM
-#
-# Ceff = CPAR_PF + m * CL_PF * (1 + G), where G is the amplifier's gain and the test-mode gain is
-# proportional to it. TARGET_GAIN gives TARGET_CEFF_PF at m = 1, so a die with ratio m needs
-#     1 + G(m) = (TARGET_CEFF_PF - CPAR_PF) / (m * CL_PF)
-# and its target gain is TARGET_GAIN * G(m) / G(1). CL_PF is the load's typical value. CPAR_PF
-# comes from the same two runs: a straight line through Ceff at 50 MHz (codes bench) against the
-# test-mode gain (trim bench) of the eight codes is Ceff = 2.278 pF + 1.9498 pF * |g| within
-# 0.006 pF, and its intercept is CPAR_PF + CL_PF.
-# When the gain stage changes, TARGET_GAIN is the constant to take again. The target at m = 0.9
-# moves by only 0.05% for 0.1 pF of CPAR_PF.
 CL_PF = MIM_TYPICAL_PF
-CPAR_PF = 0.27
 
 
 def checked_mim(ratio):
@@ -64,10 +69,16 @@ def mim_ratio(capacitance_pf):
 
 
 def target_gain(mim):
-    """The test-mode gain that gives TARGET_CEFF_PF on a die whose MIM ratio is mim."""
+    """The size of the test-mode reading that gives TARGET_CEFF_PF on a die whose MIM ratio is mim."""
     mim = checked_mim(mim)
-    load_gain = (TARGET_CEFF_PF - CPAR_PF) / CL_PF
-    return TARGET_GAIN * (load_gain / mim - 1) / (load_gain - 1)
+    active = TARGET_CEFF_PF - CPAR_PF - CMOS_PF
+    typical_gain = active / CL_PF - 1
+    if not typical_gain > 0:
+        raise ValueError(f"Cpar {CPAR_PF:g} pF and Cmos {CMOS_PF:g} pF leave no gain for {TARGET_CEFF_PF:g} pF")
+    die_gain = active / (mim * CL_PF) - 1
+    if not die_gain > 0:
+        raise ValueError(f"a die with MIM ratio {mim:.4g} reaches {TARGET_CEFF_PF:g} pF with no gain")
+    return TARGET_GAIN * die_gain / typical_gain
 
 
 def checked_gains(gains):
@@ -90,14 +101,21 @@ def checked_gains(gains):
 
 
 def pick_code(gains, target):
-    """The code whose gain is nearest the target. On an exact tie the lower code wins."""
+    """The code whose reading is nearest the target in size. On an exact tie the lower code wins.
+
+    Every code's reading must have one sign, either inverted or not, and the target is a size."""
     gains = checked_gains(gains)
-    for code, gain in enumerate(gains):
-        if gain * target <= 0:
-            raise ValueError(f"the gain of code {code} is {gain:.4g}, of the wrong sign for a target of {target:.4g}")
-        if not 1 / PLAUSIBLE_FACTOR < gain / target < PLAUSIBLE_FACTOR:
-            raise ValueError(f"the gain of code {code} is {gain:.4g}, implausible for a target of {target:.4g}")
-    return min(range(CODES), key=lambda code: (abs(gains[code] - target), code))
+    if isinstance(target, bool) or not isinstance(target, numbers.Real) or not math.isfinite(target) or target <= 0:
+        raise ValueError(f"the target must be a positive size, not {target!r}")
+    signs = {math.copysign(1, gain) for gain in gains}
+    if len(signs) != 1:
+        codes = ", ".join(f"{code}: {gain:.4g}" for code, gain in enumerate(gains))
+        raise ValueError(f"the readings change sign from code to code ({codes})")
+    sizes = [abs(gain) for gain in gains]
+    for code, size in enumerate(sizes):
+        if not 1 / PLAUSIBLE_FACTOR < size / target < PLAUSIBLE_FACTOR:
+            raise ValueError(f"the gain of code {code} is {gains[code]:.4g}, implausible for a target of {target:.4g}")
+    return min(range(CODES), key=lambda code: (abs(sizes[code] - target), code))
 
 
 def reading_codes(gains, mim):
