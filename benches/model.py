@@ -152,12 +152,15 @@ def main():
         blocks = fit.read_table(folder / "blocks.txt")
         transistor_test = fit.complex_column(blocks, "test_atest") / fit.complex_column(blocks, "test_tin")
         transistor_test_gain = abs(np.interp(10e6, blocks["frequency"], transistor_test))
+        transistor_use = -fit.complex_column(blocks, "port_out") / fit.complex_column(blocks, "port_v")
+        transistor_use_gain = abs(np.interp(10e6, blocks["frequency"], transistor_use))
+        use_gain = abs(fit.loop_gain(params, [10e6])[0])
     except (KeyError, ValueError, fit.FitError) as problem:
         raise SystemExit(f"model bench: {problem}")
 
     error = abs(figures["model_ceff50_pf"] / figures["transistor_ceff50_pf"] - 1) * 100
     falling = fit.falling_steps(codes)
-    if not all(np.isfinite(list(figures.values()) + codes + [error])):
+    if not all(np.isfinite(list(figures.values()) + codes + [error, use_gain, transistor_use_gain])):
         raise SystemExit(f"model bench: a figure is not finite: {figures}")
 
     print(f"ceff50_error_pct = {error:.4g}")
@@ -171,6 +174,8 @@ def main():
     print(f"code_steps_falling = {falling}")
     print(f"test_gain10 = {test_gain:.4g}")
     print(f"transistor_test_gain10 = {transistor_test_gain:.4g}")
+    print(f"use_gain10 = {use_gain:.4g}")
+    print(f"transistor_use_gain10 = {transistor_use_gain:.4g}")
     for name in ("h_in", "h_cm", "h_test", "h_test_cm", "f_in", "f_o1", "r_common", "f_common", "r_supply", "f_supply",
                  "kf_hf", "f_f", "f_out", "cl", "cpar", "c_mos", "g_mos", "i_mos", "g_src", "c_src", "g_bias", "t_en"):
         print(f"fit_{name} = {params[name]:.5g}")

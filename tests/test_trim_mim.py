@@ -93,7 +93,7 @@ def test_constants_are_the_typical_load():
     assert pick.CL_PF == pytest.approx(2.0042, rel=1e-4)
     assert pick.MIM_SIDE_UM == 36.5
     assert 0 < pick.CPAR_PF < 2
-    assert 0 <= pick.CMOS_PF < 6.0
+    assert 4.0 < pick.CMOS_PF < 6.0
     assert pick.TARGET_GAIN > 0
     assert pick.MIM_READING_ERROR == 0.02
 

@@ -9,8 +9,8 @@ from .sequence import CODES
 # Target
 #
 # Ceff = CPAR_PF + CMOS_PF + m * CL_PF * (1 + G), where G is the amplifier's in-use gain, m the die's
-# MIM ratio and the test-mode reading is proportional to G. Only CL follows the MIM reading: Cmos is
-# a MOS gate capacitance and Cpar is mostly junctions. TARGET_GAIN is the size of the test-mode
+# MIM ratio and the test-mode reading is proportional to G. Only CL follows the MIM reading, since
+# Cmos is a MOS gate capacitance. TARGET_GAIN is the size of the test-mode
 # reading at 10 MHz, 27 C and 1.2 V that gives TARGET_CEFF_PF at 50 MHz on the typical die (m = 1),
 # so a die with ratio m needs
 #     1 + G(m) = (TARGET_CEFF_PF - CPAR_PF - CMOS_PF) / (m * CL_PF)
@@ -21,16 +21,19 @@ from .sequence import CODES
 # changes. Run `signoff sim -j 2 signoff/dincap.toml trim codes --corner tt --samples 0 --at vdd=1.2
 # --at temp=27` and fit a straight line through the codes bench's Ceff at 50 MHz against the trim
 # bench's |gain_codeN| over the eight codes. TARGET_GAIN is the line's |g| at TARGET_CEFF_PF. Its
-# intercept is CPAR_PF + CMOS_PF + CL_PF, and CMOS_PF is the model bench's fit_c_mos_pf at tt
+# intercept is CPAR_PF + CMOS_PF + CL_PF, and CMOS_PF is the model bench's fit_c_mos at tt
 # (`signoff sim -j 2 signoff/dincap.toml model --corner tt`), so CPAR_PF is what is left.
 #
-# Taken at commit 503ec6b, before the decap cell, with the same line through the codes (2.278 pF +
-# 1.9498 pF * |g| within 0.006 pF), where 12.0 pF lies at |g| = 4.985. The decap cell was not in
-# that circuit, so CMOS_PF is zero here.
-TARGET_GAIN = 4.985
+# Taken at commit a22cc5a, on the gain stage of the port without Cmos, with the decap cell added as
+# a schematic and the rest of the core extracted. The line is 7.195 pF + 1.9498 pF * |g| within
+# 0.005 pF over |g| = 4.642 to 6.118, so 12.0 pF lies at |g| = 2.464, below code 0: this stage has
+# about twice the gain that the hybrid port needs, and the typical die trims to code 0. The model
+# bench's fit_c_mos at tt is 4.918 pF (commit f74dcea), and the intercept moved by 4.917 pF from the
+# line before the decap cell (2.278 pF, commit 503ec6b), so Cpar is still 0.27 pF.
+TARGET_GAIN = 2.464
 TARGET_CEFF_PF = 12.0
 CPAR_PF = 0.27
-CMOS_PF = 0.0
+CMOS_PF = 4.918
 
 # A reading further than this factor from the target is a dead or saturated output, not a gain
 PLAUSIBLE_FACTOR = 10
