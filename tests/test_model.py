@@ -304,3 +304,39 @@ wrdata {tmp_path / 'y.txt'} y_re y_im
     columns = fit.read_table(tmp_path / "y.txt")
     simulated = fit.complex_column(columns, "y")
     assert simulated == pytest.approx(fit.admittance(params, columns["frequency"], code=4), rel=1e-6)
+
+
+def test_verilog_a_test_mode_matches_its_equations(tmp_path):
+    # ATEST against TIN is minus the test-mode G through the T-gate into the pad
+    osdi = tmp_path / "dincap.osdi"
+    subprocess.run(["openvaf", str(fit.VERILOG_A), "-o", str(osdi)], check=True, capture_output=True)
+    params = KNOWN | {"t_en": 20e-9}
+    (tmp_path / fit.INCLUDE).write_text(fit.model_card(params))
+    deck = f"""* model in test mode against its equations
+.include {tmp_path / fit.INCLUDE}
+vdd vdd 0 dc 1.2
+vtin tin 0 dc 1.2 ac 1
+vhigh high 0 1.2
+vlow low 0 0
+ndut vdd 0 high high low low low high tin atest {fit.MODEL_NAME}
+cpad atest 0 2p
+rpad atest 0 1meg
+.control
+pre_osdi {osdi}
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+ac dec 10 1meg 100meg
+let t_re = real(v(atest))
+let t_im = imag(v(atest))
+wrdata {tmp_path / 't.txt'} t_re t_im
+.endc
+.end
+"""
+    (tmp_path / "deck.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, check=True, capture_output=True)
+    columns = fit.read_table(tmp_path / "t.txt")
+    freq = columns["frequency"]
+    pad = 1 / (1e-6 + 2j * np.pi * freq * 2e-12)
+    expected = -fit.loop_gain(params, freq, code=4, test=True) * pad / (pad + params["r_test"])
+    assert fit.complex_column(columns, "t") == pytest.approx(expected, rel=1e-4)
