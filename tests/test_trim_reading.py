@@ -6,6 +6,7 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -107,3 +108,28 @@ def test_use_gain_at_another_code_fails_the_run(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, GOOD_LOG)
     with pytest.raises(SystemExit, match="not code 4"):
         bench.use_gain(tmp_path, "/root", "/run/header.spice", "/run/cells.spice", 4)
+
+
+# The pick on a whole sequence
+
+def sequence_columns(gains, step=0.5e-9):
+    from trim import sequence
+    times = np.arange(0, sequence.SEQUENCE_S + step, step)
+    tone = 0.002 * np.sin(2 * math.pi * sequence.TONE_HZ * times)
+    slot = np.clip(((times - sequence.OPENING_S) // sequence.SLOT_S).astype(int), 0, sequence.CODES - 1)
+    return {"time": times, "v(tin)": 1.2 + tone, "v(atest)": 0.8 + np.array(gains)[slot] * tone}
+
+
+def test_pick_on_a_live_sequence(tmp_path):
+    gains = [-2.0 * 1.075 ** code for code in range(8)]
+    read, picked = bench.pick(tmp_path, sequence_columns(gains), 1.0)
+    assert read == pytest.approx(gains, rel=1e-3)
+    assert picked["as_read"] == min(range(8), key=lambda code: abs(abs(gains[code]) - bench.trim.TARGET_GAIN))
+    assert "trim_code = " in (tmp_path / bench.RESULT).read_text()
+
+
+@pytest.mark.parametrize("gain", [-1e-3, 0.0])
+def test_pick_on_a_dead_output_fails(tmp_path, gain):
+    # a dead amplifier reads a gain far below the target, or no tone at all, and stops the run
+    with pytest.raises(ValueError):
+        bench.pick(tmp_path, sequence_columns([gain] * 8), 1.0)
