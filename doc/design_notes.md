@@ -652,3 +652,46 @@ The first CI run with the four-high stage extracted (commit 1656f81) took 43.2 m
 The CI run of commit 0f8437c took 32.3 minutes of wall time against 22.5 minutes at commit ee87867, and the enable run at slow, which ends last, took 1347 s of analysis time against 612 s. Alone on the machine, the slow enable deck of the CI run of commit ee87867 ran in 368 s and that of commit 0f8437c in 818 s, with the same readings. Both took the same steps (24,630 and 24,680 Newton iterations, 7,067 and 7,082 time points, printed by `rusage all`), so each iteration cost 2.2 times as much. We swapped cells between the two decks and ran them by hand. The ee87867 reference in the new deck ran in 343 s, the new reference in the old deck in 858 s, the old reference with only RC and R0 at their new lengths in 768 s, and the old reference with MPSD three times as wide in 353 s. The old reference's netlist with the new resistor values is just as slow as the new extraction, so the cost is not in any one device. The default sparse solver picks its pivots from the matrix values, and with two macros and the logic in one matrix its fill-in changes a lot for small changes of the circuit.
 
 With `.options klu` the new slow deck ran in 304 s and the old one in 289 s, with the same iterations and time points, and t_on read 179.488 ns in all four runs, and the final Ceff 13.725564 pF against 13.725566 pF. The enable testbench now selects KLU (`signoff sim -j 1 signoff/dincap.toml enable --corner slow --samples 0`, 316 s, 179.488 ns, 13.726 pF). On the compression deck at slow, 105 C and 1.08 V KLU took 49.6 s, as the default solver did, and on the LFSR deck at slow 480 s against 505 s with the same peak-to-peak readings, so the other testbenches keep the default solver.
+
+## Model without the decap cell
+
+The decap cell joined the core at commit da6afb1, but the model's fit builds the macro from its leaf cells, and that copy held no dincap_decap. The model read 14.17 pF at 50 MHz at tt against 18.25 pF for the transistors, so model_agreement read 22.3% (`signoff sim -j 1 signoff/dincap.toml model --corner tt`, commit da6afb1). The fit deck now holds the decap cell alone with its supply driven. Its capacitance is fitted over 5 to 100 MHz, its leakage conductance over 10 to 100 kHz, and its current is read at the operating point. The model puts the three across the port, apart from the amplifier, so they do not wait for the enable state. The fitted values are in the table of the next section.
+
+## Model without the gain stage's common mode
+
+With Cmos in place the model would still read about 5% high, as the model records on the port without Cmos did (5.2 to 7.8%), because the fit drove the gain stage with a pure difference. In use the stage also sees the common mode of its gates and the supply at its tail's source (review Y6). The fit deck now has two more copies. One drives both gate links by 1 V in the same direction with the supply quiet. The other drives the supply with both gates held to VSS by 1 uF bench capacitors, so the supply reaches O1 only through the stage's own source and bias lines. Each response, less the differential part that the gates still see, is taken over the stage's differential gain at code 4 (r_common and r_supply). Both fall away below a few MHz, so each is fitted as a high-pass with its own corner. The input copy also gives the gates' common mode per volt on the coupling (h_cm beside h_in), and the test copy gives the difference and common mode per volt of TIN (h_test and h_test_cm), so the model follows the test tone onto either coupling. The model's gain is now
+
+    G(s) = A(s) · k(s) · [hp_in(s) · (h_in - r_common · h_cm · hp_common(s)) - r_supply · hp_supply(s)]
+
+where A(s) is the stage's gain with the O1 pole and k(s) the follower with its coupling. In test mode h_test and h_test_cm stand in for h_in and h_cm, and the supply term drops out because the supply is quiet.
+
+We checked the form first on the fit deck of commit f74dcea, run by hand on the header and netlist of the tt model run at that commit. At 50 MHz the port copy's G (OUT against VDD, code 4) is 4.924 - 1.408j, the old model's 5.235 - 1.282j and the new model's 4.922 - 1.315j. The figures below are from `signoff sim -j 2 signoff/dincap.toml model --corner tt,slow,fast` at commit d941246 (the decap cell as a schematic, the rest of the core extracted).
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Ceff at 50 MHz, model | 18.502 pF | 19.239 pF | 16.862 pF |
+| Ceff at 50 MHz, transistors | 18.247 pF | 18.899 pF | 16.671 pF |
+| Model against transistors at 50 MHz (model_agreement_5, at most 5%) | 1.40% | 1.80% | 1.15% |
+| In-use gain at 10 MHz, code 4, model and transistors | 5.251 and 5.163 | 5.225 and 5.137 | 4.825 and 4.759 |
+| Test-mode gain ATEST/TIN at 10 MHz, model and transistors | 5.713 and 5.689 | 5.764 and 5.750 | 5.183 and 5.155 |
+| Cmos | 4.918 pF | 4.827 pF | 4.978 pF |
+| Decap leakage conductance and current | 108 nS, 33 nA | 21 nS, 5.8 nA | 579 nS, 197 nA |
+| Gates' difference and common mode per volt, h_in and h_cm | 0.770 and 0.462 | 0.807 and 0.465 | 0.726 and 0.458 |
+| r_common and its corner | -0.102, 6.0 MHz | -0.116, 4.9 MHz | -0.093, 7.6 MHz |
+| r_supply and its corner | 0.090, 4.9 MHz | 0.107, 4.0 MHz | 0.078, 6.2 MHz |
+
+The common mode at the gates is about 0.6 of the difference, not 0.5, since the pair's source pulls INN after INP by about a tenth. The model still reads low at 5 MHz (24.6 pF against 29.9 pF at tt), as in "Model below 10 MHz". The block deck now holds 15 copies and took 74 s of CPU at tt against 64 s. One point of the model sweep was run to show that the record still works. At tt, 105 C and 1.08 V the agreement is 1.76% (`make model-sweep RECORD_CORNERS=tt SWEEP_VDD=1.08 SWEEP_TEMP=105`, commit 2a3c886), where the sweep on the port without Cmos read 7.68%. The rest of the sweep and the LFSR record wait for the gain stage of the hybrid port.
+
+## Trim target with the decap cell
+
+With the decap cell the typical die read 18.25 pF at code 4, and the trim, still aiming for 12.0 pF with Cpar and CL alone, picked code 1 and 16.80 pF (`signoff sim -j 1 signoff/dincap.toml trim --corner tt --samples 0`, commit da6afb1). The target now holds Cmos apart from the MIM scaling, as Ceff = Cpar + Cmos + m·CL·(1 + G), because only CL follows the MIM reading. We took the constants again with `signoff sim -j 2 signoff/dincap.toml trim codes --corner tt --samples 0 --at vdd=1.2 --at temp=27` at commit a22cc5a. The line through the eight codes is 7.195 pF + 1.9498 pF·|g| within 0.005 pF. Its slope is the same as before the decap cell (1.9498 pF at commit 503ec6b) and its intercept is 4.917 pF higher, which is the model's Cmos at tt (4.918 pF). So Cpar stays 0.27 pF, Cmos is 4.918 pF, and 12.0 pF needs a reading of 2.464, well below code 0 (4.642). The present stage has about twice the gain that the hybrid port needs, so the typical die picks code 0 and trims to 16.24 pF (trim bench at tt, commit d941246). The trimmed rows wait for the gain stage of the hybrid port, and the constants must be taken again on it.
+
+Once the test tone moves to INN's coupling the readings are no longer inverted. The target is therefore a size, and the pick requires every code's reading to have the same sign and compares sizes. A code whose reading has the other sign still fails the run.
+
+## Reading ratio on the present gain stage
+
+The trim bench now runs the same die in normal mode at 27 C and 1.2 V at the picked code, and prints the in-use gain at 10 MHz over the test-mode reading (reading_ratio). At tt it reads 0.907: an in-use gain of 4.209 + 0.011j at code 0 against a reading of -4.642 (commit d941246). With `signoff sim -j 2 signoff/dincap.toml trim --corner slow,fast --samples 0` the slow and fast corners read 0.905 and 0.909 (commit 2a3c886), and with `signoff sim -j 2 signoff/dincap_crossings.toml trim --corner slow_passives_bcs,fast_passives_wcs` the crossings read 0.911 with slow transistors and fast passives and 0.903 with the reverse (commit 5074a68), every one at code 0. Over the ten mismatch samples at tt it reads 0.901 to 0.917, all at code 0 (`signoff sim -j 2 signoff/dincap.toml trim --corner tt --samples 10`, commit 5074a68). In each sample the in-use run read the same Ceff at 50 MHz at the picked code as the bench's run at the corner, to all ten printed digits, so the two decks draw the same mismatch from the sample's seed. The model bench's block copies give 0.908 at tt, 0.893 at slow and 0.923 at fast for code 4 (in-use gain over ATEST/TIN, table above). The plan's figure of about 0.97 at tt is the slope of Ceff against the reading over CL (1.9498 / 2.0042 = 0.973), which tells how Ceff moves from code to code but not the size of G against the reading. The fitted terms show where the difference lies. In use the stage sees 0.770 + 0.102·0.462 - 0.090 = 0.727 per volt of droop, and in test mode 0.763 + 0.102·0.457 = 0.809 per volt of TIN, a ratio of 0.898 at tt (0.886 at slow, 0.906 at fast). With TIN on INN's coupling the difference changes sign and the common mode does not, so the test mode would see 0.763 - 0.047 = 0.716 and the ratio would be 1.015 at tt (1.013 at slow, 1.019 at fast). These are hand figures from the fitted terms of the present stage, not simulations of a moved test mux. The rows on reading_ratio and trim_code stay listed in signoff/pending until the hybrid gain stage lands.
+
+## Trim bench tests run alone
+
+tests/test_trim_mim.py loads the trim bench, which imports its logic part from benches/. Only the logic tests put benches/ on the path, so the file failed on its own (`python3 -m pytest -q tests/test_trim_mim.py`) and passed only in the whole suite. The trim tests now append benches/ to the path themselves. They append rather than insert it, because benches/trim.py would otherwise hide the trim package.
