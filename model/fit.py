@@ -30,7 +30,7 @@ FOLLOWER_BAND = (10e3, 1e9)
 PORT_BAND = (5e6, 100e6)
 LEAK_BAND = (10e3, 100e3)
 
-# Bench capacitors that hold the gain stage's gates in the held copy: 16 milliohm at 10 kHz
+# Bench capacitors that hold the gain stage's gates in the held copy, 16 ohm at 10 kHz
 HOLD_F = 1e-6
 
 # Enable transient: tone on the supply, EN and CHG edges, Ceff read over each tone cycle
