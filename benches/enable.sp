@@ -34,10 +34,10 @@ Renable enable_source enable_request 1k
 xctrl clock reset_n enable_request low low low clean en test chg trim0 trim1 trim2 ready clean 0 dincap_ctrl
 
 * TIN and pad
-Rtin_tone clean tin_tone 1k
+Rtin_tone low tin_tone 1k
 Catest_tone atest_tone 0 2p
 Ratest_tone atest_tone 0 1meg
-Rtin_quiet clean tin_quiet 1k
+Rtin_quiet low tin_quiet 1k
 Catest_quiet atest_quiet 0 2p
 Ratest_quiet atest_quiet 0 1meg
 

@@ -17,10 +17,10 @@ RT1 trim1x trim1 1k
 VT2 trim2x 0 {vdd}
 RT2 trim2x trim2 1k
 
-* test mode off, tone input idle at VDD, pad load on ATEST
+* test mode off, tone input idle at VSS, pad load on ATEST
 VTEST testx 0 0
 RTEST testx test 1k
-VTIN tinx 0 {vdd}
+VTIN tinx 0 0
 RTIN tinx tin 50
 RPAD atest 0 1meg
 CPAD atest 0 2p

@@ -143,7 +143,7 @@ def deck(events, vdd):
 * Supply, test tone and pad
 vsup vdd_feed 0 {vdd}
 rsup vdd_feed vdd 10m
-vtin tin_feed 0 dc {vdd} sin({vdd} {TONE_V:g} {TONE_HZ:g})
+vtin tin_feed 0 dc 0 sin(0 {TONE_V:g} {TONE_HZ:g})
 rtin tin_feed tin 50
 cpad atest 0 2p
 rpad atest 0 1meg

@@ -74,7 +74,7 @@ def model_deck(folder, vdd, values):
         codes += [f"let code{code}_re = real(-i(vcode{code}))", f"let code{code}_im = imag(-i(vcode{code}))"]
         vectors += [f"code{code}_re", f"code{code}_im"]
     # test mode: tone on TIN through 50 ohm, ATEST into the pad
-    codes += ["vtone tone 0 dc {vdd} ac 1", "rtone tone tintest 50", "vtestport porttest 0 {vdd}",
+    codes += ["vtone tone 0 dc 0 ac 1", "rtone tone tintest 50", "vtestport porttest 0 {vdd}",
               f"ntest porttest 0 en high low low low high tintest atesttest {fit.MODEL_NAME}",
               "cpadtest atesttest 0 2p", "rpadtest atesttest 0 1meg",
               "let test_re = real(v(atesttest) / v(tintest))", "let test_im = imag(v(atesttest) / v(tintest))"]

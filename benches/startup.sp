@@ -15,11 +15,11 @@ xdut vdd 0 en test chg trim0 trim1 trim2 tin atest dincap
 * every pin that sits high follows the ramp, code 4
 REN vdd en 1k
 RTRIM2 vdd trim2 1k
-RTIN vdd tin 50
 RTEST 0 test 1k
 RCHG 0 chg 1k
 RTRIM0 0 trim0 1k
 RTRIM1 0 trim1 1k
+RTIN 0 tin 50
 RPAD atest 0 1meg
 CPAD atest 0 2p
 

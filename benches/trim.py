@@ -73,7 +73,7 @@ def tran_deck(root, header, netlist):
     """dincap_ctrl drives the macro's pins through the test-mode transient from reset, at the trim
     supply and temperature."""
     pins = " ".join(f"v({name})" for name in logic.OUTPUTS)
-    return f"""{circuit(root, header, netlist, TRIM_VDD, logic.netlist(TRIM_VDD, VVP), TRIM_VDD)}
+    return f"""{circuit(root, header, netlist, TRIM_VDD, logic.netlist(TRIM_VDD, VVP), 0)}
 .control
 set num_threads=1
 set numdgt=10
@@ -129,7 +129,7 @@ def ac_deck(root, header, netlist, vdd, temp, codes, use_gain=False):
             runs += [f"ac lin 1 {trim.TONE_HZ:g} {trim.TONE_HZ:g}", "let use_gain = -v(xdut.out)/(v(vdd)-v(vss))",
                      "let use_gain_re = real(use_gain)", "let use_gain_im = imag(use_gain)", "print use_gain_re use_gain_im"]
     analyses = "\n".join(runs)
-    return f"""{circuit(root, header, netlist, vdd, pins, vdd)}
+    return f"""{circuit(root, header, netlist, vdd, pins, 0)}
 .control
 set num_threads=1
 set numdgt=10

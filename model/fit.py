@@ -233,9 +233,9 @@ def pins(name, code, test=False, tin_drive=""):
              f"rchg_{name} low chg_{name} 1k"]
     lines += [f"rtrim{bit}_{name} {'high' if level else 'low'} trim{bit}_{name} 1k" for bit, level in enumerate(high)]
     if tin_drive:
-        lines += [f"vtin_{name} tinx_{name} 0 dc {{vdd}} {tin_drive}", f"rtin_{name} tinx_{name} tin_{name} 50"]
+        lines += [f"vtin_{name} tinx_{name} 0 dc 0 {tin_drive}", f"rtin_{name} tinx_{name} tin_{name} 50"]
     else:
-        lines += [f"rtin_{name} high tin_{name} 50"]
+        lines += [f"rtin_{name} low tin_{name} 50"]
     lines += [f"cpad_{name} atest_{name} 0 2p", f"rpad_{name} atest_{name} 0 1meg"]
     return lines
 
@@ -243,11 +243,12 @@ def pins(name, code, test=False, tin_drive=""):
 def leaf_copy(name, code, geometry, supply="", cut="", test=False, tin_drive=""):
     """The macro wired from its leaf cells, with zero-volt links where a block may be driven or sensed.
 
-    The cut "held" ties the gain stage's gates to the copy's VSS through HOLD_F, so that a driven
+    The cut "input" drives the input network's own supply pin (C1's lower plate and the charge
+    switches' wells) with the rest of the copy quiet. The cut "held" ties the gain stage's gates to the copy's VSS through HOLD_F, so that a driven
     supply reaches O1 only through the stage's own source and bias lines."""
-    links = {"top": "", "inp": "", "inn": "", "o1": ""}
-    if cut == "top":
-        links["top"] = "ac 1"
+    links = {"input": "", "inp": "", "inn": "", "o1": ""}
+    if cut == "input":
+        links["input"] = "ac 1"
     elif cut == "inp":
         links["inp"], links["inn"] = "ac 0.5", "ac 0.5"
     elif cut == "common":
@@ -262,8 +263,8 @@ def leaf_copy(name, code, geometry, supply="", cut="", test=False, tin_drive="")
         *pins(n, code, test, tin_drive),
         f"xswitches_{n} vdd_{n} 0 en_{n} test_{n} chg_{n} tin_{n} top_{n} out_{n} atest_{n} eni_{n} enb_{n} chgi_{n} chgb_{n} dincap_switches",
         f"xref_{n} vdd_{n} 0 eni_{n} enb_{n} chgi_{n} chgb_{n} trim0_{n} trim1_{n} trim2_{n} vpt_{n} vpf_{n} vb_{n} vcas_{n} vbf_{n} dincap_ref",
-        f"vtop_{n} topi_{n} top_{n} dc 0 {links['top']}",
-        f"xinput_{n} vdd_{n} 0 topi_{n} inpn_{n} innn_{n} vb_{n} chgi_{n} chgb_{n} dincap_input",
+        f"vin_{n} vddi_{n} vdd_{n} dc 0 {links['input']}",
+        f"xinput_{n} vddi_{n} 0 top_{n} inpn_{n} innn_{n} vb_{n} chgi_{n} chgb_{n} dincap_input",
         f"vinp_{n} inpg_{n} inpn_{n} dc 0 {links['inp']}",
         f"vinn_{n} innn_{n} inng_{n} dc 0 {links['inn']}",
         *held,
@@ -280,7 +281,7 @@ def blocks_deck(header, netlist, root=ROOT):
     """Every block at once: the supply is quiet except in the port, held and decap copies, and each
     block is driven at its own input."""
     geometry = macro_geometry(root)
-    copies = [leaf_copy("input", PORT_CODE, geometry, cut="top"),
+    copies = [leaf_copy("input", PORT_CODE, geometry, cut="input"),
               leaf_copy("follower", PORT_CODE, geometry, cut="o1"),
               leaf_copy("port", PORT_CODE, geometry, supply="ac 1"),
               leaf_copy("test", PORT_CODE, geometry, test=True, tin_drive="ac 1"),

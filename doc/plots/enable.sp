@@ -27,14 +27,14 @@ Rtest_tone low test_tone 1k
 Rtrim0_tone low trim0_tone 1k
 Rtrim1_tone low trim1_tone 1k
 Rtrim2_tone clean trim2_tone 1k
-Rtin_tone clean tin_tone 1k
+Rtin_tone low tin_tone 1k
 Catest_tone atest_tone 0 2p
 Ratest_tone atest_tone 0 1meg
 Rtest_quiet low test_quiet 1k
 Rtrim0_quiet low trim0_quiet 1k
 Rtrim1_quiet low trim1_quiet 1k
 Rtrim2_quiet clean trim2_quiet 1k
-Rtin_quiet clean tin_quiet 1k
+Rtin_quiet low tin_quiet 1k
 Catest_quiet atest_quiet 0 2p
 Ratest_quiet atest_quiet 0 1meg
 

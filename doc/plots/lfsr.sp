@@ -23,7 +23,7 @@ Rchg charge chg 1k
 Rtrim0 low trim0 1k
 Rtrim1 low trim1 1k
 Rtrim2 high trim2 1k
-Rtin high tin 1k
+Rtin low tin 1k
 xdut vdd_with 0 en test chg trim0 trim1 trim2 tin atest dincap
 Catest atest 0 2p
 Ratest atest 0 1meg
