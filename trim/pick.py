@@ -24,16 +24,17 @@ from .sequence import CODES
 # intercept is CPAR_PF + CMOS_PF + CL_PF, and CMOS_PF is the model bench's fit_c_mos at tt
 # (`signoff sim -j 2 signoff/dincap.toml model --corner tt`), so CPAR_PF is what is left.
 #
-# Taken at commit a22cc5a, on the gain stage of the port without Cmos, with the decap cell added as
-# a schematic and the rest of the core extracted. The line is 7.195 pF + 1.9498 pF * |g| within
-# 0.005 pF over |g| = 4.642 to 6.118, so 12.0 pF lies at |g| = 2.464, below code 0: this stage has
-# about twice the gain that the hybrid port needs, and the typical die trims to code 0. The model
-# bench's fit_c_mos at tt is 4.918 pF (commit f74dcea), and the intercept moved by 4.917 pF from the
-# line before the decap cell (2.278 pF, commit 503ec6b), so Cpar is still 0.27 pF.
-TARGET_GAIN = 2.464
+# Taken at commit 64cb305, on the gain stage of the hybrid port with the test tone on C2's lower
+# plate, the core extracted. The trim bench's readings at tt are 1.2579 (code 0) to 2.663 (code 7),
+# and the line through the eight codes is 7.5834 pF + 2.2076 pF * |g| within 0.028 pF, so 12.0 pF
+# lies at |g| = 2.0007, between codes 3 (1.991, 11.988 pF) and 4 (2.1858, 12.413 pF). The model
+# bench's fit_c_mos at tt is 4.9487 pF at the same commit, so Cpar is 7.5834 - 2.0042 - 4.9487 =
+# 0.6304 pF. The line's slope over CL (1.10) is the in-use gain at 50 MHz over the reading at
+# 10 MHz, which is about 1.01 at 10 MHz (reading bench).
+TARGET_GAIN = 2.0007
 TARGET_CEFF_PF = 12.0
-CPAR_PF = 0.27
-CMOS_PF = 4.918
+CPAR_PF = 0.6304
+CMOS_PF = 4.9487
 
 # A reading further than this factor from the target is a dead or saturated output, not a gain
 PLAUSIBLE_FACTOR = 10
