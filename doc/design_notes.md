@@ -793,3 +793,21 @@ The trim bench now runs the same die in normal mode at 27 C and 1.2 V at the pic
 ## Trim bench tests run alone
 
 tests/test_trim_mim.py loads the trim bench, which imports its logic part from benches/. Only the logic tests put benches/ on the path, so the file failed on its own (`python3 -m pytest -q tests/test_trim_mim.py`) and passed only in the whole suite. The trim tests now append benches/ to the path themselves. They append rather than insert it, because benches/trim.py would otherwise hide the trim package.
+
+## Model fit on the moved test tone
+
+When the test tone moved onto C2's lower plate (TOP), the model's block fit still drove TOP as the input network's input, as it did when TOP carried C1's lower plate. C1 now sits on VDD, so the fit read the tone through C2 alone and fitted h_in = -0.82 at tt, and the model bench could not be read (the row model_trim_monotonic with it, "Other rows on the hybrid-port stage"). The input copy of the fit now drives the input network's own supply pin, where C1's lower plate sits, with the rest of the copy quiet (commit 64cb305). On the extracted core at tt (`signoff sim -j 1 signoff/dincap.toml model --corner tt --samples 0`, commit 64cb305) it fits h_in = 0.822 and h_test = -0.819, r_common -0.036 and r_supply 0.030, Cmos 4.9487 pF with 90.6 nS and 27.5 nA, and the model reads 12.654 pF at 50 MHz against 12.413 pF for the transistors, an agreement of 1.94%.
+
+## TIN idle level in the benches
+
+TIN idled at VDD in the benches and plot decks, the idle level of the test mux when the tone went onto C1's lower plate. With the tone on C2's lower plate, which sits at VSS through MNTOP outside test mode, that idle level made test-mode entry step TOP from VSS to VDD, the step that the move was meant to remove. TIN now idles at VSS in every bench and plot deck, in the trim bench's transient and AC decks and in the model's fit (commit 64cb305). No run measured the step at the old idle level; the testmode bench's figures after the change are in the table of "Other rows on the hybrid-port stage, second pass".
+
+## Trim constants on the hybrid-port stage
+
+The trim bench at tt on the extracted core of commit 64cb305 (`signoff sim -j 1 signoff/dincap.toml trim codes --corner tt --samples 0`) read 1.2579 at code 0 to 2.663 at code 7, and Ceff at 50 MHz of 10.332, 10.966, 11.512, 11.988, 12.413, 12.792, 13.137 and 13.452 pF over the eight codes. With the target of the stage before it (2.464) the typical die picked code 6 (reading ratio 1.0114). The line through the eight codes is 7.5834 pF + 2.2076 pF·|g| within 0.028 pF, so 12.0 pF lies at a reading of 2.0007, between codes 3 (1.991) and 4 (2.1858). Cmos is the model's fit at tt at the same commit, 4.9487 pF, which leaves Cpar = 7.5834 - 2.0042 - 4.9487 = 0.6304 pF (commit 3efaa0b). The line's slope over CL is 1.10, the in-use gain at 50 MHz over the reading at 10 MHz; at 10 MHz the two agree within about 1% (reading bench).
+
+## Standby at fast
+
+Standby at fast rose from 1.07 uA to 1.29 uA on the extracted core when the follower's current source Isrc was made three times wider (design review Y7). We split it device by device: a probe deck at fast (ff, 105 C, 1.32 V), EN low, code 7, operating point, on the schematic, with every device's VDD pin split off through a 0 V source. At commit ee87867, before the change, the idd bench read 1.156 uA on the schematic, with the tail XMT at 0.635 uA, the reference's XMOFTR at 0.183 uA and Isrc XMS at 0.070 uA. At commit 0f8437c, after it, the bench read 1.296 uA, with XMS at 0.208 uA and every other device as before. So the whole rise, 0.139 uA on the schematic, is Isrc's own off-state leakage, three times wider. On the extracted core the rise was 0.19 to 0.22 uA; the extracted netlists were not probed.
+
+The hybrid-port stage's lower tail current let the tail shrink, and on the present circuit (commit 3efaa0b, `signoff sim -j 1 signoff/dincap.toml idd --corner fast --schematic --samples 0`) the bench reads 0.896 uA at code 4 and 0.913 uA at code 7 on the schematic, with the decap cell in. The probe splits it as Isrc XMS 0.208 uA, the tail XMT 0.191 uA, the decap cell's XMD 0.168 uA, the reference's XMOFTR 0.081 uA, XMOFFR 0.058 uA, XMOFP 0.034 uA and XRS 0.030 uA, and the switches' XMP4 0.027 uA and XMENB 0.026 uA. The fast corner is ff at 105 C and 1.32 V, where the decap cell's gate leakage of 0.168 uA stays below the review's hand figure of about 0.22 uA. The plan's budget is 1.6 uA.
