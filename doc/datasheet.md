@@ -1,33 +1,40 @@
 # Dincap datasheet
 
-Dincap is an active decoupling capacitor for the 1.2 V core supply of IHP SG13G2 digital tiles. It is placed across VDD and VSS as a hard macro and presents about 12 pF of effective capacitance from 5 to 100 MHz, while its load is a single 2 pF MIM capacitor. A 3-bit trim, set once in production from a test-mode reading, centres the gain, and a small synthesised block (dincap_ctrl) sequences enable, test mode and trim from a 100 MHz clock.
+Dincap is an active decoupling capacitor for the 1.2 V core supply of IHP SG13G2 digital tiles. It is placed across VDD and VSS as a hard macro and presents about 12 pF of effective capacitance from 5 to 100 MHz, while its load is a single 2 pF MIM capacitor. Its port is hybrid: about 5 pF of it is PMOS gate capacitance that holds up to 1 GHz, and the rest is the Miller-multiplied load. A 3-bit trim, set once in production from a test-mode reading, centres the gain, and a small synthesised block (dincap_ctrl) sequences enable, test mode and trim from a 100 MHz clock.
 
 ## How it works
 
-The load CL sits between VDD and the node OUT. An amplifier senses VDD-VSS through MIM coupling capacitors and drives OUT against VDD, so when VDD droops by d, OUT rises by G·d and CL returns (1 + G)·CL·d of charge to the supply. The port then sees
+The load CL sits between VDD and the node OUT. An amplifier senses VDD-VSS through MIM coupling capacitors and drives OUT against VDD, so when VDD droops by d, OUT rises by G·d and CL returns (1 + G)·CL·d of charge to the supply. Beside it, the port decap cell holds Cmos of PMOS gate capacitance directly across the supply. The port then sees
 
-    Ceff = Cpar + CL·(1 + G)
+    Ceff = Cpar + Cmos + CL·(1 + G)
 
-where Cpar is the passive part (coupling networks, junctions and the load's lower plate). With CL = 2 pF, a loop gain G near 4.85 gives 12 pF.
+where Cpar is the rest of the passive part (coupling networks, junctions, wiring and the load's lower plate). At tt, Cpar is 0.63 pF, Cmos 4.95 pF and CL 2.00 pF, so 12.0 pF needs G of about 2.2, which the typical die reaches at trim code 3.
+
+The two parts share the work by frequency. The active part, CL·(1 + G), carries the band from 5 to 100 MHz and gives the port its damping, since the amplifier's output conductance appears as a resistance in series with the multiplied load. Above a few hundred MHz the amplifier's phase lag takes the active part away, and Cmos alone holds Ceff above 4 pF at 1 GHz. With EN low, OUT floats and CL no longer reaches the port, so the disabled macro shows Cmos and Cpar only.
 
 ```
-          test mux      input network        gain stage                 follower                  load
- VDD ───┬─[mux]── Cc ──┬── INP ─┐                                           VDD ── Isrc ──┐
- TIN ───┘          rhigh to VB  ├─ PMOS pair + cascodes ── O1 ──||── G ── PMOS follower ──┴── OUT ── CL ── VDD
- VSS ──────────── Cc ──┬── INN ─┘  rppd loads to VSS,       Cc2   rhigh to VBF   drain to VSS    │
-                   rhigh to VB     bleed with CM servo                                ATEST ◄─ T-gate (TEST)
+                                   input network             gain stage                     follower                 load
+ VDD ──────────────────────────── C1 ──┬── INP ─┐                                             VDD ── Isrc ──┐
+                                rhigh to VB     ├─ PMOS pair + cascodes ── O1 ──||── G ── PMOS follower ──┴── OUT ── CL ── VDD
+ TOP ─┬─ MNTOP to VSS (TEST low) C2 ──┬── INN ─┘  rppd loads to VSS,       Cc2   rhigh to VBF  drain to VSS    │
+ TIN ─┘  T-gate (TEST high)     rhigh to VB       bleed with CM servo                                 ATEST ◄─ T-gate (TEST)
+ VDD ── port decap: PMOS gate on VSS, source, drain and well on VDD (Cmos, about 5 pF)
  reference: PMOS beta multiplier (Rs in rppd), start-up, EN power-down, 3-bit trimmed tail mirror, VB/VCAS/VBF replicas
 ```
 
-A droop on VDD reaches INP through a 1.5 pF MIM capacitor Cc, and INN is coupled to VSS the same way, so the pair sees the supply difference and not either rail alone. Both inputs are biased to VB through rhigh resistors, which puts the input high-pass corner below 1 MHz. The PMOS pair and its cascodes are loaded by rppd resistors to VSS, so O1 moves against VDD. O1 drives the gate of a PMOS source follower through Cc2, and the follower's drain goes to VSS, so the signal current that moves OUT never flows back through VDD. The follower is fed from VDD by the current source Isrc.
+A droop on VDD reaches INP through a 1.5 pF MIM capacitor C1, whose lower plate sits on VDD, and INN is coupled through C2 to TOP, which sits on VSS outside test mode. The pair therefore sees the supply difference and not either rail alone. Both inputs are biased to VB through rhigh resistors, which puts the input high-pass corner below 1 MHz. The PMOS pair and its cascodes are loaded by rppd resistors to VSS, so O1 moves against VDD. O1 drives the gate of a PMOS source follower through Cc2, and the follower's drain goes to VSS, so the signal current that moves OUT never flows back through VDD. The follower is fed from VDD by the current source Isrc.
 
-The bias comes from a PMOS beta multiplier whose gm is set by a resistor of the same kind as the loads, so the stage gain holds over process and temperature. Every current source has its own gate line, filtered to its own rail, so that its VGS does not follow the signal. The trim scales the tail current from 0.6 to 1.3 times its code 4 value.
+In test mode TOP leaves VSS and follows TIN through a T-gate, so the test tone moves INN, and ATEST follows OUT. The tone moves the inputs' common mode against the tail's source as a droop does in use, so the tail's output conductance acts the same way in both modes and the reading follows the in-use gain: their ratio is 1.0065 to 1.0103 at the picked code at the three corners (trim bench, see Trim procedure). The test-mode gain is positive, since OUT follows TIN.
 
-The core (reference, gain stage, follower with Cc2, and switches) is drawn and extracted. The two Cc and CL are placed as kit cap_cmim devices and are not part of the drawn core.
+The bias comes from a PMOS beta multiplier whose gm is set by a resistor of the same kind as the loads, so the stage gain holds over process and temperature. Every current source has its own gate line, filtered to its own rail, so that its VGS does not follow the signal. The pair runs near weak inversion, where its gm follows the tail current, and the trim sets the tail current from 3 to 10 units, code 4 being 7 units, so the test-mode gain rises by 1.61 to 1.70 times from code 1 to code 6.
+
+The port decap is one PMOS of 338 um at 1 um in 16 fingers, contacted on both sides, with a Metal2 to Metal4 comb of VDD and VSS lines over it that adds about 1 pF of wiring capacitance that does not move with the transistors' process. PMOS is used because the kit's NMOS leaks about ten times more through the gate. The kit's transistor model is quasi-static and does not show the channel's distributed resistance, so the cell's corner is a hand figure: a finger's channel is 740 ohm end to end at tt (1038 ohm at slow, 105 C, 1.08 V), fed from both sides it acts as a twelfth of that on 0.26 pF, and the gate's poly adds 3 ps, which puts the corner near 8 GHz at tt and 6 GHz at worst, well above 1 GHz.
+
+The core (reference, gain stage, follower with Cc2, switches and port decap) is drawn and extracted. C1, C2 and CL are placed as kit cap_cmim devices and are not part of the drawn core.
 
 ![Core layout](img/core_layout.png)
 
-*The four drawn core cells side by side (reference, gain stage, follower, switches), drawn from build/layout/CELL.gds by `python3 doc/plots/core_layout.py` (part of `make plots`) at commit 4b1db45.*
+*The five drawn core cells side by side (reference, gain stage, follower, switches, port decap), drawn from build/layout/CELL.gds by `python3 doc/plots/core_layout.py` (part of `make plots`) at commit @@.*
 
 ## Ports
 
@@ -37,8 +44,8 @@ The core (reference, gain stage, follower with Cc2, and switches) is drawn and e
 | EN | in | Amplifier and reference on |
 | TEST | in | Test mode, input from TIN and output to ATEST |
 | CHG | in | Fast charge of the coupling networks and bias filters |
-| TRIM0, TRIM1, TRIM2 | in | Gain trim, code 4 nominal, gain rising with code |
-| TIN | analog in | Test tone, 10 MHz through 50 ohm, idles at VDD |
+| TRIM0, TRIM1, TRIM2 | in | Gain trim, code 4 at reset, gain rising with code |
+| TIN | analog in | Test tone, 10 MHz through 50 ohm, idles at VSS |
 | ATEST | analog out | Test output to a pad (2 pF, 1 Mohm probe) |
 
 The SPICE port order is `VDD VSS EN TEST CHG TRIM0 TRIM1 TRIM2 TIN ATEST`. EN, TEST, CHG and TRIM are driven rail to rail from the VDD domain, normally by dincap_ctrl.
@@ -49,22 +56,23 @@ The SPICE port order is `VDD VSS EN TEST CHG TRIM0 TRIM1 TRIM2 TIN ATEST`. EN, T
 |---|---|
 | Supply VDD-VSS | 1.08 to 1.32 V, 1.2 V nominal |
 | Junction temperature | -20 to 105 C |
-| Corners signed off | tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs), fast (ff, 1.32 V, 105 C, passives bcs) |
+| Corners signed off | tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs), fast (ff, 1.32 V, 105 C, passives bcs), each also at 1.08 and 1.32 V with -20 and 105 C |
+| Crossings signed off | ss transistors with bcs passives, ff transistors with wcs passives, at their corner points and range ends |
 | Control clock (dincap_ctrl) | 100 MHz |
 | Trim conditions | 27 C, 1.2 V, test mode |
-| TIN | idles at VDD, 10 MHz tone through 50 ohm during trim |
+| TIN | idles at VSS, 10 MHz tone through 50 ohm during trim |
 | ATEST load | 2 pF and 1 Mohm to VSS |
 
 ## Operation
 
 | Mode | EN | TEST | CHG | Behaviour |
 |---|---|---|---|---|
-| Standby | 0 | x | x | Every bias line at its off rail, no resistor path across the supply |
+| Standby | 0 | x | x | Every bias line at its off rail, no resistor path across the supply; the port decap stays across the supply |
 | Enable | 1 | 0 | 1 for 160 ns | Coupling networks, bias filters and the O1 servo are charged |
 | Normal | 1 | 0 | 0 | Active decoupling |
-| Test | 1 | 1 | 1 for 160 ns after each TEST change or TRIM load | Input from TIN, OUT on ATEST |
+| Test | 1 | 1 | 1 for 160 ns after each TEST change or TRIM load | Input from TIN onto C2's lower plate, OUT on ATEST |
 
-CHG must be high for 160 ns after every enable, TEST change and TRIM load, and must rise one 10 ns cycle before a TEST change, because the test mux must switch on charged networks. TIN must idle at VDD whenever TEST is low. The enable transient under Curves shows how Ceff builds up after EN rises.
+CHG must be high for 160 ns after every enable, TEST change and TRIM load, and must rise one 10 ns cycle before a TEST change, because the test mux must switch on charged networks. TIN must idle at VSS whenever TEST is low, which is the level of C2's lower plate outside test mode, so test-mode entry and exit do not step the plate. The enable transient under Curves shows how Ceff builds up after EN rises.
 
 ## Control logic
 
@@ -107,35 +115,45 @@ The logic testbench drives the macro's Verilog-A model from dincap_ctrl in ngspi
 
 ## Trim procedure
 
-The gain is trimmed once in production, at 27 C and 1.2 V. The test-mode gain follows G but cannot see CL, whose MIM capacitance spreads by ±10% over the process, so the tester also supplies the die's MIM reading and the trim aims at a gain that gives 12.0 pF with that CL.
+The gain is trimmed once in production, at 27 C and 1.2 V. The test-mode gain follows G but cannot see CL, whose MIM capacitance spreads by ±10% over the process, so the tester also supplies the die's MIM reading and the trim aims at a gain that gives 12.0 pF with that CL. Cmos is a gate capacitance and does not follow the MIM reading.
 
 1. Read the MIM test structure at 27 C: a cap_cmim drawn like CL, 36.5 × 36.5 um (1332 um²), which is 2.0042 pF at the typical corner. The MIM ratio m is its capacitance over 2.0042 pF.
 2. Enable the macro and wait for READY.
 3. Enter test mode (test_req high) and wait for READY.
-4. Apply a 10 MHz tone of 2 mV amplitude around the VDD level on TIN, through 50 ohm.
+4. Apply a 10 MHz tone of 2 mV amplitude around VSS on TIN, through 50 ohm.
 5. For each code 0 to 7, load it through trim_in and read the gain from TIN to ATEST over ten tone periods, starting 300 ns after CHG falls (READY is then high).
-6. Pick the code whose gain is nearest the target for the die's m (the output is inverted). The production trim script in `trim/` does this, and it fails on a missing or garbled gain reading and on a MIM ratio that is not a number or lies outside 0.7 to 1.3.
+6. Pick the code whose gain is nearest the target for the die's m in size. The production trim script in `trim/` does this, and it fails on a missing or garbled gain reading, on readings of both signs and on a MIM ratio that is not a number or lies outside 0.7 to 1.3.
 7. Leave test mode with the picked code held. It stays in TRIM over supply and temperature.
 
-The target comes from Ceff = Cpar + m·CL·(1 + G). With Cpar = 0.27 pF and CL = 2.0042 pF on the typical MIM, 12.0 pF needs 1 + G = 5.853, so a die with ratio m needs 1 + G = 5.853/m, and the target gain is -4.985 · (5.853/m - 1)/4.853. A few values:
+The target comes from Ceff = Cpar + Cmos + m·CL·(1 + G). With Cpar = 0.6304 pF, Cmos = 4.9487 pF and CL = 2.0042 pF on the typical MIM, 12.0 pF needs G(1) = 2.2037, and a die with ratio m needs G(m) = (12.0 - 0.6304 - 4.9487)/(m · 2.0042) - 1. The target reading is 2.0007 · G(m)/G(1). A few values:
 
-| MIM ratio m | Target gain |
+| MIM ratio m | Target reading |
 |---|---|
-| 0.90 | -5.653 |
-| 0.98 | -5.108 |
-| 1.00 | -4.985 |
-| 1.02 | -4.867 |
-| 1.10 | -4.438 |
+| 0.90 | 2.3239 |
+| 0.98 | 2.0601 |
+| 1.00 | 2.0007 |
+| 1.02 | 1.9437 |
+| 1.10 | 1.7363 |
 
-The trim is budgeted for an error of 2% in the MIM reading. A reading 2% high lowers the target by about 2.4% and a reading 2% low raises it by about 2.5%, which moved the pick by at most one code in every run of the design notes' "MIM spread in the trim". The project's own rows hold the trimmed Ceff within 10.2 to 13.8 pF with the reading 2% high and with it 2% low.
+The constants are taken from the extracted core at tt: the line through Ceff at 50 MHz against the reading over the eight codes is 7.5834 pF + 2.2076 pF·|g| within 0.028 pF, so 12.0 pF lies at a reading of 2.0007, and Cmos is the model's fit at tt (trim and codes benches and the model bench at tt, commit 64cb305). The typical die reads 1.991 at code 3 and 2.1858 at code 4, picks code 3 and trims to 11.988 pF (trim bench at tt, 27 C and 1.2 V, commit f275738).
 
-The trim testbench runs steps 2, 3 and 5 with dincap_ctrl's RTL in Icarus, through ngspice's d_cosim, in the macro's own transient at each corner. It runs step 1 in a deck of its own, with the MIM structure at the corner and mismatch sample of the run and at 27 C. The clock runs in bursts around each load and is held low while the gain is read, and the testbench checks CHG and the levels of EN, TEST, CHG and TRIM on the macro's pins at every code (design notes, "Logic through d_cosim in the trim bench"). The synthesised netlist of kit cells is simulated as transistors in the enable testbench. With the clock held, READY does not rise in the testbench; each gain window opens 300 ns after CHG falls, 140 ns after READY would have risen.
+The trim is budgeted for an error of 2% in the MIM reading. A reading 2% high lowers the target by about 2.9% and a reading 2% low raises it by about 3.0%, which moved the pick by at most one code in the trim bench's runs at the three corners (fast: code 5, and code 6 with the reading 2% low). The project's own rows hold the trimmed Ceff within 10.2 to 13.8 pF with the reading 2% high and with it 2% low.
 
-The target -4.985 at m = 1 is the test-mode gain that gives 12.0 pF at 50 MHz on the extracted core at tt. As an example, the typical die read -4.924 at code 1 and -5.171 at code 2 (trim testbench at tt, 27 C and 1.2 V, commit 503ec6b). Code 1 is nearer the target and is picked, and Ceff at 50 MHz then moves from 13.329 pF (code 4) to 11.879 pF (codes testbench, same run).
+The trim testbench runs steps 2, 3 and 5 with dincap_ctrl's RTL in Icarus, through ngspice's d_cosim, in the macro's own transient at each corner. It runs step 1 in a deck of its own, with the MIM structure at the corner and mismatch sample of the run and at 27 C. The clock runs in bursts around each load and is held low while the gain is read, and the testbench checks CHG and the levels of EN, TEST, CHG and TRIM on the macro's pins at every code (design notes, "Logic through d_cosim in the trim bench"). The synthesised netlist of kit cells is simulated as transistors in the enable testbench. With the clock held, READY does not rise in the testbench; each gain window opens 300 ns after CHG falls, 140 ns after READY would have risen. The testbench then runs the same die in normal mode at the picked code, at 27 C and 1.2 V, and prints the in-use gain over the reading (reading_ratio).
+
+| Figure, trim bench at 27 C and 1.2 V | tt | slow | fast |
+|---|---|---|---|
+| MIM ratio m, target reading | 1.0000, 2.0007 | 1.0997, 1.737 | 0.9003, 2.3228 |
+| Readings at codes 0 and 7 | 1.2579, 2.663 | 1.2469, 2.7249 | 1.2626, 2.5772 |
+| Picked code | 3 | 2 | 5 |
+| In-use gain over the reading at that code | 1.0096 | 1.0103 | 1.0065 |
+| Trimmed Ceff at 50 MHz | 11.988 pF | 11.392 pF | 12.185 pF |
+
+*Trim bench on the extracted core, `signoff sim -j 1 signoff/dincap.toml trim --corner C --samples 0`, commit f275738. The mismatch samples and the crossings are in the electrical characteristics.*
 
 ![Ceff against trim code](img/trim.png)
 
-*Ceff at 50 MHz for each trim code, extracted core, from the codes testbench in `signoff sim doc/plots/plots.toml ac_curves codes --corner tt,slow,fast` (from `make plots`) at commit 4b1db45.*
+*Ceff at 50 MHz for each trim code, extracted core, from the codes testbench in `signoff sim doc/plots/plots.toml ac_curves codes --corner tt,slow,fast` (from `make plots`) at commit @@.*
 
 ## Electrical characteristics
 

@@ -811,3 +811,21 @@ The trim bench at tt on the extracted core of commit 64cb305 (`signoff sim -j 1 
 Standby at fast rose from 1.07 uA to 1.29 uA on the extracted core when the follower's current source Isrc was made three times wider (design review Y7). We split it device by device: a probe deck at fast (ff, 105 C, 1.32 V), EN low, code 7, operating point, on the schematic, with every device's VDD pin split off through a 0 V source. At commit ee87867, before the change, the idd bench read 1.156 uA on the schematic, with the tail XMT at 0.635 uA, the reference's XMOFTR at 0.183 uA and Isrc XMS at 0.070 uA. At commit 0f8437c, after it, the bench read 1.296 uA, with XMS at 0.208 uA and every other device as before. So the whole rise, 0.139 uA on the schematic, is Isrc's own off-state leakage, three times wider. On the extracted core the rise was 0.19 to 0.22 uA; the extracted netlists were not probed.
 
 The hybrid-port stage's lower tail current let the tail shrink, and on the present circuit (commit 3efaa0b, `signoff sim -j 1 signoff/dincap.toml idd --corner fast --schematic --samples 0`) the bench reads 0.896 uA at code 4 and 0.913 uA at code 7 on the schematic, with the decap cell in. The probe splits it as Isrc XMS 0.208 uA, the tail XMT 0.191 uA, the decap cell's XMD 0.168 uA, the reference's XMOFTR 0.081 uA, XMOFFR 0.058 uA, XMOFP 0.034 uA and XRS 0.030 uA, and the switches' XMP4 0.027 uA and XMENB 0.026 uA. The fast corner is ff at 105 C and 1.32 V, where the decap cell's gate leakage of 0.168 uA stays below the review's hand figure of about 0.22 uA. The plan's budget is 1.6 uA.
+
+## Trim on the hybrid-port stage
+
+With the constants of "Trim constants on the hybrid-port stage", the trim bench on the extracted core (`signoff sim -j 1 signoff/dincap.toml trim --corner C --samples 0` for C = tt, slow and fast, commit f275738, the circuit of commit 3efaa0b) reads:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| MIM ratio m | 1.0000 | 1.0997 | 0.9003 |
+| Target reading | 2.0007 | 1.737 | 2.3228 |
+| Readings, codes 0 to 7 | 1.2579 to 2.663 | 1.2469 to 2.7249 | 1.2626 to 2.5772 |
+| Codes 1 to 6, ratio of the readings | 1.652 | 1.699 | 1.605 |
+| Picked code (MIM reading 2% high, 2% low) | 3 (3, 3) | 2 (2, 2) | 5 (5, 6) |
+| In-use gain at the picked code, 27 C and 1.2 V | 2.0102 | 1.7933 | 2.3144 |
+| reading_ratio | 1.0096 | 1.0103 | 1.0065 |
+| Trimmed Ceff at 50 MHz, corner point | 11.988 pF | 11.392 pF | 12.185 pF |
+| Trimmed Ceff at 50 MHz, the four range ends | 11.641 to 12.118 pF | 11.392 to 12.175 pF | 11.845 to 12.245 pF |
+
+The typical die picks code 3 and reads 11.988 pF, inside the 11.64 to 12.36 pF of ceff_trimmed_centre. The slow die trims 5% low at its corner point. Its reading at code 2 (1.7751) lies 2% above its target, yet Ceff at 50 MHz reads 11.39 pF, because the target holds the tt ratio of the in-use gain at 50 MHz to the reading at 10 MHz (1.10, the slope of the constants' line over CL), and the slow stage loses more gain from 10 to 50 MHz. The trimmed window of 10.2 to 13.8 pF holds it with 1.2 pF to spare. The codes 1 to 6 span 1.61 to 1.70 in the reading, against the 1.45 that the MIM spread, mismatch and the process need together (design review Y2).
