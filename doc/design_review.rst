@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who worked concrete cases through it, and a second review of the plan added two more cases (S1 and S2). Each row gives the failing case, its severity, what the design does about it, and the test or run that covers it. Rows R1 to S2 came from the first review. Their figures are from the schematic in the CI run on a clean clone of commit e849b43 and describe that circuit, unless a row says otherwise. Rows V1 to V6 came from a review of commit 9dab91b, and their figures are from the extracted core. Rows W1 to W6 are faults that later work on the reference, the model and the control logic found and fixed or listed. Rows X1 to X6 came from a review of commit bcf91bc, and their figures are from the CI run on a clean clone of commit 84477e1 (extracted core) unless a row says otherwise. The README holds the figures of the final CI run.
+The plan was reviewed before design by reviewers who worked concrete cases through it, and a second review of the plan added two more cases (S1 and S2). Each row gives the failing case, its severity, what the design does about it, and the test or run that covers it. Rows R1 to S2 came from the first review. Their figures are from the schematic in the CI run on a clean clone of commit e849b43 and describe that circuit, unless a row says otherwise. Rows V1 to V6 came from a review of commit 9dab91b, and their figures are from the extracted core. Rows W1 to W6 are faults that later work on the reference, the model and the control logic found and fixed or listed. Rows X1 to X6 came from a review of commit bcf91bc, and their figures are from the CI run on a clean clone of commit 84477e1 (extracted core) unless a row says otherwise. Rows Y1 to Y8 came from a review of commit 86e588c, and their figures are from the CI run on a clean clone of commit @@ (extracted core) unless a row says otherwise. The README holds the figures of the final CI run.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,43 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
      - minor
      - The trim bench takes the logic from the same RTL through ngspice's d_cosim in its test-mode transient, at a 4 ns step limit, and checks the logic's outputs on the pins at every code; the AC runs are a second deck without the logic. The codes and Ceff are the same as before. The enable bench keeps the transistor netlist at every corner. The configurations of ``make check`` run side by side. The enable bench starts from its standby operating point with 0.6 us of standby instead of 5 us, which took the enable run at slow from 810 s to 483 s alone with the same readings. CI took 31.2 minutes at commit cf7e324 and 24.0 minutes at commit 0e835c7 (169 CPU minutes). With the four-high gain stage extracted, CI took 43.2 minutes at commit 1656f81 (269 CPU minutes), and 22.5 minutes at commit ee87867 (156 CPU minutes) once the current tolerance let the enable runs finish; see the design notes, "CI time on the four-high stage". After the follower change the enable run at slow cost 2.2 times as much per iteration with the default sparse solver and CI took 32.3 minutes (commit 0f8437c, 201 CPU minutes). The enable testbench now selects KLU, and CI took 24.4 minutes (commit 6160772, 168 CPU minutes) with every value the same.
      - Wall time of ``.ci/run`` on a clean clone, with each bench's CPU time from ``python3 -m spicerun.cpu`` (README, "Run time"); the trim figures before and after in the design notes.
+   * - Y1
+     - The test-mode reading is not the in-use gain. The PMOS tail's output conductance turns the droop's common mode into current on both loads in use, while test mode has a quiet VDD, so the in-use G over the reading at the picked code was about 0.93 at slow, 0.97 at tt and 1.02 at fast (four-high stage, commit 86e588c).
+     - serious
+     - The test tone moved from INP's coupling to C2's lower plate (TOP), with C1 on VDD, so the tone moves the inputs' common mode against the tail as the droop does; the tail is 2 um long, which halves its gds. A common-mode loop onto the bleeds was not built: at G = 2.35 there is not enough current for its sinks at the low codes (design notes, "No common-mode loop at O1"). The trim bench runs the same die in use at the picked code at 27 C and 1.2 V. The drift rows are not mended; they stay in signoff/pending with attempts 27 to 29 of the design notes ("Drift on the hybrid port"), whose cause at 1.08 V is the reference current's supply and temperature slopes, not the common mode.
+     - reading_ratio (0.97 to 1.03) at every corner, sample and crossing: @@. Trim bench at the corner points, commit f275738: 1.0096 tt, 1.0103 slow, 1.0065 fast.
+   * - Y2
+     - The current trim spanned too little of G, since G rose only as the 0.34th power of the tail current, and G had to come down for the hybrid port.
+     - serious
+     - The tail current runs from 3 to 10 units (code 4 is 7), and the pair runs near weak inversion at the lower current (gm/Id about 19 at tt), so G follows the current as about its 0.6th power. Codes 1 to 6 span 1.652 at tt, 1.699 at slow and 1.605 at fast in the reading (trim bench, commit f275738), against 1.45 needed. The target holds Cmos apart from the MIM scaling and was taken again from the extracted core at tt (2.0007 at m = 1). The tail keeps 50 mV of margin at code 7 at the hot low-supply crossing (design notes, "Drift on the hybrid port").
+     - trim_code (1 to 6) at every corner, sample and crossing, trim_code_typical (3 or 4) at tt, trim_span: @@. Picked codes at the corner points: 3 tt, 2 slow, 5 fast (commit f275738).
+   * - Y3
+     - Ceff at 1 GHz was negative (-0.52 pF at fast), since the active path is past -180 degrees there and the port held only 0.27 pF of its own.
+     - serious
+     - A port decap cell, dincap_decap: one PMOS of 338 um at 1 um in 16 fingers, gate on VSS, with a wiring comb over it, drawn, DRC and LVS clean and extracted with the core. G was lowered to about 2.2 to keep 12 pF.
+     - ceff_1ghz (at least 4 pF) at every corner: @@. cmos_min and cmos_max (4.8 to 5.2 pF) at every corner, range end and crossing: @@. active_part (at least 5 pF): @@.
+   * - Y4
+     - With a passive part of about 7 pF, 80% of the final Ceff is reached when the active part is at half its final value, so the enable row would pass a slow amplifier.
+     - serious
+     - The enable bench also times the active part alone: 80% of (final Ceff minus Ceff under CHG).
+     - enable_active (at most 500 ns) at every corner and both crossings: @@; 179.7 ns and 359.5 ns at the crossings (`signoff sim -j 1 signoff/dincap_crossings.toml enable --corner C`, commit f275738).
+   * - Y5
+     - The ac bench under-sampled the bare network's peak on its 50-point-per-decade grid, so impedance_peak read 1.67 times high.
+     - minor
+     - The ac bench finds both peaks on a fine linear sweep over the resonances. The comparison deck (``make compare``) sweeps the bare network, the macro and 338 kit decap cells of 12 pF at 5 kHz steps.
+     - damping (at most 0.06) at every corner, range end and crossing: @@. ``make compare`` at tt, commit f275738: bare network 13,602 ohm at 61.03 MHz, the macro at code 4 0.0439 of it, the macro disabled 0.547, 338 kit decap cells 0.452.
+   * - Y6
+     - The model had no common-mode term of the tail, and read 7.7% high at slow.
+     - minor
+     - The model's fit has a Cmos term with its leakage conductance and the stage's common-mode and supply terms, each fitted from a block simulation at the run's corner (design notes, "Model without the gain stage's common mode").
+     - model_agreement_5 (at most 5%) at every corner: @@. Model bench on the extracted core, commit 3efaa0b: 1.94% tt, 2.64% slow, 1.50% fast.
+   * - Y7
+     - Standby rose from 1.07 to 1.29 uA at fast with the wider Isrc, and the cause was not found.
+     - minor
+     - Found by splitting every device's VDD pin on the schematic at fast, code 7: the whole rise was Isrc's own off-state leakage, three times wider (design notes, "Standby at fast"). On the hybrid-port stage the smaller tail leaks less and the decap cell adds 0.168 uA; the schematic reads 0.913 uA at code 7.
+     - idd_disabled_budget (at most 1.6 uA) at fast: @@.
+   * - Y8
+     - The trim package held the trim bench's logic replay, and ctrl/model.py read like the macro's model.
+     - minor
+     - The replay is benches/trim_logic.py beside the trim bench; the controller's cycle reference is ctrl/cycle_reference.py.
+     - None; the tests import both from their new places.

@@ -34,7 +34,7 @@ The core (reference, gain stage, follower with Cc2, switches and port decap) is 
 
 ![Core layout](img/core_layout.png)
 
-*The five drawn core cells side by side (reference, gain stage, follower, switches, port decap), drawn from build/layout/CELL.gds by `python3 doc/plots/core_layout.py` (part of `make plots`) at commit @@.*
+*The five drawn core cells side by side (reference, gain stage, follower, switches, port decap), drawn from build/layout/CELL.gds by `python3 doc/plots/core_layout.py` (part of `make plots`) at commit f275738.*
 
 ## Ports
 
@@ -153,7 +153,7 @@ The trim testbench runs steps 2, 3 and 5 with dincap_ctrl's RTL in Icarus, throu
 
 ![Ceff against trim code](img/trim.png)
 
-*Ceff at 50 MHz for each trim code, extracted core, from the codes testbench in `signoff sim doc/plots/plots.toml ac_curves codes --corner tt,slow,fast` (from `make plots`) at commit @@.*
+*Ceff at 50 MHz for each trim code, extracted core, from the codes testbench in `signoff sim doc/plots/plots.toml ac_curves codes --corner tt,slow,fast` (from `make plots`) at commit f275738.*
 
 ## Electrical characteristics
 
@@ -204,7 +204,7 @@ The margin row is the least of six margins (tail source, pair, O1 ceiling, O1 fl
 
 ![Effective capacitance](img/ceff.png)
 
-*Ceff = Im(Y)/omega at the port against frequency, trim code 4, extracted core at the three corners, from `signoff sim doc/plots/plots.toml ac_curves codes --corner tt,slow,fast` (from `make plots`) at commit 4b1db45.*
+*Ceff = Im(Y)/omega at the port against frequency, trim code 4, extracted core at the three corners, from `signoff sim doc/plots/plots.toml ac_curves codes --corner tt,slow,fast` (from `make plots`) at commit f275738.*
 
 Below about 5 MHz Ceff rises, since part of the supply ripple reaches the pair and the tail through their bias lines below the filter corners. That is real charge returned to the supply, but nothing is claimed for it. Above about 400 MHz the amplifier's phase lag turns Ceff negative, while Re(Y) stays positive and damps the supply network.
 
@@ -218,11 +218,11 @@ Below about 5 MHz Ceff rises, since part of the supply ripple reaches the pair a
 
 ![LFSR noise](img/lfsr.png)
 
-*VDD-VSS of the bench network under inverter chains driven from a 16-bit LFSR at 100 MHz, with and without the macro, tt, a 400 ns part of the 2 us window, from `signoff sim doc/plots/plots.toml lfsr_wave enable_wave --corner tt` (from `make plots`) at commit 4b1db45.*
+*VDD-VSS of the bench network under inverter chains driven from a 16-bit LFSR at 100 MHz, with and without the macro, tt, a 400 ns part of the 2 us window, from `signoff sim doc/plots/plots.toml lfsr_wave enable_wave --corner tt` (from `make plots`) at commit f275738.*
 
 ![Enable transient](img/enable.png)
 
-*Ceff at 50 MHz after EN rises from 5 us of standby, read over each 20 ns tone cycle, tt, from `signoff sim doc/plots/plots.toml lfsr_wave enable_wave --corner tt` (from `make plots`) at commit 4b1db45.*
+*Ceff at 50 MHz after EN rises from 5 us of standby, read over each 20 ns tone cycle, tt, from `signoff sim doc/plots/plots.toml lfsr_wave enable_wave --corner tt` (from `make plots`) at commit f275738.*
 
 ## Area
 
