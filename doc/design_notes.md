@@ -831,3 +831,39 @@ With the constants of "Trim constants on the hybrid-port stage", the trim bench 
 The typical die picks code 3 and reads 11.988 pF, inside the 11.64 to 12.36 pF of ceff_trimmed_centre. The slow die trims 5% low at its corner point. Its reading at code 2 (1.7751) lies 2% above its target, yet Ceff at 50 MHz reads 11.39 pF, because the target holds the tt ratio of the in-use gain at 50 MHz to the reading at 10 MHz (1.10, the slope of the constants' line over CL), and the slow stage loses more gain from 10 to 50 MHz. The trimmed window of 10.2 to 13.8 pF holds it with 1.2 pF to spare. The codes 1 to 6 span 1.61 to 1.70 in the reading, against the 1.45 that the MIM spread, mismatch and the process need together (design review Y2).
 
 At the crossings (`signoff sim -j 1 signoff/dincap_crossings.toml trim --corner C --samples 0`, commit f275738), slow transistors with fast passives pick code 4 with a reading ratio of 1.0047 and trim to 11.547 pF (11.464 to 12.091 pF at the range ends), and fast transistors with slow passives pick code 2 with 1.0116 and trim to 11.802 pF (11.536 to 11.802 pF). The enable bench at the same crossings (`signoff sim -j 1 signoff/dincap_crossings.toml enable --corner C`, commit f275738) times the active part at 359.5 ns with slow transistors and fast passives and 179.7 ns with the reverse, against 500 ns; the slow one's first 20 ns window after CHG reads 7.72 pF, and its final Ceff is 11.17 pF.
+
+## Model records on the hybrid-port stage
+
+`make model-sweep` (commit f275738, extracted core, about 25 minutes of wall time for the three corners, two runs at a time) fits the model at each corner's process and passives at every combination of 1.08, 1.2 and 1.32 V with -20, 27 and 105 C. The model's Ceff at 50 MHz against the transistor macro's, at code 4, and the model's Ceff over the eight codes:
+
+| Corner | Temperature | Supply | Model, code 4 | Transistors, code 4 | Agreement | Model, codes 0 to 7 |
+|---|---|---|---|---|---|---|
+| tt | -20 C | 1.08 V | 12.329 pF | 12.056 pF | 2.267% | 10.554 to 13.262 pF |
+| tt | -20 C | 1.2 V | 12.472 pF | 12.217 pF | 2.088% | 10.648 to 13.427 pF |
+| tt | -20 C | 1.32 V | 12.575 pF | 12.33 pF | 1.988% | 10.709 to 13.548 pF |
+| tt | 27 C | 1.08 V | 12.512 pF | 12.248 pF | 2.15% | 10.688 to 13.466 pF |
+| tt | 27 C | 1.2 V | 12.654 pF | 12.413 pF | 1.943% | 10.779 to 13.634 pF |
+| tt | 27 C | 1.32 V | 12.764 pF | 12.539 pF | 1.796% | 10.848 to 13.762 pF |
+| tt | 105 C | 1.08 V | 12.462 pF | 12.197 pF | 2.169% | 10.682 to 13.392 pF |
+| tt | 105 C | 1.2 V | 12.646 pF | 12.412 pF | 1.887% | 10.793 to 13.617 pF |
+| tt | 105 C | 1.32 V | 12.763 pF | 12.549 pF | 1.706% | 10.863 to 13.758 pF |
+| slow | -20 C | 1.08 V | 12.708 pF | 12.381 pF | 2.644% | 10.738 to 13.759 pF |
+| slow | -20 C | 1.2 V | 12.86 pF | 12.548 pF | 2.486% | 10.83 to 13.941 pF |
+| slow | -20 C | 1.32 V | 12.984 pF | 12.683 pF | 2.372% | 10.907 to 14.085 pF |
+| slow | 27 C | 1.08 V | 13.03 pF | 12.717 pF | 2.458% | 10.957 to 14.126 pF |
+| slow | 27 C | 1.2 V | 13.189 pF | 12.899 pF | 2.252% | 11.053 to 14.319 pF |
+| slow | 27 C | 1.32 V | 13.321 pF | 13.048 pF | 2.087% | 11.139 to 14.471 pF |
+| slow | 105 C | 1.08 V | 13.138 pF | 12.822 pF | 2.462% | 11.068 to 14.228 pF |
+| slow | 105 C | 1.2 V | 13.349 pF | 13.067 pF | 2.154% | 11.192 to 14.49 pF |
+| slow | 105 C | 1.32 V | 13.488 pF | 13.23 pF | 1.951% | 11.278 to 14.655 pF |
+| fast | -20 C | 1.08 V | 11.904 pF | 11.678 pF | 1.931% | 10.354 to 12.705 pF |
+| fast | -20 C | 1.2 V | 12.027 pF | 11.82 pF | 1.754% | 10.433 to 12.847 pF |
+| fast | -20 C | 1.32 V | 12.113 pF | 11.916 pF | 1.656% | 10.483 to 12.95 pF |
+| fast | 27 C | 1.08 V | 11.967 pF | 11.748 pF | 1.864% | 10.405 to 12.774 pF |
+| fast | 27 C | 1.2 V | 12.092 pF | 11.893 pF | 1.666% | 10.483 to 12.92 pF |
+| fast | 27 C | 1.32 V | 12.178 pF | 11.993 pF | 1.541% | 10.532 to 13.023 pF |
+| fast | 105 C | 1.08 V | 11.761 pF | 11.54 pF | 1.917% | 10.276 to 12.526 pF |
+| fast | 105 C | 1.2 V | 11.936 pF | 11.74 pF | 1.67% | 10.38 to 12.742 pF |
+| fast | 105 C | 1.32 V | 12.035 pF | 11.857 pF | 1.498% | 10.433 to 12.864 pF |
+
+The agreement is 1.50% to 2.64% over the 27 points, worst at slow, -20 C and 1.08 V, against the 7.7% of the model without Cmos and the stage's common-mode term (design review Y6). The model reads high at every point, by 0.18 to 0.33 pF, and its codes rise at every step (code_steps_falling 0 at every point). `make model-lfsr RECORD_CORNERS=tt` was started on the same commit at the start of this work; its status is below.
