@@ -51,14 +51,19 @@ rules: $(LAYOUTS)
 # The configurations run side by side, each into its own log under build/check, and any failure
 # fails the target. The macro's configuration takes half as many runs again as there are cores,
 # because signoff splits its cores among the four faults, which run after every row, and the
-# long runs (enable, lfsr) are queued behind the trim runs. The others take two cores each at a
-# lower priority, so they fill the cores that the macro's last long runs leave idle rather than
-# slow those runs down. Each writes only its own build/signoff/NAME.
+# long runs (enable, lfsr) are queued behind the trim runs. The others run at a lower priority,
+# so they fill the cores that the macro's last long runs leave idle rather than slow those runs
+# down. The core and margins configurations take two cores each. The crossings configuration,
+# with two enable runs and ten trim runs, takes as many as there are, since it is left alone
+# once the macro's configuration ends. Each writes only its own build/signoff/NAME.
 CORES := $(shell echo $$(( $$(nproc) * 3 / 2 )))
 SIDE_CORES := 2
+CROSSING_CONFIG := signoff/dincap_crossings.toml
+CROSSING_CORES := $(shell nproc)
 RUN_CONFIGS = mkdir -p build/check; status=0; pids=; \
 	for config in $(CONFIGS); do \
 		cores=$(SIDE_CORES); priority=10; [ $$config = $(CONFIG) ] && cores=$(CORES) && priority=0; \
+		[ $$config = $(CROSSING_CONFIG) ] && cores=$(CROSSING_CORES); \
 		nice -n $$priority signoff run -j $$cores $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	set -- $$pids; \

@@ -141,13 +141,13 @@ The trim is budgeted for an error of 2% in the MIM reading. A reading 2% high lo
 
 The trim testbench runs steps 2, 3 and 5 with dincap_ctrl's RTL in Icarus, through ngspice's d_cosim, in the macro's own transient at each corner. It runs step 1 in a deck of its own, with the MIM structure at the corner and mismatch sample of the run and at 27 C. The clock runs in bursts around each load and is held low while the gain is read, and the testbench checks CHG and the levels of EN, TEST, CHG and TRIM on the macro's pins at every code (design notes, "Logic through d_cosim in the trim bench"). The synthesised netlist of kit cells is simulated as transistors in the enable testbench. With the clock held, READY does not rise in the testbench; each gain window opens 300 ns after CHG falls, 140 ns after READY would have risen. The testbench then runs the same die in normal mode at the picked code, at 27 C and 1.2 V, and prints the in-use gain over the reading (reading_ratio).
 
-| Figure, trim bench at 27 C and 1.2 V | tt | slow | fast |
+| Figure, trim bench, readings at 27 C and 1.2 V | tt | slow | fast |
 |---|---|---|---|
 | MIM ratio m, target reading | 1.0000, 2.0007 | 1.0997, 1.737 | 0.9003, 2.3228 |
 | Readings at codes 0 and 7 | 1.2579, 2.663 | 1.2469, 2.7249 | 1.2626, 2.5772 |
 | Picked code | 3 | 2 | 5 |
 | In-use gain over the reading at that code | 1.0096 | 1.0103 | 1.0065 |
-| Trimmed Ceff at 50 MHz | 11.988 pF | 11.392 pF | 12.185 pF |
+| Trimmed Ceff at 50 MHz at the corner point (tt 1.2 V, 27 C; slow 1.08 V, -20 C; fast 1.32 V, 105 C) | 11.988 pF | 11.392 pF | 12.185 pF |
 
 *Trim bench on the extracted core, `signoff sim -j 1 signoff/dincap.toml trim --corner C --samples 0`, commit f275738. The mismatch samples and the crossings are in the electrical characteristics.*
 
@@ -226,32 +226,33 @@ Below about 5 MHz Ceff rises, since part of the supply ripple reaches the pair a
 
 ## Area
 
-The drawn core is four cells, shown side by side in the layout picture above. Their areas are the bounding boxes of build/layout/CELL.gds as signoff's LVS check reports them (`signoff run signoff/dincap_core.toml`, commit 503ec6b). The layout picture above is drawn from the same GDS by doc/plots/core_layout.py.
+The drawn core is five cells, shown side by side in the layout picture above. Their areas are the bounding boxes of build/layout/CELL.gds as signoff's LVS check reports them (`signoff run signoff/dincap_core.toml` in the CI run of commit @@). The layout picture above is drawn from the same GDS by doc/plots/core_layout.py.
 
 | Cell | Width x height | Area |
 |---|---|---|
-| dincap_ref | 251.13 x 62.10 um | 15,595 um² |
-| dincap_gain | 52.60 x 136.24 um | 7,166 um² |
+| dincap_ref | 246.57 x 62.10 um | 15,312 um² |
+| dincap_gain | 52.60 x 133.34 um | 7,014 um² |
 | dincap_follower, with Cc2 | 110.64 x 27.00 um | 2,987 um² |
 | dincap_switches | 23.60 x 18.80 um | 444 um² |
-| Drawn core, sum of the cells | | 26,192 um² |
+| dincap_decap | 24.02 x 25.63 um | 616 um² |
+| Drawn core, sum of the cells | | 26,372 um² |
 
 The MIM capacitors are square cap_cmim devices. Their sizes are those of the schematics (dincap_input and dincap_follower) and of the macro's netlist (CL), and the capacitance follows from the kit's area density of about 1.5 fF/um².
 
 | Capacitor | Placed in | Size | Area | Capacitance |
 |---|---|---|---|---|
 | CL | dincap, not drawn | 36.5 x 36.5 um | 1,332 um² | 2.0 pF |
-| Cc, two | dincap_input, not drawn | 31.6 x 31.6 um each | 999 um² each | 1.5 pF each |
+| C1 and C2 | dincap_input, not drawn | 31.6 x 31.6 um each | 999 um² each | 1.5 pF each |
 | Cc2 | dincap_follower, drawn | 25.8 x 25.8 um | 666 um² | 1.0 pF |
 
-The MIM capacitors take 3,995 um² in all, of which 3,329 um² (CL and the two Cc) are not drawn yet and are not part of the core's area above.
+The MIM capacitors take 3,995 um² in all, of which 3,329 um² (CL, C1 and C2) are not drawn yet and are not part of the core's area above. The port decap's 5 pF take 616 um², where the kit's MIM would take about 3,300 um² for the same capacitance; its gate oxide is the reason the port holds 5 pF at 1 GHz in a small area.
 
 ## Limits of this version
 
-At a fixed code, Ceff at 50 MHz moves by more than the ±3% that the design aims at over the supply range. At 1.08 V it reads 0.924 of its 27 C, 1.2 V value at fast and 105 C, and 0.867 for slow transistors with fast passives at 105 C, where the tail is close to the edge of saturation. The reference current and the tail's output conductance both follow the supply, and the design notes ("Where the drift and the hot crossing come from") give the measurements and the attempts. The trimmed Ceff still stays inside 10.2 to 13.8 pF at every corner, range end and crossing.
+At a fixed code, Ceff at 50 MHz moves by more than the ±3% that the design aims at over the supply range in three places: at 1.08 V it reads 0.960 of its 27 C, 1.2 V value at slow and -20 C, and 0.969 and 0.962 for slow transistors with fast passives at -20 C and 105 C. The test-mode gain falls about 9% from 1.2 to 1.08 V and from 27 to -20 C at slow, from the reference current's supply and temperature slopes, and the port's passive part scales that by about 0.4 in Ceff. The design notes ("Where the drift and the hot crossing come from" and "Drift on the hybrid port") give the measurements and twenty-nine attempts. The trimmed Ceff still stays inside 10.2 to 13.8 pF at every corner, range end and crossing.
 
-The trim is not centred. The typical die trims to code 1, the slow corner and the fast transistors with slow passives to code 0, and the fast corner to code 7 (code 6 at three of its ten mismatch samples), so the trim span has no margin left at either end.
+The slow die trims to 11.39 pF at its corner point, 5% below 12.0 pF, because that point (1.08 V, -20 C) is where the drift above is worst; at its range ends it reads 11.65 to 12.18 pF.
 
-Ceff at 1 GHz is slightly negative at every corner, against a stretch goal of 4 pF. Re(Y) stays positive up to 1 GHz, so the macro damps the supply network there rather than adding capacitance.
+With EN low the port shows only its passive part, Cmos and Cpar, about 5.7 pF at tt: OUT floats in standby, so CL no longer reaches the port.
 
-The drawn core takes 26,192 um², and the whole macro is not yet assembled into one layout with the MIMs over the core.
+The drawn core takes 26,372 um², and the whole macro is not yet assembled into one layout with the MIMs over the core.
