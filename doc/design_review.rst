@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who worked concrete cases through it, and a second review of the plan added two more cases (S1 and S2). Each row gives the failing case, its severity, what the design does about it, and the test or run that covers it. Rows R1 to S2 came from the first review. Their figures are from the schematic in the CI run on a clean clone of commit e849b43 and describe that circuit, unless a row says otherwise. Rows V1 to V6 came from a review of commit 9dab91b, and their figures are from the extracted core. Rows W1 to W6 are faults that later work on the reference, the model and the control logic found and fixed or listed. Rows X1 to X6 came from a review of commit bcf91bc, and their figures are from the CI run on a clean clone of commit 84477e1 (extracted core) unless a row says otherwise. Rows Y1 to Y8 came from a review of commit 86e588c, and their figures are from the CI run on a clean clone of commit @@ (extracted core) unless a row says otherwise. The README holds the figures of the final CI run.
+The plan was reviewed before design by reviewers who worked concrete cases through it, and a second review of the plan added two more cases (S1 and S2). Each row gives the failing case, its severity, what the design does about it, and the test or run that covers it. Rows R1 to S2 came from the first review. Their figures are from the schematic in the CI run on a clean clone of commit e849b43 and describe that circuit, unless a row says otherwise. Rows V1 to V6 came from a review of commit 9dab91b, and their figures are from the extracted core. Rows W1 to W6 are faults that later work on the reference, the model and the control logic found and fixed or listed. Rows X1 to X6 came from a review of commit bcf91bc, and their figures are from the CI run on a clean clone of commit 84477e1 (extracted core) unless a row says otherwise. Rows Y1 to Y8 came from a review of commit 86e588c, and their figures are from the CI run on a clean clone of commit 0bfa2d0 (extracted core) unless a row says otherwise. The README holds the figures of the final CI run.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
      - The start-up injector fights the EN clamp in standby.
      - serious
      - The injector has a series device gated by EN (MSU2), and no replica chain conducts in standby (MENB).
-     - idd_disabled at the fast corner, the worse of codes 4 and 7: 1.10 uA (CI run of commit 84477e1). No bench reads the start-up branch's own current; the figure of 0.003 uA once quoted here came from a probe that no bench keeps. reference_current (X2) shows the injector still starts the reference.
+     - idd_disabled at the fast corner, the worse of codes 4 and 7: 0.90 uA (CI run of commit 0bfa2d0; 1.10 uA in the CI run of commit 84477e1, before the hybrid port). No bench reads the start-up branch's own current; the figure of 0.003 uA once quoted here came from a probe that no bench keeps. reference_current (X2) shows the injector still starts the reference.
    * - R9
      - The Ceff formula put k_f on the 1, and the trim target sat at the window's edge.
      - serious
@@ -111,7 +111,7 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
      - Standby was 1.74 uA at fast, 105 C, code 7.
      - minor
      - The wide tail is cascoded and the bleed is shorter. A forward-biased well found on the way (design notes) was fixed.
-     - idd_disabled at the fast corner: 1.07 uA at code 4 and 1.10 uA at code 7 (extracted, CI run of commit 84477e1).
+     - idd_disabled at the fast corner, worse of codes 4 and 7: 0.90 uA (extracted, CI run of commit 0bfa2d0); 1.07 uA at code 4 and 1.10 uA at code 7 in the CI run of commit 84477e1, before the wider Isrc and the hybrid port.
    * - W1
      - The reference current rose 10.5% from 1.08 to 1.32 V at fast and 105 C, so the reference missed its 5% band for 54.5 us on the 1 ms ramp. MPB had 0.16 V across it there, and MNA's drain followed VDD.
      - serious
@@ -161,7 +161,7 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
      - Standby current was judged at code 4 only, though the fast dies trim to codes 5 and 6.
      - serious
      - The idd bench moves TRIM from 4 to 7 while disabled and prints the worse of the two standby readings as idd_off_ua.
-     - idd_disabled at the fast corner: 1.07 uA at code 4, 1.10 uA at code 7.
+     - idd_disabled at the fast corner, worse of codes 4 and 7: 0.90 uA (CI run of commit 0bfa2d0); 1.07 uA at code 4 and 1.10 uA at code 7 in the CI run of commit 84477e1.
    * - X5
      - The macro costs far more area than the kit decap it replaces, and the core cells are not assembled into one layout.
      - serious
@@ -176,37 +176,37 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
      - The test-mode reading is not the in-use gain. The PMOS tail's output conductance turns the droop's common mode into current on both loads in use, while test mode has a quiet VDD, so the in-use G over the reading at the picked code was about 0.93 at slow, 0.97 at tt and 1.02 at fast (four-high stage, commit 86e588c).
      - serious
      - The test tone moved from INP's coupling to C2's lower plate (TOP), with C1 on VDD, so the tone moves the inputs' common mode against the tail as the droop does; the tail is 2 um long, which halves its gds. A common-mode loop onto the bleeds was not built: at G = 2.35 there is not enough current for its sinks at the low codes (design notes, "No common-mode loop at O1"). The trim bench runs the same die in use at the picked code at 27 C and 1.2 V. The drift rows are not mended; they stay in signoff/pending with attempts 27 to 29 of the design notes ("Drift on the hybrid port"), whose cause at 1.08 V is the reference current's supply and temperature slopes, not the common mode.
-     - reading_ratio (0.97 to 1.03) at every corner, sample and crossing: @@. Trim bench at the corner points, commit f275738: 1.0096 tt, 1.0103 slow, 1.0065 fast.
+     - reading_ratio (0.97 to 1.03): 1.0065 to 1.0103 at the corners (1.0096 at tt), 0.987 to 1.024 over the ten mismatch samples of each corner, 1.0047 and 1.0116 at the crossings. The reading bench's ratio at every code: 0.972 to 1.006 at the corners and crossings. drift and drift_ranges stay in signoff/pending (0.960 at slow, -20 C, 1.08 V; 0.962 at the slow crossing, 105 C, 1.08 V).
    * - Y2
      - The current trim spanned too little of G, since G rose only as the 0.34th power of the tail current, and G had to come down for the hybrid port.
      - serious
      - The tail current runs from 3 to 10 units (code 4 is 7), and the pair runs near weak inversion at the lower current (gm/Id about 19 at tt), so G follows the current as about its 0.6th power. Codes 1 to 6 span 1.652 at tt, 1.699 at slow and 1.605 at fast in the reading (trim bench, commit f275738), against 1.45 needed. The target holds Cmos apart from the MIM scaling and was taken again from the extracted core at tt (2.0007 at m = 1). The tail keeps 50 mV of margin at code 7 at the hot low-supply crossing (design notes, "Drift on the hybrid port").
-     - trim_code (1 to 6) at every corner, sample and crossing, trim_code_typical (3 or 4) at tt, trim_span: @@. Picked codes at the corner points: 3 tt, 2 slow, 5 fast (commit f275738).
+     - trim_code (1 to 6): 3 at tt, 2 at slow, 5 at fast, 2 to 6 over the mismatch samples (6 at one fast sample), 4 and 2 at the crossings; trim_code_typical 3; trim_span (codes 6 over 1, at least 1.45) 1.581 to 1.684 at the corners, crossings and the samples at tt.
    * - Y3
      - Ceff at 1 GHz was negative (-0.52 pF at fast), since the active path is past -180 degrees there and the port held only 0.27 pF of its own.
      - serious
      - A port decap cell, dincap_decap: one PMOS of 338 um at 1 um in 16 fingers, gate on VSS, with a wiring comb over it, drawn, DRC and LVS clean and extracted with the core. G was lowered to about 2.2 to keep 12 pF.
-     - ceff_1ghz (at least 4 pF) at every corner: @@. cmos_min and cmos_max (4.8 to 5.2 pF) at every corner, range end and crossing: @@. active_part (at least 5 pF): @@.
+     - ceff_1ghz (at least 4 pF): 5.15 to 5.26 pF at the corners. cmos_min and cmos_max (4.8 to 5.2 pF): 4.93 to 5.05 pF at the corners and crossings, 4.85 to 5.15 pF at their range ends. active_part (at least 5 pF): 6.08 to 6.75 pF at the corners, 5.75 pF least at the range ends, 5.92 pF least at the crossings.
    * - Y4
      - With a passive part of about 7 pF, 80% of the final Ceff is reached when the active part is at half its final value, so the enable row would pass a slow amplifier.
      - serious
      - The enable bench also times the active part alone: 80% of (final Ceff minus Ceff under CHG).
-     - enable_active (at most 500 ns) at every corner and both crossings: @@; 179.7 ns and 359.5 ns at the crossings (`signoff sim -j 1 signoff/dincap_crossings.toml enable --corner C`, commit f275738).
+     - enable_active (at most 500 ns): 179.6 to 219.5 ns at the corners, 179.7 and 359.5 ns at the crossings. enable_time (the whole Ceff) reads 159.6 to 179.5 ns.
    * - Y5
      - The ac bench under-sampled the bare network's peak on its 50-point-per-decade grid, so impedance_peak read 1.67 times high.
      - minor
      - The ac bench finds both peaks on a fine linear sweep over the resonances. The comparison deck (``make compare``) sweeps the bare network, the macro and 338 kit decap cells of 12 pF at 5 kHz steps.
-     - damping (at most 0.06) at every corner, range end and crossing: @@. ``make compare`` at tt, commit f275738: bare network 13,602 ohm at 61.03 MHz, the macro at code 4 0.0439 of it, the macro disabled 0.547, 338 kit decap cells 0.452.
+     - damping (at most 0.06): 0.035 to 0.048 at every corner, range end, crossing and crossing range end. ``make compare`` at tt, commit f275738: bare network 13,602 ohm at 61.03 MHz, the macro at code 4 0.0439 of it, the macro disabled 0.547, 338 kit decap cells 0.452.
    * - Y6
      - The model had no common-mode term of the tail, and read 7.7% high at slow.
      - minor
      - The model's fit has a Cmos term with its leakage conductance and the stage's common-mode and supply terms, each fitted from a block simulation at the run's corner (design notes, "Model without the gain stage's common mode").
-     - model_agreement_5 (at most 5%) at every corner: @@. Model bench on the extracted core, commit 3efaa0b: 1.94% tt, 2.64% slow, 1.50% fast.
+     - model_agreement_5 (at most 5%): 1.50% to 2.64% at the corners. ``make model-sweep`` at commit f275738: 1.50% to 2.64% over the 27 supply and temperature points (design notes, "Model records on the hybrid-port stage").
    * - Y7
      - Standby rose from 1.07 to 1.29 uA at fast with the wider Isrc, and the cause was not found.
      - minor
      - Found by splitting every device's VDD pin on the schematic at fast, code 7: the whole rise was Isrc's own off-state leakage, three times wider (design notes, "Standby at fast"). On the hybrid-port stage the smaller tail leaks less and the decap cell adds 0.168 uA; the schematic reads 0.913 uA at code 7.
-     - idd_disabled_budget (at most 1.6 uA) at fast: @@.
+     - idd_disabled_budget (at most 1.6 uA) at fast: 0.90 uA, worse of codes 4 and 7.
    * - Y8
      - The trim package held the trim bench's logic replay, and ctrl/model.py read like the macro's model.
      - minor

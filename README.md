@@ -14,6 +14,144 @@ Dincap is an active decoupling capacitor for the 1.2 V core supply of IHP SG13G2
 
 The leaf cells are xschem schematics in `xschem/`, one block a file. `spice/dincap_core.spice` holds the reference, gain stage, follower, switches and port decap, and `spice/dincap.spice` adds the input network and the 2 pF load. Those five core cells are drawn by one Magic script each in `layout/`, and every bench simulates their extracted layout, while the input network and the load stay schematic. The datasheet is `doc/datasheet.md`, the review table `doc/design_review.rst`, and the failures met on the way are in `doc/design_notes.md`.
 
+## Results
+
+The tables are the ones that `signoff run` wrote for each configuration when `.ci/run` ran on a clean clone of commit 0bfa2d0 (8 cores, 2026-12-25, exit 0), on the hybrid port: the port decap cell, the gain stage with G near 2.2, the test tone on C2's lower plate and the trim target with Cmos. Every value in them is the same as in the CI run of commit c2163ce before the crossings configuration's scheduling change. The verdicts were SIGNOFF OPEN for signoff/dincap.toml and signoff/dincap_crossings.toml (every failure is in `signoff/pending`), SIGNOFF PASS for signoff/dincap_core.toml (DRC clean and LVS matched on all five drawn cells, the extracted ac rows met, both layout faults caught) and for signoff/dincap_margins.toml. The four planted faults of the macro's configuration were caught and the 363 tests of `tests/` passed. Rows are held at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 105 C, passives bcs), the trim rows over ten mismatch samples at each corner, and the project's own range rows at 1.08 and 1.32 V and -20 and 105 C at every corner. The crossings configuration holds ss transistors with bcs passives at 1.08 V and -20 C, and ff transistors with wcs passives at 1.32 V and 105 C, with the same range points.
+
+In the macro's configuration the reference, gain stage, follower, switches and port decap are simulated from their extracted layouts, and the input network, the 2 pF load and the kit's logic cells stay schematic, which is why signoff writes "on the schematic" in the status of every row. Model rows are figures of the fitted Verilog-A model, logic rows are the control logic's testbench, reset test and routed flow, and the margin rows read device operating points of the schematic.
+
+Macro (signoff/dincap.toml):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Effective capacitance Im(Y)/omega, least from 5 to 100 MHz | at least 8 | 11.353 | pF | fast | 11.353 | 11.743 | met on the schematic |
+| Port conductance Re(Y), least from 1 MHz to 1 GHz | at least -0.2 | 0.58975 | mS | fast | 0.58975 | 0.72842 | met on the schematic |
+| Bench network impedance peak, enabled macro over no macro | at most 0.5 | 0.047222 |  | slow | 0.041759 | 0.047222 | met on the schematic |
+| Effective capacitance at 1 GHz | at least 4 | 5.1486 | pF | tt | 5.1486 | 5.2593 | met on the schematic (stretch) |
+| High-pass corner of the input coupling network | at most 2 | 0.9609 | MHz | fast | 0.38667 | 0.9609 | met on the schematic |
+| Effective capacitance at 50 MHz after trim, 12 pF +-15% | at least 10.2, at most 13.8 | 11.392 | pF | slow | 11.392 | 12.185 | met on the schematic |
+| Effective capacitance at 50 MHz after trim, every mismatch sample | at least 10.2, at most 13.8 | 11.092 | pF | slow sample 3 | 11.092 | 12.341 | met on the schematic |
+| Effective capacitance at 50 MHz before trim, trim code 4 (reported) | no limit | 12.413 | pF | tt | 11.857 | 12.413 | measured on the schematic (stretch) |
+| Relative spread of the untrimmed effective capacitance over mismatch (reported) | no limit | 0.011113 |  | tt, sigma/mean of 10 samples | 0.011113 | 0.011113 | measured on the schematic (stretch) |
+| Peak-to-peak VDD-VSS noise under the LFSR load, macro over no macro | at most 0.65 | 0.40779 |  | fast | 0.3867 | 0.40779 | met on the schematic |
+| Peak-to-peak VDD-VSS noise ratio at the typical corner | at most 0.65 | 0.38871 |  | tt | 0.38871 | 0.38871 | met on the schematic |
+| Reference within 5% of final, after the supply reaches 1.08 V, for 1 us and 1 ms ramps | at most 2 | 0 | us | tt tramp=1e-06 | 0 | 0 | met on the schematic |
+| Effective capacitance at 80% of its final value after enable | at most 500 | 179.49 | ns | slow | 159.64 | 179.49 | met on the schematic |
+| Supply current, enabled | at most 4 | 1.3162 | mA | tt | 1.3162 | 1.3162 | met on the schematic |
+| Supply current, disabled | at most 2 | 0.89987 | uA | fast | 0.89987 | 0.89987 | met on the schematic |
+| Model against transistors, effective capacitance at 50 MHz | at most 10 | 2.644 | % | slow | 1.498 | 2.644 | met on the schematic |
+| Self-checking bench failures of the control logic | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Worst setup and hold slack at the slow corner, routed | at least 0 | 0.3901 | ns | tt | 0.3901 | 0.3901 | met |
+| Worst setup and hold slack at the fast corner, routed | at least 0 | 0.1002 | ns | tt | 0.1002 | 0.1002 | met |
+| Routing, DRC and antenna violations of the routed control logic | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Effective capacitance, least from 5 to 100 MHz, at the ends of the supply and temperature ranges | at least 8 | 11.055 | pF | fast temp=105 vdd=1.08 | 11.055 | 12.321 | met on the schematic |
+| Trimmed effective capacitance at 50 MHz, code picked at 27 C and 1.2 V, at the ends of the supply and temperature ranges | at least 10.2 | 11.392 | pF | slow temp=-20 vdd=1.08 | 11.392 | 12.245 | met on the schematic |
+| Trimmed effective capacitance at 50 MHz, code picked at 27 C and 1.2 V, at the ends of the supply and temperature ranges | at most 13.8 | 12.245 | pF | fast temp=-20 vdd=1.32 | 11.392 | 12.245 | met on the schematic |
+| Test mux on-resistance from VDD to the coupling capacitor | at most 100 | 51.522 | ohm | slow | 42.131 | 51.522 | met |
+| Decode outputs at the wrong level, over every mode | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Lowest INP over test-mode entry and exit | at least 0 | 0.21227 | V | slow | 0.21227 | 0.32373 | met on the schematic |
+| Highest INP over test-mode entry and exit | at most 1.08 | 0.32736 | V | fast | 0.21523 | 0.32736 | met on the schematic |
+| Lowest INN over test-mode entry and exit | at least 0 | 0.20094 | V | slow | 0.20094 | 0.31763 | met on the schematic |
+| Highest INN over test-mode entry and exit | at most 1.08 | 0.33795 | V | fast | 0.22282 | 0.33795 | met on the schematic |
+| VB away from its final value 320 ns after a TEST change | at most 1 | 0.029525 | mV | fast | 0.0050505 | 0.029525 | met on the schematic |
+| Model in the bench network against the decoupling transfer with the model's own admittance, worst from 1 MHz to 1 GHz | at most 0.01 | 7e-09 | % | fast | 4.79e-09 | 7e-09 | met on the schematic |
+| Transistor macro in the bench network against the decoupling transfer with its own admittance, worst from 1 MHz to 1 GHz | at most 0.01 | 6.2e-08 | % | slow | 5.83e-08 | 6.2e-08 | met on the schematic |
+| Model against transistors, effective capacitance at 50 MHz, with the decap cell and the gain stage's common-mode terms fitted | at most 5 | 2.644 | % | slow | 1.498 | 2.644 | met on the schematic |
+| Trim steps over which the fitted model's Ceff at 50 MHz does not rise | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Ceff at 50 MHz, trim code 4, over its value for the same die at 27 C and 1.2 V | at least 0.97, at most 1.03 | 0.95984 |  | slow | 0.95984 | 1 | missed on the schematic |
+| Ceff at 50 MHz, trim code 4, over its value for the same die at 27 C and 1.2 V, at the ends of the supply and temperature ranges | at least 0.97, at most 1.03 | 0.95984 |  | slow temp=-20 vdd=1.08 | 0.95984 | 1.0257 | missed on the schematic |
+| Temperature of the drift bench's reference run, read from a resistor with a known coefficient | at least 26.9, at most 27.1 | 27 | C | tt | 27 | 27 | met on the schematic |
+| Supply of the drift bench's reference run | at least 1.199, at most 1.201 | 1.2 | V | tt | 1.2 | 1.2 | met on the schematic |
+| In-use gain at 10 MHz over the test-mode gain at the same code, least over the eight codes | at least 0.97 | 0.97705 |  | slow temp=27 vdd=1.2 | 0.97705 | 0.98084 | met on the schematic |
+| In-use gain at 10 MHz over the test-mode gain at the same code, largest over the eight codes | at most 1.03 | 1.0061 |  | slow temp=27 vdd=1.2 | 0.99813 | 1.0061 | met on the schematic |
+| Test-mode gain at code 6 over that at code 1 | at least 1.45 | 1.5958 |  | fast temp=27 vdd=1.2 | 1.5958 | 1.6809 | met on the schematic |
+| In-use gain over the test-mode gain, least over the eight codes, every mismatch sample | at least 0.97 | 0.97557 |  | tt temp=27 vdd=1.2 sample 3 | 0.97557 | 0.98135 | met on the schematic |
+| In-use gain over the test-mode gain, largest over the eight codes, every mismatch sample | at most 1.03 | 1.0036 |  | tt temp=27 vdd=1.2 sample 5 | 1.0009 | 1.0036 | met on the schematic |
+| Test-mode gain at code 6 over that at code 1, every mismatch sample | at least 1.45 | 1.6246 |  | tt temp=27 vdd=1.2 sample 5 | 1.6246 | 1.6601 | met on the schematic |
+| Ceff at 20 MHz for a 30 mV droop amplitude over its small-signal value, trim code 4 | at least 0.95 | 0.99366 |  | fast | 0.99366 | 0.9955 | met on the schematic |
+| Ceff at 50 MHz for a 30 mV droop amplitude over its small-signal value, trim code 4 | at least 0.95 | 0.99373 |  | slow | 0.99373 | 0.99541 | met on the schematic |
+| Ceff at 20 MHz for a 30 mV droop amplitude over its small-signal value, at the ends of the supply and temperature ranges | at least 0.95 | 0.99363 |  | fast temp=105 vdd=1.08 | 0.99363 | 0.99554 | met on the schematic |
+| Ceff at 50 MHz for a 30 mV droop amplitude over its small-signal value, at the ends of the supply and temperature ranges | at least 0.95 | 0.99373 |  | slow temp=-20 vdd=1.08 | 0.99373 | 0.99556 | met on the schematic |
+| Ceff at 20 MHz for a 1 mV droop amplitude over its small-signal value: the bench reads the small-signal value | at least 0.99, at most 1.01 | 1.0003 |  | tt | 1.0003 | 1.0003 | met on the schematic |
+| Ceff at 50 MHz for a 1 mV droop amplitude over its small-signal value: the bench reads the small-signal value | at least 0.99, at most 1.01 | 1.0003 |  | tt | 1.0003 | 1.0003 | met on the schematic |
+| Reference current after the supply ramp over its operating-point value at the full supply, for 1 us and 1 ms ramps | at least 0.9, at most 1.1 | 1 |  | fast tramp=1e-06 | 1 | 1 | met on the schematic |
+| Trimmed effective capacitance at 50 MHz of the nominal typical die, within 3% of 12.0 pF | at least 11.64, at most 12.36 | 11.988 | pF | tt | 11.988 | 11.988 | met on the schematic |
+| In-use gain at 10 MHz, 27 C and 1.2 V over the test-mode reading, same die and picked code, in size | at least 0.97, at most 1.03 | 1.0103 |  | slow | 1.0065 | 1.0103 | met on the schematic |
+| In-use gain at 10 MHz, 27 C and 1.2 V over the test-mode reading, same die and picked code, every mismatch sample | at least 0.97, at most 1.03 | 1.0237 |  | tt sample 9 | 0.98746 | 1.0237 | met on the schematic |
+| Trim code picked at 27 C and 1.2 V, with a code to spare at each end | at least 1, at most 6 | 2 |  | slow | 2 | 5 | met on the schematic |
+| Trim code picked at 27 C and 1.2 V, with a code to spare at each end, every mismatch sample | at least 1, at most 6 | 6 |  | fast sample 3 | 2 | 6 | met on the schematic |
+| Trim code of the nominal typical die | at least 3, at most 4 | 3 |  | tt | 3 | 3 | met on the schematic |
+| Trimmed effective capacitance at 50 MHz with the MIM reading 2% high or low, the lower of the two | at least 10.2 | 11.392 | pF | slow | 11.392 | 12.185 | met on the schematic |
+| Trimmed effective capacitance at 50 MHz with the MIM reading 2% high or low, the higher of the two | at most 13.8 | 12.484 | pF | fast | 11.392 | 12.484 | met on the schematic |
+| Trimmed effective capacitance at 50 MHz with the MIM reading 2% high or low, the lower of the two, at the ends of the supply and temperature ranges | at least 10.2 | 11.392 | pF | slow temp=-20 vdd=1.08 | 11.392 | 12.245 | met on the schematic |
+| Trimmed effective capacitance at 50 MHz with the MIM reading 2% high or low, the higher of the two, at the ends of the supply and temperature ranges | at most 13.8 | 12.543 | pF | fast temp=-20 vdd=1.32 | 11.392 | 12.543 | met on the schematic |
+| Ceff at 50 MHz with EN high minus with EN low, trim code 4 | at least 5 | 6.0822 | pF | fast | 6.0822 | 6.7457 | met on the schematic |
+| Ceff at 50 MHz with EN high minus with EN low, at the ends of the supply and temperature ranges | at least 5 | 5.7515 | pF | fast temp=105 vdd=1.08 | 5.7515 | 7.6705 | met on the schematic |
+| Bench network impedance peak, enabled macro over no macro, both peaks from a fine sweep | at most 0.06 | 0.047222 |  | slow | 0.041759 | 0.047222 | met on the schematic |
+| Bench network impedance peak ratio on a fine sweep, at the ends of the supply and temperature ranges | at most 0.06 | 0.047222 |  | slow temp=-20 vdd=1.08 | 0.039517 | 0.047222 | met on the schematic |
+| Active part of Ceff (final Ceff minus Ceff under CHG) at 80% of its final value after enable | at most 500 | 219.49 | ns | slow | 179.64 | 219.49 | met on the schematic |
+| Supply current, disabled, worse of codes 4 and 7, against the standby budget | at most 1.6 | 0.89987 | uA | fast | 0.89987 | 0.89987 | met on the schematic |
+| Port decap capacitance Im(Y)/omega at 50 MHz, the cell alone across the port | at least 4.8 | 4.933 | pF | slow | 4.933 | 5.0496 | met |
+| Port decap capacitance Im(Y)/omega at 50 MHz, the cell alone across the port | at most 5.2 | 5.0496 | pF | fast | 4.933 | 5.0496 | met |
+| Port decap capacitance at 50 MHz at the ends of the supply and temperature ranges | at least 4.8 | 4.8473 | pF | slow temp=105 vdd=1.08 | 4.8473 | 5.1514 | met |
+| Port decap capacitance at 50 MHz at the ends of the supply and temperature ranges | at most 5.2 | 5.1514 | pF | fast temp=-20 vdd=1.08 | 4.8473 | 5.1514 | met |
+
+Crossings (signoff/dincap_crossings.toml):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Active part of Ceff (final Ceff minus Ceff under CHG) at 80% of its final value after enable | at most 500 | 359.49 | ns | slow_passives_bcs | 179.72 | 359.49 | met on the schematic |
+| Effective capacitance at 50 MHz after trim, 12 pF +-15% | at least 10.2, at most 13.8 | 11.547 | pF | slow_passives_bcs | 11.547 | 11.802 | met on the schematic |
+| Trimmed effective capacitance at 50 MHz, code picked at 27 C and 1.2 V, at the ends of the supply and temperature ranges | at least 10.2, at most 13.8 | 11.464 | pF | slow_passives_bcs temp=105 vdd=1.08 | 11.464 | 12.091 | met on the schematic |
+| In-use gain at 10 MHz, 27 C and 1.2 V over the test-mode reading, same die and picked code, in size | at least 0.97, at most 1.03 | 1.0116 |  | fast_passives_wcs | 1.0047 | 1.0116 | met on the schematic |
+| Trim code picked at 27 C and 1.2 V, with a code to spare at each end | at least 1, at most 6 | 2 |  | fast_passives_wcs | 2 | 4 | met on the schematic |
+| Trimmed effective capacitance at 50 MHz with the MIM reading 2% high or low, the lower of the two | at least 10.2 | 11.547 | pF | slow_passives_bcs | 11.547 | 11.802 | met on the schematic |
+| Trimmed effective capacitance at 50 MHz with the MIM reading 2% high or low, the higher of the two | at most 13.8 | 12.315 | pF | fast_passives_wcs | 11.868 | 12.315 | met on the schematic |
+| Trimmed effective capacitance at 50 MHz with the MIM reading 2% high or low, the lower of the two, at the ends of the supply and temperature ranges | at least 10.2 | 11.464 | pF | slow_passives_bcs temp=105 vdd=1.08 | 11.464 | 12.091 | met on the schematic |
+| Trimmed effective capacitance at 50 MHz with the MIM reading 2% high or low, the higher of the two, at the ends of the supply and temperature ranges | at most 13.8 | 12.432 | pF | slow_passives_bcs temp=105 vdd=1.32 | 11.758 | 12.432 | met on the schematic |
+| Effective capacitance Im(Y)/omega, least from 5 to 100 MHz, trim code 4 | at least 8 | 11.05 | pF | slow_passives_bcs | 11.05 | 11.89 | met on the schematic |
+| Effective capacitance, least from 5 to 100 MHz, at the ends of the supply and temperature ranges | at least 8 | 10.998 | pF | slow_passives_bcs temp=105 vdd=1.08 | 10.998 | 11.89 | met on the schematic |
+| Ceff at 50 MHz, trim code 4, over its value for the same die at 27 C and 1.2 V | at least 0.97, at most 1.03 | 0.96919 |  | slow_passives_bcs | 0.96919 | 0.99849 | missed on the schematic |
+| Ceff at 50 MHz, trim code 4, over its value for the same die at 27 C and 1.2 V, at the ends of the supply and temperature ranges | at least 0.97, at most 1.03 | 0.96216 |  | slow_passives_bcs temp=105 vdd=1.08 | 0.96216 | 1.0148 | missed on the schematic |
+| Temperature of the drift bench's reference run, read from a resistor with a known coefficient | at least 26.9, at most 27.1 | 27 | C | slow_passives_bcs | 27 | 27 | met on the schematic |
+| Supply of the drift bench's reference run | at least 1.199, at most 1.201 | 1.2 | V | slow_passives_bcs | 1.2 | 1.2 | met on the schematic |
+| Ceff at 50 MHz with EN high minus with EN low, trim code 4 | at least 5 | 5.9155 | pF | slow_passives_bcs | 5.9155 | 7.0008 | met on the schematic |
+| Bench network impedance peak, enabled macro over no macro, both peaks from a fine sweep | at most 0.06 | 0.04661 |  | fast_passives_wcs | 0.040863 | 0.04661 | met on the schematic |
+| Bench network impedance peak ratio on a fine sweep, at the ends of the supply and temperature ranges | at most 0.06 | 0.047809 |  | fast_passives_wcs temp=-20 vdd=1.08 | 0.034967 | 0.047809 | met on the schematic |
+| Port decap capacitance Im(Y)/omega at 50 MHz, the cell alone across the port | at least 4.8 | 4.933 | pF | slow_passives_bcs | 4.933 | 5.0496 | met |
+| Port decap capacitance Im(Y)/omega at 50 MHz, the cell alone across the port | at most 5.2 | 5.0496 | pF | fast_passives_wcs | 4.933 | 5.0496 | met |
+| Port decap capacitance at 50 MHz at the ends of the supply and temperature ranges | at least 4.8 | 4.8473 | pF | slow_passives_bcs temp=105 vdd=1.08 | 4.8473 | 5.1514 | met |
+| Port decap capacitance at 50 MHz at the ends of the supply and temperature ranges | at most 5.2 | 5.1514 | pF | fast_passives_wcs temp=-20 vdd=1.08 | 4.8473 | 5.1514 | met |
+| In-use gain at 10 MHz over the test-mode gain at the same code, least over the eight codes | at least 0.97 | 0.97245 |  | slow_passives_bcs temp=27 vdd=1.2 | 0.97245 | 0.98287 | met on the schematic |
+| In-use gain at 10 MHz over the test-mode gain at the same code, largest over the eight codes | at most 1.03 | 1.0045 |  | fast_passives_wcs temp=27 vdd=1.2 | 0.99688 | 1.0045 | met on the schematic |
+| Test-mode gain at code 6 over that at code 1 | at least 1.45 | 1.5814 |  | slow_passives_bcs temp=27 vdd=1.2 | 1.5814 | 1.6838 | met on the schematic |
+
+Drawn core (signoff/dincap_core.toml):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Effective capacitance Im(Y)/omega, least from 5 to 100 MHz, drawn core extracted | at least 8 | 11.353 | pF | fast | 11.353 | 11.743 | met |
+
+Saturation margins (signoff/dincap_margins.toml):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Tail source above its saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 136.62 | mV | slow_passives_bcs | 136.62 | 430.25 | met on the schematic |
+| Input pair above its saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 22.209 | mV | slow_passives_bcs | 22.209 | 79.843 | met on the schematic |
+| O1 below the cascode's saturation limit, worst of codes 0, 4 and 7 | at least 0 | 63.728 | mV | fast_passives_wcs | 63.728 | 220.58 | met on the schematic |
+| O1 above VSS, where the cascode current O1/RL runs out, worst of codes 0, 4 and 7 | at least 0 | 88.068 | mV | fast_passives_wcs | 88.068 | 145.43 | met on the schematic |
+| Cascode source above the bleed's saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 216.62 | mV | fast_passives_wcs | 216.62 | 503.37 | met on the schematic |
+| VDD-OUT above Isrc's saturation voltage, worst of codes 0, 4 and 7 | at least 0 | 209.26 | mV | slow_passives_bcs | 209.26 | 447.78 | met on the schematic |
+| Tail source above its saturation voltage at 105 C and 1.08 V, worst of codes 0, 4 and 7 | at least 0 | 50.044 | mV | slow_passives_bcs temp=105 vdd=1.08 | 50.044 | 215.23 | met on the schematic |
+| Input pair above its saturation voltage at 105 C and 1.08 V, worst of codes 0, 4 and 7 | at least 0 | 12.8 | mV | slow_passives_bcs temp=105 vdd=1.08 | 12.8 | 64.548 | met on the schematic |
+| O1 below the cascode's saturation limit at 105 C and 1.08 V, worst of codes 0, 4 and 7 | at least 0 | 59.624 | mV | fast_passives_wcs temp=105 vdd=1.08 | 59.624 | 158.16 | met on the schematic |
+| O1 above VSS at 105 C and 1.08 V, worst of codes 0, 4 and 7 | at least 0 | 86.142 | mV | fast_passives_wcs temp=105 vdd=1.08 | 86.142 | 156.84 | met on the schematic |
+| Cascode source above the bleed's saturation voltage at 105 C and 1.08 V, worst of codes 0, 4 and 7 | at least 0 | 209.68 | mV | fast_passives_wcs temp=105 vdd=1.08 | 209.68 | 406.61 | met on the schematic |
+| VDD-OUT above Isrc's saturation voltage at 105 C and 1.08 V, worst of codes 0, 4 and 7 | at least 0 | 152.13 | mV | slow_passives_bcs temp=105 vdd=1.08 | 152.13 | 294.76 | met on the schematic |
+
+Rows that are not met or not built stand in `signoff/pending` with their reasons. Ceff at a fixed code moves more than 3% from its 27 C, 1.2 V value at 1.08 V in three places: 0.960 at slow, -20 C, and 0.969 and 0.962 for slow transistors with fast passives at -20 C and 105 C. The whole macro is not yet drawn as one layout. Every other row is met, among them the stretch row at 1 GHz (5.15 pF least), the trimmed rows at every range end (11.39 pF at worst, slow at -20 C and 1.08 V), the reading-ratio, trim-code, active-part and active-enable rows at every corner, sample and crossing, and the compression rows.
+
 ## Production trim
 
 The trim is set once per die at 27 C and 1.2 V. The trim script in `trim/` reads the test-mode gain from TIN to ATEST at each of the eight codes and picks the code nearest a target gain. The gain cannot see CL, so the tester also supplies the die's MIM reading: the capacitance at 27 C of a cap_cmim test structure drawn like CL (36.5 × 36.5 um, 2.0042 pF at the typical corner). The script scales the load's part of its target with the ratio m of that reading to 2.0042 pF, so that the trimmed Ceff does not follow the MIM's ±10% spread (Cmos, a gate capacitance, is held apart from that scaling), and it refuses a ratio outside 0.7 to 1.3. The trim is budgeted for a reading error of 2%. The datasheet's "Trim procedure" gives the sequence and the target equation.
@@ -56,38 +194,43 @@ The SPICE port order is `VDD VSS EN TEST CHG TRIM0 TRIM1 TRIM2 TIN ATEST`.
 
 ## Run time
 
-The CI run of commit 6160772 on a clean clone with an empty HOME took 24.4 minutes of wall time on 8 cores (`make check` 1460 s), with 168 minutes of user CPU time in its own processes. The CI run of commit 3f857c8, which changes only a test file's blank lines and a schematic label after it, took 25.6 minutes (`make check` 1532 s) and 176 CPU minutes, with every value the same. The CI run of commit 0f8437c before it took 32.3 minutes and 201 CPU minutes, because the enable run at slow took 1347 s with the default sparse solver (design notes, "Enable testbench slowed by the sparse solver"), and the CI run of commit ee87867, before the follower change, 22.5 minutes. Signoff queues the enable runs behind the 33 trim runs, the LFSR runs and the start-up runs in the order of the specification's rows. Every ngspice run uses one thread.
+The CI run of commit 0bfa2d0 on a clean clone with an empty HOME took 25.1 minutes of wall time on 8 cores (`make check` 1506 s), with 182 minutes of user and system CPU time in its own processes. The CI run of commit c2163ce before it, with the same figures, took 38.0 minutes and 205 CPU minutes, with one core taken all along by a long model record outside CI, because the crossings configuration, which gained two enable runs on the hybrid port, got almost no time on its two low-priority cores until the macro's configuration ended (design notes, "CI time on the hybrid port"). It now takes as many cores as there are, still at the lower priority, and starts its enable runs first. Every ngspice run uses one thread.
 
-`make check` runs the configurations side by side, each into its own log under build/check. The macro's configuration runs one and a half times as many runs as there are cores, because signoff splits its cores among the four planted faults, and the others run two at a time at a lower priority.
+`make check` runs the configurations side by side, each into its own log under build/check. The macro's configuration runs one and a half times as many runs as there are cores, because signoff splits its cores among the four planted faults; the core and margins configurations run two at a time and the crossings configuration as many as there are cores, at a lower priority.
 
-`.ci/run` ends by printing the CPU time of the whole run (bash's `times`) and the table below, which `python3 -m spicerun.cpu build/signoff` sums from the run folders. The command benches log ngspice's CPU time after each deck, and most decks print ngspice's analysis time, which grows when the machine is loaded. The ac, idd, startup and compression decks print neither, so their figure is the wall time of the run's log ("wall"). The table is from the CI run of commit 6160772.
+`.ci/run` ends by printing the CPU time of the whole run (bash's `times`) and the table below, which `python3 -m spicerun.cpu build/signoff` sums from the run folders. The command benches log ngspice's CPU time after each deck, and most decks print ngspice's analysis time, which grows when the machine is loaded: the crossings' enable runs read 1434 s each in this run, where they read 373 s in the run of commit c2163ce, because they now run at the lower priority beside the macro's runs; the run's whole CPU time fell from 205 to 182 minutes, so the figure is their analysis time stretched by the load, not CPU that they took. The ac, idd, startup and compression decks print neither, so their figure is the wall time of the run's log ("wall"). The table is from the CI run of commit 0bfa2d0.
 
 | Bench (run folder) | Runs | Total minutes | Mean s | Largest s | Source |
 |---|---|---|---|---|---|
-| dincap/faults | 4 | 6.5 | 97 | 236 | mixed |
-| dincap/faults/injector_drain_on_vn/run/spec/startup | 6 | 1.9 | 19 | 55 | wall |
-| dincap/faults/late_charge_release/run/spec/logic | 1 | 1.3 | 76 | 76 | cpu |
-| dincap/faults/swapped_pair_gates/run/spec/ac | 3 | 0.2 | 4 | 5 | wall |
-| dincap/faults/swapped_trim_weights/run/spec/model | 3 | 3.9 | 79 | 80 | cpu |
-| dincap/spec/ac | 15 | 1.5 | 6 | 9 | wall |
-| dincap/spec/compression | 15 | 25.0 | 100 | 113 | wall |
-| dincap/spec/drift | 15 | 0.6 | 2 | 4 | cpu |
-| dincap/spec/enable | 3 | 28.0 | 561 | 597 | cpu |
-| dincap/spec/flow | 1 | 1.8 | 108 | 108 | wall |
-| dincap/spec/idd | 2 | 0.4 | 12 | 15 | wall |
+| dincap/faults | 4 | 7.2 | 108 | 257 | mixed |
+| dincap/faults/injector_drain_on_vn/run/spec/startup | 6 | 2.1 | 21 | 56 | wall |
+| dincap/faults/late_charge_release/run/spec/logic | 1 | 1.4 | 86 | 86 | cpu |
+| dincap/faults/swapped_pair_gates/run/spec/ac | 3 | 0.4 | 9 | 11 | wall |
+| dincap/faults/swapped_trim_weights/run/spec/model | 3 | 4.3 | 86 | 91 | cpu |
+| dincap/spec/ac | 15 | 2.8 | 11 | 19 | wall |
+| dincap/spec/compression | 15 | 19.1 | 76 | 103 | wall |
+| dincap/spec/decap | 15 | 0.2 | 1 | 1 | wall |
+| dincap/spec/drift | 15 | 0.4 | 2 | 2 | cpu |
+| dincap/spec/enable | 3 | 28.4 | 568 | 581 | cpu |
+| dincap/spec/flow | 1 | 1.8 | 110 | 110 | wall |
+| dincap/spec/idd | 2 | 0.5 | 14 | 16 | wall |
 | dincap/spec/input | 3 | 0.1 | 1 | 1 | cpu |
-| dincap/spec/lfsr | 3 | 43.7 | 874 | 886 | cpu |
-| dincap/spec/logic | 1 | 1.6 | 97 | 97 | cpu |
-| dincap/spec/model | 3 | 4.7 | 95 | 95 | cpu |
-| dincap/spec/startup | 6 | 3.6 | 36 | 107 | wall |
-| dincap/spec/switches | 3 | 0.3 | 6 | 6 | cpu |
-| dincap/spec/testmode | 3 | 3.5 | 69 | 74 | cpu |
-| dincap/spec/trim | 45 | 66.3 | 88 | 99 | cpu |
-| dincap_core/faults | 1 | 2.0 | 118 | 118 | wall |
-| dincap_core/spec/ac | 3 | 2.0 | 40 | 47 | wall |
-| dincap_crossings/spec/ac | 10 | 0.7 | 4 | 5 | wall |
-| dincap_crossings/spec/drift | 10 | 0.2 | 1 | 2 | cpu |
-| dincap_crossings/spec/trim | 10 | 13.4 | 81 | 99 | cpu |
-| dincap_margins/spec/margin | 3 | 0.0 | 0 | 0 | cpu |
+| dincap/spec/lfsr | 3 | 42.9 | 858 | 885 | cpu |
+| dincap/spec/logic | 1 | 1.7 | 99 | 99 | cpu |
+| dincap/spec/model | 3 | 4.4 | 88 | 97 | cpu |
+| dincap/spec/reading | 13 | 0.2 | 1 | 2 | cpu |
+| dincap/spec/startup | 6 | 4.1 | 41 | 113 | wall |
+| dincap/spec/switches | 3 | 0.4 | 7 | 10 | cpu |
+| dincap/spec/testmode | 3 | 2.7 | 53 | 60 | cpu |
+| dincap/spec/trim | 45 | 64.8 | 86 | 98 | cpu |
+| dincap_core/faults | 2 | 6.6 | 199 | 350 | wall |
+| dincap_core/spec/ac | 3 | 5.6 | 112 | 159 | wall |
+| dincap_crossings/spec/ac | 10 | 2.9 | 17 | 34 | wall |
+| dincap_crossings/spec/decap | 10 | 0.1 | 1 | 1 | wall |
+| dincap_crossings/spec/drift | 10 | 0.4 | 2 | 4 | cpu |
+| dincap_crossings/spec/enable | 2 | 47.8 | 1434 | 1438 | cpu |
+| dincap_crossings/spec/reading | 2 | 0.0 | 1 | 1 | cpu |
+| dincap_crossings/spec/trim | 10 | 14.5 | 87 | 94 | cpu |
+| dincap_margins/spec/margin | 10 | 0.1 | 1 | 2 | cpu |
 
 Before the trim bench took the logic through d_cosim, each trim run first simulated dincap_ctrl's transistor netlist, and the CI run of commit bcf91bc took 60.7 minutes and 445 CPU minutes.

@@ -157,48 +157,57 @@ The trim testbench runs steps 2, 3 and 5 with dincap_ctrl's RTL in Icarus, throu
 
 ## Electrical characteristics
 
-Every figure below is from the CI run of commit 0f8437c (`make check`, which runs `signoff run` on each configuration in signoff/), at trim code 4 unless a row says trimmed. The Netlist column says what was simulated. In the extracted core the reference, gain stage, follower and switches come from their layouts, while the input network, CL and the testbenches' kit logic cells stay schematic. Ranges run over the three corners unless the condition says otherwise, and the crossings are slow transistors with fast (bcs) passives and fast transistors with slow (wcs) passives. signoff's own tables mark these rows "on the schematic" because their netlist holds schematic cells.
+Every figure below is from the CI run of commit 0bfa2d0 on a clean clone (`make check`, which runs `signoff run` on each configuration in signoff/), at trim code 4 unless a row says trimmed. The Netlist column says what was simulated. In the extracted core the reference, gain stage, follower, switches and port decap come from their layouts, while the input network, CL and the testbenches' kit logic cells stay schematic. Ranges run over the three corners unless the condition says otherwise, and the crossings are slow transistors with fast (bcs) passives and fast transistors with slow (wcs) passives. signoff's own tables mark these rows "on the schematic" because their netlist holds schematic cells.
 
 | Parameter | Condition | Value | Limit | Netlist |
 |---|---|---|---|---|
-| Ceff, least from 5 to 100 MHz | every corner | 10.61 pF (fast) to 11.78 pF (slow) | at least 8 pF | extracted core |
-| Ceff, least from 5 to 100 MHz | every corner at 1.08 and 1.32 V, -20 and 105 C | 9.78 pF (fast, 105 C, 1.08 V) to 13.15 pF | at least 8 pF | extracted core |
-| Ceff, least from 5 to 100 MHz | both crossings and their range points | 9.59 pF (slow transistors, fast passives, 105 C, 1.08 V) to 12.16 pF | at least 8 pF | extracted core |
-| Ceff at 50 MHz, untrimmed | tt | 13.33 pF | reported | extracted core |
-| Ceff at 50 MHz, untrimmed | slow, fast | 14.07 pF, 11.69 pF | reported | extracted core |
-| Ceff at 50 MHz, untrimmed, spread | tt, ten mismatch samples | 2.1% (sigma/mean) | reported | extracted core |
-| Ceff at 50 MHz, trimmed | every corner | 11.73 pF (slow) to 12.43 pF (fast) | 10.2 to 13.8 pF | extracted core |
-| Ceff at 50 MHz, trimmed | nominal typical die | 11.88 pF | 11.64 to 12.36 pF | extracted core |
-| Ceff at 50 MHz, trimmed | every corner, ten mismatch samples each | 11.03 to 12.57 pF | 10.2 to 13.8 pF | extracted core |
-| Ceff at 50 MHz, trimmed | every corner at 1.08 and 1.32 V, -20 and 105 C | 11.22 pF (tt, 105 C, 1.08 V) to 12.90 pF | 10.2 to 13.8 pF | extracted core |
-| Ceff at 50 MHz, trimmed | both crossings and their range points | 10.53 pF (slow transistors, fast passives, 105 C, 1.08 V) to 12.40 pF | 10.2 to 13.8 pF | extracted core |
-| Ceff at 50 MHz, trimmed with the MIM reading 2% high or low | every corner and range point, and both crossings | 10.53 to 12.90 pF | 10.2 to 13.8 pF | extracted core |
-| Ceff at 50 MHz, code 4, over the same die at 27 C and 1.2 V | every corner at 1.08 and 1.32 V, -20 and 105 C | 0.924 (fast, 105 C, 1.08 V) to 1.029 | 0.97 to 1.03 (design target, not met) | extracted core |
-| Ceff at 50 MHz, code 4, over the same die at 27 C and 1.2 V | both crossings and their range points | 0.867 (slow transistors, fast passives, 105 C, 1.08 V) to 1.021 | 0.97 to 1.03 (design target, not met) | extracted core |
-| Ceff at a 30 mV droop amplitude over its small-signal value, 20 and 50 MHz | every corner | 0.955 (fast) to 0.970 | at least 0.95 | extracted core |
-| Ceff at a 30 mV droop amplitude over its small-signal value, 20 and 50 MHz | every corner at 1.08 and 1.32 V, -20 and 105 C | 0.953 (fast, 105 C, 1.08 V, 20 MHz) to 0.971 | at least 0.95 | extracted core |
-| Ceff at 1 GHz | every corner | -0.52 to -0.06 pF | stretch goal, at least 4 pF | extracted core |
-| Re(Y), least from 1 MHz to 1 GHz | every corner | 1.37 mS (fast) to 1.70 mS | at least -0.2 mS | extracted core |
-| Bench network impedance peak, with over without the macro | every corner | 0.036 to 0.038 | at most 0.5 | extracted core |
-| Supply noise under the LFSR load, with over without the macro | every corner | 0.488 to 0.516 (fast) | at most 0.65 | extracted core |
-| Input high-pass corner | every corner | 0.37 MHz (slow) to 0.89 MHz (fast) | at most 2 MHz | extracted core |
+| Ceff, least from 5 to 100 MHz | every corner | 11.35 pF (fast) to 11.74 pF (tt) | at least 8 pF | extracted core |
+| Ceff, least from 5 to 100 MHz | every corner at 1.08 and 1.32 V, -20 and 105 C | 11.06 pF (fast, 105 C, 1.08 V) to 12.32 pF | at least 8 pF | extracted core |
+| Ceff, least from 5 to 100 MHz | both crossings and their range points | 11.00 pF (slow transistors, fast passives, 105 C, 1.08 V) to 11.89 pF | at least 8 pF | extracted core |
+| Ceff at 50 MHz, untrimmed | tt, slow, fast | 12.41 pF, 12.38 pF, 11.86 pF | reported | extracted core |
+| Ceff at 50 MHz, untrimmed, spread | tt, ten mismatch samples | 1.1% (sigma/mean) | reported | extracted core |
+| Passive part: Ceff at 50 MHz with EN low | tt, slow, fast | 5.71 pF, 5.63 pF, 5.77 pF | reported | extracted core |
+| Active part: Ceff at 50 MHz with EN high minus with EN low | every corner | 6.08 pF (fast) to 6.75 pF (slow) | at least 5 pF | extracted core |
+| Active part | every corner at 1.08 and 1.32 V, -20 and 105 C | 5.75 pF (fast, 105 C, 1.08 V) to 7.67 pF | at least 5 pF | extracted core |
+| Active part | both crossings | 5.92 pF (slow transistors, fast passives) to 7.00 pF | at least 5 pF | extracted core |
+| Port decap alone, Cmos at 50 MHz | every corner and both crossings | 4.93 pF (slow) to 5.05 pF (fast) | 4.8 to 5.2 pF | extracted cell with its well diode |
+| Port decap alone, Cmos at 50 MHz | their range points | 4.85 pF (slow, 105 C, 1.08 V) to 5.15 pF (fast, -20 C, 1.08 V) | 4.8 to 5.2 pF | extracted cell with its well diode |
+| Ceff at 50 MHz, trimmed | every corner | 11.39 pF (slow) to 12.19 pF (fast) | 10.2 to 13.8 pF | extracted core |
+| Ceff at 50 MHz, trimmed | nominal typical die | 11.99 pF at code 3 | 11.64 to 12.36 pF | extracted core |
+| Ceff at 50 MHz, trimmed | every corner, ten mismatch samples each | 11.09 to 12.34 pF | 10.2 to 13.8 pF | extracted core |
+| Ceff at 50 MHz, trimmed | every corner at 1.08 and 1.32 V, -20 and 105 C | 11.39 pF (slow, -20 C, 1.08 V) to 12.25 pF | 10.2 to 13.8 pF | extracted core |
+| Ceff at 50 MHz, trimmed | both crossings and their range points | 11.46 pF (slow transistors, fast passives, 105 C, 1.08 V) to 12.09 pF | 10.2 to 13.8 pF | extracted core |
+| Ceff at 50 MHz, trimmed with the MIM reading 2% high or low | every corner and range point, and both crossings | 11.39 to 12.54 pF | 10.2 to 13.8 pF | extracted core |
+| Trim code picked | tt, slow, fast; both crossings | 3, 2, 5; 4 (slow transistors, fast passives) and 2 | 1 to 6, and 3 or 4 at tt | extracted core |
+| Trim code picked | every corner, ten mismatch samples each | 2 to 6 (6 at one fast sample) | 1 to 6 | extracted core |
+| In-use gain over the test-mode reading at the picked code, 27 C, 1.2 V | every corner and both crossings | 1.0047 to 1.0116 | 0.97 to 1.03 | extracted core |
+| In-use gain over the test-mode reading at the picked code | every corner, ten mismatch samples each | 0.987 to 1.024 | 0.97 to 1.03 | extracted core |
+| Test-mode gain at code 6 over code 1 | every corner, both crossings and the mismatch samples at tt | 1.581 (slow transistors, fast passives) to 1.684 | at least 1.45 | extracted core |
+| Ceff at 50 MHz, code 4, over the same die at 27 C and 1.2 V | every corner at 1.08 and 1.32 V, -20 and 105 C | 0.960 (slow, -20 C, 1.08 V) to 1.026 | 0.97 to 1.03 (not met) | extracted core |
+| Ceff at 50 MHz, code 4, over the same die at 27 C and 1.2 V | both crossings and their range points | 0.962 (slow transistors, fast passives, 105 C, 1.08 V) to 1.015 | 0.97 to 1.03 (not met) | extracted core |
+| Ceff at a 30 mV droop amplitude over its small-signal value, 20 and 50 MHz | every corner and range point | 0.9936 (fast, 105 C, 1.08 V, 20 MHz) to 0.9956 | at least 0.95 | extracted core |
+| Ceff at 1 GHz | every corner | 5.15 pF (tt) to 5.26 pF (fast) | stretch goal, at least 4 pF | extracted core |
+| Re(Y), least from 1 MHz to 1 GHz | every corner | 0.590 mS (fast) to 0.728 mS | at least -0.2 mS | extracted core |
+| Bench network impedance peak, with over without the macro, both peaks on a fine sweep | every corner and range point, both crossings and their range points | 0.035 to 0.048 | at most 0.5 (own row at most 0.06) | extracted core |
+| Supply noise under the LFSR load, with over without the macro | every corner | 0.387 to 0.408 (fast) | at most 0.65 | extracted core |
+| Input high-pass corner | every corner | 0.39 MHz (slow) to 0.96 MHz (fast) | at most 2 MHz | extracted core |
 | Reference settling after the supply reaches 1.08 V | 1 us and 1 ms ramps, every corner | 0 us, with the final current at 1.000 of its operating point | at most 2 us | extracted core |
-| Ceff at 80% of final after enable, EN and CHG from dincap_ctrl | every corner | 179.5 to 179.7 ns | at most 500 ns | extracted core, logic as transistors |
-| Supply current, enabled | tt | 2.28 mA | at most 4 mA | extracted core |
-| Supply current, standby, worse of codes 4 and 7 | fast | 1.29 uA | at most 2 uA | extracted core |
-| Test mux on-resistance | every corner | 33.2 to 55.5 ohm (slow) | at most 100 ohm | extracted switches |
+| Ceff at 80% of final after enable, EN and CHG from dincap_ctrl | every corner | 159.6 to 179.5 ns | at most 500 ns | extracted core, logic as transistors |
+| Active part at 80% of its final value after enable | every corner; both crossings | 179.6 to 219.5 ns (slow); 179.7 and 359.5 ns (slow transistors, fast passives) | at most 500 ns | extracted core, logic as transistors |
+| Supply current, enabled | tt | 1.32 mA | at most 4 mA | extracted core |
+| Supply current, standby, worse of codes 4 and 7 | fast | 0.90 uA | at most 2 uA (budget 1.6 uA) | extracted core |
+| Test mux on-resistance | every corner | 42.1 to 51.5 ohm (slow) | at most 100 ohm | extracted switches |
 | Decode outputs at the wrong level | every mode, every corner | 0 | 0 | extracted switches |
-| INP during test-mode entry and exit | every corner | 0.179 to 0.374 V | 0 to 1.08 V | extracted core |
-| VB error 320 ns after a TEST change | every corner | 0.029 mV at most | at most 1 mV | extracted core |
-| Saturation margin, worst device | every corner, codes 0, 4 and 7 | 14.4 mV (input pair, slow) | at least 0 mV | schematic |
-| Model against transistors, Ceff at 50 MHz | every corner | 5.40% (fast) to 7.72% (slow) | at most 10% | model and extracted core |
-| Model's own Ceff at 5, 50 and 100 MHz | tt | 21.46, 14.17 and 12.63 pF | reported | model |
-| Model's own Ceff at 50 MHz | slow, fast | 15.16 pF, 12.33 pF | reported | model |
-| Port impedance against the decoupling transfer, worst from 1 MHz to 1 GHz | model's own Y, macro's own Y, every corner | 6.8e-9 %, 3.3e-8 % | at most 0.01% | model, extracted core |
+| INP and INN during test-mode entry and exit | every corner | 0.201 to 0.338 V | 0 to 1.08 V | extracted core |
+| VB error 320 ns after a TEST change | every corner | 0.030 mV at most | at most 1 mV | extracted core |
+| Saturation margin, worst device | every corner and both crossings, codes 0, 4 and 7 | 22.2 mV (input pair, slow transistors, fast passives) | at least 0 mV | schematic |
+| Saturation margin at 105 C and 1.08 V, worst device | the same | 12.8 mV (input pair, slow transistors, fast passives) | at least 0 mV | schematic |
+| Model against transistors, Ceff at 50 MHz | every corner | 1.50% (fast) to 2.64% (slow) | at most 10% (own row at most 5%) | model and extracted core |
+| Port impedance against the decoupling transfer, worst from 1 MHz to 1 GHz | model's own Y, macro's own Y, every corner | 7.0e-9 %, 6.2e-8 % | at most 0.01% | model, extracted core |
 
-The standby row judges the worse of codes 4 and 7, because the fast dies trim to the upper codes. The idd testbench reads both, each 3 us after the last change of EN or TRIM.
+The standby row judges the worse of codes 4 and 7, because the fast dies trim to the upper codes. The idd testbench reads both, each 3 us after the last change of EN or TRIM. On the schematic at fast, the largest parts are Isrc's off-state leakage (0.21 uA), the tail (0.19 uA) and the port decap's gate leakage (0.17 uA) (design notes, "Standby at fast").
 
-The margin row is the least of six margins (tail source, pair, O1 ceiling, O1 floor, bleed and Isrc), which read device operating points that only the schematic has. Over the range points the least margins are 23.7 mV on the tail (slow, 105 C, 1.08 V) and 38.1 mV on the O1 ceiling (fast, 105 C, 1.08 V), on the schematic (design notes, "Where the drift and the hot crossing come from"). The model's figures are those of the fitted Verilog-A model (`model/dincap.va`), whose parameters come from block simulations of the extracted core in the same run. It reads 5.4 to 7.7% above the transistors at 50 MHz, because its blocks are fitted with a quiet supply and miss the common-mode current that the tail's output conductance passes to both sides, and it reads low below 10 MHz.
+The margin rows are the least of six margins (tail source, pair, O1 ceiling, O1 floor, bleed and Isrc), which read device operating points that only the schematic has. The model's figures are those of the fitted Verilog-A model (`model/dincap.va`), whose parameters come from block simulations of the extracted core in the same run, with the port decap's capacitance and leakage and the gain stage's common-mode and supply terms each fitted on its own. It reads 1.5 to 2.6% above the transistors at 50 MHz, and low below 10 MHz.
 
 ## Curves
 
@@ -206,7 +215,11 @@ The margin row is the least of six margins (tail source, pair, O1 ceiling, O1 fl
 
 *Ceff = Im(Y)/omega at the port against frequency, trim code 4, extracted core at the three corners, from `signoff sim doc/plots/plots.toml ac_curves codes --corner tt,slow,fast` (from `make plots`) at commit f275738.*
 
-Below about 5 MHz Ceff rises, since part of the supply ripple reaches the pair and the tail through their bias lines below the filter corners. That is real charge returned to the supply, but nothing is claimed for it. Above about 400 MHz the amplifier's phase lag turns Ceff negative, while Re(Y) stays positive and damps the supply network.
+Below about 5 MHz Ceff rises, since part of the supply ripple reaches the pair and the tail through their bias lines below the filter corners. That is real charge returned to the supply, but nothing is claimed for it. From about 150 MHz the amplifier's phase lag takes the active part away, and above 400 MHz Ceff settles on the port's passive part, about 5 pF, most of it Cmos.
+
+![Passive and active parts](img/ceff_enable.png)
+
+*Ceff at tt, trim code 4, with EN high and with EN low. With EN low OUT floats and only the passive part, Cpar and Cmos, reaches the port; the difference is the active part. From `make compare` (`signoff sim doc/plots/plots.toml compare --corner tt`) at commit f275738.*
 
 ![Port conductance](img/conductance.png)
 
@@ -214,7 +227,11 @@ Below about 5 MHz Ceff rises, since part of the supply ripple reaches the pair a
 
 ![Bench network impedance](img/impedance.png)
 
-*Impedance of the bench supply network (5 ohm and 680 nH in the VDD line, 10 pF to ground) with and without the macro at tt, same run as the Ceff curve.*
+*Impedance of the bench supply network (5 ohm and 680 nH in the VDD line, 10 pF to ground) with and without the macro at the three corners, same run as the Ceff curve, on the ac bench's grid of 50 points a decade.*
+
+![Comparison with kit decap](img/compare.png)
+
+*Impedance of the same bench network on a linear sweep in 5 kHz steps over the resonances, at tt: bare, with the macro at trim code 4, and with 338 sg13g2_decap_8 cells of the kit, which hold the same 12 pF. From `make compare` at commit f275738. The bare network peaks at 13,602 ohm at 61.03 MHz. The macro brings the peak to 597 ohm at 40.5 MHz (0.044 of it), while the kit cells leave 6,148 ohm at 41.2 MHz (0.452); the macro disabled leaves 0.547. The kit cells add capacitance and almost no loss, while the macro's active part is a capacitance in series with the amplifier's output resistance, which damps the resonance.*
 
 ![LFSR noise](img/lfsr.png)
 
@@ -226,7 +243,7 @@ Below about 5 MHz Ceff rises, since part of the supply ripple reaches the pair a
 
 ## Area
 
-The drawn core is five cells, shown side by side in the layout picture above. Their areas are the bounding boxes of build/layout/CELL.gds as signoff's LVS check reports them (`signoff run signoff/dincap_core.toml` in the CI run of commit @@). The layout picture above is drawn from the same GDS by doc/plots/core_layout.py.
+The drawn core is five cells, shown side by side in the layout picture above. Their areas are the bounding boxes of build/layout/CELL.gds as signoff's LVS check reports them (`signoff run signoff/dincap_core.toml` in the CI run of commit 0bfa2d0). The layout picture above is drawn from the same GDS by doc/plots/core_layout.py.
 
 | Cell | Width x height | Area |
 |---|---|---|

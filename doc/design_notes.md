@@ -867,3 +867,29 @@ At the crossings (`signoff sim -j 1 signoff/dincap_crossings.toml trim --corner 
 | fast | 105 C | 1.32 V | 12.035 pF | 11.857 pF | 1.498% | 10.433 to 12.864 pF |
 
 The agreement is 1.50% to 2.64% over the 27 points, worst at slow, -20 C and 1.08 V, against the 7.7% of the model without Cmos and the stage's common-mode term (design review Y6). The model reads high at every point, by 0.18 to 0.33 pF, and its codes rise at every step (code_steps_falling 0 at every point). `make model-lfsr RECORD_CORNERS=tt` was started on the same commit at the start of this work; its status is below.
+
+## Other rows on the hybrid-port stage, second pass
+
+The CI run of commit c2163ce on a clean clone (`.ci/run`, the circuit of commit 3efaa0b with TIN idling at VSS everywhere) met every row of the macro's, crossings', core and margins configurations but the four drift rows of signoff/pending. The figures that moved since "Other rows on the hybrid-port stage":
+
+| Row | Result |
+|---|---|
+| ceff_min, least Ceff 5 to 100 MHz | 11.35 pF (fast), 11.06 pF over the range points, 11.00 pF at the crossings' range points |
+| ceff_1ghz | 5.15 to 5.26 pF |
+| active_part, Ceff at 50 MHz with EN high minus EN low | 6.08 to 6.75 pF at the corners, 5.75 pF least at the range points, 5.92 pF least at the crossings |
+| passive part, Ceff at 50 MHz with EN low (ac bench) | 5.71 pF tt, 5.63 pF slow, 5.77 pF fast |
+| damping on the fine sweep | 0.035 to 0.048 everywhere |
+| enable_time and enable_active | 159.6 to 179.5 ns, and 179.6 to 219.5 ns at the corners, 179.7 and 359.5 ns at the crossings |
+| test-mode entry and exit, INP and INN | 0.201 to 0.338 V |
+| VB error 320 ns after a TEST change | 0.030 mV at worst |
+| mux resistance | 42.1 to 51.5 ohm |
+| idd enabled at tt, standby at fast | 1.32 mA, 0.90 uA |
+| supply noise under the LFSR load | 0.387 to 0.408 |
+| untrimmed spread over ten samples at tt | 1.1% (sigma/mean) |
+| planted faults | the four of the macro's configuration and the two of the core's caught |
+
+With TIN idling at VSS, the testmode bench reads the same range of INP and INN over test-mode entry and exit as in the run of commit a35c041, when the benches idled TIN at VDD (0.201 to 0.338 V both times). No bench reads TOP itself.
+
+## CI time on the hybrid port
+
+The CI run of commit c2163ce took 38.0 minutes of wall time (`make check` 2278 s) and 205 CPU minutes, with one core taken by the LFSR record of the model outside CI all along. The macro's configuration ended after 26.1 minutes. The crossings configuration, which now holds two enable runs of about 6 minutes each, ran at the lower priority on two cores and got almost no time while the macro's twelve runs filled the machine: its trim runs took 30 minutes and its enable runs only started when they were done, 12 minutes after the macro's configuration had ended. The crossings configuration now takes as many cores as there are, still at the lower priority, and its enable row comes first so that signoff starts those runs first.
