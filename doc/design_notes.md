@@ -892,4 +892,4 @@ With TIN idling at VSS, the testmode bench reads the same range of INP and INN o
 
 ## CI time on the hybrid port
 
-The CI run of commit c2163ce took 38.0 minutes of wall time (`make check` 2278 s) and 205 CPU minutes, with one core taken by the LFSR record of the model outside CI all along. The macro's configuration ended after 26.1 minutes. The crossings configuration, which now holds two enable runs of about 6 minutes each, ran at the lower priority on two cores and got almost no time while the macro's twelve runs filled the machine: its trim runs took 30 minutes and its enable runs only started when they were done, 12 minutes after the macro's configuration had ended. The crossings configuration now takes as many cores as there are, still at the lower priority, and its enable row comes first so that signoff starts those runs first.
+The CI run of commit c2163ce took 38.0 minutes of wall time (`make check` 2278 s) and 205 CPU minutes, with one core taken by the LFSR record of the model outside CI all along. The macro's configuration ended after 26.1 minutes. The crossings configuration, which now holds two enable runs of about 6 minutes each, ran at the lower priority on two cores and got almost no time while the macro's twelve runs filled the machine: its trim runs took 30 minutes and its enable runs only started when they were done, 12 minutes after the macro's configuration had ended. The crossings configuration now takes as many cores as there are, still at the lower priority, and its enable row comes first so that signoff starts those runs first. With that change the CI run of commit 0bfa2d0 on a clean clone took 25.1 minutes (`make check` 1506 s) and 182 CPU minutes, with the model record stopped for its length, and every figure the same.
