@@ -10,7 +10,7 @@ The load CL sits between VDD and the node OUT. An amplifier senses VDD-VSS throu
 
 where Cpar is the rest of the passive part (coupling networks, junctions, wiring and the load's lower plate). At tt, Cpar is 0.63 pF, Cmos 4.95 pF and CL 2.00 pF, so 12.0 pF needs G of about 2.2, which the typical die reaches at trim code 3.
 
-The two parts share the work by frequency. The active part, CL·(1 + G), carries the band from 5 to 100 MHz and gives the port its damping, since the amplifier's output conductance appears as a resistance in series with the multiplied load. Above a few hundred MHz the amplifier's phase lag takes the active part away, and Cmos alone holds Ceff above 4 pF at 1 GHz. With EN low, OUT floats and CL no longer reaches the port, so the disabled macro shows Cmos and Cpar only.
+The two parts share the work by frequency. The active part, CL·(1 + G), carries the band from 5 to 100 MHz, and with it the port has a positive conductance Re(Y) of 0.59 mS or more from 1 MHz to 1 GHz, which damps the supply network's resonance. Above a few hundred MHz the amplifier's phase lag takes the active part away, and the passive part, most of it Cmos, holds Ceff above 5 pF at 1 GHz. With EN low, OUT floats and CL no longer reaches the port, so the disabled macro shows Cmos and Cpar only.
 
 ```
                                    input network             gain stage                     follower                 load
