@@ -269,7 +269,7 @@ At fast process with bcs passives, model figures in pF:
 
 The steps rise with the code at every point. The agreement is worst at 105 C and 1.08 V at slow process (9.28%), which no row holds since it is not one of the three corners, and it is 5.2 to 7.8% everywhere else. On the five-high stage (commits 676dcae and a0838c9) the same point read 10.22% and the rest 3.6 to 8.0%. The model misses the common-mode current that the tail's output conductance passes to both sides (see "Where the drift and the hot crossing come from"), so it reads high, and more so at the low supply, where that conductance is larger. It also understates the supply drift: at typical process and 27 C its code 4 rises 4.0% from 1.08 to 1.32 V, while the transistors rise 5.6%.
 
-The whole 65535-cycle LFSR pattern was run with the model at the three corners on commit 3e98a9d, on the five-high gain stage (`signoff sim -j 1 benches/records.toml model_lfsr --corner C`, the three corners side by side, each fitted from the extracted core at its corner; 2.8 to 3.0 hours of wall time each, sharing the machine with other runs). The window runs from 1 us to 656.35 us. This record has not been run again on the present circuit, so the table below belongs to the five-high stage.
+The whole 65535-cycle LFSR pattern was run with the model at the three corners on commit 3e98a9d, on the five-high gain stage (`signoff sim -j 1 benches/records.toml model_lfsr --corner C`, the three corners side by side, each fitted from the extracted core at its corner; 2.8 to 3.0 hours of wall time each, sharing the machine with other runs). The window runs from 1 us to 656.35 us. The table below belongs to the five-high stage; the tt record on the hybrid port is in "Model records on the hybrid-port stage".
 
 | Corner | without the macro | with the model | noise ratio (model) |
 |---|---|---|---|
@@ -866,7 +866,15 @@ At the crossings (`signoff sim -j 1 signoff/dincap_crossings.toml trim --corner 
 | fast | 105 C | 1.2 V | 11.936 pF | 11.74 pF | 1.67% | 10.38 to 12.742 pF |
 | fast | 105 C | 1.32 V | 12.035 pF | 11.857 pF | 1.498% | 10.433 to 12.864 pF |
 
-The agreement is 1.50% to 2.64% over the 27 points, worst at slow, -20 C and 1.08 V, against the 7.7% of the model without Cmos and the stage's common-mode term (design review Y6). The model reads high at every point, by 0.18 to 0.33 pF, and its codes rise at every step (code_steps_falling 0 at every point). `make model-lfsr RECORD_CORNERS=tt` was started on the same commit at the start of this work; its status is below.
+The agreement is 1.50% to 2.64% over the 27 points, worst at slow, -20 C and 1.08 V, against the 7.7% of the model without Cmos and the stage's common-mode term (design review Y6). The model reads high at every point, by 0.18 to 0.33 pF, and its codes rise at every step (code_steps_falling 0 at every point).
+
+`make model-lfsr RECORD_CORNERS=tt` ran the whole 65535-cycle LFSR pattern at tt with the model fitted from the extracted core of commit f275738 (`signoff sim -j 1 benches/records.toml model_lfsr --corner tt`, 10,008 s of ngspice CPU time, 3 h 15 min of wall time with a 29-minute pause while CI ran). The window runs from 1 us to 656.35 us.
+
+| Corner | without the macro | with the model | noise ratio (model) |
+|---|---|---|---|
+| tt | 131.58 mV | 44.05 mV | 0.335 |
+
+The five-high stage's record read 0.408 at tt on the same window (table of "Model records"). The CI row of the lfsr bench, with the transistor macro over 2 us of the pattern, reads 0.389 at tt (CI run of commit 0bfa2d0). The model reads about 2% high in Ceff at 50 MHz at tt, so its ratio leans low by a little. The slow and fast corners of this record were not run on the hybrid port, for lack of time (about 3 hours a corner on one core); their last record is the five-high stage's.
 
 ## Other rows on the hybrid-port stage, second pass
 
