@@ -800,7 +800,7 @@ When the test tone moved onto C2's lower plate (TOP), the model's block fit stil
 
 ## TIN idle level in the benches
 
-TIN idled at VDD in the benches and plot decks, the idle level of the test mux when the tone went onto C1's lower plate. With the tone on C2's lower plate, which sits at VSS through MNTOP outside test mode, that idle level made test-mode entry step TOP from VSS to VDD, the step that the move was meant to remove. TIN now idles at VSS in every bench and plot deck, in the trim bench's transient and AC decks and in the model's fit (commit 64cb305). No run measured the step at the old idle level; the testmode bench's figures after the change are in the table of "Other rows on the hybrid-port stage, second pass".
+TIN idled at VDD in the benches and plot decks, the idle level of the test mux when the tone went onto C1's lower plate. With the tone on C2's lower plate, which sits at VSS through MNTOP outside test mode, that idle level made test-mode entry step TOP from VSS to VDD, the step that the move was meant to remove. TIN now idles at VSS in every bench and plot deck, in the trim bench's transient and AC decks and in the model's fit (commit 64cb305). No run measured the step at the old idle level. The testmode bench already held TIN at VSS and was not changed; its figures are in the table of "Other rows on the hybrid-port stage, second pass".
 
 ## Trim constants on the hybrid-port stage
 
@@ -896,7 +896,7 @@ The CI run of commit c2163ce on a clean clone (`.ci/run`, the circuit of commit 
 | untrimmed spread over ten samples at tt | 1.1% (sigma/mean) |
 | planted faults | the four of the macro's configuration and the two of the core's caught |
 
-With TIN idling at VSS, the testmode bench reads the same range of INP and INN over test-mode entry and exit as in the run of commit a35c041, when the benches idled TIN at VDD (0.201 to 0.338 V both times). No bench reads TOP itself.
+The testmode bench has held TIN at VSS since the tone moved to C2's lower plate (commit 3b7a339), and commit 64cb305 did not change it, so its range of INP and INN over test-mode entry and exit is the same as in the run of commit a35c041 (0.201 to 0.338 V). No bench reads TOP itself.
 
 ## CI time on the hybrid port
 
