@@ -49,22 +49,20 @@ rules: $(LAYOUTS)
 	python3 layout/rules.py $(LAYOUTS)
 
 # The configurations run side by side, each into its own log under build/check, and any failure
-# fails the target. The macro's configuration takes half as many runs again as there are cores,
-# because signoff splits its cores among the four faults, which run after every row, and the
-# long runs (enable, lfsr) are queued behind the trim runs. The others run at a lower priority,
-# so they fill the cores that the macro's last long runs leave idle rather than slow those runs
-# down. The core and margins configurations take two cores each. The crossings configuration,
-# with two enable runs and ten trim runs, takes as many as there are, since it is left alone
-# once the macro's configuration ends. Each writes only its own build/signoff/NAME.
-CORES := $(shell echo $$(( $$(nproc) * 3 / 2 )))
-SIDE_CORES := 2
-CROSSING_CONFIG := signoff/dincap_crossings.toml
-CROSSING_CORES := $(shell nproc)
+# fails the target. All run at the same priority, and together they hold about one and a half
+# runs a core at the start and fewer as the smaller ones end, so that no run waits long for CPU:
+# signoff gives each ngspice run 30 minutes of wall time, and at a lower priority beside the
+# macro's runs the crossings' enable runs once took more than that for about 6 minutes of CPU.
+# The macro's configuration takes as many runs as there are cores; the crossings and core
+# configurations a quarter as many (at least one), and the margins configuration one. Each
+# writes only its own build/signoff/NAME.
+CORES := $(shell nproc)
+SIDE_CORES := $(shell echo $$(( $$(nproc) / 4 > 1 ? $$(nproc) / 4 : 1 )))
+SMALL_CONFIG := signoff/dincap_margins.toml
 RUN_CONFIGS = mkdir -p build/check; status=0; pids=; \
 	for config in $(CONFIGS); do \
-		cores=$(SIDE_CORES); priority=10; [ $$config = $(CONFIG) ] && cores=$(CORES) && priority=0; \
-		[ $$config = $(CROSSING_CONFIG) ] && cores=$(CROSSING_CORES); \
-		nice -n $$priority signoff run -j $$cores $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+		cores=$(SIDE_CORES); [ $$config = $(CONFIG) ] && cores=$(CORES); [ $$config = $(SMALL_CONFIG) ] && cores=1; \
+		signoff run -j $$cores $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	set -- $$pids; \
 	for config in $(CONFIGS); do \

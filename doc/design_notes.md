@@ -901,3 +901,13 @@ The testmode bench has held TIN at VSS since the tone moved to C2's lower plate 
 ## CI time on the hybrid port
 
 The CI run of commit c2163ce took 38.0 minutes of wall time (`make check` 2278 s) and 205 CPU minutes, with one core taken by the LFSR record of the model outside CI all along. The macro's configuration ended after 26.1 minutes. The crossings configuration, which now holds two enable runs of about 6 minutes each, ran at the lower priority on two cores and got almost no time while the macro's twelve runs filled the machine: its trim runs took 30 minutes and its enable runs only started when they were done, 12 minutes after the macro's configuration had ended. The crossings configuration now takes as many cores as there are, still at the lower priority, and its enable row comes first so that signoff starts those runs first. With that change the CI run of commit 0bfa2d0 on a clean clone took 25.1 minutes (`make check` 1506 s) and 182 CPU minutes, with the model record stopped for its length, and every figure the same.
+
+## Time-out of the crossings' enable runs
+
+The CI run of commit 52c7cc4 (the circuit and benches of commit 0bfa2d0) failed after 30.4 minutes (`make check` 1823 s): both enable runs of the crossings configuration gave no value, because ngspice had not finished after the 30 minutes of wall time that signoff gives a run. Every other row read as in the run of commit 0bfa2d0, as far as the printed part of the log shows.
+
+Cause: the lower priority. Unloaded, an enable run at slow_passives_bcs takes 340 s of analysis and one at fast_passives_wcs 344 s. At nice 10 beside the macro's twelve runs at nice 0, such a run gets a small part of a core, so it read 1434 s in the run of commit 0bfa2d0 and over 1800 s in the run of commit 52c7cc4. Starting the enable runs first, the change of commit 0bfa2d0, made it worse, since they then ran through the macro's busiest part, its 45 trim runs.
+
+Fix: every configuration now runs at the same priority, and the runs side by side number about one and a half a core at the start and fewer as the smaller configurations end: the macro's configuration as many as there are cores, the crossings and core configurations a quarter as many (at least one), the margins configuration one. No run then waits long for CPU. The LFSR runs, the macro's longest at 525 s of analysis unloaded at tt, read 1078 s in the failing run.
+
+Tried and not kept: KLU in the LFSR deck read the same noise ratio to all printed digits (0.38871 at tt) in 500 s of analysis against 525 s, too little to matter.
