@@ -904,7 +904,7 @@ The CI run of commit c2163ce took 38.0 minutes of wall time (`make check` 2278 s
 
 ## Time-out of the crossings' enable runs
 
-The CI run of commit 52c7cc4 (the circuit and benches of commit 0bfa2d0) failed after 30.4 minutes (`make check` 1823 s): both enable runs of the crossings configuration gave no value, because ngspice had not finished after the 30 minutes of wall time that signoff gives a run. Every other row read as in the run of commit 0bfa2d0, as far as the printed part of the log shows.
+The CI run of commit 52c7cc4 (the circuit and benches of commit 0bfa2d0) failed after 30.4 minutes (`make check` 1823 s): both enable runs of the crossings configuration gave no value, because ngspice had not finished after the 30 minutes of wall time that signoff gives a run. The part of its log on record shows the crossings' drift rows with the figures of the run of commit 0bfa2d0; the rest of that log is not on record.
 
 Cause: the lower priority. Unloaded, an enable run at slow_passives_bcs takes 340 s of analysis and one at fast_passives_wcs 344 s. At nice 10 beside the macro's twelve runs at nice 0, such a run gets a small part of a core, so it read 1434 s in the run of commit 0bfa2d0 and over 1800 s in the run of commit 52c7cc4. Starting the enable runs first, the change of commit 0bfa2d0, made it worse, since they then ran through the macro's busiest part, its 45 trim runs.
 
