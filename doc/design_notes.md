@@ -911,3 +911,5 @@ Cause: the lower priority. Unloaded, an enable run at slow_passives_bcs takes 34
 Fix: every configuration now runs at the same priority, and the runs side by side number about one and a half a core at the start and fewer as the smaller configurations end: the macro's configuration as many as there are cores, the crossings and core configurations a quarter as many (at least one), the margins configuration one. No run then waits long for CPU. The LFSR runs, the macro's longest at 525 s of analysis unloaded at tt, read 1078 s in the failing run.
 
 Tried and not kept: KLU in the LFSR deck read the same noise ratio to all printed digits (0.38871 at tt) in 500 s of analysis against 525 s, too little to matter.
+
+With that change the CI run of commit 2094d0e on a clean clone passed in 24.8 minutes (`make check` 1485 s) and 181 CPU minutes, with every table value as in the run of commit 0bfa2d0. The crossings' enable runs read 463 s each, and the longest run, the LFSR run at fast, 665 s.
