@@ -212,3 +212,8 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
      - minor
      - The replay is benches/trim_logic.py beside the trim bench; the controller's cycle reference is ctrl/cycle_reference.py.
      - None; the tests import both from their new places.
+   * - Y9
+     - The documents gave TIN's idle level as VDD, and READY, the active part's final value and the LFSR ratio more broadly than measured.
+     - minor
+     - Reworded as measured.
+     - None; documents only.

@@ -90,7 +90,7 @@ Macro (signoff/dincap.toml):
 | Ceff at 50 MHz with EN high minus with EN low, at the ends of the supply and temperature ranges | at least 5 | 5.7515 | pF | fast temp=105 vdd=1.08 | 5.7515 | 7.6705 | met on the schematic |
 | Bench network impedance peak, enabled macro over no macro, both peaks from a fine sweep | at most 0.06 | 0.047222 |  | slow | 0.041759 | 0.047222 | met on the schematic |
 | Bench network impedance peak ratio on a fine sweep, at the ends of the supply and temperature ranges | at most 0.06 | 0.047222 |  | slow temp=-20 vdd=1.08 | 0.039517 | 0.047222 | met on the schematic |
-| Active part of Ceff (final Ceff minus Ceff under CHG) at 80% of its final value after enable | at most 500 | 219.49 | ns | slow | 179.64 | 219.49 | met on the schematic |
+| Active part of Ceff (Ceff minus Ceff under CHG) at 80% of its value 1.3 to 1.5 us after enable, when Ceff at the slow corner is still rising | at most 500 | 219.49 | ns | slow | 179.64 | 219.49 | met on the schematic |
 | Supply current, disabled, worse of codes 4 and 7, against the standby budget | at most 1.6 | 0.89987 | uA | fast | 0.89987 | 0.89987 | met on the schematic |
 | Port decap capacitance Im(Y)/omega at 50 MHz, the cell alone across the port | at least 4.8 | 4.933 | pF | slow | 4.933 | 5.0496 | met |
 | Port decap capacitance Im(Y)/omega at 50 MHz, the cell alone across the port | at most 5.2 | 5.0496 | pF | fast | 4.933 | 5.0496 | met |
@@ -101,7 +101,7 @@ Crossings (signoff/dincap_crossings.toml):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Active part of Ceff (final Ceff minus Ceff under CHG) at 80% of its final value after enable | at most 500 | 359.49 | ns | slow_passives_bcs | 179.72 | 359.49 | met on the schematic |
+| Active part of Ceff (Ceff minus Ceff under CHG) at 80% of its value 1.3 to 1.5 us after enable, when Ceff at the slow corner is still rising | at most 500 | 359.49 | ns | slow_passives_bcs | 179.72 | 359.49 | met on the schematic |
 | Effective capacitance at 50 MHz after trim, 12 pF +-15% | at least 10.2, at most 13.8 | 11.547 | pF | slow_passives_bcs | 11.547 | 11.802 | met on the schematic |
 | Trimmed effective capacitance at 50 MHz, code picked at 27 C and 1.2 V, at the ends of the supply and temperature ranges | at least 10.2, at most 13.8 | 11.464 | pF | slow_passives_bcs temp=105 vdd=1.08 | 11.464 | 12.091 | met on the schematic |
 | In-use gain at 10 MHz, 27 C and 1.2 V over the test-mode reading, same die and picked code, in size | at least 0.97, at most 1.03 | 1.0116 |  | fast_passives_wcs | 1.0047 | 1.0116 | met on the schematic |
@@ -187,7 +187,7 @@ The project needs `signoff`, the sign-off command of this machine, which runs ev
 | TEST | in | test mode: input from TIN, output to ATEST |
 | CHG | in | fast charge of the coupling networks and bias filters, 160 ns after each enable, TEST change and TRIM load |
 | TRIM0, TRIM1, TRIM2 | in | gain trim, code 4 nominal, gain rising with code |
-| TIN | analog in | 10 MHz test tone through 50 ohm, idles at VDD |
+| TIN | analog in | 10 MHz test tone through 50 ohm, idles at VSS |
 | ATEST | analog out | test output to a pad (2 pF, 1 Mohm) |
 
 The SPICE port order is `VDD VSS EN TEST CHG TRIM0 TRIM1 TRIM2 TIN ATEST`.

@@ -76,7 +76,7 @@ CHG must be high for 160 ns after every enable, TEST change and TRIM load, and m
 
 ## Control logic
 
-dincap_ctrl is a small synchronous block in SystemVerilog, placed in the tile beside the macro and clocked at 100 MHz. It synchronises the requests, drives the macro's logic pins and tells the system when the decoupling is ready.
+dincap_ctrl is a small synchronous block in SystemVerilog, placed in the tile beside the macro and clocked at 100 MHz. It synchronises the requests, drives the macro's logic pins and raises READY when the charge cycle is over.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -86,7 +86,7 @@ dincap_ctrl is a small synchronous block in SystemVerilog, placed in the tile be
 | test_req | in | Test-mode request, asynchronous |
 | trim_in[2:0] | in | Trim code to load |
 | EN, TEST, CHG, TRIM[2:0] | out | To the macro's pins of the same names |
-| READY | out | High once the macro has settled after the last enable, TEST change or TRIM load |
+| READY | out | High 32 cycles after the last enable, TEST change or TRIM load. After an enable, Ceff has then passed 80% of its final value; at the slow corner it is still rising then, so READY does not mean full decoupling |
 
 en_req and test_req pass through synchronisers before they act. An enable raises EN and starts a charge cycle. A TEST change or a TRIM load while enabled also starts one, and for a TEST change CHG rises one clock cycle before TEST moves. TRIM is loaded from trim_in only while the macro is disabled or in test mode, so the code cannot move under normal decoupling.
 
@@ -189,11 +189,11 @@ Every figure below is from the CI run of commit 0bfa2d0 on a clean clone (`make 
 | Ceff at 1 GHz | every corner | 5.15 pF (tt) to 5.26 pF (fast) | stretch goal, at least 4 pF | extracted core |
 | Re(Y), least from 1 MHz to 1 GHz | every corner | 0.590 mS (fast) to 0.728 mS | at least -0.2 mS | extracted core |
 | Bench network impedance peak, with over without the macro, both peaks on a fine sweep | every corner and range point, both crossings and their range points | 0.035 to 0.048 | at most 0.5 (own row at most 0.06) | extracted core |
-| Supply noise under the LFSR load, with over without the macro | every corner | 0.387 to 0.408 (fast) | at most 0.65 | extracted core |
+| Supply noise under the LFSR load, with over without the macro | every corner; load: four chains of three sg13g2_inv_16 on LFSR bits 0, 4, 8 and 12, code 4 | 0.387 to 0.408 (fast) | at most 0.65 | extracted core |
 | Input high-pass corner | every corner | 0.39 MHz (slow) to 0.96 MHz (fast) | at most 2 MHz | extracted core |
 | Reference settling after the supply reaches 1.08 V | 1 us and 1 ms ramps, every corner | 0 us, with the final current at 1.000 of its operating point | at most 2 us | extracted core |
 | Ceff at 80% of final after enable, EN and CHG from dincap_ctrl | every corner | 159.6 to 179.5 ns | at most 500 ns | extracted core, logic as transistors |
-| Active part at 80% of its final value after enable | every corner; both crossings | 179.6 to 219.5 ns (slow); 179.7 and 359.5 ns (slow transistors, fast passives) | at most 500 ns | extracted core, logic as transistors |
+| Active part at 80% of its final value after enable, taking as final the Ceff 1.3 to 1.5 us after EN (at the slow corner Ceff is still rising then) | every corner; both crossings | 179.6 to 219.5 ns (slow); 179.7 and 359.5 ns (slow transistors, fast passives) | at most 500 ns | extracted core, logic as transistors |
 | Supply current, enabled | tt | 1.32 mA | at most 4 mA | extracted core |
 | Supply current, standby, worse of codes 4 and 7 | fast | 0.90 uA | at most 2 uA (budget 1.6 uA) | extracted core |
 | Test mux on-resistance | every corner | 42.1 to 51.5 ohm (slow) | at most 100 ohm | extracted switches |
@@ -235,7 +235,7 @@ Below about 5 MHz Ceff rises, since part of the supply ripple reaches the pair a
 
 ![LFSR noise](img/lfsr.png)
 
-*VDD-VSS of the bench network under inverter chains driven from a 16-bit LFSR at 100 MHz, with and without the macro, tt, a 400 ns part of the 2 us window, from `signoff sim doc/plots/plots.toml lfsr_wave enable_wave --corner tt` (from `make plots`) at commit f275738.*
+*VDD-VSS of the bench network under four chains of three sg13g2_inv_16 driven from bits 0, 4, 8 and 12 of a 16-bit LFSR at 100 MHz, with and without the macro at code 4, tt, a 400 ns part of the 2 us window, from `signoff sim doc/plots/plots.toml lfsr_wave enable_wave --corner tt` (from `make plots`) at commit f275738.*
 
 ![Enable transient](img/enable.png)
 
