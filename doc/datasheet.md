@@ -76,7 +76,7 @@ CHG must be high for 160 ns after every enable, TEST change and TRIM load, and m
 
 ## Control logic
 
-dincap_ctrl is a small synchronous block in SystemVerilog, placed in the tile beside the macro and clocked at 100 MHz. It synchronises the requests, drives the macro's logic pins and raises READY when the charge cycle is over.
+dincap_ctrl is a small synchronous block in SystemVerilog, placed in the tile beside the macro and clocked at 100 MHz. It synchronises the requests, drives the macro's logic pins and a READY flag.
 
 | Port | Direction | Description |
 |---|---|---|
