@@ -16,7 +16,7 @@ The leaf cells are xschem schematics in `xschem/`, one block a file. `spice/dinc
 
 ## Results
 
-The tables are the ones that `signoff run` wrote for each configuration when `.ci/run` ran on a clean clone of commit 2094d0e (8 cores, 2026-12-25, exit 0), on the hybrid port: the port decap cell, the gain stage with G near 2.2, the test tone on C2's lower plate and the trim target with Cmos. Every value in them is the same as in the CI runs of commits c2163ce and 0bfa2d0, before the configurations' scheduling changes. The verdicts were SIGNOFF OPEN for signoff/dincap.toml and signoff/dincap_crossings.toml (every failure is in `signoff/pending`), SIGNOFF PASS for signoff/dincap_core.toml (DRC clean and LVS matched on all five drawn cells, the extracted ac rows met, both layout faults caught) and for signoff/dincap_margins.toml. The four planted faults of the macro's configuration were caught and the 363 tests of `tests/` passed. Rows are held at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 105 C, passives bcs), the trim rows over ten mismatch samples at each corner, and the project's own range rows at 1.08 and 1.32 V and -20 and 105 C at every corner. The crossings configuration holds ss transistors with bcs passives at 1.08 V and -20 C, and ff transistors with wcs passives at 1.32 V and 105 C, with the same range points.
+The tables are the ones that `signoff run` wrote for each configuration when `.ci/run` ran on a clean clone of commit 5b1a9c5 (8 cores, 2026-12-26, exit 0), on the hybrid port: the port decap cell, the gain stage with G near 2.2, the test tone on C2's lower plate and the trim target with Cmos. Every value in them is the same as in the CI runs of commits c2163ce, 0bfa2d0 and 2094d0e; since then only the wording of the enable_active row changed. The verdicts were SIGNOFF OPEN for signoff/dincap.toml and signoff/dincap_crossings.toml (every failure is in `signoff/pending`), SIGNOFF PASS for signoff/dincap_core.toml (DRC clean and LVS matched on all five drawn cells, the extracted ac rows met, both layout faults caught) and for signoff/dincap_margins.toml. The four planted faults of the macro's configuration were caught and the 363 tests of `tests/` passed. Rows are held at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 105 C, passives bcs), the trim rows over ten mismatch samples at each corner, and the project's own range rows at 1.08 and 1.32 V and -20 and 105 C at every corner. The crossings configuration holds ss transistors with bcs passives at 1.08 V and -20 C, and ff transistors with wcs passives at 1.32 V and 105 C, with the same range points.
 
 In the macro's configuration the reference, gain stage, follower, switches and port decap are simulated from their extracted layouts, and the input network, the 2 pF load and the kit's logic cells stay schematic, which is why signoff writes "on the schematic" in the status of every row. Model rows are figures of the fitted Verilog-A model, logic rows are the control logic's testbench, reset test and routed flow, and the margin rows read device operating points of the schematic.
 
@@ -194,43 +194,43 @@ The SPICE port order is `VDD VSS EN TEST CHG TRIM0 TRIM1 TRIM2 TIN ATEST`.
 
 ## Run time
 
-The CI run of commit 2094d0e on a clean clone with an empty HOME took 24.8 minutes of wall time on 8 cores (`make check` 1485 s), with 181 minutes of user and system CPU time in its own processes. Every ngspice run uses one thread.
+The CI run of commit 5b1a9c5 on a clean clone with an empty HOME took 28.0 minutes of wall time on 8 cores (`make check` 1670 s), with 202 minutes of user and system CPU time in its own processes; the run of commit 2094d0e, with the same benches, took 24.8 minutes and 181 CPU minutes. Every ngspice run uses one thread.
 
-`make check` runs the configurations side by side, each into its own log under build/check, all at the same priority: the macro's configuration as many runs at a time as there are cores, the crossings and core configurations a quarter as many (at least one), and the margins configuration one. signoff gives each ngspice run 30 minutes of wall time, so no configuration runs at a lower priority: the CI run of commit 0bfa2d0 (25.1 minutes) ran the crossings configuration at nice 10, and its two enable runs, about 6 minutes of analysis each unloaded, read 1434 s; in the next CI run, of commit 52c7cc4, they passed 30 minutes and gave no value, and the run failed (design notes, "Time-out of the crossings' enable runs"). In the run of commit 2094d0e they read 463 s, and the longest run, the LFSR run at fast, 665 s.
+`make check` runs the configurations side by side, each into its own log under build/check, all at the same priority: the macro's configuration as many runs at a time as there are cores, the crossings and core configurations a quarter as many (at least one), and the margins configuration one. signoff gives each ngspice run 30 minutes of wall time, so no configuration runs at a lower priority: the CI run of commit 0bfa2d0 (25.1 minutes) ran the crossings configuration at nice 10, and its two enable runs, about 6 minutes of analysis each unloaded, read 1434 s; in the next CI run, of commit 52c7cc4, they passed 30 minutes and gave no value, and the run failed (design notes, "Time-out of the crossings' enable runs"). In the run of commit 5b1a9c5 they read 452 s, and the longest run, the LFSR run at slow, 776 s.
 
-`.ci/run` ends by printing the CPU time of the whole run (bash's `times`) and the table below, which `python3 -m spicerun.cpu build/signoff` sums from the run folders. The command benches log ngspice's CPU time after each deck, and most decks print ngspice's analysis time, which grows when the machine is loaded. The ac, idd, startup and compression decks print neither, so their figure is the wall time of the run's log ("wall"). The table is from the CI run of commit 2094d0e.
+`.ci/run` ends by printing the CPU time of the whole run (bash's `times`) and the table below, which `python3 -m spicerun.cpu build/signoff` sums from the run folders. The command benches log ngspice's CPU time after each deck, and most decks print ngspice's analysis time, which grows when the machine is loaded. The ac, idd, startup and compression decks print neither, so their figure is the wall time of the run's log ("wall"). The table is from the CI run of commit 5b1a9c5.
 
 | Bench (run folder) | Runs | Total minutes | Mean s | Largest s | Source |
 |---|---|---|---|---|---|
-| dincap/faults | 4 | 6.7 | 100 | 230 | mixed |
-| dincap/faults/injector_drain_on_vn/run/spec/startup | 6 | 1.8 | 18 | 48 | wall |
-| dincap/faults/late_charge_release/run/spec/logic | 1 | 1.3 | 80 | 80 | cpu |
-| dincap/faults/swapped_pair_gates/run/spec/ac | 3 | 0.3 | 7 | 9 | wall |
-| dincap/faults/swapped_trim_weights/run/spec/model | 3 | 3.8 | 77 | 82 | cpu |
-| dincap/spec/ac | 15 | 2.7 | 11 | 19 | wall |
-| dincap/spec/compression | 15 | 12.9 | 52 | 58 | wall |
+| dincap/faults | 4 | 8.4 | 126 | 292 | mixed |
+| dincap/faults/injector_drain_on_vn/run/spec/startup | 6 | 2.3 | 23 | 62 | wall |
+| dincap/faults/late_charge_release/run/spec/logic | 1 | 1.7 | 102 | 102 | cpu |
+| dincap/faults/swapped_pair_gates/run/spec/ac | 3 | 0.4 | 8 | 11 | wall |
+| dincap/faults/swapped_trim_weights/run/spec/model | 3 | 4.9 | 97 | 105 | cpu |
+| dincap/spec/ac | 15 | 2.9 | 11 | 17 | wall |
+| dincap/spec/compression | 15 | 15.7 | 63 | 67 | wall |
 | dincap/spec/decap | 15 | 0.2 | 1 | 1 | wall |
-| dincap/spec/drift | 15 | 0.2 | 1 | 1 | cpu |
-| dincap/spec/enable | 3 | 21.5 | 431 | 439 | cpu |
-| dincap/spec/flow | 1 | 1.7 | 100 | 100 | wall |
-| dincap/spec/idd | 2 | 0.4 | 12 | 14 | wall |
-| dincap/spec/input | 3 | 0.1 | 2 | 2 | cpu |
-| dincap/spec/lfsr | 3 | 32.6 | 652 | 665 | cpu |
-| dincap/spec/logic | 1 | 1.5 | 92 | 92 | cpu |
-| dincap/spec/model | 3 | 4.3 | 86 | 97 | cpu |
+| dincap/spec/drift | 15 | 0.2 | 1 | 2 | cpu |
+| dincap/spec/enable | 3 | 24.7 | 494 | 520 | cpu |
+| dincap/spec/flow | 1 | 1.9 | 113 | 113 | wall |
+| dincap/spec/idd | 2 | 0.5 | 15 | 15 | wall |
+| dincap/spec/input | 3 | 0.1 | 1 | 1 | cpu |
+| dincap/spec/lfsr | 3 | 38.3 | 766 | 776 | cpu |
+| dincap/spec/logic | 1 | 1.8 | 108 | 108 | cpu |
+| dincap/spec/model | 3 | 5.4 | 108 | 121 | cpu |
 | dincap/spec/reading | 13 | 0.1 | 1 | 1 | cpu |
-| dincap/spec/startup | 6 | 2.8 | 28 | 82 | wall |
-| dincap/spec/switches | 3 | 0.2 | 4 | 5 | cpu |
-| dincap/spec/testmode | 3 | 1.7 | 34 | 36 | cpu |
-| dincap/spec/trim | 45 | 64.8 | 86 | 95 | cpu |
-| dincap_core/faults | 2 | 0.6 | 18 | 28 | wall |
-| dincap_core/spec/ac | 3 | 0.6 | 12 | 20 | wall |
-| dincap_crossings/spec/ac | 10 | 1.5 | 9 | 11 | wall |
-| dincap_crossings/spec/decap | 10 | 0.2 | 1 | 1 | wall |
-| dincap_crossings/spec/drift | 10 | 0.3 | 2 | 3 | cpu |
-| dincap_crossings/spec/enable | 2 | 15.4 | 463 | 463 | cpu |
+| dincap/spec/startup | 6 | 3.0 | 30 | 93 | wall |
+| dincap/spec/switches | 3 | 0.2 | 3 | 3 | cpu |
+| dincap/spec/testmode | 3 | 1.8 | 37 | 39 | cpu |
+| dincap/spec/trim | 45 | 68.1 | 91 | 107 | cpu |
+| dincap_core/faults | 2 | 0.7 | 21 | 35 | wall |
+| dincap_core/spec/ac | 3 | 0.7 | 13 | 17 | wall |
+| dincap_crossings/spec/ac | 10 | 1.7 | 10 | 15 | wall |
+| dincap_crossings/spec/decap | 10 | 0.2 | 1 | 2 | wall |
+| dincap_crossings/spec/drift | 10 | 0.4 | 3 | 4 | cpu |
+| dincap_crossings/spec/enable | 2 | 15.1 | 452 | 452 | cpu |
 | dincap_crossings/spec/reading | 2 | 0.0 | 1 | 1 | cpu |
-| dincap_crossings/spec/trim | 10 | 13.6 | 82 | 92 | cpu |
+| dincap_crossings/spec/trim | 10 | 15.9 | 95 | 104 | cpu |
 | dincap_margins/spec/margin | 10 | 0.0 | 0 | 0 | cpu |
 
 Before the trim bench took the logic through d_cosim, each trim run first simulated dincap_ctrl's transistor netlist, and the CI run of commit bcf91bc took 60.7 minutes and 445 CPU minutes.
