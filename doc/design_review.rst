@@ -216,4 +216,4 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
      - The documents gave TIN's idle level as VDD, and READY, the active part's final value and the LFSR ratio more broadly than measured.
      - minor
      - Reworded as measured.
-     - None; documents only.
+     - CI run of commit 5b1a9c5 prints the new enable_active wording.
